@@ -7,9 +7,13 @@ export PDK_ROOT
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all views xschem seq test clean
+.PHONY: all views xschem seq conversion test clean
 
-all: views
+# build every view and convert one mid-scale pixel at tt
+all: views conversion
+
+conversion: views
+	signoff sim signoff/cisar.toml conversion --corner tt --at signal_mv=320
 
 views: xschem seq
 
@@ -26,8 +30,27 @@ seq: build/seq/cisar_seq.spice
 
 build/seq/cisar_seq.spice: rtl/cisar_seq.sv rtl/synth.ys rtl/to_spice.py
 	@mkdir -p build/seq
+	ln -sfn $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd build/seq/sc_hd
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys
 	python3 rtl/to_spice.py build/seq/cisar_seq.json $@
+
+# run the sequencer testbench on the RTL and on the gate netlist
+.PHONY: seq-check
+
+SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+SC_MODELS := $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+seq-check: build/seq/cisar_seq.spice
+	$(IVERILOG) -o build/seq/tb_rtl.vvp rtl/tb/cisar_seq_tb.sv rtl/cisar_seq.sv $(SC_MODELS)
+	vvp -n build/seq/tb_rtl.vvp
+	$(IVERILOG) -o build/seq/tb_gates.vvp rtl/tb/cisar_seq_tb.sv build/seq/cisar_seq.v $(SC_MODELS)
+	vvp -n build/seq/tb_gates.vvp
+
+# measurement tests, then the whole sign-off
+test: views
+	python3 -m pytest -q tests
+	signoff run signoff/cisar.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,74 @@
+cisar conversion through the full CDS sequence
+
+* include
+.include ../spice/cisar_adc.spice
+.include ../spice/cisar_dac.spice
+.include ../spice/cisar_comparator.spice
+.include ../trim/codes.spice
+
+* parameters
+.param vdd=1.8
+.param trim_corner=0
+.param signal_mv=320
+.param signal_v={signal_mv / 1000}
+.param test_on=0
+.param test_value=0
+* pixel reset level and column line
+.param v_reset=1.1
+.param r_pix=20k
+.param c_col=2p
+* 8 MHz clock, start sampled at t_start
+.param t_clk=125n
+.param t_start=2u
+.func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
+
+.include cisar_bench.inc
+
+* full-scale replica
+.include fullscale.inc
+
+.control
+set num_threads=1
+option klu
+save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tx col pixsrc i(vvdd) vsr pixr
+tran 5n 12.2u
+
+* conversion time and supply current
+meas tran v_sup avg v(vdd) from=2u to=12u
+let v_half = v_sup / 2
+meas tran t_done when v(done)=$&v_half rise=1
+let t_conv_us = (t_done - 2u) * 1e6
+meas tran i_vdd avg i(vvdd) from=2u to=12u
+let i_avg_ua = -i_vdd * 1e6
+
+* output code
+let t_read = t_done + 20n
+meas tran raw_q0 find v(q0) at=$&t_read
+meas tran raw_q1 find v(q1) at=$&t_read
+meas tran raw_q2 find v(q2) at=$&t_read
+meas tran raw_q3 find v(q3) at=$&t_read
+meas tran raw_q4 find v(q4) at=$&t_read
+meas tran raw_q5 find v(q5) at=$&t_read
+meas tran raw_q6 find v(q6) at=$&t_read
+meas tran raw_q7 find v(q7) at=$&t_read
+meas tran raw_q8 find v(q8) at=$&t_read
+meas tran raw_q9 find v(q9) at=$&t_read
+
+* applied signal
+meas tran raw_pix_reset find v(pixsrc) at=3u
+meas tran raw_pix_signal find v(pixsrc) at=12u
+
+* replica: gain from pix to vs, then 16 coarse steps
+meas tran raw_vs_a find v(vsr) at=1.95u
+meas tran raw_vs_b find v(vsr) at=3.45u
+meas tran raw_pix_a find v(pixr) at=1.95u
+meas tran raw_pix_b find v(pixr) at=3.45u
+meas tran raw_vs_c find v(vsr) at=3.65u
+meas tran raw_vs_d find v(vsr) at=5.85u
+
+print t_conv_us i_avg_ua v_sup
+print raw_q0 raw_q1 raw_q2 raw_q3 raw_q4 raw_q5 raw_q6 raw_q7 raw_q8 raw_q9
+print raw_pix_reset raw_pix_signal raw_vs_a raw_vs_b raw_pix_a raw_pix_b raw_vs_c raw_vs_d
+.endc
+
+.end

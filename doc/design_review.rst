@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed twice before design, by reading and hand arithmetic. The
+first review (R1 to R12) was folded into the plan. The second (S1 to S4) came
+after, and its fixes are in the blocks as built. Each row names the test or run
+that covers it. A test marked *not built yet* belongs to later work and stands
+on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Test mode fired its coarse load while the OTA held vs, so each loaded
+       step was about 48 LSB, not 64 (code 530 read about 402).
+     - high
+     - The load is fired inside the AZ phase with AZ and the TG open, so vs
+       and pix float as in a search.
+     - Row ``test_readback`` (transistors, codes 45, 530 and 1000, every
+       corner).
+   * - R2
+     - With the steering switches above the cascode, a node reset every cycle
+       was recharged from the output, so the charge moved by 8 % over PUC's
+       range (about 10 LSB of INL).
+     - high
+     - Steering below the cascode. No node reset each cycle touches the
+       output.
+     - Bench ``cell_charge`` at every corner, rows ``inl`` (model, *not built
+       yet*) and ``conversion``.
+   * - R3
+     - The AZ switch on vs leaked about 0.2 nA with 1.2 V across it, and vr's
+       did not, so a 630 mV signal read about 3.5 LSB low at ff and 125 C.
+     - high
+     - T-switches with a held middle node on vs, vr and the three DAC
+       precharges. Leakage budget 20 pA per floating node at ff and 125 C.
+     - Bench ``droop`` at ff_hot, row ``conversion`` at 630 mV at ff_hot.
+   * - R4
+     - Sixty free-running flip-flops would draw 12.5 uA against a 5 uA
+       sequencer budget.
+     - high
+     - At most 12 flip-flops see every edge, the rest sit behind
+       ``sky130_fd_sc_hd__dlclkp_1`` gates.
+     - Row ``supply_current`` (transistors with the synthesised sequencer).
+       The flow's count of free-running flip-flops is *not built yet*.
+   * - R5
+     - The fine search did not fit its slot, and neither search had a closing
+       decision after its last 1 LSB step.
+     - medium
+     - The sequence was recounted, with 15 fine firings and a closing
+       decision after both searches.
+     - Sequencer testbench (``make seq-check``), rows ``conversion_rate`` and
+       ``conversion``. Row ``logic_bench`` with the model is *not built yet*.
+   * - R6
+     - The latch decided on the edge that ended the injection, with 8 to 11 %
+       of the charge still moving and 30 % of the previous residue left in
+       the OTA.
+     - high
+     - Injection in clock high after a delay, pout held at its reset level
+       meanwhile, integration in clock low and the decision at the next
+       rising edge. The steering is combinational from the latch output.
+     - Bench ``cmp_step`` at every corner, row ``conversion`` at ss_cold and
+       ff_hot.
+   * - R7
+     - The CPU budget counted one deck, not the 21 whole-converter runs that
+       the rows need.
+     - medium
+     - Conversion keeps the sequencer as transistors. Test mode and agreement
+       may move to d_cosim if the transistor deck runs over 6 minutes.
+     - CPU times recorded in the README.
+   * - R8
+     - PDF could move 175 LSB in test mode, 45 mV from its floor at 1.62 V.
+     - medium
+     - A test fine part above 32 LSB loads one more coarse step and pulls up
+       64 minus the fine part on PUF, so each fine node moves at most 144 LSB.
+     - Bench ``cell_charge`` over 144 LSB at ss_cold, row ``test_readback``
+       at code 1000.
+   * - R9
+     - The charge plan assumed grounded far plates, so the untrimmed coarse
+       step was about 48 fine steps and trim spent its range on the nominal
+       ratio.
+     - medium
+     - The plan is worked nodally and C_inj is sized per set.
+     - Bench ``trim`` prints the codes at each process corner.
+   * - R10
+     - The code wrapped at both ends of the input range.
+     - high
+     - 11-bit signed arithmetic clamped to 0 to 1023.
+     - Sequencer testbench at 0, 640 and 700 mV and test codes 0 and 1023.
+   * - R11
+     - A preamp fast enough to settle at 2 uA was too noisy (445 uV in all).
+     - high
+     - Every decision starts from balance, and the closing decision of each
+       search integrates for 4 cycles.
+     - Row ``noise`` at every corner, bench ``cmp_step``.
+   * - R12
+     - The TG had a dead zone at ss_cold around a 0.9 V column.
+     - high
+     - Low-threshold devices with half-size dummies.
+     - Bench ``tgate`` at every corner, row ``conversion`` at ss_cold.
+   * - S1
+     - pout was reset to an undriven hold capacitor (pref). A 630 mV signal
+       keeps the OTA at its full 2 uA through the coarse search, which drives
+       pref toward a rail, so the latch compares two nearly equal voltages.
+     - high
+     - pout is reset to a driven level that takes the OTA current, and the
+       latch compares with that same level.
+     - Bench ``cmp_step`` and row ``conversion`` at 630 mV.
+   * - S2
+     - A full-scale signal pulls the floating PUC node about 0.25 V below vss,
+       which forward-biases its precharge switch and multiplies its leakage
+       at 125 C.
+     - high
+     - PUC and PUF are precharged to a driven level near 0.3 V (vpc).
+     - Bench ``droop`` at ff_hot, row ``conversion`` at 630 mV at ff_hot.
+   * - S3
+     - Re-precharging PUC after the test-mode load removes only about 69 % of
+       the loaded steps, because vs is driven back to trip while PUC floats.
+     - high
+     - Not fixed yet. A two-pass readback (a fixed baseline, then the
+       programmed code fired upward) removes the dependence.
+     - Row ``test_readback``, which stands on the pending list.
+   * - S4
+     - Closing the TG for the signal sample shrinks any vs shift made with pix
+       floating by about 15 %, so a pre-shift fired then is worth 27 LSB and
+       the reset correction loses a share.
+     - medium
+     - The pre-shift is fired after the TG opens. The code is corrected for
+       the lost share of the reset search's shift.
+     - Row ``conversion``, sequencer testbench.

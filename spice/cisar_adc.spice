@@ -1,0 +1,48 @@
+* cisar_adc top level
+
+.subckt cisar_adc vdd vss col iref clk rst_n start test_en
++ test_code_0 test_code_1 test_code_2 test_code_3 test_code_4 test_code_5 test_code_6 test_code_7 test_code_8 test_code_9
++ cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6
++ cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6
++ cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6
++ tx code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 done
+
+* bias
+xbias vdd vss iref ntail vbn vbp vcm vpc cisar_bias
+
+* sampling switch
+xtg vdd vss col pix tg tg_b cisar_tgate
+
+* DAC core
+xdac vdd vss vs pix inj_puc inj_puf inj_pdf
++ sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
++ sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
++ sel_pdf_0 sel_pdf_1 sel_pdf_2 sel_pdf_3
++ pre_puc pre_puc_b pre_fine pre_fine_b
++ cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6
++ cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6
++ cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6
++ vbn vbp vpc vcm cisar_dac
+
+* comparator
+xcmp vdd vss vs vr vcm az az_b prst latch_clk cmp ntail cisar_comparator
+
+* injection delay
+* Four kit delay gates put the strobes about 2 ns behind the clock edge, so the
+* latch has resolved and sel has settled before any cell fires.
+xdly0 clk vss vss vdd vdd clk_d0 sky130_fd_sc_hd__dlygate4sd3_1
+xdly1 clk_d0 vss vss vdd vdd clk_d1 sky130_fd_sc_hd__dlygate4sd3_1
+xdly2 clk_d1 vss vss vdd vdd clk_d2 sky130_fd_sc_hd__dlygate4sd3_1
+xdly3 clk_d2 vss vss vdd vdd clk_dly sky130_fd_sc_hd__dlygate4sd3_1
+
+* sequencer
+xseq vdd vss clk clk_dly rst_n start test_en
++ test_code_0 test_code_1 test_code_2 test_code_3 test_code_4 test_code_5 test_code_6 test_code_7 test_code_8 test_code_9
++ cmp tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b prst latch_clk
++ inj_puc inj_puf inj_pdf
++ sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
++ sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
++ sel_pdf_0 sel_pdf_1 sel_pdf_2 sel_pdf_3
++ tx code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 done cisar_seq
+
+.ends cisar_adc

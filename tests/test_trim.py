@@ -1,0 +1,158 @@
+"""Tests of the trim search arithmetic and the trim table generator."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "trim"))
+
+import gen_codes  # noqa: E402
+import trim_search  # noqa: E402
+
+
+def fake_ngspice(monkeypatch, text, returncode=0):
+    def run(*args, **kwargs):
+        return subprocess.CompletedProcess(args, returncode, stdout=text, stderr="")
+    monkeypatch.setattr(trim_search.subprocess, "run", run)
+
+
+def deck_root(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "dac_steps.sp").write_text((CASES / "trim_deck.sp").read_text())
+    return tmp_path
+
+
+# deck built for one set of codes
+
+def test_deck_sets_codes_and_drops_the_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim_search, "ROOT", str(deck_root(tmp_path)))
+    deck = trim_search.build_deck({"puc": 70, "puf": 33, "pdf": 95}, "/h/header.spice", "/h/netlist.spice")
+    lines = deck.splitlines()
+    print("deck:", lines[:6])
+    assert lines[0] == "cisar DAC steps and gain at one temperature"
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/netlist.spice"]
+    assert ".param cal_puc_code = 70" in lines
+    assert ".param cal_puf_code = 33" in lines
+    assert ".param cal_pdf_code = 95" in lines
+    assert not any("codes.spice" in line for line in lines)
+    assert not any(line.startswith(".param trim_corner") or line.startswith(".param vdd") for line in lines)
+    assert ".include " + str(tmp_path / "spice" / "cisar_dac.spice") in lines
+    assert lines[lines.index("tran 0.5n 2.25u") - 1] == "option temp=27"
+
+
+# figures read from one run
+
+def test_figures_are_read(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, (CASES / "trim_steps_out.txt").read_text())
+    figures = trim_search.evaluate({"puc": 64, "puf": 64, "pdf": 64}, "h", "n", str(tmp_path), 0)
+    print("figures:", figures)
+    assert figures["lsb_in_uv"] == pytest.approx(598.2)
+    assert figures["pdf_ratio"] == pytest.approx(1.043)
+    assert figures["puc_ratio"] == pytest.approx(61.9)
+
+
+@pytest.mark.parametrize("name", ["trim_steps_missing.txt", "trim_steps_garbled.txt"])
+def test_missing_or_garbled_figure_fails(tmp_path, monkeypatch, name):
+    fake_ngspice(monkeypatch, (CASES / name).read_text())
+    with pytest.raises(SystemExit):
+        trim_search.evaluate({"puc": 64, "puf": 64, "pdf": 64}, "h", "n", str(tmp_path), 0)
+
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, (CASES / "trim_steps_out.txt").read_text(), returncode=1)
+    with pytest.raises(SystemExit):
+        trim_search.evaluate({"puc": 64, "puf": 64, "pdf": 64}, "h", "n", str(tmp_path), 0)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        trim_search.main()
+
+
+# search on a synthetic DAC with a known answer
+
+def synthetic(answer, gains):
+    """Each figure is its target times exp(gain * (code - answer)), coupled through puf."""
+    def evaluate(codes, header, netlist, workdir, index):
+        off = {name: codes[name] - answer[name] for name in answer}
+        return {
+            "gain_a": 0.62,
+            "first_puf_pct": 100.0,
+            "lsb_in_uv": 625.0 * math.exp(gains["puf"] * off["puf"]),
+            "pdf_ratio": math.exp(gains["pdf"] * off["pdf"] - gains["puf"] * off["puf"]),
+            "puc_ratio": 64.0 * math.exp(gains["puc"] * off["puc"] - gains["puf"] * off["puf"]),
+        }
+    return evaluate
+
+
+def run_search(monkeypatch, capsys, answer, gains):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("SIGNOFF_DIR", "d")
+    monkeypatch.setattr(trim_search, "evaluate", synthetic(answer, gains))
+    trim_search.main()
+    out = capsys.readouterr().out
+    print(out)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_search_finds_the_known_codes(monkeypatch, capsys):
+    answer = {"puc": 81, "puf": 40, "pdf": 70}
+    found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035})
+    assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (81, 40, 70)
+    assert found["lsb_in_uv"] == pytest.approx(625.0)
+
+
+def test_search_follows_the_sign_of_the_sensitivity(monkeypatch, capsys):
+    # a DAC whose figures rise with the code must be trimmed the other way
+    answer = {"puc": 50, "puf": 90, "pdf": 35}
+    found = run_search(monkeypatch, capsys, answer, {"puc": 0.004, "puf": 0.003, "pdf": 0.0035})
+    assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (50, 90, 35)
+
+
+def test_search_keeps_the_worst_set_in_view(monkeypatch, capsys):
+    # answers far apart, so a search that watched one set alone would stop early
+    answer = {"puc": 120, "puf": 64, "pdf": 10}
+    found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035})
+    assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (120, 64, 10)
+
+
+# trim table
+
+ITEMS = ["tt.puc=64", "tt.puf=40", "tt.pdf=70", "ss.puc=20", "ss.puf=21", "ss.pdf=22",
+         "ff.puc=100", "ff.puf=101", "ff.pdf=102"]
+
+
+def test_table_places_each_corner():
+    text = gen_codes.render(gen_codes.parse(ITEMS), "a test")
+    print(text)
+    assert ".param cal_puc_code = {trim_corner == 0 ? 64 : trim_corner == 1 ? 20 : 100}" in text
+    assert ".param cal_puf_code = {trim_corner == 0 ? 40 : trim_corner == 1 ? 21 : 101}" in text
+    assert ".param cal_pdf_code = {trim_corner == 0 ? 70 : trim_corner == 1 ? 22 : 102}" in text
+    assert "Generated by trim/gen_codes.py from a test" in text
+
+
+def test_table_does_not_depend_on_the_order_given():
+    assert gen_codes.render(gen_codes.parse(ITEMS[::-1]), "x") == gen_codes.render(gen_codes.parse(ITEMS), "x")
+
+
+@pytest.mark.parametrize("items", [
+    ITEMS[:-1],
+    ITEMS[:-1] + ["ff.pdf=128"],
+    ITEMS[:-1] + ["ff.pdf=-1"],
+    ITEMS[:-1] + ["ff.pdf=1o2"],
+    ITEMS[:-1] + ["ff.pdf"],
+    ITEMS[:-1] + ["fs.pdf=102"],
+    ITEMS[:-1] + ["ff.pdx=102"],
+])
+def test_table_refuses_missing_or_bad_codes(items):
+    with pytest.raises(SystemExit):
+        gen_codes.parse(items)
