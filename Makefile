@@ -15,7 +15,7 @@ all: views conversion
 conversion: views
 	signoff sim signoff/cisar.toml conversion --corner tt --at signal_mv=320
 
-views: xschem seq
+views: xschem seq cosim
 
 # netlist leaf cells
 xschem: $(NETLISTS)
@@ -47,9 +47,25 @@ seq-check: build/seq/cisar_seq.spice
 	$(IVERILOG) -o build/seq/tb_gates.vvp rtl/tb/cisar_seq_tb.sv build/seq/cisar_seq.v $(SC_MODELS)
 	vvp -n build/seq/tb_gates.vvp
 
+# compile the sequencer gate netlist for d_cosim
+# The gate netlist has no timescale of its own and takes the kit's 1ns/1ps
+# from the models listed ahead of it. Flip-flops and latches get 0.3 ns, near
+# the kit's clock-to-output delay, so the state settles inside the 2 ns
+# injection delay as it does in the transistors.
+.PHONY: cosim
+
+cosim: build/cosim/cisar_seq.vvp
+
+build/cosim/cisar_seq.vvp: build/seq/cisar_seq.spice
+	@mkdir -p build/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s cisar_seq -o $@ $(SC_MODELS) build/seq/cisar_seq.v
+
 # measurement tests, then the whole sign-off
 test: views
 	python3 -m pytest -q tests
+	$(MAKE) seq-check
+	@echo 'open items (signoff/pending):'
+	@cat signoff/pending
 	signoff run signoff/cisar.toml
 
 clean:

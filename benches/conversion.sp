@@ -31,7 +31,7 @@ cisar conversion through the full CDS sequence
 set num_threads=1
 option klu
 save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tx col pixsrc i(vvdd) vsr pixr
-tran 5n 12.2u
+tran 5n 13u
 
 * conversion time and supply current
 meas tran v_sup avg v(vdd) from=2u to=12u

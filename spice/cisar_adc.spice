@@ -28,12 +28,16 @@ xdac vdd vss vs pix inj_puc inj_puf inj_pdf
 xcmp vdd vss vs vr vcm az az_b prst latch_clk cmp ntail cisar_comparator
 
 * injection delay
-* Four kit delay gates put the strobes about 2 ns behind the clock edge, so the
-* latch has resolved and sel has settled before any cell fires.
+* Eight kit delay gates put the strobes about 4 ns behind the clock edge, so the
+* latch has decided and sel has settled before any cell fires or pout is reset.
 xdly0 clk vss vss vdd vdd clk_d0 sky130_fd_sc_hd__dlygate4sd3_1
 xdly1 clk_d0 vss vss vdd vdd clk_d1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2 clk_d1 vss vss vdd vdd clk_d2 sky130_fd_sc_hd__dlygate4sd3_1
-xdly3 clk_d2 vss vss vdd vdd clk_dly sky130_fd_sc_hd__dlygate4sd3_1
+xdly3 clk_d2 vss vss vdd vdd clk_d3 sky130_fd_sc_hd__dlygate4sd3_1
+xdly4 clk_d3 vss vss vdd vdd clk_d4 sky130_fd_sc_hd__dlygate4sd3_1
+xdly5 clk_d4 vss vss vdd vdd clk_d5 sky130_fd_sc_hd__dlygate4sd3_1
+xdly6 clk_d5 vss vss vdd vdd clk_d6 sky130_fd_sc_hd__dlygate4sd3_1
+xdly7 clk_d6 vss vss vdd vdd clk_dly sky130_fd_sc_hd__dlygate4sd3_1
 
 * sequencer
 xseq vdd vss clk clk_dly rst_n start test_en

@@ -22,6 +22,7 @@ xpuc4 vdd vss puc vss inj_puc sel_puc_3 vbp vpk cisar_cell_up
 xpuc5 vdd vss puc vss inj_puc sel_puc_3 vbp vpk cisar_cell_up
 xpuc6 vdd vss puc vss inj_puc sel_puc_3 vbp vpk cisar_cell_up
 xpuc7 vdd vss puc vss inj_puc sel_puc_3 vbp vpk cisar_cell_up
+xinjpuc puc vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
 xcalpuc puc vss cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6 cisar_calcap
 xprepuc vdd vss vpc puc pre_puc pre_puc_b vpc cisar_tswitch
 
@@ -34,7 +35,7 @@ xpuf4 vdd vss puf vss inj_puf sel_puf_3 vbp vpk cisar_cell_up
 xpuf5 vdd vss puf vss inj_puf sel_puf_3 vbp vpk cisar_cell_up
 xpuf6 vdd vss puf vss inj_puf sel_puf_3 vbp vpk cisar_cell_up
 xpuf7 vdd vss puf vss inj_puf sel_puf_3 vbp vpk cisar_cell_up
-xinjpuf puf vss sky130_fd_pr__cap_mim_m3_1 W=13.3 L=13.3 MF=1 m=1
+xinjpuf puf vss sky130_fd_pr__cap_mim_m3_1 W=14.4 L=14.4 MF=1 m=1
 xcalpuf puf vss cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6 cisar_calcap
 xprepuf vdd vss vpc puf pre_fine pre_fine_b vpc cisar_tswitch
 
@@ -47,7 +48,7 @@ xpdf4 vdd vss pdf vdd inj_pdf sel_pdf_3 vbn vcm cisar_cell_dn
 xpdf5 vdd vss pdf vdd inj_pdf sel_pdf_3 vbn vcm cisar_cell_dn
 xpdf6 vdd vss pdf vdd inj_pdf sel_pdf_3 vbn vcm cisar_cell_dn
 xpdf7 vdd vss pdf vdd inj_pdf sel_pdf_3 vbn vcm cisar_cell_dn
-xinjpdf pdf vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xinjpdf pdf vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5 MF=1 m=1
 xcalpdf pdf vss cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6 cisar_calcap
 xprepdf vdd vss vdd pdf pre_fine pre_fine_b vdd cisar_tswitch
 

@@ -25,3 +25,39 @@ PUC's calibration capacitor changes the effective capacitance of vs and so every
 ## Whole-converter CPU time
 
 The first whole-converter deck at tt had not finished 13 us of transient after 40 minutes. The synthesised sequencer alone (354 kit cells) takes about 136 s of analysis for 1 us. With the first DAC cells in the netlist, each accepted time point took tens of seconds, and the DAC was the cause (the deck without it ran 20 ns in 24 s).
+
+## T-switch leakage on the floating side
+
+With 0.15 um devices on the floating side, the T-switch's PMOS leaked 2.7 nA at ff_hot with 0 V gate-source. The floating-side pair is 0.5 um long, which leaks about 2 pA.
+
+## Preamp headroom and loading
+
+Standard-threshold PMOS loads put the preamp's reference node at 0.34 V at ss_cold and pushed the input pair into triode, so the loads are low-threshold devices. A 10/4 input pair added about 0.3 pF to vs, so the pair is 6/4. Loads of 4/8 let the reference node settle too slowly inside the reset window, and decisions after 32 LSB steps came out wrong, so the loads were made smaller (1.5/3).
+
+## Auto-zero level of vr
+
+With vr zeroed to vcm, the preamp was zeroed with pout at vcm while every decision starts with pout at the reference node, which gave -8 mV of mean offset and 0.83 mV of sigma (`offset`, tt). vr is now zeroed to the reference node, and sigma is 0.37 mV.
+
+## Latch reset kick
+
+The StrongARM's reset kicked pout while the OTA was already integrating. The latch is now reset when prst rises (its clock is latch_clk and not prst), so the kick falls inside the reset window. The latch must then decide before the strobes rise, which is why the strobe delay chain is eight gates long.
+
+## Latch at ss_cold and its output stage
+
+A standard-threshold latch input pair never decided at ss_cold, so it is a low-threshold pair. A NAND SR latch loaded the two latch outputs differently according to its state, which showed as offset, so the outputs are buffered by equal inverters into a NOR SR latch.
+
+## Integration method for latch decisions
+
+Trapezoidal integration with 0.5 or 0.2 ns steps got latch decisions wrong at ff_hot. The comparator benches use gear integration with a 0.1 ns step, which agrees with a 0.05 ns trapezoidal run within 0.6 mV at vs.
+
+## Preamp noise bandwidth and offset
+
+The preamp's output pole at 53 ns gave 536 uV of input noise, so a 32 fF MIM loads pout. That raised the offset sigma to 0.9 mV, which a larger latch pair brought back down, at the cost of -9.4 mV of built-in offset at ff_hot. Smaller loads and the 32 fF MIM settled at 0.37 mV sigma at tt and -4.2 mV built-in offset at vs at ff_hot.
+
+## pout reset switch
+
+A T-switch as the prst switch let pout sit 154 mV from the reference during a large error, so the reset switch is a transmission gate of the same kind as the sampling switch.
+
+## Sequencer test load and correction
+
+Test mode at first applied the reset-loss correction, and test codes read up to 2 LSB off. The correction is now gated by the mode, because the TG never closes between the searches in test mode. A partial-cell pattern meant for the test load also leaked into other cycles, so it is limited to the load window and sel changes only in search phases.
