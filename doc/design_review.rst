@@ -108,28 +108,34 @@ on the pending list (``signoff/pending``).
        keeps the OTA at its full 2 uA through the coarse search, which drives
        pref toward a rail, so the latch compares two nearly equal voltages.
      - high
-     - pout is reset to a driven level that takes the OTA current, and the
-       latch compares with that same level.
+     - pout is reset to the preamp's own mirror node, which carries the tail
+       current whatever the input, and the latch compares with that node.
+       Held 16 cycles 270 mV off the trip point, the node stayed within
+       0.1 mV (comparator alone, tt).
      - Bench ``cmp_step`` and row ``conversion`` at 630 mV.
    * - S2
      - A full-scale signal pulls the floating PUC node about 0.25 V below vss,
        which forward-biases its precharge switch and multiplies its leakage
        at 125 C.
      - high
-     - PUC and PUF are precharged to a driven level near 0.3 V (vpc).
+     - PUC and PUF are precharged to a driven level near 0.3 V (vpc, 0.31 to
+       0.35 V over the corners). After a 640 mV signal PUC sits at +82 mV at
+       ff_hot (``droop``).
      - Bench ``droop`` at ff_hot, row ``conversion`` at 630 mV at ff_hot.
    * - S3
      - Re-precharging PUC after the test-mode load removes only about 69 % of
        the loaded steps, because vs is driven back to trip while PUC floats.
      - high
-     - Not fixed yet. A two-pass readback (a fixed baseline, then the
-       programmed code fired upward) removes the dependence.
+     - Not fixed yet. With the sequencer in d_cosim, code 530 reads 368 at
+       tt. A two-pass readback (a fixed baseline, then the programmed code
+       fired upward) removes the dependence.
      - Row ``test_readback``, which stands on the pending list.
    * - S4
      - Closing the TG for the signal sample shrinks any vs shift made with pix
        floating by about 15 %, so a pre-shift fired then is worth 27 LSB and
        the reset correction loses a share.
      - medium
-     - The pre-shift is fired after the TG opens. The code is corrected for
-       the lost share of the reset search's shift.
+     - The pre-shift is fired after the TG opens. The code is corrected by
+       5/32 of the reset search's shift, the share lost when pix is driven
+       again.
      - Row ``conversion``, sequencer testbench.

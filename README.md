@@ -24,7 +24,25 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet). The column "run" names what made it: *CI 71709d3* is `signoff run` on a clean clone of that commit, stopped after its block benches had finished because the whole-converter decks would not fit the CI time, and *sim* is `signoff sim` of the same bench on the work tree during design, with the cells of that commit. The whole sign-off run of the submitted commit gives the same block figures in `build/signoff/cisar/spec/table.md`.
+
+| row | limit | tt | ss_cold | ff_hot | run | state |
+|---|---|---|---|---|---|---|
+| main_typical, conversion (err_lsb) | 3 LSB | not measured | not measured | not measured | CI 71709d3 | open: the sequencer as transistors does not finish a conversion |
+| test_readback (err_lsb, code 530) | 2 LSB | 162 | 493 | 194 | sim, sequencer in d_cosim | open: second-review case S3 |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 331 | CI 71709d3 (ff_hot: sim) | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.365 | | | sim | met |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | CI 71709d3 | met |
+| fs_drift (drift_pct, schematic) | 1.5 % | 16.6 | | | sim | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
+| supply_current (i_avg_ua) | 20 uA | 14.3 | | | sim, first DAC cells, conversion not ended | open |
+| sequencer_current (i_seq_ua) | 5 uA | 3.78 | | | sim | met |
+| tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | CI 71709d3 | met |
+| tgate_injection (LSB) | 0.5 | 0.002 | 0.007 | 0.023 | CI 71709d3 | met |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | sim | open |
+| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 32.9 | sim | open |
+| trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | sim | met at tt, PDF at its end at ff |
+
+The gain from pix to vs is 0.52 with pix at 1.22 pF (tt), and vpc and vcm are 0.328 V and 0.888 V at tt (CI 71709d3). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -85,12 +103,49 @@ These ports differ from the plan in four places. The preamp brings out its mirro
 
 ## Conversion sequence
 
-CYCLE_TABLE
+One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (79 in test mode). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (about 4 ns to 66 ns into the cycle) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
+
+| cycles | phase | action |
+|---|---|---|
+| 0 to 12 | reset sample and AZ | TG on, AZ on (pout to vs, vr to the reference node), DAC nodes precharged (PUC and PUF to vpc, PDF to vdd) |
+| 13 | precharge off | |
+| 14 to 15 | release | AZ off, then TG off |
+| 16 to 20 | reset search | a decision, then steps of 8, 4, 2, 1 and 1 LSB on PUF or PDF, each after a decision |
+| 21 to 25 | closing decision | 4 cycles of integration, decision at cycle 25 |
+| 26 to 37 | signal sample | TG on for 12 cycles, tx high in cycles 26 to 29 |
+| 38 to 41 | pre-shift | four full PUF firings (+32 LSB) with pix floating |
+| 42 to 57 | coarse search | a decision each cycle, a PUC firing (64 LSB) while vs is below the trip point, at most 16 |
+| 58 to 61 | centring | four full PDF firings (-32 LSB) |
+| 62 to 72 | fine search | steps of 32, 16, 8, 4, 2, 1 and 1 LSB, each after a decision |
+| 73 to 77 | closing decision | 4 cycles of integration, decision at cycle 77 |
+| 78 | output | done high for one cycle, code valid |
+
+The code is 32 + 64 k + F, less the share of the reset search's shift F_R that is lost when the TG closes again for the signal sample (RESET_LOSS, 5/32 of F_R), plus half a step for each closing decision. It is computed in 12 signed bits and clamped to 0 to 1023.
+
+In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC fires k_load times with vs and pix floating as in a search, and both close again. After the reset search, PUC is precharged again, the fine part is fired (PDF by test_code[5:0], or for a fine part above 32 one more coarse step and PUF by 64 minus the fine part), and the normal pre-shift and searches follow.
 
 ## Benches
 
-BENCH_TABLE
+| bench | deck | what it measures |
+|---|---|---|
+| conversion | `benches/conversion.sp` | one pixel level through the whole sequence with the sequencer as transistors, the DAC full scale from a replica DAC in the same run, err_lsb, t_conv_us, i_avg_ua |
+| testmode | `benches/testmode.sp` | test-mode readback of one code, with the sequencer's gate netlist in d_cosim |
+| offset | `benches/offset.sp` | preamp offset after AZ, one mismatch sample per run |
+| noise | `benches/noise.sp` | .noise on the comparator in its decision state plus the kT/C of both samples and an estimate of the cells' charge noise |
+| stability | `benches/stability.sp` | phase margin of the AZ loop, broken at vs |
+| cmp_step | `benches/cmp_step.sp` | decisions on a 0.5 LSB residue right after a 32 LSB step |
+| tgate | `benches/tgate.sp` | on-resistance of the sampling switch over 0.46 to 1.1 V, settling error and injection |
+| cell_charge | `benches/cell_charge.sp` | charge per firing of a PU and a PD cell over its node's range |
+| cell_timing | `benches/cell_timing.sp` | first firing after an idle period and late charge of a set of 8 cells |
+| droop | `benches/droop.sp` | droop of each floating node over 8 us at ff_hot |
+| trim | `benches/trim_search.py` | trim search at 27 C for the corner's process |
+| fsdrift | `benches/fsdrift.sp` | DAC full scale at 27, -40 and 125 C with the 27 C trim |
+| seq_smoke | `benches/seq_smoke.sp` | the sequencer netlist alone through one conversion, its supply current |
+
+The measurement script of the conversion and test-mode benches (`benches/code_error.py`) and the trim search have their own tests in `tests/`, run by `make test`. The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
 ## CPU time
 
-CPU_TIME
+The whole-converter decks run far over the 6-minute budget. The conversion deck at tt took 23 minutes of CPU with the first DAC cells and about 45 minutes with the present ones, of which about 15 minutes go to ngspice expanding the kit's transistor subcircuits (each carries its binned model cards, and the cost grows with the square of the instance count: 1200 transistors take 47 s, the deck's 6000 about 15 minutes). The test-mode deck with the sequencer's gate netlist in d_cosim takes 14 to 21 minutes, because the analog blocks carry most of that cost, and 26 minutes with the sequencer as transistors. The sequencer is 349 kit cells, against the 150 that the plan assumed.
+
+So that `make test` fits the CI time, the conversion and test-mode benches are cut at 12 minutes (`minutes` in `signoff/top.toml`), and their rows stand in `signoff/pending` as not measured. A sign-off run with those cuts takes about 50 minutes on 8 cores.

@@ -61,3 +61,27 @@ A T-switch as the prst switch let pout sit 154 mV from the reference during a la
 ## Sequencer test load and correction
 
 Test mode at first applied the reset-loss correction, and test codes read up to 2 LSB off. The correction is now gated by the mode, because the TG never closes between the searches in test mode. A partial-cell pattern meant for the test load also leaked into other cycles, so it is limited to the load window and sel changes only in search phases.
+
+## Park line and charge dump
+
+Parking the cascode's source at its own gate line moved vbp by 14 mV for one cell and about 100 mV for a set of 8, because each park dumps the node's charge into the line. The PU cells park at a separate vdd-referenced line (vpk, from cisar_park) and the PD cells at vcm. The park line still has about 40 kOhm of output resistance, so at ss_cold the first PU firing after an idle period differs from the tenth by 0.37 % (`cell_timing`), over the 0.2 % limit.
+
+## Bias decoupling wired as off transistors
+
+In the first bias, the MOS decoupling devices on vbn and vbp had their drain on the line and their gate on a rail, so the lines had almost no decoupling. They are now gate-on-line MOS capacitors.
+
+## vcm headroom at ss_cold
+
+The PMOS current source above the vcm replica ran out of headroom at ss_cold, and vcm fell to 0.716 V, below its 0.75 V floor. An lvt replica and follower bring it to 0.813 V (`cell_charge`, ss_cold).
+
+## d_cosim time reversal
+
+With a 10 ps model delay, Icarus reported a time reversal at almost every injection edge, because the analog solver's retried step landed a few ps behind the event that Icarus had already taken. A 300 ps delay, about one kit gate, removed every reversal.
+
+## Sequencer as transistors does not finish its conversion
+
+In the whole-converter deck at tt, the transistor netlist of the sequencer skipped the latch pulse of cycle 18 in the reset search and the first fine decision at cycle 62, and ran the fine search four cycles late, so done had not risen by 12.2 us. The same netlist alone, with ideal clock and strobe sources, gave every latch pulse of the reset search, and the gate netlist in Icarus and in d_cosim finishes on time. In the first deck the strobe delay was four gates (about 2 ns at tt) and the sel decode settled 1.9 ns after the edge, so the chain is now eight gates long. The cause of the skipped pulses is not found yet.
+
+## Test-mode readback at ss_cold
+
+With the sequencer in d_cosim, test code 530 read 1023 at ss_cold, so the coarse search never saw vs above the trip point. The cause is not found yet.
