@@ -146,6 +146,6 @@ The measurement script of the conversion and test-mode benches (`benches/code_er
 
 ## CPU time
 
-The whole-converter decks run far over the 6-minute budget. The conversion deck at tt took 23 minutes of CPU with the first DAC cells and about 45 minutes with the present ones, of which about 15 minutes go to ngspice expanding the kit's transistor subcircuits (each carries its binned model cards, and the cost grows with the square of the instance count: 1200 transistors take 47 s, the deck's 6000 about 15 minutes). The test-mode deck with the sequencer's gate netlist in d_cosim takes 14 to 21 minutes, because the analog blocks carry most of that cost, and 26 minutes with the sequencer as transistors. The sequencer is 349 kit cells, against the 150 that the plan assumed.
+The whole-converter decks run far over the 6-minute budget. The conversion deck at tt took 23 minutes of CPU with the first DAC cells and had not finished after 43 minutes with the present ones, of which about 15 minutes go to ngspice expanding the kit's transistor subcircuits (each carries its binned model cards, and the cost grows with the square of the instance count: 1200 transistors take 47 s, the deck's 6000 about 15 minutes). The test-mode deck with the sequencer's gate netlist in d_cosim takes 14 to 21 minutes, because the analog blocks carry most of that cost, and 26 minutes with the sequencer as transistors. The sequencer is 349 kit cells, against the 150 that the plan assumed.
 
 So that `make test` fits the CI time, the conversion and test-mode benches are cut at 12 minutes (`minutes` in `signoff/top.toml`), and their rows stand in `signoff/pending` as not measured. With those cuts a whole sign-off run should take about 50 minutes on 8 cores, an estimate from the run times above that no finished run has confirmed yet.
