@@ -30,7 +30,7 @@ Every figure below is from the schematic (no block is drawn yet). The column "ru
 |---|---|---|---|---|---|---|
 | main_typical, conversion (err_lsb) | 3 LSB | not measured | not measured | not measured | CI 71709d3 | open: the sequencer as transistors does not finish a conversion |
 | test_readback (err_lsb, code 530) | 2 LSB | 162 | 493 | 194 | sim, sequencer in d_cosim | open: second-review case S3 |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 331 | CI 71709d3 (ff_hot: sim) | met |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | CI 71709d3 (ff_hot: CI ebafb2b) | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.365 | | | sim | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | CI 71709d3 | met |
 | fs_drift (drift_pct, schematic) | 1.5 % | 16.6 | | | sim | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
@@ -38,8 +38,8 @@ Every figure below is from the schematic (no block is drawn yet). The column "ru
 | sequencer_current (i_seq_ua) | 5 uA | 3.78 | | | sim | met |
 | tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | CI 71709d3 | met |
 | tgate_injection (LSB) | 0.5 | 0.002 | 0.007 | 0.023 | CI 71709d3 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | sim | open |
-| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 32.9 | sim | open |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | CI ebafb2b | open |
+| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 43.9 | CI ebafb2b | open |
 | trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | sim | met at tt, PDF at its end at ff |
 
 The gain from pix to vs is 0.52 with pix at 1.22 pF (tt), and vpc and vcm are 0.328 V and 0.888 V at tt (CI 71709d3). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
