@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The column "run" names what made it: *CI 71709d3* is `signoff run` on a clean clone of that commit, stopped after its block benches had finished because the whole-converter decks would not fit the CI time, and *sim* is `signoff sim` of the same bench on the work tree during design, with the cells of that commit. The whole sign-off run of the submitted commit gives the same block figures in `build/signoff/cisar/spec/table.md`.
+Every figure below is from the schematic (no block is drawn yet). The column "run" names what made it: *CI 71709d3* is `signoff run` on a clean clone of that commit, stopped after its block benches had finished because the whole-converter decks would not fit the CI time, *CI ebafb2b* is the clean-clone run of that commit, whose block figures were read while its whole-converter runs were still going, and *sim* is `signoff sim` of the same bench on the work tree during design, with the cells of that commit. The whole sign-off run of the submitted commit gives the same block figures in `build/signoff/cisar/spec/table.md`.
 
 | row | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
