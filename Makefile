@@ -50,7 +50,7 @@ seq-check: build/seq/cisar_seq.spice
 # compile the sequencer gate netlist for d_cosim
 # The gate netlist has no timescale of its own and takes the kit's 1ns/1ps
 # from the models listed ahead of it. Flip-flops and latches get 0.3 ns, near
-# the kit's clock-to-output delay, so the state settles inside the 2 ns
+# the kit's clock-to-output delay, so the state settles inside the 4 ns
 # injection delay as it does in the transistors.
 .PHONY: cosim
 
@@ -61,12 +61,14 @@ build/cosim/cisar_seq.vvp: build/seq/cisar_seq.spice
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s cisar_seq -o $@ $(SC_MODELS) build/seq/cisar_seq.v
 
 # measurement tests, then the whole sign-off
+# Seven runs at a time, because each whole-converter run holds about 3.1 GB
+# and eight would not fit in 24 GB.
 test: views
 	python3 -m pytest -q tests
 	$(MAKE) seq-check
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
-	signoff run signoff/cisar.toml
+	signoff run -j 7 signoff/cisar.toml
 
 clean:
 	rm -rf build

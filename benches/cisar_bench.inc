@@ -48,13 +48,6 @@ xitc9 tc_n9 0 0 vddb vddb tc9 sky130_fd_sc_hd__inv_1
 * trim bits
 .include cal_bits.inc
 
-* device under test
-xdut vdd 0 col iref clk rst_n start test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9
-+ cpuc0 cpuc1 cpuc2 cpuc3 cpuc4 cpuc5 cpuc6
-+ cpuf0 cpuf1 cpuf2 cpuf3 cpuf4 cpuf5 cpuf6
-+ cpdf0 cpdf1 cpdf2 cpdf3 cpdf4 cpdf5 cpdf6
-+ tx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done cisar_adc
-
 * output loads on the bench supply
 xlq0 q0 0 0 vddb vddb nc_q0 sky130_fd_sc_hd__inv_1
 xlq1 q1 0 0 vddb vddb nc_q1 sky130_fd_sc_hd__inv_1

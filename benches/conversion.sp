@@ -2,6 +2,7 @@ cisar conversion through the full CDS sequence
 
 * include
 .include ../spice/cisar_adc.spice
+.include ../spice/cisar_core.spice
 .include ../spice/cisar_dac.spice
 .include ../spice/cisar_comparator.spice
 .include ../trim/codes.spice
@@ -24,12 +25,19 @@ cisar conversion through the full CDS sequence
 
 .include cisar_bench.inc
 
+* device under test
+xdut vdd 0 col iref clk rst_n start test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9
++ cpuc0 cpuc1 cpuc2 cpuc3 cpuc4 cpuc5 cpuc6
++ cpuf0 cpuf1 cpuf2 cpuf3 cpuf4 cpuf5 cpuf6
++ cpdf0 cpdf1 cpdf2 cpdf3 cpdf4 cpdf5 cpdf6
++ tx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done cisar_adc
+
 * full-scale replica
 .include fullscale.inc
 
 .control
 set num_threads=1
-option klu
+option klu method=gear chgtol=1e-15
 save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tx col pixsrc i(vvdd) vsr pixr
 tran 5n 13u
 

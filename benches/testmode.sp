@@ -6,6 +6,7 @@ cisar test-mode readback of a programmed code
 * analog supply, so no bridge drives a node of the analog blocks.
 
 * include
+.include ../spice/cisar_core.spice
 .include ../spice/cisar_dac.spice
 .include ../spice/cisar_comparator.spice
 .include ../trim/codes.spice
@@ -35,31 +36,17 @@ cisar test-mode readback of a programmed code
 + cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6
 + tx code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 done
 
-* bias
-xbias vdd vss iref ntail vbn vbp vcm vpc cisar_bias
-
-* sampling switch
-xtg vdd vss col pix tg tg_b cisar_tgate
-
-* DAC core
-xdac vdd vss vs pix inj_puc inj_puf inj_pdf
+* analog part
+xcore vdd vss col iref clk
++ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b prst latch_clk
++ inj_puc inj_puf inj_pdf
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
 + sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
 + sel_pdf_0 sel_pdf_1 sel_pdf_2 sel_pdf_3
-+ pre_puc pre_puc_b pre_fine pre_fine_b
 + cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6
 + cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6
 + cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6
-+ vbn vbp vpc vcm cisar_dac
-
-* comparator
-xcmp vdd vss vs vr vcm az az_b prst latch_clk cmp ntail cisar_comparator
-
-* injection delay
-xdly0 clk vss vss vdd vdd clk_d0 sky130_fd_sc_hd__dlygate4sd3_1
-xdly1 clk_d0 vss vss vdd vdd clk_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xdly2 clk_d1 vss vss vdd vdd clk_d2 sky130_fd_sc_hd__dlygate4sd3_1
-xdly3 clk_d2 vss vss vdd vdd clk_dly sky130_fd_sc_hd__dlygate4sd3_1
++ clk_dly cmp cisar_core
 
 * sequencer input cells
 xinclk clk vss vss vdd vdd in_clk sky130_fd_sc_hd__buf_1
@@ -160,53 +147,7 @@ xoudone out_done vss vss vdd vdd done sky130_fd_sc_hd__buf_1
 
 .ends testmode_adc
 
-* supplies and reference
-vvdd vdd 0 {vdd}
-vvddb vddb 0 {vdd}
-iiref iref 0 1u
-
-* bench pixel
-* The pixel drops by signal_mv with a 100 ns edge once it has seen tx, as a
-* 4T pixel transfers its charge on the transfer pulse.
-btxseen 0 txseen i = v(tx) > vdd / 2 ? 1u : 0
-ctxseen txseen 0 1p
-rtxseen txseen 0 1t
-bpixel pixsrc 0 v = v_reset - signal_v * min(1, max(0, v(txseen)) / 0.1)
-rpix pixsrc col {r_pix}
-ccol col 0 {c_col}
-
-* clock and controls, each through a kit inverter on the bench supply
-vclk clk_n 0 pulse({vdd} 0 0 1n 1n {t_clk / 2 - 1n} {t_clk})
-xiclk clk_n 0 0 vddb vddb clk sky130_fd_sc_hd__inv_2
-vrst rst_nn 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-xirst rst_nn 0 0 vddb vddb rst_n sky130_fd_sc_hd__inv_2
-vstart start_n 0 pwl(0 {vdd} {t_start - t_clk / 2} {vdd} {t_start - t_clk / 2 + 1n} 0 {t_start + t_clk / 2} 0 {t_start + t_clk / 2 + 1n} {vdd})
-xistart start_n 0 0 vddb vddb start sky130_fd_sc_hd__inv_2
-vtesten test_en_n 0 {vdd * (1 - test_on)}
-xitesten test_en_n 0 0 vddb vddb test_en sky130_fd_sc_hd__inv_2
-vtc0 tc_n0 0 {vdd * (1 - bit(test_value, 0))}
-vtc1 tc_n1 0 {vdd * (1 - bit(test_value, 1))}
-vtc2 tc_n2 0 {vdd * (1 - bit(test_value, 2))}
-vtc3 tc_n3 0 {vdd * (1 - bit(test_value, 3))}
-vtc4 tc_n4 0 {vdd * (1 - bit(test_value, 4))}
-vtc5 tc_n5 0 {vdd * (1 - bit(test_value, 5))}
-vtc6 tc_n6 0 {vdd * (1 - bit(test_value, 6))}
-vtc7 tc_n7 0 {vdd * (1 - bit(test_value, 7))}
-vtc8 tc_n8 0 {vdd * (1 - bit(test_value, 8))}
-vtc9 tc_n9 0 {vdd * (1 - bit(test_value, 9))}
-xitc0 tc_n0 0 0 vddb vddb tc0 sky130_fd_sc_hd__inv_1
-xitc1 tc_n1 0 0 vddb vddb tc1 sky130_fd_sc_hd__inv_1
-xitc2 tc_n2 0 0 vddb vddb tc2 sky130_fd_sc_hd__inv_1
-xitc3 tc_n3 0 0 vddb vddb tc3 sky130_fd_sc_hd__inv_1
-xitc4 tc_n4 0 0 vddb vddb tc4 sky130_fd_sc_hd__inv_1
-xitc5 tc_n5 0 0 vddb vddb tc5 sky130_fd_sc_hd__inv_1
-xitc6 tc_n6 0 0 vddb vddb tc6 sky130_fd_sc_hd__inv_1
-xitc7 tc_n7 0 0 vddb vddb tc7 sky130_fd_sc_hd__inv_1
-xitc8 tc_n8 0 0 vddb vddb tc8 sky130_fd_sc_hd__inv_1
-xitc9 tc_n9 0 0 vddb vddb tc9 sky130_fd_sc_hd__inv_1
-
-* trim bits
-.include cal_bits.inc
+.include cisar_bench.inc
 
 * device under test
 xdut vdd 0 col iref clk rst_n start test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9
@@ -215,27 +156,13 @@ xdut vdd 0 col iref clk rst_n start test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 
 + cpdf0 cpdf1 cpdf2 cpdf3 cpdf4 cpdf5 cpdf6
 + tx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done testmode_adc
 
-* output loads on the bench supply
-xlq0 q0 0 0 vddb vddb nc_q0 sky130_fd_sc_hd__inv_1
-xlq1 q1 0 0 vddb vddb nc_q1 sky130_fd_sc_hd__inv_1
-xlq2 q2 0 0 vddb vddb nc_q2 sky130_fd_sc_hd__inv_1
-xlq3 q3 0 0 vddb vddb nc_q3 sky130_fd_sc_hd__inv_1
-xlq4 q4 0 0 vddb vddb nc_q4 sky130_fd_sc_hd__inv_1
-xlq5 q5 0 0 vddb vddb nc_q5 sky130_fd_sc_hd__inv_1
-xlq6 q6 0 0 vddb vddb nc_q6 sky130_fd_sc_hd__inv_1
-xlq7 q7 0 0 vddb vddb nc_q7 sky130_fd_sc_hd__inv_1
-xlq8 q8 0 0 vddb vddb nc_q8 sky130_fd_sc_hd__inv_1
-xlq9 q9 0 0 vddb vddb nc_q9 sky130_fd_sc_hd__inv_1
-xldone done 0 0 vddb vddb nc_done sky130_fd_sc_hd__inv_1
-xltx tx 0 0 vddb vddb nc_tx sky130_fd_sc_hd__inv_1
-
 * programmed code, for the readout
 vtcode tcode 0 {test_code}
 rtcode tcode 0 1meg
 
 .control
 set num_threads=1
-option klu
+option klu method=gear chgtol=1e-15
 save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tcode
 tran 5n 12.2u
 

@@ -24,7 +24,7 @@ PUC's calibration capacitor changes the effective capacitance of vs and so every
 
 ## Whole-converter CPU time
 
-The first whole-converter deck at tt had not finished 13 us of transient after 40 minutes. The synthesised sequencer alone (354 kit cells) takes about 136 s of analysis for 1 us. With the first DAC cells in the netlist, each accepted time point took tens of seconds, and the DAC was the cause (the deck without it ran 20 ns in 24 s).
+The first whole-converter deck at tt had not finished 13 us of transient after 40 minutes. The synthesised sequencer alone (354 kit cells at the time) took about 136 s of analysis for 1 us. With the first DAC cells in the netlist, each accepted time point took tens of seconds, and the DAC was the cause (the deck without it ran 20 ns in 24 s).
 
 ## T-switch leakage on the floating side
 
@@ -78,9 +78,9 @@ The PMOS current source above the vcm replica ran out of headroom at ss_cold, an
 
 With a 10 ps model delay, Icarus reported a time reversal at almost every injection edge, because the analog solver's retried step landed a few ps behind the event that Icarus had already taken. A 300 ps delay, about one kit gate, removed every reversal.
 
-## Sequencer as transistors does not finish its conversion
+## Sequencer counter stepping twice in one edge
 
-In the whole-converter deck at tt, the transistor netlist of the sequencer skipped the latch pulse of cycle 18 in the reset search and the first fine decision at cycle 62, and ran the fine search four cycles late, so done had not risen by 12.2 us. The same netlist alone, with ideal clock and strobe sources, gave every latch pulse of the reset search, and the gate netlist in Icarus and in d_cosim finishes on time. In the first deck the strobe delay was four gates (about 2 ns at tt) and the sel decode settled 1.9 ns after the edge, so the chain is now eight gates long. The cause of the skipped pulses is not found yet.
+In the whole-converter deck at tt, the sequencer as transistors lost cycles: its cycle counter went from 7 to 4 in the reset search (trapezoidal integration) or from 3 to 1 in the fine search (gear), so the fine search ran late and done rose after 81 cycles. The counter flip-flops took their new state and then the next one within the same clock edge. The deck's default charge tolerance (chgtol, 10 fC) is larger than the whole charge swing of a kit gate's node, so the time step was never cut at digital edges, and ngspice stepped 0.3 to 0.5 ns across each clock edge. In the same runs, prst once rose with the clock edge instead of 3.5 ns after it, which no path in the netlist allows, and the latch missed that decision. The state register now takes its next value through a kit delay gate on each input (a hold fix that the gate-level simulation cannot show, because it gives every gate the same delay), and the whole-converter decks use gear integration with chgtol = 1 fC, so that the step is cut where a gate switches.
 
 ## Test-mode readback at ss_cold
 
