@@ -70,8 +70,10 @@ on the pending list (``signoff/pending``).
      - The CPU budget counted one deck, not the 21 whole-converter runs that
        the rows need.
      - medium
-     - Conversion keeps the sequencer as transistors. Test mode and agreement
-       may move to d_cosim if the transistor deck runs over 6 minutes.
+     - Conversion keeps the sequencer as transistors. Test mode runs the
+       gate netlist in d_cosim, because the transistor deck runs far over
+       6 minutes (about two hours of CPU per conversion run with seven at
+       once). The budget is not met yet.
      - CPU times recorded in the README.
    * - R8
      - PDF could move 175 LSB in test mode, 45 mV from its floor at 1.62 V.

@@ -24,25 +24,27 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The column "run" names what made it: *CI 71709d3* is `signoff run` on a clean clone of that commit, stopped after its block benches had finished because the whole-converter decks would not fit the CI time, *CI ebafb2b* is the clean-clone run of that commit, whose block figures were read while its whole-converter runs were still going, and *sim* is `signoff sim` of the same bench on the work tree during design, with the cells of that commit. The whole sign-off run of the submitted commit gives the same block figures in `build/signoff/cisar/spec/table.md`.
+Every figure below is from the schematic (no block is drawn yet). The column "run" names what made it: *CI 09c2f25* is `signoff run` on a clean clone of that commit (the whole-converter runs at that commit were cut at 120 minutes each, and the run had not ended when these figures were read), *CI 71709d3* and *CI ebafb2b* are the clean-clone runs of those earlier commits, whose block benches are unchanged since, and *sim* is `signoff sim` of the same bench on the work tree during design.
 
 | row | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
-| main_typical, conversion (err_lsb) | 3 LSB | not measured | not measured | not measured | CI 71709d3 | open: the sequencer as transistors does not finish a conversion |
-| test_readback (err_lsb, code 530) | 2 LSB | 162 | 493 | 194 | sim, sequencer in d_cosim | open: second-review case S3 |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | not measured | 1.56 / 1.07 / not measured | 11.6 / running / running | CI 09c2f25 | open at ff_hot |
+| main_typical (err_lsb, 320 mV) | 3 LSB | not measured | | | CI 09c2f25 | the run at tt needed over 120 minutes with seven runs at once |
+| conversion_rate (t_conv_us) | 10 us | not measured | 9.75 | 9.75 | CI 09c2f25 | met where measured |
+| supply_current (i_avg_ua) | 20 uA | not measured | 13.1 to 13.5 | 19.8 | CI 09c2f25 | the row is at tt |
+| test_readback (err_lsb, code 45 / 530 / 1000) | 2 LSB | 29 / 164 / 274 | | | sim, sequencer in d_cosim, before the sequencer was re-encoded | open: second-review case S3 |
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | CI 71709d3 (ff_hot: CI ebafb2b) | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.365 | | | sim | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | CI 71709d3 | met |
 | fs_drift (drift_pct, schematic) | 1.5 % | 16.6 | | | sim | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
-| supply_current (i_avg_ua) | 20 uA | 14.3 | | | sim, first DAC cells, conversion not ended | open |
-| sequencer_current (i_seq_ua) | 5 uA | 3.78 | | | sim | met |
+| sequencer_current (i_seq_ua) | 5 uA | 3.78 | | | sim, re-encoded sequencer | met |
 | tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | CI 71709d3 | met |
 | tgate_injection (LSB) | 0.5 | 0.002 | 0.007 | 0.023 | CI 71709d3 | met |
 | cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | CI ebafb2b | open |
 | droop_vs at ff_hot (LSB in 8 us) | 3 | | | 43.9 | CI ebafb2b | open |
 | trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | sim | met at tt, PDF at its end at ff |
 
-The gain from pix to vs is 0.52 with pix at 1.22 pF (tt), and vpc and vcm are 0.328 V and 0.888 V at tt (CI 71709d3). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+In the conversion runs the gain from pix to vs is 0.540 at ss_cold and 0.544 at ff_hot, and the measured full scale is 623 mV at ss_cold and 755 mV at ff_hot (CI 09c2f25). At tt the earlier sequencer gave code 512 against an ideal 514.2 at 320 mV with a 637 mV full scale and 15.6 uA, but that run lost three cycles to the counter fault described in `doc/design_notes.md`, so it does not count for the row. vpc and vcm are 0.328 V and 0.888 V at tt (CI 71709d3). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -58,7 +60,7 @@ make test     # measurement tests, sequencer testbench, then signoff run
 | view | where | what |
 |---|---|---|
 | leaf cells | `xschem/*.sch` | schematics with their symbols, netlisted to `build/xschem/` |
-| levels above | `spice/cisar_dac.spice`, `spice/cisar_comparator.spice`, `spice/cisar_adc.spice` | hand-written subcircuits |
+| levels above | `spice/cisar_dac.spice`, `spice/cisar_comparator.spice`, `spice/cisar_core.spice`, `spice/cisar_adc.spice` | hand-written subcircuits |
 | sequencer | `rtl/cisar_seq.sv` | synthesised to `sky130_fd_sc_hd` by `rtl/synth.ys`, written as SPICE by `rtl/to_spice.py` |
 | trim table | `trim/codes.spice` | generated by `trim/gen_codes.py` from the trim search |
 | benches | `benches/` | ngspice decks and command benches, one per row |
@@ -96,10 +98,11 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_capdac | leaf | vs pix puc puf pdf vss |
 | cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b cal_*[6:0] vbn vbp vpc vcm |
 | cisar_comparator | level | vdd vss vs vr vcm az az_b prst latch_clk cmp ntail |
+| cisar_core | level | vdd vss col iref clk, the sequencer's strobes and levels, cal_*[6:0], clk_dly cmp |
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
-| cisar_adc | top | the pins above |
+| cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in four places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone.
+These ports differ from the plan in five places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay chain, and cisar_seq, so that the test-mode bench can run the same analog part with the sequencer in d_cosim.
 
 ## Conversion sequence
 
@@ -120,7 +123,7 @@ One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the s
 | 73 to 77 | closing decision | 4 cycles of integration, decision at cycle 77 |
 | 78 | output | done high for one cycle, code valid |
 
-The code is 32 + 64 k + F, less the share of the reset search's shift F_R that is lost when the TG closes again for the signal sample (RESET_LOSS, 5/32 of F_R), plus half a step for each closing decision. It is computed in 12 signed bits and clamped to 0 to 1023.
+The code is 32 + 64 k + F, less the share of the reset search's shift F_R that is lost when the TG closes again for the signal sample (RESET_LOSS, 5/32 of F_R), plus half a step for each closing decision. The sum spans -81 to 1105. It is held in 11 bits modulo 2048 and clamped to 0 to 1023.
 
 In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC fires k_load times with vs and pix floating as in a search, and both close again. After the reset search, PUC is precharged again, the fine part is fired (PDF by test_code[5:0], or for a fine part above 32 one more coarse step and PUF by 64 minus the fine part), and the normal pre-shift and searches follow.
 
@@ -146,6 +149,6 @@ The measurement script of the conversion and test-mode benches (`benches/code_er
 
 ## CPU time
 
-The whole-converter decks run far over the 6-minute budget. The conversion deck at tt took 23 minutes of CPU with the first DAC cells and had not finished after 43 minutes with the present ones, of which about 15 minutes go to ngspice expanding the kit's transistor subcircuits (each carries its binned model cards, and the cost grows with the square of the instance count: 1200 transistors take 47 s, the deck's 6000 about 15 minutes). The test-mode deck with the sequencer's gate netlist in d_cosim takes 14 to 21 minutes, because the analog blocks carry most of that cost, and 26 minutes with the sequencer as transistors. The sequencer is 349 kit cells, against the 150 that the plan assumed.
+The whole-converter decks run far over the 6-minute budget. The sequencer is 2446 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it takes about 8 minutes of CPU for one conversion (`seq_smoke`, tt). Reading and expanding the conversion deck takes about 25 s. The rest is transient analysis: with gear integration and a 1 fC charge tolerance the conversion deck takes about two hours of CPU when seven runs share the machine (CI 09c2f25: ss_cold at 10 and 320 mV and ff_hot at 10 mV ended just under 120 minutes, and the runs at tt were cut at 120 minutes). The same deck with the earlier sequencer and the default charge tolerance took 53 minutes alone. The test-mode deck, with the sequencer's gate netlist in d_cosim, took about 33 minutes alone with gear integration.
 
-So that `make test` fits the CI time, the conversion and test-mode benches are cut at 12 minutes (`minutes` in `signoff/top.toml`), and their rows stand in `signoff/pending` as not measured. With those cuts a whole sign-off run should take about 50 minutes on 8 cores, an estimate from the run times above that no finished run has confirmed yet.
+Each conversion run holds about 3.1 GB, so `make test` runs seven at a time. The conversion bench has a 240-minute limit and the test-mode bench 120 minutes (`minutes` in `signoff/top.toml`), and both come first in `signoff/cisar.toml` so that the longest runs start first. A whole sign-off run therefore takes about four hours on 8 cores. Cutting this is open work: the replica DAC, the in-cell strobe logic and the sequencer's flip-flops are the largest parts.
