@@ -90,9 +90,9 @@ module cisar_seq #(
         endcase
     end
 
-    // Delay the next state by one kit delay cell per bit. The clock comes with
-    // a slow edge, and without the delay the short path from last let the new
-    // count pass through a flip-flop in the same edge (seq_smoke, tt).
+    // Delay the next state by one kit delay cell per bit. Without the delay
+    // the short path from last let the new count pass through a flip-flop in
+    // the same clock edge in the transistor runs (seq_smoke and conversion, tt).
     logic [7:0] state_next, state_held;
 
     assign state_next = last ? {phase_next, length} : {phase, left - 4'd1};
