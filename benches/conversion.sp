@@ -21,6 +21,10 @@ cisar conversion through the full CDS sequence
 * 8 MHz clock, start sampled at t_start
 .param t_clk=125n
 .param t_start=2u
+* the control block reads the conversion window from these
+.csparam t_begin={t_start}
+.csparam t_end={t_start + 10u}
+.csparam t_stop={t_start + 10.2u}
 .func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
 
 .include cisar_bench.inc
@@ -37,16 +41,19 @@ xdut vdd 0 col iref clk rst_n start test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 
 
 .control
 set num_threads=1
-option klu method=gear chgtol=1e-15
+* Trapezoidal integration at the default tolerances. Gear with a 1 fC charge
+* tolerance ran about an hour per run with seven at once, too long for the
+* nine runs of each bench in CI (doc/design_notes.md, solver settings).
+option klu
 save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tx col pixsrc i(vvdd) vsr pixr
-tran 5n 13u
+tran 5n $&t_stop
 
 * conversion time and supply current
-meas tran v_sup avg v(vdd) from=2u to=12u
+meas tran v_sup avg v(vdd) from=$&t_begin to=$&t_end
 let v_half = v_sup / 2
 meas tran t_done when v(done)=$&v_half rise=1
-let t_conv_us = (t_done - 2u) * 1e6
-meas tran i_vdd avg i(vvdd) from=2u to=12u
+let t_conv_us = (t_done - t_begin) * 1e6
+meas tran i_vdd avg i(vvdd) from=$&t_begin to=$&t_end
 let i_avg_ua = -i_vdd * 1e6
 
 * output code
@@ -63,8 +70,9 @@ meas tran raw_q8 find v(q8) at=$&t_read
 meas tran raw_q9 find v(q9) at=$&t_read
 
 * applied signal
-meas tran raw_pix_reset find v(pixsrc) at=3u
-meas tran raw_pix_signal find v(pixsrc) at=12u
+let t_reset_read = t_begin + 1u
+meas tran raw_pix_reset find v(pixsrc) at=$&t_reset_read
+meas tran raw_pix_signal find v(pixsrc) at=$&t_end
 
 * replica: gain from pix to vs, then 16 coarse steps
 meas tran raw_vs_a find v(vsr) at=1.95u

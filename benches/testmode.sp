@@ -26,6 +26,10 @@ cisar test-mode readback of a programmed code
 * 8 MHz clock, start sampled at t_start
 .param t_clk=125n
 .param t_start=2u
+* the control block reads the conversion window from these
+.csparam t_begin={t_start}
+.csparam t_end={t_start + 10u}
+.csparam t_stop={t_start + 10.2u}
 .func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
 
 * converter with the sequencer in d_cosim
@@ -162,15 +166,18 @@ rtcode tcode 0 1meg
 
 .control
 set num_threads=1
-option klu method=gear chgtol=1e-15
+* Trapezoidal integration at the default tolerances. Gear with a 1 fC charge
+* tolerance ran about an hour per run with seven at once, too long for the
+* nine runs of each bench in CI (doc/design_notes.md, solver settings).
+option klu
 save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tcode
-tran 5n 12.2u
+tran 5n $&t_stop
 
 * conversion time
-meas tran v_sup avg v(vdd) from=2u to=12u
+meas tran v_sup avg v(vdd) from=$&t_begin to=$&t_end
 let v_half = v_sup / 2
 meas tran t_done when v(done)=$&v_half rise=1
-let t_conv_us = (t_done - 2u) * 1e6
+let t_conv_us = (t_done - t_begin) * 1e6
 
 * output code
 let t_read = t_done + 20n
@@ -184,7 +191,8 @@ meas tran raw_q6 find v(q6) at=$&t_read
 meas tran raw_q7 find v(q7) at=$&t_read
 meas tran raw_q8 find v(q8) at=$&t_read
 meas tran raw_q9 find v(q9) at=$&t_read
-meas tran raw_test_code find v(tcode) at=3u
+let t_code_read = t_begin + 1u
+meas tran raw_test_code find v(tcode) at=$&t_code_read
 
 print t_conv_us v_sup
 print raw_q0 raw_q1 raw_q2 raw_q3 raw_q4 raw_q5 raw_q6 raw_q7 raw_q8 raw_q9

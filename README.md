@@ -149,6 +149,8 @@ The measurement script of the conversion and test-mode benches (`benches/code_er
 
 ## CPU time
 
-The whole-converter decks run far over the 6-minute budget. The sequencer is 2446 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it takes about 8 minutes of CPU for one conversion (`seq_smoke`, tt). Reading and expanding the conversion deck takes about 25 s. The rest is transient analysis: with gear integration and a 1 fC charge tolerance the conversion deck takes about two hours of CPU when seven runs share the machine (CI 09c2f25: ss_cold at 10 and 320 mV and ff_hot at 10 mV ended just under 120 minutes, and the runs at tt were cut at 120 minutes). The same deck with the earlier sequencer and the default charge tolerance took 53 minutes alone. The test-mode deck, with the sequencer's gate netlist in d_cosim, took about 33 minutes alone with gear integration.
+The whole-converter decks run far over the 6-minute budget. The sequencer is 2446 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it takes about 8 minutes of CPU for one conversion (`seq_smoke`, tt). Reading and expanding the conversion deck takes about 25 s; the rest is transient analysis.
 
-Each conversion run holds about 3.1 GB, so `make test` runs seven at a time. The conversion bench has a 240-minute limit and the test-mode bench 120 minutes (`minutes` in `signoff/top.toml`), and both come first in `signoff/cisar.toml` so that the longest runs start first. A whole sign-off run therefore takes about four hours on 8 cores. Cutting this is open work: the replica DAC, the in-cell strobe logic and the sequencer's flip-flops are the largest parts.
+CI gives the whole sign-off 120 minutes. With gear integration and a 1 fC charge tolerance one conversion run took about an hour with seven runs at once, so both whole-converter decks now use trapezoidal integration at ngspice's default tolerances: the tt conversion deck at 320 mV took 23.6 minutes of CPU for 13 us of transient with five runs sharing the machine (schematic, a run in the work tree before CI; the deck now stops at 12.2 us). That setting moves the replica's full scale by about 4% against gear integration, so the conversion codes are good to about 15 LSB, and main_typical stays open (`doc/design_notes.md`, whole-converter solver settings). The block benches take about 85 minutes of CPU in all, the largest being the 30 offset samples (about a minute each) and fsdrift (about 8 minutes a corner).
+
+Each conversion run holds about 3.1 GB and each test-mode run about 1 GB, so `make test` runs seven at a time. Both whole-converter benches have a 90-minute limit (`minutes` in `signoff/top.toml`) and come first in `signoff/cisar.toml`, so that the longest runs start first.

@@ -85,3 +85,21 @@ In the whole-converter deck at tt, the sequencer as transistors lost cycles: its
 ## Test-mode readback at ss_cold
 
 With the sequencer in d_cosim, test code 530 read 1023 at ss_cold, so the coarse search never saw vs above the trip point. The cause is not found yet.
+
+## Whole-converter solver settings
+
+CI's run of the whole sign-off has 120 minutes, and with gear integration and a 1 fC charge tolerance one conversion run took about an hour with seven runs at once (the first 4 us of the tt deck took 26 minutes: 10,535 accepted and 4,289 rejected time points, 62,749 iterations). Nine conversion and nine test-mode runs could not finish in time. Measured on the first 4 us of the tt deck at 320 mV, with five or six runs sharing the machine:
+
+| setting | accepted / rejected points | iterations | minutes |
+|---|---|---|---|
+| gear, chgtol 1 fC | 10,535 / 4,289 | 62,749 | 26.1 |
+| gear, chgtol 1 fC, bypass | 10,523 / 4,302 | 62,397 | 16.2 |
+| gear, chgtol 1 fC, no replica DAC | 10,322 / 4,220 | 61,498 | 19.6 |
+| gear, default chgtol | 3,729 / 1,272 | 24,463 | 10.1 |
+| trapezoidal, default chgtol | 2,574 / 303 | 16,613 | 6.9 |
+
+A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished the whole deck after 39 minutes. The whole tt deck at 320 mV with trapezoidal integration and the default tolerances took 23.6 minutes and finished in 78 cycles (t_conv 9.75 us, 15.9 uA), so the hold delay in the sequencer's state register keeps the counter right without the tight charge tolerance. Its code, though, was 519 against an ideal 533 from a replica full scale of 615 mV, where the trim search at 27 C sets 640 mV. With gear integration at the default charge tolerance, an earlier tt run of the same replica gave 637 mV. The replica DAC's charge per firing thus moves by about 4% with the integration method at the deck's 5 ns step, so a code from these runs is good to about 15 LSB, not to the 3 LSB of the row. Both whole-converter decks now use trapezoidal integration at the default tolerances so that CI finishes, and main_typical stays open until a deck is both accurate and fast enough: a smaller replica in its own short run, or the full-scale measurement moved to a command bench, are the next steps.
+
+## Start too soon after reset
+
+To shorten the whole-converter runs, the start pulse was moved from 2 us to 1 us, 0.5 us after reset is released. With trapezoidal integration the tt conversion at 320 mV then read 389 against 519 with the start at 2 us, and at ff_hot 10 mV done never rose. The cause was not found in the time left; the start stays at 2 us, as in the earlier runs that finished in 78 cycles (79 in test mode). The conversion window in both decks now follows t_start through .csparam, and each run stops 10.2 us after the start.
