@@ -72,8 +72,11 @@ on the pending list (``signoff/pending``).
      - medium
      - Conversion keeps the sequencer as transistors. Test mode runs the
        gate netlist in d_cosim, because the transistor deck runs far over
-       6 minutes (about two hours of CPU per conversion run with seven at
-       once). The budget is not met yet.
+       6 minutes. Both whole-converter decks use trapezoidal integration at
+       the default tolerances, 23 to 29 minutes per conversion run and 15 to
+       19 per test-mode run with seven at once (CI b5f25fc), so that CI
+       finishes within its 120 minutes; the accurate setting takes more than
+       an hour per run. The budget is not met yet.
      - CPU times recorded in the README.
    * - R8
      - PDF could move 175 LSB in test mode, 45 mV from its floor at 1.62 V.

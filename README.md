@@ -24,27 +24,28 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The column "run" names what made it: *CI 09c2f25* is `signoff run` on a clean clone of that commit (the whole-converter runs at that commit were cut at 120 minutes each, and the run had not ended when these figures were read), *CI 71709d3* and *CI ebafb2b* are the clean-clone runs of those earlier commits, whose block benches are unchanged since, and *sim* is `signoff sim` of the same bench on the work tree during design.
+Every figure below is from the schematic (no block is drawn yet) and from one run: *CI b5f25fc*, `signoff run -j 7` through `.ci/run` on a clean clone of that commit, which took 74 minutes on 8 cores. The commit after it changes only `signoff/pending` and the documents. The whole-converter decks use trapezoidal integration at ngspice's default tolerances, which moves the codes by up to about 15 LSB (see CPU time below).
 
-| row | limit | tt | ss_cold | ff_hot | run | state |
-|---|---|---|---|---|---|---|
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | not measured | 1.56 / 1.07 / not measured | 11.6 / running / running | CI 09c2f25 | open at ff_hot |
-| main_typical (err_lsb, 320 mV) | 3 LSB | not measured | | | CI 09c2f25 | the run at tt needed over 120 minutes with seven runs at once |
-| conversion_rate (t_conv_us) | 10 us | not measured | 9.75 | 9.75 | CI 09c2f25 | met where measured |
-| supply_current (i_avg_ua) | 20 uA | not measured | 13.1 to 13.5 | 19.8 | CI 09c2f25 | the row is at tt |
-| test_readback (err_lsb, code 45 / 530 / 1000) | 2 LSB | 29 / 164 / 274 | | | sim, sequencer in d_cosim, before the sequencer was re-encoded | open: second-review case S3 |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | CI 71709d3 (ff_hot: CI ebafb2b) | met |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.365 | | | sim | met |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | CI 71709d3 | met |
-| fs_drift (drift_pct, schematic) | 1.5 % | 16.6 | | | sim | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
-| sequencer_current (i_seq_ua) | 5 uA | 3.78 | | | sim, re-encoded sequencer | met |
-| tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | CI 71709d3 | met |
-| tgate_injection (LSB) | 0.5 | 0.002 | 0.007 | 0.023 | CI 71709d3 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | CI ebafb2b | open |
-| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 43.9 | CI ebafb2b | open |
-| trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | sim | met at tt, PDF at its end at ff |
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 5.7 / 14.0 / 30.4 | 0.2 / 6.8 / 78.3 | 13.2 / no code / 766 | open |
+| main_typical (err_lsb, 320 mV) | 3 LSB | 14.0 (code 519, ideal 533.0) | | | open |
+| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 / done never rose / 9.75 | open at ff_hot 320 mV |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.5 / 15.9 / 16.4 | 13.4 / 13.7 / 14.2 | 20.7 / no value / 20.5 | met (the row is at tt) |
+| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 16 / 368 / 732 | 19 / 401 / 764 | 8 / 336 / 688 | open: second-review case S3 |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.365 | | | met |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
+| fs_drift (drift_pct, schematic) | 1.5 % | 16.6 | 11.8 | 21.9 | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
+| sequencer_current (i_seq_ua) | 5 uA | 3.78 | | | met |
+| tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | met |
+| tgate_injection (LSB) | 0.5 | 0.002 | 0.007 | 0.023 | met |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | open |
+| cell_first_pu (%) | 0.2 | 0.17 | 0.37 | 0.05 | open at ss_cold |
+| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 43.9 | open |
+| trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | met at tt, PDF at its end at ff |
 
-In the conversion runs the gain from pix to vs is 0.540 at ss_cold and 0.544 at ff_hot, and the measured full scale is 623 mV at ss_cold and 755 mV at ff_hot (CI 09c2f25). At tt the earlier sequencer gave code 512 against an ideal 514.2 at 320 mV with a 637 mV full scale and 15.6 uA, but that run lost three cycles to the counter fault described in `doc/design_notes.md`, so it does not count for the row. vpc and vcm are 0.328 V and 0.888 V at tt (CI 71709d3). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+In the conversion runs the gain from pix to vs is 0.545 at tt, 0.540 at ss_cold and 0.544 at ff_hot, and the replica's full scale is 615 mV at tt, 630 mV at ss_cold and 776 mV at ff_hot; the trim search at 27 C sets 640 mV at tt. The tt codes (11, 519 and 1019) lie on a line of about 630 mV full scale, so the replica and the converter disagree by a few percent under this integration method. At ff_hot the runs with the sequencer as transistors go wrong (no done at 320 mV, code 66 at 630 mV), while the test-mode runs of the same analog part with the sequencer in d_cosim finish in 79 cycles there. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -151,6 +152,6 @@ The measurement script of the conversion and test-mode benches (`benches/code_er
 
 The whole-converter decks run far over the 6-minute budget. The sequencer is 2446 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it takes about 8 minutes of CPU for one conversion (`seq_smoke`, tt). Reading and expanding the conversion deck takes about 25 s; the rest is transient analysis.
 
-CI gives the whole sign-off 120 minutes. With gear integration and a 1 fC charge tolerance one conversion run took about an hour with seven runs at once, so both whole-converter decks now use trapezoidal integration at ngspice's default tolerances: the tt conversion deck at 320 mV took 23.6 minutes of CPU for 13 us of transient with five runs sharing the machine (schematic, a run in the work tree before CI; the deck now stops at 12.2 us). That setting moves the replica's full scale by about 4% against gear integration, so the conversion codes are good to about 15 LSB, and main_typical stays open (`doc/design_notes.md`, whole-converter solver settings). The block benches take about 85 minutes of CPU in all, the largest being the 30 offset samples (about a minute each) and fsdrift (about 8 minutes a corner).
+CI gives the whole sign-off 120 minutes. With gear integration and a 1 fC charge tolerance one conversion run takes more than an hour with seven runs at once (a tt run had not finished after 65 minutes), so both whole-converter decks now use trapezoidal integration at ngspice's default tolerances. In CI b5f25fc, with seven runs at once, each conversion run took 23 to 29 minutes (tt fastest, ss_cold slowest) and each test-mode run 15 to 19 minutes; the block benches together took about 85 minutes of CPU, the largest being the 30 offset samples (about a minute each) and fsdrift (about 8 minutes a corner); the whole `.ci/run` took 74 minutes on 8 cores. That integration method moves the replica's full scale by about 4% against gear integration, so the conversion codes are good to about 15 LSB, and main_typical stays open (`doc/design_notes.md`, whole-converter solver settings). On a machine with 2 cores the same run would take about three times as long, past CI's limit (an estimate from the job counts, not a run).
 
 Each conversion run holds about 3.1 GB and each test-mode run about 1 GB, so `make test` runs seven at a time. Both whole-converter benches have a 90-minute limit (`minutes` in `signoff/top.toml`) and come first in `signoff/cisar.toml`, so that the longest runs start first.
