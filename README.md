@@ -150,7 +150,7 @@ The measurement script of the conversion and test-mode benches (`benches/code_er
 
 ## CPU time
 
-The whole-converter decks run far over the 6-minute budget. The sequencer is 2446 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it takes about 8 minutes of CPU for one conversion (`seq_smoke`, tt). Reading and expanding the conversion deck takes about 25 s; the rest is transient analysis.
+The whole-converter decks run far over the 6-minute budget. The sequencer is 2446 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it took about 8 minutes of CPU for one conversion (`seq_smoke` at tt, sim during design). Reading and expanding the conversion deck takes about 25 s; the rest is transient analysis.
 
 CI gives the whole sign-off 120 minutes. With gear integration and a 1 fC charge tolerance one conversion run takes more than an hour with seven runs at once (a tt run had not finished after 65 minutes), so both whole-converter decks now use trapezoidal integration at ngspice's default tolerances. In CI b5f25fc, with seven runs at once, each conversion run took 23 to 29 minutes (tt fastest, ss_cold slowest) and each test-mode run 15 to 19 minutes; the block benches together took about 85 minutes of CPU, the largest being the 30 offset samples (about a minute each) and fsdrift (about 8 minutes a corner); the whole `.ci/run` took 74 minutes on 8 cores. That integration method moves the replica's full scale by about 4% against gear integration, so the conversion codes are good to about 15 LSB, and main_typical stays open (`doc/design_notes.md`, whole-converter solver settings). On a machine with 2 cores the same run would take about three times as long, past CI's limit (an estimate from the job counts, not a run).
 
