@@ -98,7 +98,7 @@ CI's run of the whole sign-off has 120 minutes, and with gear integration and a 
 | gear, default chgtol | 3,729 / 1,272 | 24,463 | 10.1 |
 | trapezoidal, default chgtol | 2,574 / 303 | 16,613 | 6.9 |
 
-A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished the whole deck after 39 minutes. The whole tt deck at 320 mV with trapezoidal integration and the default tolerances took 23.6 minutes and finished in 78 cycles (t_conv 9.75 us, 15.9 uA), so the hold delay in the sequencer's state register keeps the counter right without the tight charge tolerance. Its code, though, was 519 against an ideal 533 from a replica full scale of 615 mV, where the trim search at 27 C sets 640 mV. With gear integration at the default charge tolerance, an earlier tt run of the same replica gave 637 mV. The replica DAC's charge per firing thus moves by about 4% with the integration method at the deck's 5 ns step, so a code from these runs is good to about 15 LSB, not to the 3 LSB of the row. In CI b5f25fc with that setting, the ff_hot conversions went wrong: at 320 mV done never rose, and at 630 mV the code was 66 against an ideal 832, while the test-mode runs at ff_hot, with the same analog part and the sequencer in d_cosim, finished in 79 cycles. The sequencer as transistors is therefore suspected at ff_hot under this integration method. A rerun of the ff_hot 320 mV deck that saved the strobes showed the whole sequence on time, six coarse firings and the closing decision at cycle 77, but done stayed at 9 mV. In most cycles prst rose 2.4 ns after the clock's midpoint; in some it rose about 0.1 ns before it, the symptom once seen at tt before the hold fix. The cause is not found yet, and conversion_rate is open at ff_hot. Both whole-converter decks now use trapezoidal integration at the default tolerances so that CI finishes, and main_typical stays open until a deck is both accurate and fast enough: a smaller replica in its own short run, or the full-scale measurement moved to a command bench, are the next steps.
+A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished the whole deck after 39 minutes. The whole tt deck at 320 mV with trapezoidal integration and the default tolerances took 23.6 minutes and finished in 78 cycles (t_conv 9.75 us, 15.9 uA), so the hold delay in the sequencer's state register keeps the counter right without the tight charge tolerance. Its code, though, was 519 against an ideal 533 from a replica full scale of 615 mV, where the trim search at 27 C sets 640 mV. With gear integration at the default charge tolerance, an earlier tt run of the same replica gave 637 mV. The replica DAC's charge per firing thus moves by about 4% with the integration method at the deck's 5 ns step, so a code from these runs is good to about 15 LSB, not to the 3 LSB of the row. In CI b5f25fc with that setting, the ff_hot conversions went wrong: at 320 mV done never rose, and at 630 mV the code was 66 against an ideal 832, while the test-mode runs at ff_hot, with the same analog part and the sequencer in d_cosim, finished in 79 cycles. The sequencer as transistors is therefore suspected at ff_hot under this integration method. A rerun of the ff_hot 320 mV deck that saved the strobes showed the whole sequence on time, six coarse firings and the closing decision at cycle 77, but done stayed at 9 mV. In most cycles prst rose 2.4 ns after the clock's midpoint; in some it rose about 0.1 ns before it, the symptom once seen at tt before the hold fix. The same deck with gear integration at the default charge tolerance also ended without done, with 7 of its 53 prst pulses rising just before the clock's midpoint, so the fault is not one of trapezoidal integration alone. The cause is not found yet, and conversion_rate is open at ff_hot. Both whole-converter decks now use trapezoidal integration at the default tolerances so that CI finishes, and main_typical stays open until a deck is both accurate and fast enough: a smaller replica in its own short run, or the full-scale measurement moved to a command bench, are the next steps.
 
 ## Start too soon after reset
 
