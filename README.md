@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run: *CI b5f25fc*, `signoff run -j 7` through `.ci/run` on a clean clone of that commit, which took 74 minutes on 8 cores. The commit after it changes only `signoff/pending` and the documents. The whole-converter decks use trapezoidal integration at ngspice's default tolerances, which moves the codes by up to about 15 LSB (see CPU time below).
+Every figure below is from the schematic (no block is drawn yet) and from one run: *CI b5f25fc*, `signoff run -j 7` through `.ci/run` on a clean clone of that commit, which took 74 minutes on 8 cores. The commits after it change only `signoff/pending` and the documents. The whole-converter decks use trapezoidal integration at ngspice's default tolerances, which moves the codes by up to about 15 LSB (see CPU time below).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
