@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Code error of a cisar conversion or test-mode run."""
 
-import argparse
-import os
 import re
-import sys
-from pathlib import Path
 
 CODE_BITS = 10
 FULL_SCALE_CODES = 1024
@@ -49,18 +45,14 @@ def output_code(values):
     return code
 
 
-def conversion(values):
-    """Error against the ideal code scaled by the DAC full scale of the same run."""
+def conversion(values, scale):
+    """Error against the ideal code scaled by the DAC full scale of a DAC-only run."""
     code = output_code(values)
     signal = need(values, "raw_pix_reset") - need(values, "raw_pix_signal")
-    pix_step = need(values, "raw_pix_b") - need(values, "raw_pix_a")
-    if abs(pix_step) < 1e-3:
-        raise BadRun("the replica's pix did not move, so the gain is unknown")
-    gain = (need(values, "raw_vs_b") - need(values, "raw_vs_a")) / pix_step
-    coarse_span = need(values, "raw_vs_d") - need(values, "raw_vs_c")
-    if gain <= 0 or coarse_span <= 0:
-        raise BadRun(f"gain {gain:.4g} and 16 coarse steps {coarse_span:.4g} V must both be positive")
-    full_scale = coarse_span / gain
+    gain = need(scale, "gain_a")
+    full_scale = need(scale, "fs_mv") / 1e3
+    if gain <= 0 or full_scale <= 0:
+        raise BadRun(f"gain {gain:.4g} and full scale {full_scale:.4g} V must both be positive")
     ideal = signal / full_scale * FULL_SCALE_CODES
     return {
         "code": code,
@@ -79,27 +71,3 @@ def testmode(values):
     if programmed != round(programmed) or not 0 <= programmed < FULL_SCALE_CODES:
         raise BadRun(f"programmed code {programmed} is not a code")
     return {"code": code, "err_lsb": abs(code - programmed)}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["conversion", "testmode"])
-    parser.add_argument("log", nargs="?", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
-    args = parser.parse_args(argv)
-
-    path = Path(args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
-    print(f"reading {path}", file=sys.stderr)
-    try:
-        values = read_values(path.read_text())
-        figures = (conversion if args.mode == "conversion" else testmode)(values)
-    except (OSError, BadRun) as error:
-        print(f"code_error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

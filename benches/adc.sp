@@ -1,11 +1,11 @@
 cisar conversion through the full CDS sequence
 
 * include
-.include ../spice/cisar_adc.spice
 .include ../spice/cisar_core.spice
 .include ../spice/cisar_dac.spice
 .include ../spice/cisar_comparator.spice
 .include ../trim/codes.spice
+.include adc_cosim.inc
 
 * parameters
 .param vdd=1.8
@@ -13,7 +13,8 @@ cisar conversion through the full CDS sequence
 .param signal_mv=320
 .param signal_v={signal_mv / 1000}
 .param test_on=0
-.param test_value=0
+.param test_code=0
+.param test_value={test_code}
 * pixel reset level and column line
 .param v_reset=1.1
 .param r_pix=20k
@@ -30,31 +31,29 @@ cisar conversion through the full CDS sequence
 .include cisar_bench.inc
 
 * device under test
-xdut vdd 0 col iref clk rst_n start test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9
+xdut vdd 0 vddb col iref clk rst_n start test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9
 + cpuc0 cpuc1 cpuc2 cpuc3 cpuc4 cpuc5 cpuc6
 + cpuf0 cpuf1 cpuf2 cpuf3 cpuf4 cpuf5 cpuf6
 + cpdf0 cpdf1 cpdf2 cpdf3 cpdf4 cpdf5 cpdf6
-+ tx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done cisar_adc
++ tx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done cisar_adc_cosim
 
-* full-scale replica
-.include fullscale.inc
+* programmed code, for the readout
+vtcode tcode 0 {test_code}
+rtcode tcode 0 1meg
 
 .control
 set num_threads=1
-* Trapezoidal integration at the default tolerances. Gear with a 1 fC charge
-* tolerance ran about an hour per run with seven at once, too long for the
-* nine runs of each bench in CI (doc/design_notes.md, solver settings).
 option klu
-save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tx col pixsrc i(vvdd) vsr pixr
+save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tcode pixsrc i(vvdd) xdut.cmp
 tran 5n $&t_stop
 
-* conversion time and supply current
+* conversion time and analog supply current
 meas tran v_sup avg v(vdd) from=$&t_begin to=$&t_end
 let v_half = v_sup / 2
 meas tran t_done when v(done)=$&v_half rise=1
 let t_conv_us = (t_done - t_begin) * 1e6
 meas tran i_vdd avg i(vvdd) from=$&t_begin to=$&t_end
-let i_avg_ua = -i_vdd * 1e6
+let i_core_ua = -i_vdd * 1e6
 
 * output code
 let t_read = t_done + 20n
@@ -69,22 +68,16 @@ meas tran raw_q7 find v(q7) at=$&t_read
 meas tran raw_q8 find v(q8) at=$&t_read
 meas tran raw_q9 find v(q9) at=$&t_read
 
-* applied signal
+* applied signal and programmed code
 let t_reset_read = t_begin + 1u
 meas tran raw_pix_reset find v(pixsrc) at=$&t_reset_read
 meas tran raw_pix_signal find v(pixsrc) at=$&t_end
+meas tran raw_test_code find v(tcode) at=$&t_reset_read
 
-* replica: gain from pix to vs, then 16 coarse steps
-meas tran raw_vs_a find v(vsr) at=1.95u
-meas tran raw_vs_b find v(vsr) at=3.45u
-meas tran raw_pix_a find v(pixr) at=1.95u
-meas tran raw_pix_b find v(pixr) at=3.45u
-meas tran raw_vs_c find v(vsr) at=3.65u
-meas tran raw_vs_d find v(vsr) at=5.85u
-
-print t_conv_us i_avg_ua v_sup
+print t_conv_us i_core_ua v_sup
 print raw_q0 raw_q1 raw_q2 raw_q3 raw_q4 raw_q5 raw_q6 raw_q7 raw_q8 raw_q9
-print raw_pix_reset raw_pix_signal raw_vs_a raw_vs_b raw_pix_a raw_pix_b raw_vs_c raw_vs_d
+print raw_pix_reset raw_pix_signal raw_test_code
+rusage totiter accept rejected time
 .endc
 
 .end

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""cisar whole-converter benches."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import code_error
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# tight reference setting of the solver study (doc/design_notes.md)
+REFERENCE = {"options": ".options method=gear chgtol=1e-17 reltol=1e-3", "step": "0.1n"}
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
+INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.I)
+
+
+def inline(path, skip):
+    """The deck's lines with the bench includes inlined and the others made absolute."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            target = (path.parent / match[1]).resolve()
+            if target.parent == BENCHES:
+                lines += inline(target, skip)
+            else:
+                lines.append(f".include {target}")
+            continue
+        match = PARAM.match(line)
+        if match and match[1].lower() in skip:
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def build(deck, header, netlist, params, reference=False):
+    """One deck: title, the corner's header, the cells, the body, then the run's parameters."""
+    header_text = Path(header).read_text()
+    given = {m[1].lower() for m in map(PARAM.match, header_text.splitlines()) if m}
+    body = inline(BENCHES / deck, given | {p.lower() for p in params})
+    title, body = body[0], body[1:]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    if reference:
+        lines.append(REFERENCE["options"])
+        body = [line.replace("tran 5n", "tran " + REFERENCE["step"]) for line in body]
+    return "\n".join(lines + body) + "\n"
+
+
+def simulate(name, text, workdir):
+    """Run one deck in the run folder; its log, or an exit on any ngspice error."""
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(text)
+    (Path(workdir) / ".spiceinit").write_text(SPICEINIT)
+    print(f"adc_bench: running {path.name}", file=sys.stderr, flush=True)
+    run = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=workdir)
+    log = run.stdout + run.stderr
+    Path(f"{path}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise code_error.BadRun(f"ngspice failed on {path.name}, see {path.name}.log")
+    for line in log.splitlines():
+        if line.startswith("Total analysis time") or line.startswith("Accepted timepoints"):
+            print(f"adc_bench: {path.name}: {line.strip()}", file=sys.stderr)
+    return code_error.read_values(log)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise code_error.BadRun("not set: " + ", ".join(missing))
+    return [os.environ[n] for n in names]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["conversion", "testmode", "solver"])
+    parser.add_argument("--reference", action="store_true",
+                        help="run the conversion at the tight reference setting of the solver study")
+    args = parser.parse_args(argv)
+
+    try:
+        header, netlist, workdir = environment()
+
+        # conversion: DAC full scale from a DAC-only run, then the code
+        if args.mode == "conversion":
+            scale = simulate("fullscale", build("fullscale.sp", header, netlist, {}, args.reference), workdir)
+            run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}, args.reference), workdir)
+            figures = code_error.conversion(run, scale)
+
+        # solver: charge per firing at the sign-off setting against the reference setting
+        if args.mode == "solver":
+            figures = {}
+            plain = simulate("solver", build("solver.sp", header, netlist, {}), workdir)
+            tight = simulate("solver_reference", build("solver.sp", header, netlist, {}, True), workdir)
+            for name in ("puf", "pdf"):
+                step, reference = (code_error.need(run, f"step_{name}_mv") for run in (plain, tight))
+                if reference <= 0:
+                    raise code_error.BadRun(f"the reference {name} step is {reference} mV")
+                figures[f"step_{name}_mv"] = step
+                figures[f"step_{name}_ref_mv"] = reference
+                figures[f"{name}_dev_pct"] = 100 * abs(step / reference - 1)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
+
+        # test mode: the programmed code read back
+        elif args.mode == "testmode":
+            params = {"test_on": 1, "signal_mv": 0}
+            run = simulate("adc", build("adc.sp", header, netlist, params, args.reference), workdir)
+            figures = code_error.testmode(run)
+        figures["t_conv_us"] = code_error.need(run, "t_conv_us")
+        figures["i_core_ua"] = code_error.need(run, "i_core_ua")
+    except (OSError, code_error.BadRun) as error:
+        print(f"adc_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
