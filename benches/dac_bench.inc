@@ -1,7 +1,4 @@
-* DAC bench: bias, sampling gate and DAC as the converter drives them
-* A 640 mV pixel step with the gate on gives the gain from pix to vs. The gate
-* then opens and PUF, PDF and PUC fire with pix and the DAC nodes floating, as
-* in a search: two full firings of PUF and of PDF, then 16 of PUC.
+* DAC bench with the comparator as the load
 
 .func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
 
@@ -27,34 +24,48 @@ xipre pre_n 0 0 vddb vddb pre sky130_fd_sc_hd__inv_2
 xipreb pre 0 0 vddb vddb pre_b sky130_fd_sc_hd__inv_2
 vsel sel_n 0 0
 xisel sel_n 0 0 vddb vddb hi sky130_fd_sc_hd__inv_2
+vidle idle_n 0 {vdd}
+xiidle idle_n 0 0 vddb vddb lo sky130_fd_sc_hd__inv_1
+
+* pout reset from the release on
+* prst is held high from the release on, so pout stays at its reset level
+* through every firing and every measurement below. Between pulses, as in the
+* converter, pout would swing with the residue and kick vs through the input
+* pair's gate-drain capacitance.
+vprst prst_n 0 pwl(0 {vdd} 0.7u {vdd} 0.701u 0)
+xiprst prst_n 0 0 vddb vddb prst sky130_fd_sc_hd__inv_1
+
+* firings with pix and the DAC nodes floating
+* Each strobe is high from 4 ns to 66 ns into its 125 ns cycle, as the delayed
+* clock is in the converter: two PUF, two PDF, then 16 PUC firings.
 vinj_puf inj_puf_n 0 pwl(
 + 0 {vdd}
-+ 1507n {vdd} 1508n {vdd * (1 - fire)} 1569n {vdd * (1 - fire)} 1570n {vdd}
-+ 1632n {vdd} 1633n {vdd * (1 - fire)} 1694n {vdd * (1 - fire)} 1695n {vdd})
++ 1503n {vdd} 1504n {vdd * (1 - fire)} 1566n {vdd * (1 - fire)} 1567n {vdd}
++ 1628n {vdd} 1629n {vdd * (1 - fire)} 1691n {vdd * (1 - fire)} 1692n {vdd})
 xiinjpuf inj_puf_n 0 0 vddb vddb inj_puf sky130_fd_sc_hd__inv_2
 vinj_pdf inj_pdf_n 0 pwl(
 + 0 {vdd}
-+ 1757n {vdd} 1758n {vdd * (1 - fire)} 1819n {vdd * (1 - fire)} 1820n {vdd}
-+ 1882n {vdd} 1883n {vdd * (1 - fire)} 1944n {vdd * (1 - fire)} 1945n {vdd})
++ 1753n {vdd} 1754n {vdd * (1 - fire)} 1816n {vdd * (1 - fire)} 1817n {vdd}
++ 1878n {vdd} 1879n {vdd * (1 - fire)} 1941n {vdd * (1 - fire)} 1942n {vdd})
 xiinjpdf inj_pdf_n 0 0 vddb vddb inj_pdf sky130_fd_sc_hd__inv_2
 vinj_puc inj_puc_n 0 pwl(
 + 0 {vdd}
-+ 2007n {vdd} 2008n {vdd * (1 - fire)} 2069n {vdd * (1 - fire)} 2070n {vdd}
-+ 2132n {vdd} 2133n {vdd * (1 - fire)} 2194n {vdd * (1 - fire)} 2195n {vdd}
-+ 2257n {vdd} 2258n {vdd * (1 - fire)} 2319n {vdd * (1 - fire)} 2320n {vdd}
-+ 2382n {vdd} 2383n {vdd * (1 - fire)} 2444n {vdd * (1 - fire)} 2445n {vdd}
-+ 2507n {vdd} 2508n {vdd * (1 - fire)} 2569n {vdd * (1 - fire)} 2570n {vdd}
-+ 2632n {vdd} 2633n {vdd * (1 - fire)} 2694n {vdd * (1 - fire)} 2695n {vdd}
-+ 2757n {vdd} 2758n {vdd * (1 - fire)} 2819n {vdd * (1 - fire)} 2820n {vdd}
-+ 2882n {vdd} 2883n {vdd * (1 - fire)} 2944n {vdd * (1 - fire)} 2945n {vdd}
-+ 3007n {vdd} 3008n {vdd * (1 - fire)} 3069n {vdd * (1 - fire)} 3070n {vdd}
-+ 3132n {vdd} 3133n {vdd * (1 - fire)} 3194n {vdd * (1 - fire)} 3195n {vdd}
-+ 3257n {vdd} 3258n {vdd * (1 - fire)} 3319n {vdd * (1 - fire)} 3320n {vdd}
-+ 3382n {vdd} 3383n {vdd * (1 - fire)} 3444n {vdd * (1 - fire)} 3445n {vdd}
-+ 3507n {vdd} 3508n {vdd * (1 - fire)} 3569n {vdd * (1 - fire)} 3570n {vdd}
-+ 3632n {vdd} 3633n {vdd * (1 - fire)} 3694n {vdd * (1 - fire)} 3695n {vdd}
-+ 3757n {vdd} 3758n {vdd * (1 - fire)} 3819n {vdd * (1 - fire)} 3820n {vdd}
-+ 3882n {vdd} 3883n {vdd * (1 - fire)} 3944n {vdd * (1 - fire)} 3945n {vdd})
++ 2003n {vdd} 2004n {vdd * (1 - fire)} 2066n {vdd * (1 - fire)} 2067n {vdd}
++ 2128n {vdd} 2129n {vdd * (1 - fire)} 2191n {vdd * (1 - fire)} 2192n {vdd}
++ 2253n {vdd} 2254n {vdd * (1 - fire)} 2316n {vdd * (1 - fire)} 2317n {vdd}
++ 2378n {vdd} 2379n {vdd * (1 - fire)} 2441n {vdd * (1 - fire)} 2442n {vdd}
++ 2503n {vdd} 2504n {vdd * (1 - fire)} 2566n {vdd * (1 - fire)} 2567n {vdd}
++ 2628n {vdd} 2629n {vdd * (1 - fire)} 2691n {vdd * (1 - fire)} 2692n {vdd}
++ 2753n {vdd} 2754n {vdd * (1 - fire)} 2816n {vdd * (1 - fire)} 2817n {vdd}
++ 2878n {vdd} 2879n {vdd * (1 - fire)} 2941n {vdd * (1 - fire)} 2942n {vdd}
++ 3003n {vdd} 3004n {vdd * (1 - fire)} 3066n {vdd * (1 - fire)} 3067n {vdd}
++ 3128n {vdd} 3129n {vdd * (1 - fire)} 3191n {vdd * (1 - fire)} 3192n {vdd}
++ 3253n {vdd} 3254n {vdd * (1 - fire)} 3316n {vdd * (1 - fire)} 3317n {vdd}
++ 3378n {vdd} 3379n {vdd * (1 - fire)} 3441n {vdd * (1 - fire)} 3442n {vdd}
++ 3503n {vdd} 3504n {vdd * (1 - fire)} 3566n {vdd * (1 - fire)} 3567n {vdd}
++ 3628n {vdd} 3629n {vdd * (1 - fire)} 3691n {vdd * (1 - fire)} 3692n {vdd}
++ 3753n {vdd} 3754n {vdd * (1 - fire)} 3816n {vdd * (1 - fire)} 3817n {vdd}
++ 3878n {vdd} 3879n {vdd * (1 - fire)} 3941n {vdd * (1 - fire)} 3942n {vdd})
 xiinjpuc inj_puc_n 0 0 vddb vddb inj_puc sky130_fd_sc_hd__inv_2
 
 * trim bits
@@ -101,11 +112,9 @@ xicpdf5 cpdf_n5 0 0 vddb vddb cpdf5 sky130_fd_sc_hd__inv_1
 vcpdf6 cpdf_n6 0 {vdd * (1 - bit(cal_pdf_code, 6))}
 xicpdf6 cpdf_n6 0 0 vddb vddb cpdf6 sky130_fd_sc_hd__inv_1
 
-* bias, sampling gate, vs reset switch and DAC
+* bias, sampling gate and DAC
 xbias vdd 0 iref ntail vbn vbp vcm vpc cisar_bias
 xtg vdd 0 col pix tg tg_b cisar_tgate
-xaz vdd 0 vcm vs az az_b vcm cisar_tswitch
-cvsload vs 0 15f
 xdac vdd 0 vs pix inj_puc inj_puf inj_pdf
 + hi hi hi hi hi hi hi hi hi hi hi hi
 + pre pre_b pre pre_b
@@ -113,3 +122,9 @@ xdac vdd 0 vs pix inj_puc inj_puf inj_pdf
 + cpuf0 cpuf1 cpuf2 cpuf3 cpuf4 cpuf5 cpuf6
 + cpdf0 cpdf1 cpdf2 cpdf3 cpdf4 cpdf5 cpdf6
 + vbn vbp vpc vcm cisar_dac
+
+* comparator on vs, its latch idle
+* AZ closes pout onto vs and vr onto the reference node, so vs starts from the
+* level that the converter's auto-zero leaves on it.
+xcmp vdd 0 vs vr vcm az az_b prst lo cmp ntail cisar_comparator
+xlcmp cmp 0 0 vddb vddb nc_cmp sky130_fd_sc_hd__inv_1

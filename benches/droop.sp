@@ -3,6 +3,7 @@ cisar floating-node droop over one conversion with the switches off
 * include
 .include dac_bench.inc
 .include ../spice/cisar_dac.spice
+.include ../spice/cisar_comparator.spice
 .include ../trim/codes.spice
 
 * parameters

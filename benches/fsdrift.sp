@@ -3,6 +3,7 @@ cisar DAC full-scale drift from 27 C with the 27 C trim
 * include
 .include dac_bench.inc
 .include ../spice/cisar_dac.spice
+.include ../spice/cisar_comparator.spice
 .include ../trim/codes.spice
 
 * parameters
