@@ -43,6 +43,7 @@ def test_deck_sets_codes_and_drops_the_table(tmp_path, monkeypatch):
     assert not any("codes.spice" in line for line in lines)
     assert not any(line.startswith(".param trim_corner") or line.startswith(".param vdd") for line in lines)
     assert ".include " + str(tmp_path / "spice" / "cisar_dac.spice") in lines
+    assert ".include " + str(tmp_path / "spice" / "cisar_comparator.spice") in lines
     assert lines[lines.index("tran 0.5n 2.25u") - 1] == "option temp=27"
 
 

@@ -3,6 +3,7 @@ cisar DAC steps and gain at one temperature
 * include
 .include dac_bench.inc
 .include ../spice/cisar_dac.spice
+.include ../spice/cisar_comparator.spice
 .include ../trim/codes.spice
 
 * parameters

@@ -103,3 +103,11 @@ A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished
 ## Start too soon after reset
 
 To shorten the whole-converter runs, the start pulse was moved from 2 us to 1 us, 0.5 us after reset is released. With trapezoidal integration the tt conversion at 320 mV then read 389 against 519 with the start at 2 us, and at ff_hot 10 mV done never rose. The cause was not found in the time left; the start stays at 2 us, as in the earlier runs that finished in 78 cycles (79 in test mode). The conversion window in both decks now follows t_start through .csparam, and each run stops 10.2 us after the start.
+
+## Ideal load on vs in the DAC benches
+
+The DAC benches (`dac_steps` through the trim search, `fsdrift`, `droop`) loaded vs with an ideal 15 fF and a lone AZ T-switch, where the converter has the comparator's 6/4 input pair, its AZ T-switch and the pout reset switch. The comparator adds enough capacitance to vs that the gain from pix to vs fell from 0.598 to 0.541 at the trimmed codes (`trim`, tt). With the codes of the trim table (62, 63 and 65 at tt), the DAC-only deck `benches/fullscale.sp` reads a full scale of 629.3 mV at tt with the comparator as the load, where the trim search with the ideal load had set 640 mV. The benches now hold `cisar_comparator` on vs, with AZ closing pout onto vs and vr onto the reference node as in the converter, so vs starts from the AZ level (1.057 V at tt) instead of vcm. The trim search at tt then chooses cal_puc 65, cal_puf 67 and cal_pdf 70 (LSB 625.6 uV, PDF/PUF 0.997, PUC/PUF 63.56). All figures are from the schematic.
+
+prst is held high from the release to the end of the run, so pout is at its reset level during every firing and at every measurement point. With a pulse per cycle, pout would swing between firings with the residue and move vs through the input pair's gate-drain capacitance, so the steps measured between firings would depend on where vs is against the trip point.
+
+The full scale depends on the step limit, because the default charge tolerance leaves the charge per firing to it. The same `fullscale.sp` run at tt gave 629.3 mV with a 0.5 ns limit and 615.3 mV with 1 ns, so the deck keeps the trim search's 0.5 ns. It then takes 132 s at tt (8,300 accepted points, most of the time in device evaluation of the 24 cells), which is longer than the minute the conversion bench can afford for it.
