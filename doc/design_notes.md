@@ -106,8 +106,14 @@ To shorten the whole-converter runs, the start pulse was moved from 2 us to 1 us
 
 ## Ideal load on vs in the DAC benches
 
-The DAC benches (`dac_steps` through the trim search, `fsdrift`, `droop`) loaded vs with an ideal 15 fF and a lone AZ T-switch, where the converter has the comparator's 6/4 input pair, its AZ T-switch and the pout reset switch. The comparator adds enough capacitance to vs that the gain from pix to vs fell from 0.598 to 0.541 at the trimmed codes (`trim`, tt). With the codes of the trim table (62, 63 and 65 at tt), the DAC-only deck `benches/fullscale.sp` reads a full scale of 629.3 mV at tt with the comparator as the load, where the trim search with the ideal load had set 640 mV. The benches now hold `cisar_comparator` on vs, with AZ closing pout onto vs and vr onto the reference node as in the converter, so vs starts from the AZ level (1.057 V at tt) instead of vcm. The trim search at tt then chooses cal_puc 65, cal_puf 67 and cal_pdf 70 (LSB 625.6 uV, PDF/PUF 0.997, PUC/PUF 63.56). All figures are from the schematic.
+The DAC benches (`dac_steps` through the trim search, `fsdrift`, `droop`) loaded vs with an ideal 15 fF and a lone AZ T-switch, where the converter has the comparator's 6/4 input pair, its AZ T-switch and the pout reset switch. The comparator adds enough capacitance to vs that the gain from pix to vs fell from 0.598 to 0.541 at the codes that each trim search chose (`trim`, tt), close to the 0.545 of the whole-converter runs. The benches now hold `cisar_comparator` on vs, with AZ closing pout onto vs and vr onto the reference node as in the converter, so vs starts from the AZ level (1.057 V at tt) instead of vcm. With the codes of the trim table (62, 63 and 65 at tt), the DAC-only deck `benches/fullscale.sp` and `fsdrift` at 27 C both read a full scale of 629.3 mV at tt, where the trim search with the ideal load had set 640 mV. The trim search at tt now chooses cal_puc 65, cal_puf 67 and cal_pdf 70 (LSB 625.6 uV, PDF/PUF 0.997, PUC/PUF 63.56). All figures are from the schematic.
 
 prst is held high from the release to the end of the run, so pout is at its reset level during every firing and at every measurement point. With a pulse per cycle, pout would swing between firings with the residue and move vs through the input pair's gate-drain capacitance, so the steps measured between firings would depend on where vs is against the trip point.
 
 The full scale depends on the step limit, because the default charge tolerance leaves the charge per firing to it. The same `fullscale.sp` run at tt gave 629.3 mV with a 0.5 ns limit and 615.3 mV with 1 ns, so the deck keeps the trim search's 0.5 ns. It then takes 132 s at tt (8,300 accepted points, most of the time in device evaluation of the 24 cells), which is longer than the minute the conversion bench can afford for it.
+
+## Trim figures against the comparator's input capacitance
+
+With the comparator on vs, the capacitance of vs depends on vs. In `fullscale.sp` at tt with the table's codes, the 16 PUC steps at vs are 22.21, 22.03 and 21.88 mV at first (vs about 0.71 V, the input device off), fall to 20.99 mV about 0.1 V below the trip point, and rise again to 21.59 mV at the last step. The trim search measures its PUF, PDF and PUC steps at the start of that range, far below the trip point, and divides the PUF step by the gain averaged over the whole 640 mV. It therefore counts the LSB about 3 % larger than the average over the range. At the codes that the search chose (65, 67 and 70), `fullscale.sp` reads 618.7 mV at tt, where the search's own figures (625.6 uV and 63.56) give 636 mV. With the ideal load the two agreed within 0.2 % (639.8 mV from the search's figures, 638.7 mV from `fsdrift` at 27 C).
+
+The full-scale deck is not affected in the same way. Its pixel step and its 16 PUC steps cover the same range of vs, and the converter balances charge at the trip point, so the nonlinear part of the capacitance cancels in the ratio. The trim search needs figures of the same kind: the LSB from the full scale over 1024 rather than from a local PUF step, and the PUC/PUF and PDF/PUF ratios from steps taken over the same interval of vs.
