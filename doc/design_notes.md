@@ -106,7 +106,7 @@ To shorten the whole-converter runs, the start pulse was moved from 2 us to 1 us
 
 ## Ideal load on vs in the DAC benches
 
-The DAC benches (`dac_steps` through the trim search, `fsdrift`, `droop`) loaded vs with an ideal 15 fF and a lone AZ T-switch, where the converter has the comparator's 6/4 input pair, its AZ T-switch and the pout reset switch. The comparator adds enough capacitance to vs that the gain from pix to vs fell from 0.598 to 0.541 at the codes that each trim search chose (`trim`, tt), close to the 0.545 of the whole-converter runs. The benches now hold `cisar_comparator` on vs, with AZ closing pout onto vs and vr onto the reference node as in the converter, so vs starts from the AZ level (1.057 V at tt) instead of vcm. With the codes of the trim table (62, 63 and 65 at tt), the DAC-only deck `benches/fullscale.sp` and `fsdrift` at 27 C both read a full scale of 629.3 mV at tt, where the trim search with the ideal load had set 640 mV. The trim search at tt now chooses cal_puc 65, cal_puf 67 and cal_pdf 70 (LSB 625.6 uV, PDF/PUF 0.997, PUC/PUF 63.56). All figures are from the schematic.
+The DAC benches (`dac_steps` through the trim search, `fsdrift`, `droop`) loaded vs with an ideal 15 fF and a lone AZ T-switch, where the converter has the comparator's 6/4 input pair, its AZ T-switch and the pout reset switch. The comparator adds enough capacitance to vs that the gain from pix to vs fell from 0.598 to 0.541 at the codes that each trim search chose (`trim`, tt), close to the 0.545 of the whole-converter runs. The benches now hold `cisar_comparator` on vs, with AZ closing pout onto vs and vr onto the reference node as in the converter, so vs starts from the AZ level (1.057 V at tt) instead of vcm. With the codes of the trim table (62, 63 and 65 at tt), the DAC-only deck `benches/fullscale.sp` and `fsdrift` at 27 C both read a full scale of 629.3 mV at tt, where the trim search with the ideal load had set 640 mV. The trim search at tt now chooses cal_puc 65, cal_puf 67 and cal_pdf 70 (LSB 625.6 uV, PDF/PUF 0.997, PUC/PUF 63.56). With the table's codes, `fsdrift` at tt gives 599.4 mV at -40 C and 737.0 mV at 125 C, a drift of 17.1 % against 16.6 % with the ideal load. All figures are from the schematic.
 
 prst is held high from the release to the end of the run, so pout is at its reset level during every firing and at every measurement point. With a pulse per cycle, pout would swing between firings with the residue and move vs through the input pair's gate-drain capacitance, so the steps measured between firings would depend on where vs is against the trip point.
 
