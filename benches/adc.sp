@@ -45,7 +45,7 @@ rtcode tcode 0 1meg
 set num_threads=1
 option klu
 save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tcode pixsrc i(vvdd) xdut.cmp
-tran 5n $&t_stop
+tran 2n $&t_stop
 
 * conversion time and analog supply current
 meas tran v_sup avg v(vdd) from=$&t_begin to=$&t_end

@@ -48,7 +48,7 @@ def build(deck, header, netlist, params, reference=False):
     lines += [f".param {name}={value}" for name, value in params.items()]
     if reference:
         lines.append(REFERENCE["options"])
-        body = [line.replace("tran 5n", "tran " + REFERENCE["step"]) for line in body]
+        body = [line.replace("tran 2n", "tran " + REFERENCE["step"]) for line in body]
     return "\n".join(lines + body) + "\n"
 
 

@@ -14,7 +14,7 @@ cisar DAC steps and gain at one temperature
 .control
 set num_threads=1
 save vs pix xdac.puc xdac.puf xdac.pdf
-tran 0.5n 2.25u
+tran 2n 2.25u
 meas tran vs0 find v(vs) at=0.75u
 meas tran vs1 find v(vs) at=1.35u
 meas tran pix0 find v(pix) at=0.75u

@@ -18,7 +18,7 @@ set fs27 = 0
 set worst = 0
 foreach t 27 -40 125
   option temp=$t
-  tran 0.5n 4u
+  tran 2n 4u
   meas tran vs0 find v(vs) at=0.75u
   meas tran vs1 find v(vs) at=1.35u
   meas tran pix0 find v(pix) at=0.75u

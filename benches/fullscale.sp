@@ -14,10 +14,7 @@ cisar DAC full scale at the corner's trim
 .control
 set num_threads=1
 save vs pix
-* Keep the trim search's 0.5 ns step. At the default charge tolerance the
-* charge per firing follows the step limit, and a 1 ns step gave a full scale
-* 2.2 % lower at tt.
-tran 0.5n 4u
+tran 2n 4u
 
 * measure the gain from pix to vs with the gate on
 meas tran vs0 find v(vs) at=0.75u

@@ -47,7 +47,7 @@ xdac vdd 0 vs pix lo inj_puf inj_pdf
 .control
 set num_threads=1
 save xdac.puf xdac.pdf
-tran 5n 3.9u
+tran 2n 3.9u
 
 * mean step of the last nine firings of each set
 meas tran puf1 find v(xdac.puf) at=1.125u

@@ -43,7 +43,7 @@ def test_bench_includes_are_inlined_and_root_filled(header):
 def test_reference_setting_is_tight(header):
     plain = adc_bench.build("adc.sp", header, "/n/cells.spice", {})
     tight = adc_bench.build("adc.sp", header, "/n/cells.spice", {}, reference=True)
-    assert "tran 5n" in plain and "tran 5n" not in tight
+    assert "tran 2n" in plain and "tran 2n" not in tight
     assert "tran 0.1n" in tight
     assert ".options method=gear chgtol=1e-17" in tight
 
