@@ -5,20 +5,21 @@ V {}
 S {}
 E {}
 T {Pull-down charge-injection cell} -300 -200 0 0 0.4 0.4 {}
-T {Ccic is i_cap, reset to vss while inj is low} -300 -160 0 0 0.2 0.2 {}
+T {Ccic is i_cap, reset to vss while rst is high} -300 -160 0 0 0.2 0.2 {}
 T {Mpk and Mpkd park t and td at pk between firings, so the cascode is off and} -300 -140 0 0 0.2 0.2 {}
 T {every firing starts from the same state with no charge reaching out after it} -300 -120 0 0 0.2 0.2 {}
 T {M1 and M1d join i_cap straight to t or td, so no shared switch node adds to the park charge} -300 -100 0 0 0.2 0.2 {}
-T {gt and gd (inj, inj_d and sel) and rst (NOR of inj and inj_d) never overlap, so i_cap never meets pk} -300 -80 0 0 0.2 0.2 {}
+T {gt, gd and rst come from the select group's cisar_steer_dn, which keeps them from overlapping} -300 -80 0 0 0.2 0.2 {}
 T {Steering M1/M1d sits below the single cascode M2, so no node reset each cycle touches out} -300 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=dmy}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=inj}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=sel}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=vb}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=pk}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=rst}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=gt}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=gd}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vb}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=pk}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Ccic model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -57,212 +58,33 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l27 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l29 sig_type=std_logic lab=pk}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mip0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l31 sig_type=std_logic lab=inj_b}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l32 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Min0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l35 sig_type=std_logic lab=inj_b}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l36 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Mip1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l39 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l40 sig_type=std_logic lab=inj_b}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Min1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l43 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l44 sig_type=std_logic lab=inj_b}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=Mip2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 30 0 0 {name=l47 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l48 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 2620 -30 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2620 0 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=Min2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -30 0 0 {name=l51 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l52 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 2820 30 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 0 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=Mip3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 30 0 0 {name=l55 sig_type=std_logic lab=rst_b}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l56 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 3020 -30 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 0 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=Min3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 -30 0 0 {name=l59 sig_type=std_logic lab=rst_b}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l60 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 3220 30 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3220 0 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=Mip4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 30 0 0 {name=l63 sig_type=std_logic lab=gt}
-C {devices/lab_pin.sym} 3380 0 0 0 {name=l64 sig_type=std_logic lab=gt_b}
-C {devices/lab_pin.sym} 3420 -30 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3420 0 0 0 {name=l66 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=Min4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -30 0 0 {name=l67 sig_type=std_logic lab=gt}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l68 sig_type=std_logic lab=gt_b}
-C {devices/lab_pin.sym} 3620 30 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3620 0 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=Mip5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3820 30 0 0 {name=l71 sig_type=std_logic lab=gd}
-C {devices/lab_pin.sym} 3780 0 0 0 {name=l72 sig_type=std_logic lab=gd_b}
-C {devices/lab_pin.sym} 3820 -30 0 0 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3820 0 0 0 {name=l74 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=Min5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -30 0 0 {name=l75 sig_type=std_logic lab=gd}
-C {devices/lab_pin.sym} 3980 0 0 0 {name=l76 sig_type=std_logic lab=gd_b}
-C {devices/lab_pin.sym} 4020 30 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4020 0 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mnap00 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4220 30 0 0 {name=l79 sig_type=std_logic lab=gt_b}
-C {devices/lab_pin.sym} 4180 0 0 0 {name=l80 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 4220 -30 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4220 0 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=Mnap01 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4420 30 0 0 {name=l83 sig_type=std_logic lab=gt_b}
-C {devices/lab_pin.sym} 4380 0 0 0 {name=l84 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 4420 -30 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4420 0 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=Mnap02 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4620 30 0 0 {name=l87 sig_type=std_logic lab=gt_b}
-C {devices/lab_pin.sym} 4580 0 0 0 {name=l88 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 4620 -30 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4620 0 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=Mnan00 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4820 -30 0 0 {name=l91 sig_type=std_logic lab=gt_b}
-C {devices/lab_pin.sym} 4780 0 0 0 {name=l92 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 4820 30 0 0 {name=l93 sig_type=std_logic lab=na0}
-C {devices/lab_pin.sym} 4820 0 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=Mnan01 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5020 -30 0 0 {name=l95 sig_type=std_logic lab=na0}
-C {devices/lab_pin.sym} 4980 0 0 0 {name=l96 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 5020 30 0 0 {name=l97 sig_type=std_logic lab=nb0}
-C {devices/lab_pin.sym} 5020 0 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 0 0 0 {name=Mnan02 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5220 -30 0 0 {name=l99 sig_type=std_logic lab=nb0}
-C {devices/lab_pin.sym} 5180 0 0 0 {name=l100 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 5220 30 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 5220 0 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 0 0 0 {name=Mnap10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5420 30 0 0 {name=l103 sig_type=std_logic lab=gd_b}
-C {devices/lab_pin.sym} 5380 0 0 0 {name=l104 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 5420 -30 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 5420 0 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=Mnap11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5620 30 0 0 {name=l107 sig_type=std_logic lab=gd_b}
-C {devices/lab_pin.sym} 5580 0 0 0 {name=l108 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 5620 -30 0 0 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 5620 0 0 0 {name=l110 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=Mnap12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5820 30 0 0 {name=l111 sig_type=std_logic lab=gd_b}
-C {devices/lab_pin.sym} 5780 0 0 0 {name=l112 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 5820 -30 0 0 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 5820 0 0 0 {name=l114 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 0 0 0 {name=Mnan10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6020 -30 0 0 {name=l115 sig_type=std_logic lab=gd_b}
-C {devices/lab_pin.sym} 5980 0 0 0 {name=l116 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 6020 30 0 0 {name=l117 sig_type=std_logic lab=na1}
-C {devices/lab_pin.sym} 6020 0 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 0 0 0 {name=Mnan11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6220 -30 0 0 {name=l119 sig_type=std_logic lab=na1}
-C {devices/lab_pin.sym} 6180 0 0 0 {name=l120 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 6220 30 0 0 {name=l121 sig_type=std_logic lab=nb1}
-C {devices/lab_pin.sym} 6220 0 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6400 0 0 0 {name=Mnan12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6420 -30 0 0 {name=l123 sig_type=std_logic lab=nb1}
-C {devices/lab_pin.sym} 6380 0 0 0 {name=l124 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 6420 30 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 6420 0 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 0 0 0 {name=Mnop1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6620 30 0 0 {name=l127 sig_type=std_logic lab=no}
-C {devices/lab_pin.sym} 6580 0 0 0 {name=l128 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 6620 -30 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 6620 0 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6800 0 0 0 {name=Mnop2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6820 30 0 0 {name=l131 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 6780 0 0 0 {name=l132 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 6820 -30 0 0 {name=l133 sig_type=std_logic lab=no}
-C {devices/lab_pin.sym} 6820 0 0 0 {name=l134 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 7000 0 0 0 {name=Mnon1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7020 -30 0 0 {name=l135 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 6980 0 0 0 {name=l136 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 7020 30 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 7020 0 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=Mnon2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 -30 0 0 {name=l139 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 7180 0 0 0 {name=l140 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 7220 30 0 0 {name=l141 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 7220 0 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 7400 0 0 0 {name=CW1 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 7400 -30 0 0 {name=l143 sig_type=std_logic lab=ic}
-C {devices/lab_pin.sym} 7400 30 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 7600 0 0 0 {name=CW2 m=1 value=0.2f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 7600 -30 0 0 {name=l145 sig_type=std_logic lab=t}
-C {devices/lab_pin.sym} 7600 30 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 7800 0 0 0 {name=CW3 m=1 value=0.2f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 7800 -30 0 0 {name=l147 sig_type=std_logic lab=td}
-C {devices/lab_pin.sym} 7800 30 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 8000 0 0 0 {name=CW4 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 8000 -30 0 0 {name=l149 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 8000 30 0 0 {name=l150 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 8200 0 0 0 {name=CW5 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 8200 -30 0 0 {name=l151 sig_type=std_logic lab=inj_b}
-C {devices/lab_pin.sym} 8200 30 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 8400 0 0 0 {name=CW6 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 8400 -30 0 0 {name=l153 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 8400 30 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 8600 0 0 0 {name=CW7 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 8600 -30 0 0 {name=l155 sig_type=std_logic lab=gt}
-C {devices/lab_pin.sym} 8600 30 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 8800 0 0 0 {name=CW8 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 8800 -30 0 0 {name=l157 sig_type=std_logic lab=gd}
-C {devices/lab_pin.sym} 8800 30 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 9000 0 0 0 {name=CW9 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 9000 -30 0 0 {name=l159 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 9000 30 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 9200 0 0 0 {name=CW10 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 9200 -30 0 0 {name=l161 sig_type=std_logic lab=rst_b}
-C {devices/lab_pin.sym} 9200 30 0 0 {name=l162 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 9400 0 0 0 {name=CW11 m=1 value=0.1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 9400 -30 0 0 {name=l163 sig_type=std_logic lab=na0}
-C {devices/lab_pin.sym} 9400 30 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 9600 0 0 0 {name=CW12 m=1 value=0.1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 9600 -30 0 0 {name=l165 sig_type=std_logic lab=nb0}
-C {devices/lab_pin.sym} 9600 30 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 9800 0 0 0 {name=CW13 m=1 value=0.1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 9800 -30 0 0 {name=l167 sig_type=std_logic lab=na1}
-C {devices/lab_pin.sym} 9800 30 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 10000 0 0 0 {name=CW14 m=1 value=0.1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 10000 -30 0 0 {name=l169 sig_type=std_logic lab=nb1}
-C {devices/lab_pin.sym} 10000 30 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 10200 0 0 0 {name=CW15 m=1 value=0.1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 10200 -30 0 0 {name=l171 sig_type=std_logic lab=no}
-C {devices/lab_pin.sym} 10200 30 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 10400 0 0 0 {name=CW16 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 10400 -30 0 0 {name=l173 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 10400 30 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 10600 0 0 0 {name=CW17 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 10600 -30 0 0 {name=l175 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 10600 30 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 10800 0 0 0 {name=CW18 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 10800 -30 0 0 {name=l177 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 10800 30 0 0 {name=l178 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 11000 0 0 0 {name=CW19 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 11000 -30 0 0 {name=l179 sig_type=std_logic lab=pk}
-C {devices/lab_pin.sym} 11000 30 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 11200 0 0 0 {name=CW20 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 11200 -30 0 0 {name=l181 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 11200 30 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 11400 0 0 0 {name=CW21 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 11400 -30 0 0 {name=l183 sig_type=std_logic lab=dmy}
-C {devices/lab_pin.sym} 11400 30 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 11600 0 0 0 {name=CW22 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 11600 -30 0 0 {name=l185 sig_type=std_logic lab=gt_b}
-C {devices/lab_pin.sym} 11600 30 0 0 {name=l186 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 11800 0 0 0 {name=CW23 m=1 value=0.3f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 11800 -30 0 0 {name=l187 sig_type=std_logic lab=gd_b}
-C {devices/lab_pin.sym} 11800 30 0 0 {name=l188 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1800 0 0 0 {name=CW1 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l31 sig_type=std_logic lab=ic}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2000 0 0 0 {name=CW2 m=1 value=0.2f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l33 sig_type=std_logic lab=t}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2200 0 0 0 {name=CW3 m=1 value=0.2f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2200 -30 0 0 {name=l35 sig_type=std_logic lab=td}
+C {devices/lab_pin.sym} 2200 30 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2400 0 0 0 {name=CW4 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l37 sig_type=std_logic lab=gt}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 0 0 0 {name=CW5 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=l39 sig_type=std_logic lab=gd}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2800 0 0 0 {name=CW6 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2800 -30 0 0 {name=l41 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2800 30 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 3000 0 0 0 {name=CW7 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 3000 -30 0 0 {name=l43 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 3000 30 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 3200 0 0 0 {name=CW8 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 3200 -30 0 0 {name=l45 sig_type=std_logic lab=pk}
+C {devices/lab_pin.sym} 3200 30 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 3400 0 0 0 {name=CW9 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 3400 -30 0 0 {name=l47 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 3400 30 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 3600 0 0 0 {name=CW10 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 3600 -30 0 0 {name=l49 sig_type=std_logic lab=dmy}
+C {devices/lab_pin.sym} 3600 30 0 0 {name=l50 sig_type=std_logic lab=vss}
