@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=inj_b}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {minimum, fanout of three as in the first cell} 540 50 0 0 0.15 0.15 {}
+T {minimum, fanout of three} 540 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Min1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=inj_b}
@@ -111,45 +111,45 @@ C {devices/lab_pin.sym} 3620 -30 0 0 {name=l69 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l70 sig_type=std_logic lab=sel_b}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=Mip4 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=Mip4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3820 30 0 0 {name=l73 sig_type=std_logic lab=gt}
 C {devices/lab_pin.sym} 3780 0 0 0 {name=l74 sig_type=std_logic lab=gt_b}
 C {devices/lab_pin.sym} 3820 -30 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3820 0 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {0.55 um against the 0.6 fF of group wire per cell, so edges stay near the per-cell gates} 3740 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=Min4 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.84 um per cell keeps the PD charge at that of the per-cell gates with 0.6 fF of group wire} 3740 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=Min4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l77 sig_type=std_logic lab=gt}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l78 sig_type=std_logic lab=gt_b}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4020 0 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mip5 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mip5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 30 0 0 {name=l81 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l82 sig_type=std_logic lab=gd_b}
 C {devices/lab_pin.sym} 4220 -30 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 0 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {0.55 um against the 0.6 fF of group wire per cell, so edges stay near the per-cell gates} 4140 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=Min5 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.84 um per cell keeps the PD charge at that of the per-cell gates with 0.6 fF of group wire} 4140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=Min5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l85 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 4380 0 0 0 {name=l86 sig_type=std_logic lab=gd_b}
 C {devices/lab_pin.sym} 4420 30 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 0 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=Mnop1 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=Mnop1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 30 0 0 {name=l89 sig_type=std_logic lab=no}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l90 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 4620 -30 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4620 0 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {0.55 um against the 0.6 fF of group wire per cell, so edges stay near the per-cell gates} 4540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=Mnop2 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.84 um per cell keeps the PD charge at that of the per-cell gates with 0.6 fF of group wire} 4540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=Mnop2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 30 0 0 {name=l93 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l94 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 4820 -30 0 0 {name=l95 sig_type=std_logic lab=no}
 C {devices/lab_pin.sym} 4820 0 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=Mnon1 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=Mnon1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 -30 0 0 {name=l97 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 4980 0 0 0 {name=l98 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 5020 30 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5020 0 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 0 0 0 {name=Mnon2 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 0 0 0 {name=Mnon2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5220 -30 0 0 {name=l101 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 5180 0 0 0 {name=l102 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 5220 30 0 0 {name=l103 sig_type=std_logic lab=vss}

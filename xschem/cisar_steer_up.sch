@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=inj_b}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {minimum, fanout of three as in the first cell} 540 50 0 0 0.15 0.15 {}
+T {minimum, fanout of three} 540 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Min1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=inj_b}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1420 30 0 0 {name=l25 sig_type=std_logic lab=gt}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l26 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {0.55 um against the 0.6 fF of group wire per cell, so edges stay near the per-cell gates} 1340 50 0 0 0.15 0.15 {}
+T {0.55 um per cell keeps the edges near the per-cell gates with 0.6 fF of group wire} 1340 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mnap01 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l29 sig_type=std_logic lab=gt}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l30 sig_type=std_logic lab=inj_d}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 2620 30 0 0 {name=l49 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l50 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 2620 -30 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {0.55 um against the 0.6 fF of group wire per cell, so edges stay near the per-cell gates} 2540 50 0 0 0.15 0.15 {}
+T {0.55 um per cell keeps the edges near the per-cell gates with 0.6 fF of group wire} 2540 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Mnap11 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l53 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l54 sig_type=std_logic lab=inj_d}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 3820 30 0 0 {name=l73 sig_type=std_logic lab=no}
 C {devices/lab_pin.sym} 3780 0 0 0 {name=l74 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 3820 -30 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3820 0 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {0.55 um against the 0.6 fF of group wire per cell, so edges stay near the per-cell gates} 3740 50 0 0 0.15 0.15 {}
+T {0.55 um per cell keeps the edges near the per-cell gates with 0.6 fF of group wire} 3740 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=Mnop2 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l77 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l78 sig_type=std_logic lab=inj_d}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 4620 30 0 0 {name=l89 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l90 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 4620 -30 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4620 0 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {0.55 um against the 0.6 fF of group wire per cell, so edges stay near the per-cell gates} 4540 50 0 0 0.15 0.15 {}
+T {0.55 um per cell keeps the edges near the per-cell gates with 0.6 fF of group wire} 4540 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=Min3 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -30 0 0 {name=l93 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l94 sig_type=std_logic lab=rst}

@@ -13,7 +13,7 @@ It is a charge-injection SAR after the capacitor array-assisted charge-injection
                                    vss        puc       puf       pdf    vr ─ inp ─┤        │
                                                │         │         │      │        └────────┘
                                          8 PU cells  8 PU cells  8 PD cells  C_R ─[AZ to vcm]
-                                         + C_cal, T-switch precharge per set
+                                         + C_cal, T-switch precharge per set, steering gates per select group
  iref ──► bias ──► OTA tail, vbn/vbp of the cells, vcm, vpc
  clk, rst_n, start, test_en, test_code ──► sequencer ──► switch and cell strobes; code, done, tx
 ```
@@ -93,7 +93,10 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_tswitch | leaf | vdd vss a b en en_b mid (b is the floating side) |
 | cisar_preamp | leaf | vdd vss inp inn out ntail ref |
 | cisar_latch | leaf | vdd vss inp inn clk q |
-| cisar_cell_up, cisar_cell_dn | leaf | vdd vss out dmy inj sel vb pk |
+| cisar_steer_up | leaf | vdd vss inj sel rst rst_b gt gd |
+| cisar_steer_dn | leaf | vdd vss inj sel rst gt gd |
+| cisar_cell_up | leaf | vdd vss out dmy rst rst_b gt gd vb pk |
+| cisar_cell_dn | leaf | vdd vss out dmy rst gt gd vb pk |
 | cisar_park | leaf | vdd vss vpc vpk |
 | cisar_calcap | leaf | top vss cal_0 ... cal_6 |
 | cisar_capdac | leaf | vs pix puc puf pdf vss |
@@ -103,7 +106,7 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
 | cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in five places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay chain, and cisar_seq, so that the test-mode bench can run the same analog part with the sequencer in d_cosim.
+These ports differ from the plan in six places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay chain, and cisar_seq, so that the test-mode bench can run the same analog part with the sequencer in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group.
 
 ## Conversion sequence
 
