@@ -103,3 +103,44 @@ A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished
 ## Start too soon after reset
 
 To shorten the whole-converter runs, the start pulse was moved from 2 us to 1 us, 0.5 us after reset is released. With trapezoidal integration the tt conversion at 320 mV then read 389 against 519 with the start at 2 us, and at ff_hot 10 mV done never rose. The cause was not found in the time left; the start stays at 2 us, as in the earlier runs that finished in 78 cycles (79 in test mode). The conversion window in both decks now follows t_start through .csparam, and each run stops 10.2 us after the start.
+
+## Steering gates per select group
+
+The steering and reset gates are built once per select group, in cisar_steer_up and cisar_steer_dn, and drive the gates of that group's cells, so the cells keep only Ccic, Mrst, M1, M1d, M2, M2d, Mpk and Mpkd. The logic is that of the per-cell gates: gt and gd from a NAND3 of inj, its delayed copy inj_d and sel (or sel_b), rst from a NOR of inj and inj_d, and in the PU steer rst_b for the PMOS reset.
+
+A first steer had output gates of four fingers, sized for a group of four cells and its wire, and every group used it. In a hand-run copy of `cell_charge` at tt (gear, chgtol 1e-17, reltol 1e-5, 5 ps step, schematic), the PD charge per cell of a one-cell group and of a four-cell group then differed by 0.75 %. The PD charge follows the edge rate at the reset and park gates, because the share of those switches' channel charge that stays on i_cap and t when they open depends on it. The steer is now sized for one cell and instantiated with m equal to its group's size (1, 1, 2 or 4), so every cell's gates see the same edges. The output gates are 0.55 um wide in the PU steer and 0.84 um in the PD steer, which makes up for the 0.6 fF of group wire per cell.
+
+The charge per firing of the old and the new cells, from the same hand-run copy of `cell_charge` at tt, with the same strobe:
+
+| point | PU out (V) | PU before (fC) | PU after (fC) | change | PD out (V) | PD before (fC) | PD after (fC) | change |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.058 | 2.6936 | 2.6907 | -0.105 % | 1.800 | 2.6726 | 2.6758 | +0.119 % |
+| 1 | 0.206 | 2.6906 | 2.6878 | -0.106 % | 1.697 | 2.6635 | 2.6666 | +0.118 % |
+| 2 | 0.355 | 2.6875 | 2.6847 | -0.106 % | 1.593 | 2.6542 | 2.6573 | +0.118 % |
+| 3 | 0.503 | 2.6841 | 2.6813 | -0.106 % | 1.490 | 2.6447 | 2.6479 | +0.119 % |
+| 4 | 0.651 | 2.6804 | 2.6776 | -0.106 % | 1.387 | 2.6351 | 2.6382 | +0.119 % |
+| 5 | 0.800 | 2.6763 | 2.6735 | -0.105 % | 1.283 | 2.6251 | 2.6282 | +0.119 % |
+| 6 | 0.948 | 2.6715 | 2.6688 | -0.103 % | 1.180 | 2.6149 | 2.6180 | +0.119 % |
+
+At this setting pu_flat is 0.82 % and pd_flat 2.18 %, before and after alike.
+
+A 0.1 ns step is not fine enough for this comparison. The gate edges at the cells are 30 to 100 ps long, and in a copy of `cell_charge` reduced to one point (PU out at 0.5 V, PD out at 1.5 V, second firing, old cells, tt), gear with chgtol 1e-16 and reltol 1e-4 gave 2.679 fC (PU) and 2.706 fC (PD) at a 0.1 ns step, against 2.683 fC and 2.643 fC at 10 ps. At 5 ps the same point gave 2.684 fC and 2.643 fC, so the figures above are settled to about 0.02 %. A convergence study of the charge per firing needs steps well under 0.1 ns, and a reference at 0.1 ns would be about 2.4 % off for the PD cell.
+
+With signoff's present solver setting (`signoff sim`, tt, schematic), the two benches moved more than at the reference, because ngspice's default charge tolerance leaves the charge to where the time steps fall:
+
+| figure | before | after |
+|---|---|---|
+| cell_charge q_pu_fc | 2.5872 | 2.6152 |
+| cell_charge q_pd_fc | 2.8461 | 2.9118 |
+| cell_charge pu_flat_pct | 0.857 | 0.826 |
+| cell_charge pd_flat_pct | 1.989 | 1.869 |
+| cell_timing q_set_pu_fc | 21.852 | 21.809 |
+| cell_timing q_set_pd_fc | 20.799 | 21.257 |
+| cell_timing first_pu_pct | 0.172 | 0.223 |
+| cell_timing first_pd_pct | 0.067 | 0.247 |
+| cell_timing late_pu_pct | 0.040 | 0.025 |
+| cell_timing late_pd_pct | 0.385 | 0.233 |
+
+droop at ff_hot after the change gave 43.9 LSB on vs, 33.6 mV on PUC, 3.0 mV on PUF and 1.7 mV on PDF (`signoff sim`, schematic), the same vs droop as CI b5f25fc.
+
+cisar_dac held 816 MOS instances before (845 transistors counting m, 30 of them in the park device) and 504 after (829 counting m), counted in its netlist flattened with the cells. The 16 fewer transistors are the PD cells' rst_b inverters, which drove nothing.
