@@ -141,6 +141,19 @@ With signoff's present solver setting (`signoff sim`, tt, schematic), the two be
 | cell_timing late_pu_pct | 0.040 | 0.025 |
 | cell_timing late_pd_pct | 0.385 | 0.233 |
 
-droop at ff_hot after the change gave 43.9 LSB on vs, 33.6 mV on PUC, 3.0 mV on PUF and 1.7 mV on PDF (`signoff sim`, schematic), the same vs droop as CI b5f25fc.
+At a tight setting the change hardly moves the cell_timing figures. A hand-run copy of `cell_timing` at tt with gear, chgtol 1e-17, reltol 1e-5 and a 20 ps step (schematic) gave:
 
-cisar_dac held 816 MOS instances before (845 transistors counting m, 30 of them in the park device) and 504 after (829 counting m), counted in its netlist flattened with the cells. The 16 fewer transistors are the PD cells' rst_b inverters, which drove nothing.
+| figure | before | after |
+|---|---|---|
+| q_set_pu_fc | 21.403 | 21.378 |
+| q_set_pd_fc | 20.831 | 20.835 |
+| first_pu_pct | 0.228 | 0.226 |
+| first_pd_pct | 0.093 | 0.093 |
+| late_pu_pct | 0.0007 | 0.0007 |
+| late_pd_pct | 0.0011 | 0.0011 |
+
+So cell_first_pu was already over its 0.2 % limit at tt before the change, and the miss of cell_first_pd at tt with the present setting comes from the solver. This deck took 17 minutes with the steers and 38 minutes with the per-cell gates, each on one thread of the shared machine.
+
+The droop bench at ff_hot after the change gave 43.9 LSB on vs, 33.6 mV on PUC, 3.0 mV on PUF and 1.7 mV on PDF (`signoff sim`, schematic), the same vs droop as CI b5f25fc.
+
+cisar_dac held 816 MOS instances before (845 transistors counting m, 30 of them in the park device) and 504 after (829 counting m), counted in the netlist that ngspice's `listing expand` flattens from cisar_dac and its cells. The 16 fewer transistors are the PD cells' rst_b inverters, which drove nothing. The group wire and the wider output gates add about 1 fF to each switching gate line per cell, which comes to about 0.2 uA of supply current at 100 kS/s with 36 set firings per conversion (an estimate, not a run).
