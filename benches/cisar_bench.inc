@@ -16,7 +16,9 @@ rpix pixsrc col {r_pix}
 ccol col 0 {c_col}
 
 * clock and controls, each through a kit inverter on the bench supply
-vclk clk_n 0 pulse({vdd} 0 0 1n 1n {t_clk / 2 - 1n} {t_clk})
+* The clock starts four cycles before the start pulse, as a sensor wakes its
+* column clock for a conversion, so the idle run before it costs no edges.
+vclk clk_n 0 pulse({vdd} 0 {t_start - 4 * t_clk} 1n 1n {t_clk / 2 - 1n} {t_clk})
 xiclk clk_n 0 0 vddb vddb clk sky130_fd_sc_hd__inv_2
 vrst rst_nn 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 xirst rst_nn 0 0 vddb vddb rst_n sky130_fd_sc_hd__inv_2
