@@ -19,16 +19,22 @@ PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.I)
 
 
-def inline(path, skip):
-    """The deck's lines with the bench includes inlined and the others made absolute."""
+def inline(path, skip, swap=None):
+    """The deck's lines with the bench includes inlined and the others made absolute.
+
+    Views under build/ come with the corner's netlist, so their includes are
+    dropped. swap maps a bench include's name to a file that replaces it.
+    """
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line)
         if match:
             target = (path.parent / match[1]).resolve()
-            if target.parent == BENCHES:
-                lines += inline(target, skip)
-            else:
+            if swap and target.name in swap:
+                lines += Path(swap[target.name]).read_text().splitlines()
+            elif target.parent == BENCHES:
+                lines += inline(target, skip, swap)
+            elif ROOT / "build" not in target.parents:
                 lines.append(f".include {target}")
             continue
         match = PARAM.match(line)
@@ -38,11 +44,11 @@ def inline(path, skip):
     return lines
 
 
-def build(deck, header, netlist, params, reference=False):
+def build(deck, header, netlist, params, reference=False, swap=None):
     """One deck: title, the corner's header, the cells, the body, then the run's parameters."""
     header_text = Path(header).read_text()
     given = {m[1].lower() for m in map(PARAM.match, header_text.splitlines()) if m}
-    body = inline(BENCHES / deck, given | {p.lower() for p in params})
+    body = inline(BENCHES / deck, given | {p.lower() for p in params}, swap)
     title, body = body[0], body[1:]
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
@@ -69,6 +75,31 @@ def simulate(name, text, workdir):
     return code_error.read_values(log)
 
 
+def cmp_source(path, start, supply, edge=1e-9):
+    """The comparator output of a run as a PWL source for the sequencer's replay.
+
+    Times count from the start edge, as seq_smoke.sp expects, and each
+    crossing of half the supply becomes an edge of 1 ns.
+    """
+    points = []
+    for line in Path(path).read_text().splitlines():
+        try:
+            time, value = (float(field) for field in line.split())
+        except ValueError:
+            raise code_error.BadRun(f"cannot read {line!r} in {Path(path).name}") from None
+        points.append((time, value))
+    if not points:
+        raise code_error.BadRun(f"{Path(path).name} holds no comparator output")
+    high = points[0][1] > supply / 2
+    pwl = [(0.0, supply * high)]
+    for time, value in points:
+        if (value > supply / 2) != high and time > start + edge:
+            high = not high
+            pwl += [(time - start - edge / 2, supply * (not high)), (time - start + edge / 2, supply * high)]
+    text = " ".join(f"{time:.6e} {value:.4g}" for time, value in pwl)
+    return f"* comparator output replayed from a conversion\nvcmp cmp_src 0 pwl({text}) td={{t_start}}\n"
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [n for n in names if not os.environ.get(n)]
@@ -79,7 +110,7 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["conversion", "testmode", "solver"])
+    parser.add_argument("mode", choices=["conversion", "testmode", "supply", "solver"])
     parser.add_argument("--reference", action="store_true",
                         help="run the conversion at the tight reference setting of the solver study")
     args = parser.parse_args(argv)
@@ -105,6 +136,23 @@ def main(argv=None):
                 figures[f"step_{name}_mv"] = step
                 figures[f"step_{name}_ref_mv"] = reference
                 figures[f"{name}_dev_pct"] = 100 * abs(step / reference - 1)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
+
+        # supply: the analog part's current, then the sequencer's replaying the same decisions
+        if args.mode == "supply":
+            run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}), workdir)
+            code = code_error.output_code(run)
+            replay = Path(workdir) / "seq_cmp.inc"
+            start = code_error.need(run, "t_begin")
+            replay.write_text(cmp_source(Path(workdir) / "adc_cmp.txt", start, code_error.need(run, "v_sup")))
+            seq = simulate("seq", build("seq_smoke.sp", header, netlist, {}, swap={"seq_cmp.inc": replay}), workdir)
+            if code_error.need(seq, "code") != code:
+                raise code_error.BadRun(f"the replay read {code_error.need(seq, 'code'):g}, the conversion {code}")
+            figures = {"i_avg_ua": code_error.need(run, "i_core_ua") + code_error.need(seq, "i_seq_ua"),
+                       "i_core_ua": code_error.need(run, "i_core_ua"), "i_seq_ua": code_error.need(seq, "i_seq_ua"),
+                       "code": code, "done_cycle": code_error.need(seq, "done_cycle")}
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
             return 0

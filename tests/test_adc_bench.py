@@ -59,3 +59,30 @@ def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert adc_bench.main(["conversion"]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# comparator replay
+
+def test_replay_keeps_each_decision_edge(tmp_path):
+    # low until 2.5 us, high until 3.2 us, low again; the start edge is at 2 us
+    path = tmp_path / "adc_cmp.txt"
+    path.write_text("0 0\n2.4e-6 0.01\n2.5e-6 1.79\n3.2e-6 1.8\n3.3e-6 0.02\n4e-6 0\n")
+    text = adc_bench.cmp_source(path, 2e-6, 1.8)
+    print(text)
+    values = [float(v) for v in text.split("pwl(")[1].split(")")[0].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert levels == [0, 0, 1.8, 1.8, 0]
+    assert times[1] == pytest.approx(0.5e-6 - 0.5e-9)
+    assert times[4] == pytest.approx(1.3e-6 + 0.5e-9)
+    assert "td={t_start}" in text
+
+
+def test_replay_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "adc_cmp.txt"
+    path.write_text("0 0\n1e-6 high\n")
+    with pytest.raises(code_error.BadRun, match="cannot read"):
+        adc_bench.cmp_source(path, 0, 1.8)
+    path.write_text("")
+    with pytest.raises(code_error.BadRun, match="no comparator output"):
+        adc_bench.cmp_source(path, 0, 1.8)
