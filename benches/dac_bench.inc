@@ -8,12 +8,14 @@ vvddb vddb 0 {vdd}
 iiref iref 0 1u
 
 * bench pixel behind 20 kOhm and a 2 pF column
-vcol colsrc 0 pwl(0 1.1 0.8u 1.1 0.9u 0.46)
+vcol colsrc 0 pwl(0 1.1 3.8u 1.1 3.9u 0.46)
 rcol colsrc col 20k
 ccol col 0 2p
 
 * controls, each through a kit inverter from its inverted level
-vtg tg_n 0 pwl(0 0 1.4u 0 1.401u {vdd})
+* The TG is on for the reset sample, off for the trim firings, and on again
+* from 3.4 us to 4.4 us for the pixel step.
+vtg tg_n 0 pwl(0 0 0.7u 0 0.701u {vdd} 3.4u {vdd} 3.401u 0 4.4u 0 4.401u {vdd})
 xitg tg_n 0 0 vddb vddb tg sky130_fd_sc_hd__inv_2
 xitgb tg 0 0 vddb vddb tg_b sky130_fd_sc_hd__inv_2
 vaz az_n 0 pwl(0 0 0.65u 0 0.651u {vdd})
@@ -37,21 +39,26 @@ xiprst prst_n 0 0 vddb vddb prst sky130_fd_sc_hd__inv_1
 
 * firings with pix and the DAC nodes floating
 * Each strobe is high from 4 ns to 66 ns into its 125 ns cycle, as the delayed
-* clock is in the converter: two PUF, two PDF, then 16 PUC firings.
+* clock is in the converter. The cycles start at 0.75 us: four full PDF firings
+* take vs 32 LSB below the AZ level, as the centring does, then 8 PUF, 8 PDF and
+* one PUC firing span the same 64 LSB around the trip point. After the pixel
+* step, 16 PUC firings run from 4.5 us.
 vinj_puf inj_puf_n 0 pwl(
 + 0 {vdd}
++ 1253n {vdd} 1254n {vdd * (1 - fire)} 1316n {vdd * (1 - fire)} 1317n {vdd}
++ 1378n {vdd} 1379n {vdd * (1 - fire)} 1441n {vdd * (1 - fire)} 1442n {vdd}
 + 1503n {vdd} 1504n {vdd * (1 - fire)} 1566n {vdd * (1 - fire)} 1567n {vdd}
-+ 1628n {vdd} 1629n {vdd * (1 - fire)} 1691n {vdd * (1 - fire)} 1692n {vdd})
-xiinjpuf inj_puf_n 0 0 vddb vddb inj_puf sky130_fd_sc_hd__inv_2
++ 1628n {vdd} 1629n {vdd * (1 - fire)} 1691n {vdd * (1 - fire)} 1692n {vdd}
++ 1753n {vdd} 1754n {vdd * (1 - fire)} 1816n {vdd * (1 - fire)} 1817n {vdd}
++ 1878n {vdd} 1879n {vdd * (1 - fire)} 1941n {vdd * (1 - fire)} 1942n {vdd}
++ 2003n {vdd} 2004n {vdd * (1 - fire)} 2066n {vdd * (1 - fire)} 2067n {vdd}
++ 2128n {vdd} 2129n {vdd * (1 - fire)} 2191n {vdd * (1 - fire)} 2192n {vdd})
 vinj_pdf inj_pdf_n 0 pwl(
 + 0 {vdd}
-+ 1753n {vdd} 1754n {vdd * (1 - fire)} 1816n {vdd * (1 - fire)} 1817n {vdd}
-+ 1878n {vdd} 1879n {vdd * (1 - fire)} 1941n {vdd * (1 - fire)} 1942n {vdd})
-xiinjpdf inj_pdf_n 0 0 vddb vddb inj_pdf sky130_fd_sc_hd__inv_2
-vinj_puc inj_puc_n 0 pwl(
-+ 0 {vdd}
-+ 2003n {vdd} 2004n {vdd * (1 - fire)} 2066n {vdd * (1 - fire)} 2067n {vdd}
-+ 2128n {vdd} 2129n {vdd * (1 - fire)} 2191n {vdd * (1 - fire)} 2192n {vdd}
++ 753n {vdd} 754n {vdd * (1 - fire)} 816n {vdd * (1 - fire)} 817n {vdd}
++ 878n {vdd} 879n {vdd * (1 - fire)} 941n {vdd * (1 - fire)} 942n {vdd}
++ 1003n {vdd} 1004n {vdd * (1 - fire)} 1066n {vdd * (1 - fire)} 1067n {vdd}
++ 1128n {vdd} 1129n {vdd * (1 - fire)} 1191n {vdd * (1 - fire)} 1192n {vdd}
 + 2253n {vdd} 2254n {vdd * (1 - fire)} 2316n {vdd * (1 - fire)} 2317n {vdd}
 + 2378n {vdd} 2379n {vdd * (1 - fire)} 2441n {vdd * (1 - fire)} 2442n {vdd}
 + 2503n {vdd} 2504n {vdd * (1 - fire)} 2566n {vdd * (1 - fire)} 2567n {vdd}
@@ -59,13 +66,26 @@ vinj_puc inj_puc_n 0 pwl(
 + 2753n {vdd} 2754n {vdd * (1 - fire)} 2816n {vdd * (1 - fire)} 2817n {vdd}
 + 2878n {vdd} 2879n {vdd * (1 - fire)} 2941n {vdd * (1 - fire)} 2942n {vdd}
 + 3003n {vdd} 3004n {vdd * (1 - fire)} 3066n {vdd * (1 - fire)} 3067n {vdd}
-+ 3128n {vdd} 3129n {vdd * (1 - fire)} 3191n {vdd * (1 - fire)} 3192n {vdd}
++ 3128n {vdd} 3129n {vdd * (1 - fire)} 3191n {vdd * (1 - fire)} 3192n {vdd})
+vinj_puc inj_puc_n 0 pwl(
++ 0 {vdd}
 + 3253n {vdd} 3254n {vdd * (1 - fire)} 3316n {vdd * (1 - fire)} 3317n {vdd}
-+ 3378n {vdd} 3379n {vdd * (1 - fire)} 3441n {vdd * (1 - fire)} 3442n {vdd}
-+ 3503n {vdd} 3504n {vdd * (1 - fire)} 3566n {vdd * (1 - fire)} 3567n {vdd}
-+ 3628n {vdd} 3629n {vdd * (1 - fire)} 3691n {vdd * (1 - fire)} 3692n {vdd}
-+ 3753n {vdd} 3754n {vdd * (1 - fire)} 3816n {vdd * (1 - fire)} 3817n {vdd}
-+ 3878n {vdd} 3879n {vdd * (1 - fire)} 3941n {vdd * (1 - fire)} 3942n {vdd})
++ 4503n {vdd} 4504n {vdd * (1 - fire)} 4566n {vdd * (1 - fire)} 4567n {vdd}
++ 4628n {vdd} 4629n {vdd * (1 - fire)} 4691n {vdd * (1 - fire)} 4692n {vdd}
++ 4753n {vdd} 4754n {vdd * (1 - fire)} 4816n {vdd * (1 - fire)} 4817n {vdd}
++ 4878n {vdd} 4879n {vdd * (1 - fire)} 4941n {vdd * (1 - fire)} 4942n {vdd}
++ 5003n {vdd} 5004n {vdd * (1 - fire)} 5066n {vdd * (1 - fire)} 5067n {vdd}
++ 5128n {vdd} 5129n {vdd * (1 - fire)} 5191n {vdd * (1 - fire)} 5192n {vdd}
++ 5253n {vdd} 5254n {vdd * (1 - fire)} 5316n {vdd * (1 - fire)} 5317n {vdd}
++ 5378n {vdd} 5379n {vdd * (1 - fire)} 5441n {vdd * (1 - fire)} 5442n {vdd}
++ 5503n {vdd} 5504n {vdd * (1 - fire)} 5566n {vdd * (1 - fire)} 5567n {vdd}
++ 5628n {vdd} 5629n {vdd * (1 - fire)} 5691n {vdd * (1 - fire)} 5692n {vdd}
++ 5753n {vdd} 5754n {vdd * (1 - fire)} 5816n {vdd * (1 - fire)} 5817n {vdd}
++ 5878n {vdd} 5879n {vdd * (1 - fire)} 5941n {vdd * (1 - fire)} 5942n {vdd}
++ 6003n {vdd} 6004n {vdd * (1 - fire)} 6066n {vdd * (1 - fire)} 6067n {vdd}
++ 6128n {vdd} 6129n {vdd * (1 - fire)} 6191n {vdd * (1 - fire)} 6192n {vdd}
++ 6253n {vdd} 6254n {vdd * (1 - fire)} 6316n {vdd * (1 - fire)} 6317n {vdd}
++ 6378n {vdd} 6379n {vdd * (1 - fire)} 6441n {vdd * (1 - fire)} 6442n {vdd})
 xiinjpuc inj_puc_n 0 0 vddb vddb inj_puc sky130_fd_sc_hd__inv_2
 
 * trim bits

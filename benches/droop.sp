@@ -14,19 +14,19 @@ cisar floating-node droop over one conversion with the switches off
 .control
 set num_threads=1
 save vs pix xdac.puc xdac.puf xdac.pdf
-tran 1n 9.5u
-meas tran vs0 find v(vs) at=0.75u
-meas tran vs1 find v(vs) at=1.35u
-meas tran pix0 find v(pix) at=0.75u
-meas tran pix1 find v(pix) at=1.35u
-meas tran vsa find v(vs) at=1.5u
-meas tran vsb find v(vs) at=9.5u
-meas tran puca find v(xdac.puc) at=1.5u
-meas tran pucb find v(xdac.puc) at=9.5u
-meas tran pufa find v(xdac.puf) at=1.5u
-meas tran pufb find v(xdac.puf) at=9.5u
-meas tran pdfa find v(xdac.pdf) at=1.5u
-meas tran pdfb find v(xdac.pdf) at=9.5u
+tran 1n 12.5u
+meas tran vs0 find v(vs) at=3.75u
+meas tran vs1 find v(vs) at=4.35u
+meas tran pix0 find v(pix) at=3.75u
+meas tran pix1 find v(pix) at=4.35u
+meas tran vsa find v(vs) at=4.5u
+meas tran vsb find v(vs) at=12.5u
+meas tran puca find v(xdac.puc) at=4.5u
+meas tran pucb find v(xdac.puc) at=12.5u
+meas tran pufa find v(xdac.puf) at=4.5u
+meas tran pufb find v(xdac.puf) at=12.5u
+meas tran pdfa find v(xdac.pdf) at=4.5u
+meas tran pdfb find v(xdac.pdf) at=12.5u
 let lsb_vs = 0.625e-3 * (vs1 - vs0) / (pix1 - pix0)
 let droop_vs_lsb = abs(vsb - vsa) / lsb_vs
 let droop_puc_mv = 1e3 * abs(pucb - puca)

@@ -18,13 +18,13 @@ set fs27 = 0
 set worst = 0
 foreach t 27 -40 125
   option temp=$t
-  tran 2n 4u
-  meas tran vs0 find v(vs) at=0.75u
-  meas tran vs1 find v(vs) at=1.35u
-  meas tran pix0 find v(pix) at=0.75u
-  meas tran pix1 find v(pix) at=1.35u
-  meas tran vc0 find v(vs) at=1.995u
-  meas tran vc16 find v(vs) at=3.995u
+  tran 2n 6.5u
+  meas tran vs0 find v(vs) at=3.75u
+  meas tran vs1 find v(vs) at=4.35u
+  meas tran pix0 find v(pix) at=3.75u
+  meas tran pix1 find v(pix) at=4.35u
+  meas tran vc0 find v(vs) at=4.495u
+  meas tran vc16 find v(vs) at=6.495u
   let fs = 1e3 * (vc16 - vc0) * (pix1 - pix0) / (vs1 - vs0)
   echo "temp $t fs_mv $&fs"
   if $t = 27

@@ -14,18 +14,18 @@ cisar DAC full scale at the corner's trim
 .control
 set num_threads=1
 save vs pix
-tran 2n 4u
+tran 2n 6.5u
 
 * measure the gain from pix to vs with the gate on
-meas tran vs0 find v(vs) at=0.75u
-meas tran vs1 find v(vs) at=1.35u
-meas tran pix0 find v(pix) at=0.75u
-meas tran pix1 find v(pix) at=1.35u
+meas tran vs0 find v(vs) at=3.75u
+meas tran vs1 find v(vs) at=4.35u
+meas tran pix0 find v(pix) at=3.75u
+meas tran pix1 find v(pix) at=4.35u
 let gain_a = (vs1 - vs0) / (pix1 - pix0)
 
 * refer 16 coarse steps at vs to pix
-meas tran vc0 find v(vs) at=1.995u
-meas tran vc16 find v(vs) at=3.995u
+meas tran vc0 find v(vs) at=4.495u
+meas tran vc16 find v(vs) at=6.495u
 let fs_mv = 1e3 * (vc16 - vc0) / gain_a
 let lsb_uv = 1e3 * fs_mv / 1024
 

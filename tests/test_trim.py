@@ -44,18 +44,66 @@ def test_deck_sets_codes_and_drops_the_table(tmp_path, monkeypatch):
     assert not any(line.startswith(".param trim_corner") or line.startswith(".param vdd") for line in lines)
     assert ".include " + str(tmp_path / "spice" / "cisar_dac.spice") in lines
     assert ".include " + str(tmp_path / "spice" / "cisar_comparator.spice") in lines
-    assert lines[lines.index("tran 0.5n 2.25u") - 1] == "option temp=27"
+    assert lines[lines.index("tran 2n 6.5u") - 1] == "option temp=27"
 
 
-# figures read from one run
+# figures from the samples of one run
 
-def test_figures_are_read(tmp_path, monkeypatch):
+def test_figures_from_the_samples(tmp_path, monkeypatch):
+    # 8 PUF 21.0 mV, 8 PDF 21.84 mV, one PUC 20.3 mV, gain 0.349 / 0.640, 16 PUC 338 mV
     fake_ngspice(monkeypatch, (CASES / "trim_steps_out.txt").read_text())
     figures = trim_search.evaluate({"puc": 64, "puf": 64, "pdf": 64}, "h", "n", str(tmp_path), 0)
     print("figures:", figures)
-    assert figures["lsb_in_uv"] == pytest.approx(598.2)
-    assert figures["pdf_ratio"] == pytest.approx(1.043)
-    assert figures["puc_ratio"] == pytest.approx(61.9)
+    assert figures["gain_a"] == pytest.approx(0.5453125, rel=1e-6)
+    assert figures["lsb_in_uv"] == pytest.approx(1e6 * 0.338 / 0.5453125 / 1024, rel=1e-6)
+    assert figures["lsb_in_uv"] == pytest.approx(605.30, abs=0.01)
+    assert figures["pdf_ratio"] == pytest.approx(1.04, rel=1e-6)
+    assert figures["puc_ratio"] == pytest.approx(64 * 20.3 / 21.0, rel=1e-6)
+    assert figures["first_puf_pct"] == pytest.approx(100 * 2.62 / 2.63, rel=1e-6)
+
+
+def samples(**changes):
+    values = {"vs_puf0": 1.040, "vs_puf1": 1.043, "vs_puf2": 1.046, "vs_puf8": 1.064, "vs_pdf8": 1.0415,
+              "vs_puc1": 1.0625, "vs0": 1.070, "vs1": 0.720, "pix0": 1.100, "pix1": 0.460,
+              "vc0": 0.720, "vc16": 1.0784}
+    values.update(changes)
+    return values
+
+
+def test_ratios_take_each_step_over_the_same_span():
+    # PDF 22.5 mV against PUF 24 mV, PUC 21 mV from where the PDF firings ended
+    figures = trim_search.trim_figures(samples())
+    print("figures:", figures)
+    assert figures["pdf_ratio"] == pytest.approx(22.5 / 24.0, rel=1e-9)
+    assert figures["puc_ratio"] == pytest.approx(64 * 21.0 / 24.0, rel=1e-9)
+
+
+def test_lsb_is_the_full_scale_over_1024():
+    # 358.4 mV of coarse steps at a gain of 0.35 / 0.64 is 655.36 mV at pix
+    figures = trim_search.trim_figures(samples())
+    assert figures["gain_a"] == pytest.approx(0.35 / 0.64, rel=1e-9)
+    assert figures["lsb_in_uv"] == pytest.approx(1e6 * 0.3584 * 0.64 / 0.35 / 1024, rel=1e-9)
+    assert figures["lsb_in_uv"] == pytest.approx(640.0, rel=1e-9)
+
+
+def test_gain_from_a_rising_pixel_step_is_the_same():
+    rising = trim_search.trim_figures(samples(vs0=0.720, vs1=1.070, pix0=0.460, pix1=1.100))
+    assert rising["gain_a"] == pytest.approx(0.35 / 0.64, rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    {"vs_puf8": 1.030},                 # PUF firings stepping down
+    {"vs_pdf8": 1.070},                 # PDF firings stepping up
+    {"vs_puc1": 1.040},                 # PUC firing stepping down
+    {"vs_puf2": 1.043},                 # second PUF firing missing
+    {"vc16": 0.700},                    # coarse steps down
+    {"vc16": 0.720},                    # no coarse step at all
+    {"pix1": 1.100},                    # no pixel step
+    {"vs1": 1.420},                     # vs moving against pix
+])
+def test_steps_of_the_wrong_sign_fail(changes):
+    with pytest.raises(SystemExit):
+        trim_search.trim_figures(samples(**changes))
 
 
 @pytest.mark.parametrize("name", ["trim_steps_missing.txt", "trim_steps_garbled.txt"])
@@ -94,11 +142,25 @@ def synthetic(answer, gains):
     return evaluate
 
 
-def run_search(monkeypatch, capsys, answer, gains):
+def coarse_sets_lsb(answer, gains):
+    """The LSB follows puc, the coarse ratio puc against puf and the PDF ratio pdf against puf."""
+    def evaluate(codes, header, netlist, workdir, index):
+        off = {name: codes[name] - answer[name] for name in answer}
+        return {
+            "gain_a": 0.545,
+            "first_puf_pct": 100.0,
+            "lsb_in_uv": 625.0 * math.exp(gains["puc"] * off["puc"] + 0.1 * gains["puf"] * off["puf"]),
+            "pdf_ratio": math.exp(gains["pdf"] * off["pdf"] - gains["puf"] * off["puf"]),
+            "puc_ratio": 64.0 * math.exp(gains["puc"] * off["puc"] - gains["puf"] * off["puf"]),
+        }
+    return evaluate
+
+
+def run_search(monkeypatch, capsys, answer, gains, model=synthetic):
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     monkeypatch.setenv("SIGNOFF_DIR", "d")
-    monkeypatch.setattr(trim_search, "evaluate", synthetic(answer, gains))
+    monkeypatch.setattr(trim_search, "evaluate", model(answer, gains))
     trim_search.main()
     out = capsys.readouterr().out
     print(out)
@@ -124,6 +186,16 @@ def test_search_keeps_the_worst_set_in_view(monkeypatch, capsys):
     answer = {"puc": 120, "puf": 64, "pdf": 10}
     found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035})
     assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (120, 64, 10)
+
+
+def test_search_when_the_coarse_step_sets_the_lsb(monkeypatch, capsys):
+    # the LSB is the full scale of 16 coarse steps, so cal_puc moves it most
+    answer = {"puc": 70, "puf": 45, "pdf": 88}
+    found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035},
+                       model=coarse_sets_lsb)
+    assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (70, 45, 88)
+    assert found["lsb_in_uv"] == pytest.approx(625.0)
+    assert found["puc_ratio"] == pytest.approx(64.0)
 
 
 # trim table

@@ -13,6 +13,6 @@ cisar DAC steps and gain at one temperature
 
 .control
 set num_threads=1
-tran 0.5n 2.25u
+tran 2n 6.5u
 .endc
 .end
