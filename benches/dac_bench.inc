@@ -53,6 +53,7 @@ vinj_puf inj_puf_n 0 pwl(
 + 1878n {vdd} 1879n {vdd * (1 - fire)} 1941n {vdd * (1 - fire)} 1942n {vdd}
 + 2003n {vdd} 2004n {vdd * (1 - fire)} 2066n {vdd * (1 - fire)} 2067n {vdd}
 + 2128n {vdd} 2129n {vdd * (1 - fire)} 2191n {vdd * (1 - fire)} 2192n {vdd})
+xiinjpuf inj_puf_n 0 0 vddb vddb inj_puf sky130_fd_sc_hd__inv_2
 vinj_pdf inj_pdf_n 0 pwl(
 + 0 {vdd}
 + 753n {vdd} 754n {vdd * (1 - fire)} 816n {vdd * (1 - fire)} 817n {vdd}
@@ -67,6 +68,7 @@ vinj_pdf inj_pdf_n 0 pwl(
 + 2878n {vdd} 2879n {vdd * (1 - fire)} 2941n {vdd * (1 - fire)} 2942n {vdd}
 + 3003n {vdd} 3004n {vdd * (1 - fire)} 3066n {vdd * (1 - fire)} 3067n {vdd}
 + 3128n {vdd} 3129n {vdd * (1 - fire)} 3191n {vdd * (1 - fire)} 3192n {vdd})
+xiinjpdf inj_pdf_n 0 0 vddb vddb inj_pdf sky130_fd_sc_hd__inv_2
 vinj_puc inj_puc_n 0 pwl(
 + 0 {vdd}
 + 3253n {vdd} 3254n {vdd * (1 - fire)} 3316n {vdd * (1 - fire)} 3317n {vdd}
