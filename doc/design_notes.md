@@ -117,3 +117,26 @@ The full scale depends on the step limit, because the default charge tolerance l
 With the comparator on vs, the capacitance of vs depends on vs. In `fullscale.sp` at tt with the table's codes, the 16 PUC steps at vs are 22.21, 22.03 and 21.88 mV at first (vs about 0.71 V, the input device off), fall to 20.99 mV about 0.1 V below the trip point, and rise again to 21.59 mV at the last step. The trim search measures its PUF, PDF and PUC steps at the start of that range, far below the trip point, and divides the PUF step by the gain averaged over the whole 640 mV. It therefore counts the LSB about 3 % larger than the average over the range. At the codes that the search chose (65, 67 and 70), `fullscale.sp` reads 618.7 mV at tt, where the search's own figures (625.6 uV and 63.56) give 636 mV. With the ideal load the two agreed within 0.2 % (639.8 mV from the search's figures, 638.7 mV from `fsdrift` at 27 C).
 
 The full-scale deck is not affected in the same way. Its pixel step and its 16 PUC steps cover the same range of vs, and the converter balances charge at the trip point, so the nonlinear part of the capacitance cancels in the ratio. The trim search needs figures of the same kind: the LSB from the full scale over 1024 rather than from a local PUF step, and the PUC/PUF and PDF/PUF ratios from steps taken over the same interval of vs.
+
+## Trim figures defined as the converter counts them
+
+The converter's code is 32 + 64 k + F. It counts every PUC firing as exactly 64 fine steps and every PDF cell as exactly one PUF cell down, and it balances charge at the comparator's trip point. The trim search used to measure one PUF, PDF and PUC step each about 0.35 V below the trip point, where the comparator's input pair is off and the steps are largest, and it took the LSB as the PUF cell step over the gain averaged across the whole 640 mV. Neither its ratios nor its LSB were the quantities the converter depends on, so at the codes it chose (65, 67 and 70 at tt) `fullscale.sp` read 618.7 mV where the search reported 625.6 uV per LSB.
+
+`dac_steps.sp` now samples vs and pix, and `trim_search.py` computes the figures below from those samples. After the AZ release the TG opens and every firing uses all 8 cells of its set.
+
+| figure | definition |
+|---|---|
+| puc_ratio | 64 times the vs step of one PUC firing over the vs step of 8 PUF firings |
+| pdf_ratio | the vs step of 8 PDF firings (downward) over the same 8 PUF firings (upward) |
+| lsb_in_uv | the full scale over 1024, where the full scale is the vs span of 16 PUC firings divided by the gain from pix to vs |
+| gain_a | vs step over pix step for a 640 mV pixel step with the TG on |
+
+Four PDF firings first take vs 32 LSB below its AZ level, as the centring does. The 8 PUF, 8 PDF and single PUC firings then all span the same 64 LSB, from 32 LSB below to 32 LSB above the trip point, which is where the fine search works. Because both steps of a ratio cover the same interval of vs, the nonlinear input capacitance of the comparator cancels in it. The pixel step and the 16 PUC firings that follow span the vs range of a full-scale conversion (from 992 LSB below the trip point to 32 LSB above it). `fullscale.sp` and `fsdrift.sp` use the same sequence and the same full-scale definition, and `droop.sp` measures its 8 us from the second opening of the TG.
+
+With these definitions the trim search at tt (`signoff sim` of the `trim` bench, schematic) chooses cal_puc 54, cal_puf 53 and cal_pdf 36, where it reads an LSB of 625.97 uV, a PDF/PUF ratio of 1.0018, a PUC/PUF ratio of 64.20 and a gain of 0.5498. `fullscale.sp` at tt with those codes in a scratch copy of the trim table reads FSFOUND mV. Its run at the search's previous point (53, 51 and 35) read 643.84 mV, which is the search's 628.73 uV times 1024, so the search and the full-scale deck now agree. Every figure in this paragraph and the next two comes from the schematic with signoff's solver setting and a 2 ns step limit.
+
+The trim's single PUC firing leaves the PUC node one coarse step (about 40 mV) higher than in a conversion during the 16 later firings. In `fullscale.sp` at tt it peaks at 0.870 V with codes 65, 67 and 70 and at 0.910 V with 53, 51 and 35, against a budget of 0.92 V at 1.62 V, so the trim runs at ss and 1.62 V must be watched for it.
+
+## PD charge falling at the bottom of the PDF range
+
+The 8 PDF firings of the trim sequence are the 5th to 12th of the run, and their steps shrink as the PDF node falls. In `fullscale.sp` at tt with codes 65, 67 and 70, the PDF node's own step per firing falls from 30.85 mV to 29.62 mV as the node goes from 1.68 V to 1.43 V, and the 8th firing's vs step is 4.7 % smaller than the 1st. With codes 53, 51 and 35 the node reaches 1.371 V and the last firing is 15.5 % short. The PDF/PUF ratio of the trim search includes this roll-off, so cal_pdf at tt settles at 36, near the low end of its middle half, where the smaller C_cal makes the node swing further still. The PD cell needs more headroom below vdd (or PDF a larger C_cal with a larger C_inj) before the PDF code can sit in the middle of its range. The cause is in the PD cell and is not fixed yet.
