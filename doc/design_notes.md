@@ -133,7 +133,7 @@ The converter's code is 32 + 64 k + F. It counts every PUC firing as exactly 64 
 
 Four PDF firings first take vs 32 LSB below its AZ level, as the centring does. The 8 PUF, 8 PDF and single PUC firings then all span the same 64 LSB, from 32 LSB below to 32 LSB above the trip point, which is where the fine search works. Because both steps of a ratio cover the same interval of vs, the nonlinear input capacitance of the comparator cancels in it. The pixel step and the 16 PUC firings that follow span the vs range of a full-scale conversion (from 992 LSB below the trip point to 32 LSB above it). `fullscale.sp` and `fsdrift.sp` use the same sequence and the same full-scale definition, and `droop.sp` measures its 8 us from the second opening of the TG.
 
-With these definitions the trim search at tt (`signoff sim` of the `trim` bench, schematic) chooses cal_puc 54, cal_puf 53 and cal_pdf 36, where it reads an LSB of 625.97 uV, a PDF/PUF ratio of 1.0018, a PUC/PUF ratio of 64.20 and a gain of 0.5498. `fullscale.sp` at tt with those codes in a scratch copy of the trim table reads FSFOUND mV. Its run at the search's previous point (53, 51 and 35) read 643.84 mV, which is the search's 628.73 uV times 1024, so the search and the full-scale deck now agree. Every figure in this paragraph and the next two comes from the schematic with signoff's solver setting and a 2 ns step limit.
+With these definitions the trim search at tt (`signoff sim` of the `trim` bench, schematic) chooses cal_puc 54, cal_puf 53 and cal_pdf 36, where it reads an LSB of 625.97 uV, a PDF/PUF ratio of 1.0018, a PUC/PUF ratio of 64.20 and a gain of 0.5498. `fullscale.sp` at tt with those codes in a scratch copy of the trim table reads 640.99 mV (gain 0.5498). Its run at the search's previous point (53, 51 and 35) read 643.84 mV, which is the search's 628.73 uV times 1024, so the search and the full-scale deck now agree. Every figure in this paragraph and the next two comes from the schematic with signoff's solver setting and a 2 ns step limit.
 
 The trim's single PUC firing leaves the PUC node one coarse step (about 40 mV) higher than in a conversion during the 16 later firings. In `fullscale.sp` at tt it peaks at 0.870 V with codes 65, 67 and 70 and at 0.910 V with 53, 51 and 35, against a budget of 0.92 V at 1.62 V, so the trim runs at ss and 1.62 V must be watched for it.
 
