@@ -171,3 +171,26 @@ So cell_first_pu was already over its 0.2 % limit at tt before the change, and t
 The droop bench at ff_hot after the change gave 43.9 LSB on vs, 33.6 mV on PUC, 3.0 mV on PUF and 1.7 mV on PDF (`signoff sim`, schematic), the same vs droop as CI b5f25fc.
 
 cisar_dac held 816 MOS instances before (845 transistors counting m, 30 of them in the park device) and 504 after (829 counting m), counted in the netlist that ngspice's `listing expand` flattens from cisar_dac and its cells. The 16 fewer transistors are the PD cells' rst_b inverters, which drove nothing. The group wire and the wider output gates add about 1 fF to each switching gate line per cell, which comes to about 0.2 uA of supply current at 100 kS/s with 36 set firings per conversion (an estimate, not a run).
+
+## Trim figures defined as the converter counts them
+
+The converter's code is 32 + 64 k + F. It counts every PUC firing as exactly 64 fine steps and every PDF cell as exactly one PUF cell down, and it balances charge at the comparator's trip point. The trim search used to measure one PUF, PDF and PUC step each about 0.35 V below the trip point, where the comparator's input pair is off and the steps are largest, and it took the LSB as the PUF cell step over the gain averaged across the whole 640 mV. Neither its ratios nor its LSB were the quantities the converter depends on, so at the codes it chose (65, 67 and 70 at tt) `fullscale.sp` read 618.7 mV where the search reported 625.6 uV per LSB.
+
+`dac_steps.sp` now samples vs and pix, and `trim_search.py` computes the figures below from those samples. After the AZ release the TG opens and every firing uses all 8 cells of its set.
+
+| figure | definition |
+|---|---|
+| puc_ratio | 64 times the vs step of one PUC firing over the vs step of 8 PUF firings |
+| pdf_ratio | the vs step of 8 PDF firings (downward) over the same 8 PUF firings (upward) |
+| lsb_in_uv | the full scale over 1024, where the full scale is the vs span of 16 PUC firings divided by the gain from pix to vs |
+| gain_a | vs step over pix step for a 640 mV pixel step with the TG on |
+
+Four PDF firings first take vs 32 LSB below its AZ level, as the centring does. The 8 PUF, 8 PDF and single PUC firings then all span the same 64 LSB, from 32 LSB below to 32 LSB above the trip point, which is where the fine search works. Because both steps of a ratio cover the same interval of vs, the nonlinear input capacitance of the comparator cancels in it. The pixel step and the 16 PUC firings that follow span the vs range of a full-scale conversion (from 992 LSB below the trip point to 32 LSB above it). `fullscale.sp` and `fsdrift.sp` use the same sequence and the same full-scale definition, and `droop.sp` measures its 8 us from the second opening of the TG.
+
+With these definitions the trim search at tt (`signoff sim` of the `trim` bench, schematic) chooses cal_puc 54, cal_puf 53 and cal_pdf 36, where it reads an LSB of 625.97 uV, a PDF/PUF ratio of 1.0018, a PUC/PUF ratio of 64.20 and a gain of 0.5498. `fullscale.sp` at tt with those codes in a scratch copy of the trim table reads 640.99 mV (gain 0.5498). Its run at the search's previous point (53, 51 and 35) read 643.84 mV, which is the search's 628.73 uV times 1024, so the search and the full-scale deck now agree. Every figure in this paragraph and the next two comes from the schematic with signoff's solver setting and a 2 ns step limit.
+
+The trim's single PUC firing leaves the PUC node one coarse step (about 40 mV) higher than in a conversion during the 16 later firings. In `fullscale.sp` at tt it peaks at 0.870 V with codes 65, 67 and 70 and at 0.910 V with 53, 51 and 35, against a budget of 0.92 V at 1.62 V, so the trim runs at ss and 1.62 V must be watched for it.
+
+## PD charge falling at the bottom of the PDF range
+
+The 8 PDF firings of the trim sequence are the 5th to 12th of the run, and their steps shrink as the PDF node falls. In `fullscale.sp` at tt with codes 65, 67 and 70, the PDF node's own step per firing falls from 30.85 mV to 29.62 mV as the node goes from 1.68 V to 1.43 V, and the 8th firing's vs step is 4.7 % smaller than the 1st. With codes 53, 51 and 35 the node reaches 1.371 V and the last firing is 15.5 % short. The PDF/PUF ratio of the trim search includes this roll-off, so cal_pdf at tt settles at 36, near the low end of its middle half, where the smaller C_cal makes the node swing further still. The PD cell needs more headroom below vdd (or PDF a larger C_cal with a larger C_inj) before the PDF code can sit in the middle of its range. The cause is in the PD cell and is not fixed yet.
