@@ -60,6 +60,18 @@ build/cosim/cisar_seq.vvp: build/seq/cisar_seq.spice
 	@mkdir -p build/cosim
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s cisar_seq -o $@ $(SC_MODELS) build/seq/cisar_seq.v
 
+# one conversion at tt at the sign-off setting, then again at the tight
+# reference setting of the solver study, from the same header and netlist
+.PHONY: reference
+
+REFERENCE_RUN := build/signoff/cisar.sim.conversion/spec/conversion/tt_signal_mv_320.0
+
+reference: views
+	signoff sim signoff/cisar.toml conversion --corner tt --at signal_mv=320
+	rm -rf build/reference && mkdir -p build/reference
+	SIGNOFF_HEADER=$(CURDIR)/$(REFERENCE_RUN)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(REFERENCE_RUN)/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/reference python3 benches/adc_bench.py conversion --reference
+
 # measurement tests, then the whole sign-off
 # Seven runs at a time, because each whole-converter run holds about 3.1 GB
 # and eight would not fit in 24 GB.

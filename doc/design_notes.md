@@ -100,6 +100,24 @@ CI's run of the whole sign-off has 120 minutes, and with gear integration and a 
 
 A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished the whole deck after 39 minutes. The whole tt deck at 320 mV with trapezoidal integration and the default tolerances took 23.6 minutes and finished in 78 cycles (t_conv 9.75 us, 15.9 uA), so the hold delay in the sequencer's state register keeps the counter right without the tight charge tolerance. Its code, though, was 519 against an ideal 533 from a replica full scale of 615 mV, where the trim search at 27 C sets 640 mV. With gear integration at the default charge tolerance, an earlier tt run of the same replica gave 637 mV. The replica DAC's charge per firing thus moves by about 4% with the integration method at the deck's 5 ns step, so a code from these runs is good to about 15 LSB, not to the 3 LSB of the row. In CI b5f25fc with that setting, the ff_hot conversions went wrong: at 320 mV done never rose, and at 630 mV the code was 66 against an ideal 832, while the test-mode runs at ff_hot, with the same analog part and the sequencer in d_cosim, finished in 79 cycles. The sequencer as transistors is therefore suspected at ff_hot under this integration method. A rerun of the ff_hot 320 mV deck that saved the strobes showed the whole sequence on time, six coarse firings and the closing decision at cycle 77, but done stayed at 9 mV. In most cycles prst rose 2.4 ns after the clock's midpoint; in some it rose about 0.1 ns before it, the symptom once seen at tt before the hold fix. The same deck with gear integration at the default charge tolerance also ended without done, with 7 of its 53 prst pulses rising just before the clock's midpoint, so the fault is not one of trapezoidal integration alone. The cause is not found yet, and conversion_rate is open at ff_hot. Both whole-converter decks now use trapezoidal integration at the default tolerances so that CI finishes, and main_typical stays open until a deck is both accurate and fast enough: a smaller replica in its own short run, or the full-scale measurement moved to a command bench, are the next steps.
 
+## Charge per firing against the solver setting
+
+The default charge tolerance (chgtol, 10 fC) is larger than a whole firing, so the truncation-error control never shortened a step inside a cell and the charge followed the step limit instead. The DAC-only decks moved by 2 to 4 % between a 0.5 ns and a 1 ns limit, more than the 3 LSB of a conversion. Every bench in which a cell fires now uses one setting: trapezoidal integration with reltol = 1e-4 and chgtol = 1e-16, given once in signoff's `[spice] options`, and a step limit of 2 ns in the deck's `tran` line.
+
+The setting was chosen on the charge of a whole set, as the converter sees it: the step at the floating PUF and PDF nodes over the last nine of ten full firings (`benches/solver.sp`, tt, schematic), against a tight reference (gear, chgtol 1e-17, 0.1 ns step). With the steering gates in cisar_steer the reference gives 32.556 mV (PUF) and 31.027 mV (PDF) per firing.
+
+| setting | step limit | PUF | PDF |
+|---|---|---|---|
+| trapezoidal, reltol 1e-4, chgtol 1e-16 (chosen) | 2 ns | +0.007 % | +0.087 % |
+| gear, reltol 1e-3, chgtol 1e-15 | 1 ns | -0.11 % | +0.33 % |
+| gear, default tolerances | 2 ns | +0.43 % | +1.49 % |
+| gear, default tolerances | 1 ns | +0.97 % | +0.75 % |
+| gear, default tolerances | 0.5 ns | +1.73 % | +5.72 % |
+
+The chosen figures are from `signoff sim` of the bench `solver`, which CI runs with the rows solver_puf and solver_pdf (0.1 %). The others are runs by hand of the deck that it wrote. With the earlier per-cell gates, the same setting gave +0.12 % and +0.15 % at a 5 ns limit, +0.02 % and +0.07 % at 2 ns and -0.02 % and +0.04 % at 1 ns, so the limit of 2 ns is part of the setting. Device bypass (`bypass=1`) halved the time of that run but moved the PUF charge by -0.45 %, and a charge tolerance of 1e-17 or trtol = 1 at a 5 ns limit did no better than the 2 ns limit alone.
+
+The reference itself is settled. One PU and one PD cell firing into 500 fF floating nodes (per-cell gates, tt) gave 2.6807 and 2.6527 fC per firing at a 0.1 ns step and 2.6797 and 2.6519 fC at 10 ps. Charge measured as the integral of a holding source's current is not a fair measure under gear integration, because gear's source current does not sum to the charge under the trapezoidal rule of `meas integ`. Such a measurement put the same 0.1 ns reference 2.4 % off for the PD cell, which the floating-node steps do not show.
+
 ## Start too soon after reset
 
 To shorten the whole-converter runs, the start pulse was moved from 2 us to 1 us, 0.5 us after reset is released. With trapezoidal integration the tt conversion at 320 mV then read 389 against 519 with the start at 2 us, and at ff_hot 10 mV done never rose. The cause was not found in the time left; the start stays at 2 us, as in the earlier runs that finished in 78 cycles (79 in test mode). The conversion window in both decks now follows t_start through .csparam, and each run stops 10.2 us after the start.
