@@ -90,20 +90,14 @@ module cisar_seq #(
         endcase
     end
 
-    // Delay the next state by one kit delay cell per bit. Without the delay
-    // the short path from last let the new count pass through a flip-flop in
-    // the same clock edge in the transistor runs (seq_smoke and conversion, tt).
-    logic [7:0] state_next, state_held;
+    // Count down the phase
+    logic [7:0] state_next;
 
     assign state_next = last ? {phase_next, length} : {phase, left - 4'd1};
 
-    for (genvar i = 0; i < 8; i++) begin : hold_delay
-        sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(state_next[i]), .X(state_held[i]));
-    end
-
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {phase, left} <= {IDLE, 4'd0};
-        else        {phase, left} <= state_held;
+        else        {phase, left} <= state_next;
 
     // Register the level outputs
     // The four levels that are high between conversions are held inverted,
