@@ -37,13 +37,15 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.365 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
 | fs_drift (drift_pct, schematic) | 1.5 % | 16.6 | 11.8 | 21.9 | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
-| sequencer_current (i_seq_ua) | 5 uA | 3.78 | | | met |
+| sequencer_current (i_seq_ua) | 5 uA | 3.94 | | | met |
 | tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | met |
 | tgate_injection (LSB) | 0.5 | 0.002 | 0.007 | 0.023 | met |
 | cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | open |
 | cell_first_pu (%) | 0.2 | 0.17 | 0.37 | 0.05 | open at ss_cold |
 | droop_vs at ff_hot (LSB in 8 us) | 3 | | | 43.9 | open |
 | trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | met at tt, PDF at its end at ff |
+
+The sequencer_current figure alone comes from a later run of that one bench, `signoff sim signoff/cisar.toml seq_smoke --corner tt` on the schematic with the delay cells gone from the sequencer and its outputs loaded as in the converter, at ngspice's default tolerances.
 
 In the conversion runs the gain from pix to vs is 0.545 at tt, 0.540 at ss_cold and 0.544 at ff_hot, and the replica's full scale is 615 mV at tt, 630 mV at ss_cold and 776 mV at ff_hot; the trim search at 27 C sets 640 mV at tt. The tt codes (11, 519 and 1019) lie on a line of about 630 mV full scale, so the replica and the converter disagree by a few percent under this integration method. At ff_hot the runs with the sequencer as transistors go wrong (no done at 320 mV, code 66 at 630 mV), while the test-mode runs of the same analog part with the sequencer in d_cosim finish in 79 cycles there. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
@@ -144,13 +146,15 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 | droop | `benches/droop.sp` | droop of each floating node over 8 us at ff_hot |
 | trim | `benches/trim_search.py` | trim search at 27 C for the corner's process |
 | fsdrift | `benches/fsdrift.sp` | DAC full scale at 27, -40 and 125 C with the 27 C trim |
-| seq_smoke | `benches/seq_smoke.sp` | the sequencer netlist alone through one conversion, its supply current |
+| seq_smoke | `benches/seq_smoke.sp` | the sequencer netlist alone through one conversion, loaded as in the converter, its supply current and the cycle of done |
+
+seq_smoke runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, and done_cycle, the cycle in which done rose (78 for a normal conversion). Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards. To replay the decisions of a conversion run, write its cmp levels into a seq_cmp.inc of the same form beside a copy of the deck, and check that done_cycle matches the run's own.
 
 The measurement script of the conversion and test-mode benches (`benches/code_error.py`) and the trim search have their own tests in `tests/`, run by `make test`. The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
 ## CPU time
 
-The whole-converter decks run far over the 6-minute budget. The sequencer is 2446 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it took about 8 minutes of CPU for one conversion (`seq_smoke` at tt, sim during design). Reading and expanding the conversion deck takes about 25 s; the rest is transient analysis.
+The whole-converter decks run far over the 6-minute budget. The sequencer is 2414 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it took 8.3 minutes of CPU for one conversion (`seq_smoke` at tt through `signoff sim`, default tolerances, with other jobs sharing the machine). Reading and expanding the conversion deck takes about 25 s; the rest is transient analysis.
 
 CI gives the whole sign-off 120 minutes. With gear integration and a 1 fC charge tolerance one conversion run takes more than an hour with seven runs at once (a tt run had not finished after 65 minutes), so both whole-converter decks now use trapezoidal integration at ngspice's default tolerances. In CI b5f25fc, with seven runs at once, each conversion run took 23 to 29 minutes (tt fastest, ss_cold slowest) and each test-mode run 15 to 19 minutes; the block benches together took about 85 minutes of CPU, the largest being the 30 offset samples (about a minute each) and fsdrift (about 8 minutes a corner); the whole `.ci/run` took 74 minutes on 8 cores. That integration method moves the replica's full scale by about 4% against gear integration, so the conversion codes are good to about 15 LSB, and main_typical stays open (`doc/design_notes.md`, whole-converter solver settings). On a machine with 2 cores the same run would take about three times as long, past CI's limit (an estimate from the job counts, not a run).
 
