@@ -80,7 +80,18 @@ With a 10 ps model delay, Icarus reported a time reversal at almost every inject
 
 ## Sequencer counter stepping twice in one edge
 
-In the whole-converter deck at tt, the sequencer as transistors lost cycles: its cycle counter went from 7 to 4 in the reset search (trapezoidal integration) or from 3 to 1 in the fine search (gear), so the fine search ran late and done rose after 81 cycles. The counter flip-flops took their new state and then the next one within the same clock edge. The deck's default charge tolerance (chgtol, 10 fC) is larger than the whole charge swing of a kit gate's node, so the time step was never cut at digital edges, and ngspice stepped 0.3 to 0.5 ns across each clock edge. In the same runs, prst once rose with the clock edge instead of 3.5 ns after it, which no path in the netlist allows, and the latch missed that decision. The state register now takes its next value through a kit delay gate on each input (a hold fix that the gate-level simulation cannot show, because it gives every gate the same delay), and the whole-converter decks use gear integration with chgtol = 1 fC, so that the step is cut where a gate switches.
+In the whole-converter deck at tt, the sequencer as transistors lost cycles: its cycle counter went from 7 to 4 in the reset search (trapezoidal integration) or from 3 to 1 in the fine search (gear), so the fine search ran late and done rose after 81 cycles. The counter flip-flops took their new state and then the next one within the same clock edge. The deck's default charge tolerance (chgtol, 10 fC) is larger than the whole charge swing of a kit gate's node, so the time step was never cut at digital edges, and ngspice stepped 0.3 to 0.5 ns across each clock edge. In the same runs, prst once rose with the clock edge instead of 3.5 ns after it, which no path in the netlist allows, and the latch missed that decision. For a while the state register took its next value through a kit delay gate on each input, and the whole-converter decks used gear integration with chgtol = 1 fC.
+
+The eight delay gates have been removed again, and the state register takes state_next directly. They hid a solver artefact rather than a hold violation: a flip-flop that takes two states in one edge is what a time step too long for its internal nodes produces, and the gate-level simulation, which gives every gate the same delay, could never show whether the fix was needed. Hold is checked by the flow's static timing at the slow and fast corners. The whole-converter decks are to run the sequencer's gate netlist in d_cosim, as the test-mode deck already does, so that only the supply-current figure needs the sequencer as transistors. That figure must come at the project's one solver setting in signoff's `[spice] options`, never at the default charge tolerance.
+
+Without the delay gates, seq_smoke at tt (schematic, sequencer outputs loaded as in the converter) kept the counter right at both settings tried, and done rose in cycle 78:
+
+| setting | done_cycle | i_seq_ua | CPU |
+|---|---|---|---|
+| default tolerances | 78 | 3.94 | 8.6 min |
+| chgtol = 1e-16 | 78 | 3.80 | 20.1 min |
+
+Both are runs of the deck that `signoff sim` wrote, each on one thread with other jobs sharing the machine. The sequencer's current moves by 3.5 % with the charge tolerance, so the setting chosen for the cells bears on this row too. The double step was seen in the whole-converter deck, whose analog nodes steer the time step differently, so these two runs show only that the sequencer alone counts right.
 
 ## Test-mode readback at ss_cold
 
@@ -98,7 +109,7 @@ CI's run of the whole sign-off has 120 minutes, and with gear integration and a 
 | gear, default chgtol | 3,729 / 1,272 | 24,463 | 10.1 |
 | trapezoidal, default chgtol | 2,574 / 303 | 16,613 | 6.9 |
 
-A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished the whole deck after 39 minutes. The whole tt deck at 320 mV with trapezoidal integration and the default tolerances took 23.6 minutes and finished in 78 cycles (t_conv 9.75 us, 15.9 uA), so the hold delay in the sequencer's state register keeps the counter right without the tight charge tolerance. Its code, though, was 519 against an ideal 533 from a replica full scale of 615 mV, where the trim search at 27 C sets 640 mV. With gear integration at the default charge tolerance, an earlier tt run of the same replica gave 637 mV. The replica DAC's charge per firing thus moves by about 4% with the integration method at the deck's 5 ns step, so a code from these runs is good to about 15 LSB, not to the 3 LSB of the row. In CI b5f25fc with that setting, the ff_hot conversions went wrong: at 320 mV done never rose, and at 630 mV the code was 66 against an ideal 832, while the test-mode runs at ff_hot, with the same analog part and the sequencer in d_cosim, finished in 79 cycles. The sequencer as transistors is therefore suspected at ff_hot under this integration method. A rerun of the ff_hot 320 mV deck that saved the strobes showed the whole sequence on time, six coarse firings and the closing decision at cycle 77, but done stayed at 9 mV. In most cycles prst rose 2.4 ns after the clock's midpoint; in some it rose about 0.1 ns before it, the symptom once seen at tt before the hold fix. The same deck with gear integration at the default charge tolerance also ended without done, with 7 of its 53 prst pulses rising just before the clock's midpoint, so the fault is not one of trapezoidal integration alone. The cause is not found yet, and conversion_rate is open at ff_hot. Both whole-converter decks now use trapezoidal integration at the default tolerances so that CI finishes, and main_typical stays open until a deck is both accurate and fast enough: a smaller replica in its own short run, or the full-scale measurement moved to a command bench, are the next steps.
+A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished the whole deck after 39 minutes. The whole tt deck at 320 mV with trapezoidal integration and the default tolerances took 23.6 minutes and finished in 78 cycles (t_conv 9.75 us, 15.9 uA), so the hold delay then in the sequencer's state register kept the counter right without the tight charge tolerance. Its code, though, was 519 against an ideal 533 from a replica full scale of 615 mV, where the trim search at 27 C sets 640 mV. With gear integration at the default charge tolerance, an earlier tt run of the same replica gave 637 mV. The replica DAC's charge per firing thus moves by about 4% with the integration method at the deck's 5 ns step, so a code from these runs is good to about 15 LSB, not to the 3 LSB of the row. In CI b5f25fc with that setting, the ff_hot conversions went wrong: at 320 mV done never rose, and at 630 mV the code was 66 against an ideal 832, while the test-mode runs at ff_hot, with the same analog part and the sequencer in d_cosim, finished in 79 cycles. The sequencer as transistors is therefore suspected at ff_hot under this integration method. A rerun of the ff_hot 320 mV deck that saved the strobes showed the whole sequence on time, six coarse firings and the closing decision at cycle 77, but done stayed at 9 mV. In most cycles prst rose 2.4 ns after the clock's midpoint; in some it rose about 0.1 ns before it, the symptom once seen at tt before the hold fix. The same deck with gear integration at the default charge tolerance also ended without done, with 7 of its 53 prst pulses rising just before the clock's midpoint, so the fault is not one of trapezoidal integration alone. The cause is not found yet, and conversion_rate is open at ff_hot. Both whole-converter decks now use trapezoidal integration at the default tolerances so that CI finishes, and main_typical stays open until a deck is both accurate and fast enough: a smaller replica in its own short run, or the full-scale measurement moved to a command bench, are the next steps.
 
 ## Start too soon after reset
 
