@@ -138,7 +138,7 @@ xldone done vss_in vss_in vdd_in vdd_in nc_done sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save clk az tg done vdd_seq vdd_seq#branch
+save clk az tg done vdd_seq vdd_seq#branch code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9
 let t_stop = t_start + 10.1u
 tran 5n $&t_stop
 
@@ -157,11 +157,26 @@ meas tran t_done when v(done)=$&vh rise=1
 let t_end = t_edge + 10u
 meas tran q_seq integ i(vdd_seq) from=$&t_edge to=$&t_end
 
+* code held after done
+let t_read = t_done + 20n
+meas tran bit_0 find v(code_0) at=$&t_read
+meas tran bit_1 find v(code_1) at=$&t_read
+meas tran bit_2 find v(code_2) at=$&t_read
+meas tran bit_3 find v(code_3) at=$&t_read
+meas tran bit_4 find v(code_4) at=$&t_read
+meas tran bit_5 find v(code_5) at=$&t_read
+meas tran bit_6 find v(code_6) at=$&t_read
+meas tran bit_7 find v(code_7) at=$&t_read
+meas tran bit_8 find v(code_8) at=$&t_read
+meas tran bit_9 find v(code_9) at=$&t_read
+let code_low = (bit_0 gt vh) + 2 * (bit_1 gt vh) + 4 * (bit_2 gt vh) + 8 * (bit_3 gt vh) + 16 * (bit_4 gt vh)
+let code = code_low + 32 * ((bit_5 gt vh) + 2 * (bit_6 gt vh) + 4 * (bit_7 gt vh) + 8 * (bit_8 gt vh) + 16 * (bit_9 gt vh))
+
 let tg_fall_ns = (t_tg - t_edge) * 1e9
 let az_fall_ns = (t_az - t_edge) * 1e9
 let done_cycle = floor((t_done - t_edge) / period)
 let i_seq_ua = -q_seq / 10u * 1e6
-print tg_fall_ns az_fall_ns done_cycle i_seq_ua
+print tg_fall_ns az_fall_ns done_cycle code i_seq_ua
 .endc
 
 .end

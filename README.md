@@ -148,7 +148,7 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 | fsdrift | `benches/fsdrift.sp` | DAC full scale at 27, -40 and 125 C with the 27 C trim |
 | seq_smoke | `benches/seq_smoke.sp` | the sequencer netlist alone through one conversion, loaded as in the converter, its supply current and the cycle of done |
 
-seq_smoke runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, and done_cycle, the cycle in which done rose (78 for a normal conversion). Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards. To replay the decisions of a conversion run, write its cmp levels into a seq_cmp.inc of the same form beside a copy of the deck, and check that done_cycle matches the run's own.
+seq_smoke runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, done_cycle, the cycle in which done rose (78 for a normal conversion), and code, read 20 ns after done. Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards. To replay the decisions of a conversion run, write its cmp levels into a seq_cmp.inc of the same form beside a copy of the deck, and check that done_cycle and code match the run's own.
 
 The measurement script of the conversion and test-mode benches (`benches/code_error.py`) and the trim search have their own tests in `tests/`, run by `make test`. The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
