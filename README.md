@@ -45,7 +45,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | droop_vs at ff_hot (LSB in 8 us) | 3 | | | 43.9 | open |
 | trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | met at tt, PDF at its end at ff |
 
-The sequencer_current figure alone comes from a later run of that one bench, `signoff sim signoff/cisar.toml seq_smoke --corner tt` on the schematic with the delay cells gone from the sequencer and its outputs loaded as in the converter, at ngspice's default tolerances.
+The sequencer_current figure alone comes from a later run of that one bench, `signoff sim signoff/cisar.toml seq_smoke --corner tt` on the schematic with the delay cells gone from the sequencer and its outputs loaded as in the converter, at ngspice's default tolerances. At that setting the sequencer as transistors ends that conversion with code 240 where its RTL gives 316, and with chgtol = 1e-16 it gives 316 and 3.80 uA (`doc/design_notes.md`, sequencer counter).
 
 In the conversion runs the gain from pix to vs is 0.545 at tt, 0.540 at ss_cold and 0.544 at ff_hot, and the replica's full scale is 615 mV at tt, 630 mV at ss_cold and 776 mV at ff_hot; the trim search at 27 C sets 640 mV at tt. The tt codes (11, 519 and 1019) lie on a line of about 630 mV full scale, so the replica and the converter disagree by a few percent under this integration method. At ff_hot the runs with the sequencer as transistors go wrong (no done at 320 mV, code 66 at 630 mV), while the test-mode runs of the same analog part with the sequencer in d_cosim finish in 79 cycles there. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 

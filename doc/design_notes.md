@@ -88,10 +88,19 @@ Without the delay gates, seq_smoke at tt (schematic, sequencer outputs loaded as
 
 | setting | done_cycle | i_seq_ua | CPU |
 |---|---|---|---|
-| default tolerances | 78 | 3.94 | 8.6 min |
-| chgtol = 1e-16 | 78 | 3.80 | 20.1 min |
+| default tolerances | 78 | 3.94 | 7.7 to 8.6 min |
+| chgtol = 1e-16 | 78 | 3.80 | 16.5 to 20.1 min |
 
-Both are runs of the deck that `signoff sim` wrote, each on one thread with other jobs sharing the machine. The sequencer's current moves by 3.5 % with the charge tolerance, so the setting chosen for the cells bears on this row too. The double step was seen in the whole-converter deck, whose analog nodes steer the time step differently, so these two runs show only that the sequencer alone counts right.
+All are runs of the deck that `signoff sim` wrote, each on one thread with other jobs sharing the machine, which spreads the CPU times. The sequencer's current moves by 3.5 % with the charge tolerance, so the setting chosen for the cells bears on this row too. The double step was seen in the whole-converter deck, whose analog nodes steer the time step differently, so these two runs show only that the sequencer alone counts right.
+
+The right done cycle does not mean the right code. The same deck with the code read after done, against the RTL and the gate netlist in Icarus with the same cmp edges, gave:
+
+| cmp decisions | RTL and gates | default tolerances | chgtol = 1e-16 |
+|---|---|---|---|
+| default file (six coarse steps) | 316 | 240 | 316 |
+| cmp high in cycles 44 to 63 and from 66 on | 92 | 80 | 92 |
+
+At the default charge tolerance the sequencer as transistors ends 76 LSB low in the first case and 12 LSB low in the second, while the counter and done stay on time. The second pattern changes cmp inside a 32 LSB step, which the latch never does, and serves only as a second known answer. A replay in the supply-current bench must therefore be checked by its code as well as its done cycle, and the bench needs the tight setting.
 
 ## Test-mode readback at ss_cold
 
