@@ -56,9 +56,9 @@ seq-check: build/seq/cisar_seq.spice
 
 cosim: build/cosim/cisar_seq.vvp
 
-build/cosim/cisar_seq.vvp: build/seq/cisar_seq.spice
+build/cosim/cisar_seq.vvp: build/seq/cisar_seq.spice rtl/tb/cisar_seq_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s cisar_seq -o $@ $(SC_MODELS) build/seq/cisar_seq.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s cisar_seq_cosim -o $@ $(SC_MODELS) build/seq/cisar_seq.v rtl/tb/cisar_seq_cosim.sv
 
 # one conversion at tt at the sign-off setting, then again at the tight
 # reference setting of the solver study, from the same header and netlist

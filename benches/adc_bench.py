@@ -13,8 +13,10 @@ import code_error
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-# tight reference setting of the solver study (doc/design_notes.md)
+# reference settings (doc/design_notes.md): the solver study's for the charge
+# of a set, and a tighter one than sign-off's for a whole conversion
 REFERENCE = {"options": ".options method=gear chgtol=1e-17 reltol=1e-3", "step": "0.1n"}
+CONVERSION_REFERENCE = {"options": ".options method=trap chgtol=1e-16 reltol=1e-4", "step": "0.5n"}
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.I)
 
@@ -44,7 +46,7 @@ def inline(path, skip, swap=None):
     return lines
 
 
-def build(deck, header, netlist, params, reference=False, swap=None):
+def build(deck, header, netlist, params, reference=None, swap=None):
     """One deck: title, the corner's header, the cells, the body, then the run's parameters."""
     header_text = Path(header).read_text()
     given = {m[1].lower() for m in map(PARAM.match, header_text.splitlines()) if m}
@@ -53,8 +55,8 @@ def build(deck, header, netlist, params, reference=False, swap=None):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     if reference:
-        lines.append(REFERENCE["options"])
-        body = [line.replace("tran 2n", "tran " + REFERENCE["step"]) for line in body]
+        lines.append(reference["options"])
+        body = [line.replace("tran 2n", "tran " + reference["step"]) for line in body]
     return "\n".join(lines + body) + "\n"
 
 
@@ -112,7 +114,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["conversion", "testmode", "supply", "solver"])
     parser.add_argument("--reference", action="store_true",
-                        help="run the conversion at the tight reference setting of the solver study")
+                        help="run the conversion at a tighter setting than sign-off's")
     args = parser.parse_args(argv)
 
     try:
@@ -120,15 +122,16 @@ def main(argv=None):
 
         # conversion: DAC full scale from a DAC-only run, then the code
         if args.mode == "conversion":
-            scale = simulate("fullscale", build("fullscale.sp", header, netlist, {}, args.reference), workdir)
-            run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}, args.reference), workdir)
+            setting = CONVERSION_REFERENCE if args.reference else None
+            scale = simulate("fullscale", build("fullscale.sp", header, netlist, {}, setting), workdir)
+            run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}, setting), workdir)
             figures = code_error.conversion(run, scale)
 
         # solver: charge per firing at the sign-off setting against the reference setting
         if args.mode == "solver":
             figures = {}
             plain = simulate("solver", build("solver.sp", header, netlist, {}), workdir)
-            tight = simulate("solver_reference", build("solver.sp", header, netlist, {}, True), workdir)
+            tight = simulate("solver_reference", build("solver.sp", header, netlist, {}, REFERENCE), workdir)
             for name in ("puf", "pdf"):
                 step, reference = (code_error.need(run, f"step_{name}_mv") for run in (plain, tight))
                 if reference <= 0:
@@ -160,7 +163,7 @@ def main(argv=None):
         # test mode: the programmed code read back
         elif args.mode == "testmode":
             params = {"test_on": 1, "signal_mv": 0}
-            run = simulate("adc", build("adc.sp", header, netlist, params, args.reference), workdir)
+            run = simulate("adc", build("adc.sp", header, netlist, params), workdir)
             figures = code_error.testmode(run)
         figures["t_conv_us"] = code_error.need(run, "t_conv_us")
         figures["i_core_ua"] = code_error.need(run, "i_core_ua")

@@ -32,15 +32,21 @@ xdac vdd vss vs pix inj_puc inj_puf inj_pdf
 xcmp vdd vss vs vr vcm az az_b prst latch_clk cmp ntail cisar_comparator
 
 * injection delay
-* Eight kit delay gates put the strobes about 4 ns behind the clock edge, so the
-* latch has decided and sel has settled before any cell fires or pout is reset.
-xdly0 clk vss vss vdd vdd clk_d0 sky130_fd_sc_hd__dlygate4sd3_1
-xdly1 clk_d0 vss vss vdd vdd clk_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xdly2 clk_d1 vss vss vdd vdd clk_d2 sky130_fd_sc_hd__dlygate4sd3_1
-xdly3 clk_d2 vss vss vdd vdd clk_d3 sky130_fd_sc_hd__dlygate4sd3_1
-xdly4 clk_d3 vss vss vdd vdd clk_d4 sky130_fd_sc_hd__dlygate4sd3_1
-xdly5 clk_d4 vss vss vdd vdd clk_d5 sky130_fd_sc_hd__dlygate4sd3_1
-xdly6 clk_d5 vss vss vdd vdd clk_d6 sky130_fd_sc_hd__dlygate4sd3_1
-xdly7 clk_d6 vss vss vdd vdd clk_dly sky130_fd_sc_hd__dlygate4sd3_1
+* An RC delay puts the strobes about 3 ns behind the clock edge, so the latch
+* has decided and sel has settled before any cell fires or pout is reset. It
+* replaces a chain of eight kit delay gates with the same delay at tt, whose
+* sixteen staggered transitions per edge cost about three times as many time
+* points in the whole-converter runs and drew 1.4 uA against 1.1 uA.
+xdlyin clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_1
+* 64 um of 0.35 um poly with 25 um2 of MIM: 2.7 ns at tt, 4.2 ns at ss_cold, 2.2 ns at ff_hot
+xdlyr clk_buf clk_rc vss sky130_fd_pr__res_high_po_0p35 L=64 mult=1 m=1
+xdlyc clk_rc vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xdly0 clk_rc vss vss vdd vdd clk_rc_b sky130_fd_sc_hd__inv_1
+xdly1 clk_rc_b vss vss vdd vdd clk_dly sky130_fd_sc_hd__inv_1
+* estimated wire loads
+cw0 clk_buf vss 1f
+cw1 clk_rc vss 1f
+cw2 clk_rc_b vss 0.5f
+cw3 clk_dly vss 2f
 
 .ends cisar_core

@@ -42,10 +42,11 @@ def test_bench_includes_are_inlined_and_root_filled(header):
 
 def test_reference_setting_is_tight(header):
     plain = adc_bench.build("adc.sp", header, "/n/cells.spice", {})
-    tight = adc_bench.build("adc.sp", header, "/n/cells.spice", {}, reference=True)
+    tight = adc_bench.build("adc.sp", header, "/n/cells.spice", {}, adc_bench.REFERENCE)
     assert "tran 2n" in plain and "tran 2n" not in tight
     assert "tran 0.1n" in tight
     assert ".options method=gear chgtol=1e-17" in tight
+    assert tight.index(".options method=gear") > tight.index(f".include {header}")
 
 
 # failing runs
