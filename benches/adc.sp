@@ -77,7 +77,8 @@ meas tran raw_test_code find v(tcode) at=$&t_reset_read
 * comparator output for a replay of the sequencer
 wrdata adc_cmp.txt v(xdut.cmp)
 
-print t_begin t_conv_us i_core_ua v_sup
+let t_begin_s = $&t_begin
+print t_begin_s t_conv_us i_core_ua v_sup
 print raw_q0 raw_q1 raw_q2 raw_q3 raw_q4 raw_q5 raw_q6 raw_q7 raw_q8 raw_q9
 print raw_pix_reset raw_pix_signal raw_test_code
 rusage totiter accept rejected time

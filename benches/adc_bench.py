@@ -148,7 +148,7 @@ def main(argv=None):
             run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}), workdir)
             code = code_error.output_code(run)
             replay = Path(workdir) / "seq_cmp.inc"
-            start = code_error.need(run, "t_begin")
+            start = code_error.need(run, "t_begin_s")
             replay.write_text(cmp_source(Path(workdir) / "adc_cmp.txt", start, code_error.need(run, "v_sup")))
             seq = simulate("seq", build("seq_smoke.sp", header, netlist, {}, swap={"seq_cmp.inc": replay}), workdir)
             if code_error.need(seq, "code") != code:

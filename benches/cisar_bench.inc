@@ -6,9 +6,11 @@ vvddb vddb 0 {vdd}
 iiref iref 0 1u
 
 * bench pixel
-* The pixel drops by signal_mv with a 100 ns edge once it has seen tx, as a
-* 4T pixel transfers its charge on the transfer pulse.
-btxseen 0 txseen i = v(tx) > vdd / 2 ? 1u : 0
+* The pixel drops by signal_mv with a 100 ns edge once it has seen tx after
+* the start pulse, as a 4T pixel transfers its charge on the transfer pulse.
+* tx before the start is not counted, because the sequencer's outputs are
+* undefined in d_cosim until its reset has been taken.
+btxseen 0 txseen i = time > t_start && v(tx) > vdd / 2 ? 1u : 0
 ctxseen txseen 0 1p
 rtxseen txseen 0 1t
 bpixel pixsrc 0 v = v_reset - signal_v * min(1, max(0, v(txseen)) / 0.1)

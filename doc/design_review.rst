@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before design, by reading and hand arithmetic. The
 first review (R1 to R12) was folded into the plan. The second (S1 to S4) came
-after, and its fixes are in the blocks as built. Each row names the test or run
+after, and its fixes are in the blocks as built. The first circuit was then
+reviewed from its netlists, benches and CI figures (T1 to T9). Each row names the test or run
 that covers it. A test marked *not built yet* belongs to later work and stands
 on the pending list (``signoff/pending``).
 
@@ -144,3 +145,70 @@ on the pending list (``signoff/pending``).
        5/32 of the reset search's shift, the share lost when pix is driven
        again.
      - Row ``conversion``, sequencer testbench.
+   * - T1
+     - Whole-converter runs took 23 to 29 minutes each with seven at once,
+       with the sequencer as 2,446 transistors, a second core as the
+       full-scale replica and 24 to 28 steering transistors in every cell.
+     - high
+     - Steering gates once per select group (cisar_steer_up, cisar_steer_dn),
+       the sequencer's gate netlist in d_cosim behind kit inverters in every
+       whole-converter run (the supply bench alone adds its transistor run),
+       the full scale from a DAC-only run, an RC strobe delay in place of
+       eight delay gates. The 6-minute target is not met yet.
+     - CPU times in the README, from the CI run.
+   * - T2
+     - The charge per firing followed the step limit, because the default
+       charge tolerance is larger than a firing. The sequencer hid a solver
+       artefact behind eight delay cells.
+     - high
+     - One solver setting from a convergence study (trapezoidal, reltol
+       1e-4, chgtol 1e-15, 2 ns step limit). The delay cells are out of the
+       RTL.
+     - Rows ``solver_puf`` and ``solver_pdf`` (bench ``solver``, tt),
+       ``make reference``.
+   * - T3
+     - The PU park level rises about 1.85 mV/K and the cascode's end level
+       does not, so the charge per firing rises 17.8 % from 27 to 125 C.
+     - high
+     - Not fixed yet.
+     - Row ``fs_drift``, on the pending list.
+   * - T4
+     - PU and PD charges drift apart with temperature (PDF/PUF 0.80 at
+       125 C), and no bench saw it.
+     - high
+     - Not fixed yet.
+     - Ratio rows in ``fsdrift`` are *not built yet*; row ``conversion`` at
+       ss_cold and ff_hot.
+   * - T5
+     - The cascode is one 0.42/1.0 device, whose output conductance moves the
+       charge 0.5 % (PU) and 2.5 % (PD) over the node range.
+     - medium
+     - Not fixed yet.
+     - Rows ``cell_charge_pu_flat`` and ``cell_charge_pd_flat``, on the
+       pending list.
+   * - T6
+     - The trim deck loaded vs with an ideal 15 fF, and took its LSB from a
+       step far from the trip point.
+     - medium
+     - The comparator on vs in every DAC bench. The trim's ratios are taken
+       over one 64 LSB span at the trip point and its LSB is the DAC-only
+       full scale over 1024.
+     - Bench ``trim`` and its rows at every corner, bench ``fullscale``
+       inside ``conversion``.
+   * - T7
+     - Test-mode readback loses about 30 % of the loaded coarse steps (S3).
+     - high
+     - Not fixed yet.
+     - Row ``test_readback``, on the pending list.
+   * - T8
+     - The parked PU cascodes leak about 1.7 nA into PUC at ff_hot, 44 LSB of
+       vs droop in 8 us.
+     - high
+     - Not fixed yet.
+     - Rows ``droop_*`` at ff_hot, on the pending list.
+   * - T9
+     - The tt code at 320 mV moved from 519 to 389 when the conversion
+       started 0.5 us after reset instead of 1.5 us.
+     - medium
+     - Not fixed yet.
+     - A run started 0.5 us after reset is *not built yet*.

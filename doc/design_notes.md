@@ -122,21 +122,32 @@ A 0.5 ns step limit (trapezoidal or gear) was slower still: neither had finished
 
 ## Charge per firing against the solver setting
 
-The default charge tolerance (chgtol, 10 fC) is larger than a whole firing, so the truncation-error control never shortened a step inside a cell and the charge followed the step limit instead. The DAC-only decks moved by 2 to 4 % between a 0.5 ns and a 1 ns limit, more than the 3 LSB of a conversion. Every bench in which a cell fires now uses one setting: trapezoidal integration with reltol = 1e-4 and chgtol = 1e-16, given once in signoff's `[spice] options`, and a step limit of 2 ns in the deck's `tran` line.
+The default charge tolerance (chgtol, 10 fC) is larger than a whole firing, so the truncation-error control never shortened a step inside a cell and the charge followed the step limit instead. The DAC-only decks moved by 2 to 4 % between a 0.5 ns and a 1 ns limit, more than the 3 LSB of a conversion. Every bench in which a cell fires now uses one setting: trapezoidal integration with reltol = 1e-4 and chgtol = 1e-15, given once in signoff's `[spice] options`, and a step limit of 2 ns in the deck's `tran` line.
 
-The setting was chosen on the charge of a whole set, as the converter sees it: the step at the floating PUF and PDF nodes over the last nine of ten full firings (`benches/solver.sp`, tt, schematic), against a tight reference (gear, chgtol 1e-17, 0.1 ns step). With the steering gates in cisar_steer the reference gives 32.556 mV (PUF) and 31.027 mV (PDF) per firing.
+The setting was chosen on the charge of a whole set, as the converter sees it: the step at the floating PUF and PDF nodes over the last nine of ten full firings (`benches/solver.sp`, tt, schematic), against a tight reference (gear, chgtol 1e-17, 0.1 ns step). With the steering gates in cisar_steer and the trim table of this stop, the reference gives 33.938 mV (PUF) and 34.923 mV (PDF) per firing, and the chosen setting is 0.043 % and 0.009 % off. The other rows of the table are runs by hand of the same deck with the previous trim table, against its reference of 32.556 and 31.027 mV.
 
 | setting | step limit | PUF | PDF |
 |---|---|---|---|
-| trapezoidal, reltol 1e-4, chgtol 1e-16 (chosen) | 2 ns | +0.007 % | +0.087 % |
+| trapezoidal, reltol 1e-4, chgtol 1e-15 (chosen) | 2 ns | +0.043 % | +0.009 % |
+| trapezoidal, reltol 1e-4, chgtol 1e-16 | 2 ns | +0.007 % | +0.087 % |
 | gear, reltol 1e-3, chgtol 1e-15 | 1 ns | -0.11 % | +0.33 % |
 | gear, default tolerances | 2 ns | +0.43 % | +1.49 % |
 | gear, default tolerances | 1 ns | +0.97 % | +0.75 % |
 | gear, default tolerances | 0.5 ns | +1.73 % | +5.72 % |
 
-The chosen figures are from `signoff sim` of the bench `solver`, which CI runs with the rows solver_puf and solver_pdf (0.1 %). The others are runs by hand of the deck that it wrote. With the earlier per-cell gates, the same setting gave +0.12 % and +0.15 % at a 5 ns limit, +0.02 % and +0.07 % at 2 ns and -0.02 % and +0.04 % at 1 ns, so the limit of 2 ns is part of the setting. Device bypass (`bypass=1`) halved the time of that run but moved the PUF charge by -0.45 %, and a charge tolerance of 1e-17 or trtol = 1 at a 5 ns limit did no better than the 2 ns limit alone.
+The chosen figures are from `signoff sim` of the bench `solver`, which CI runs with the rows solver_puf and solver_pdf (0.1 %). With the earlier per-cell gates, trapezoidal integration at reltol 1e-4 and chgtol 1e-16 gave +0.12 % and +0.15 % at a 5 ns limit, +0.02 % and +0.07 % at 2 ns and -0.02 % and +0.04 % at 1 ns, so the limit of 2 ns is part of the setting. Device bypass (`bypass=1`) halved the time of that run but moved the PUF charge by -0.45 %, and a charge tolerance of 1e-17 or trtol = 1 at a 5 ns limit did no better than the 2 ns limit alone. Between chgtol 1e-15 and 1e-16 the charge moved by 0.07 % at most, while a whole-converter run took about 40 % fewer time points at 1e-15 (next note).
 
 The reference itself is settled. One PU and one PD cell firing into 500 fF floating nodes (per-cell gates, tt) gave 2.6807 and 2.6527 fC per firing at a 0.1 ns step and 2.6797 and 2.6519 fC at 10 ps. Charge measured as the integral of a holding source's current is not a fair measure under gear integration, because gear's source current does not sum to the charge under the trapezoidal rule of `meas integ`. Such a measurement put the same 0.1 ns reference 2.4 % off for the PD cell, which the floating-node steps do not show.
+
+## Time points of the whole converter
+
+With the tight charge tolerance the first whole-converter deck (sequencer in d_cosim) did not finish a 10 us conversion in 30 minutes. Its accepted time points, taken from a run of the first 2.5 us at tt (clock from 1.5 us), sat almost all in the 4 ns after each clock edge, about 500 points for each edge against 8 for each 2 ns step between edges. The cause was the strobe delay: eight kit delay gates in a chain, whose sixteen staggered transitions each cost about 30 points at chgtol 1e-15, and the buffers that stand in for the sequencer's input and output cells, two transitions each. Three changes cut the accepted points of the same window from 10,142 to 4,020 (205 s and 52 s of CPU, both runs by hand of the deck that `signoff sim` wrote, with other runs on the machine):
+
+- The delay is an RC (0.35 um poly of 64 um and a 5 by 5 um MIM) between a buffer and two inverters. A lone chain of four of each kind of stage took 4,508 points (delay gates) against 1,691 (RC) for 1 us of clock, and the RC draws 1.1 uA against 1.4 uA. It gives 2.7 ns at tt, 4.2 ns at ss_cold and 2.2 ns at ff_hot, where the chain gave 3.1, 2.3 and 2.3 ns.
+- The sequencer's gate netlist runs in d_cosim inside a wrapper with every pin inverted (`rtl/tb/cisar_seq_cosim.sv`), so each stand-in cell is one kit inverter instead of a buffer.
+- chgtol is 1e-15 rather than 1e-16 (previous note).
+
+The bench clock starts four cycles before the start pulse, so the 1.5 us of idle before it costs about 1,000 points instead of 12 edges' worth.
 
 ## Start too soon after reset
 
