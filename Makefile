@@ -73,14 +73,13 @@ reference: views
 	SIGNOFF_DIR=$(CURDIR)/build/reference python3 benches/adc_bench.py conversion --reference
 
 # measurement tests, then the whole sign-off
-# Seven runs at a time, because each whole-converter run holds about 3.1 GB
-# and eight would not fit in 24 GB.
+# Each whole-converter run holds about 0.6 GB, so all cores can run at once.
 test: views
 	python3 -m pytest -q tests
 	$(MAKE) seq-check
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
-	signoff run -j 7 signoff/cisar.toml
+	signoff run -j $$(nproc) signoff/cisar.toml
 
 clean:
 	rm -rf build
