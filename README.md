@@ -166,8 +166,8 @@ The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs 
 
 ## CPU time
 
-The whole-converter decks run far over the 6-minute budget. The sequencer is 2414 transistors (26 flip-flops, 8 of them on the free-running clock), against the 150 kit cells that the plan assumed, and alone it took 8.3 minutes of CPU for one conversion (`seq_smoke` at tt through `signoff sim`, default tolerances, with other jobs sharing the machine). Reading and expanding the conversion deck takes about 25 s; the rest is transient analysis.
+Each whole-converter run takes about 17 minutes of CPU, against a target of 6. Runs of `signoff sim` at 10, 320 and 630 mV at tt and at 320 mV at ss_cold and ff_hot, seven at once on 8 cores, took 51,334 to 53,865 accepted time points and 984 to 1,030 s for the conversion deck (`adc.sp`), and the DAC-only full-scale run added about 2 minutes, 19 minutes in all for one conversion bench. A test-mode run at tt took 55,899 points and 1,058 s. The figures come from the schematic and the solver setting above; a run alone on one thread was not timed.
 
-CI gives the whole sign-off 120 minutes. With gear integration and a 1 fC charge tolerance one conversion run takes more than an hour with seven runs at once (a tt run had not finished after 65 minutes), so both whole-converter decks now use trapezoidal integration at ngspice's default tolerances. In CI b5f25fc, with seven runs at once, each conversion run took 23 to 29 minutes (tt fastest, ss_cold slowest) and each test-mode run 15 to 19 minutes; the block benches together took about 85 minutes of CPU, the largest being the 30 offset samples (about a minute each) and fsdrift (about 8 minutes a corner); the whole `.ci/run` took 74 minutes on 8 cores. That integration method moves the replica's full scale by about 4% against gear integration, so the conversion codes are good to about 15 LSB, and main_typical stays open (`doc/design_notes.md`, whole-converter solver settings). On a machine with 2 cores the same run would take about three times as long, past CI's limit (an estimate from the job counts, not a run).
+The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter). The supply bench adds the sequencer's own transistor run to its conversion run, about 12 minutes more.
 
-Each conversion run holds about 3.1 GB and each test-mode run about 1 GB, so `make test` runs seven at a time. Both whole-converter benches have a 90-minute limit (`minutes` in `signoff/top.toml`) and come first in `signoff/cisar.toml`, so that the longest runs start first.
+The whole-converter benches come first in `signoff/cisar.toml`, the supply bench ahead of the others because it is the longest, and each has a 90-minute limit (`minutes` in `signoff/top.toml`). Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, past CI's 120 minutes (an estimate from the job counts, not a run).

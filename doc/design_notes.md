@@ -243,3 +243,7 @@ The trim's single PUC firing leaves the PUC node one coarse step (about 40 mV) h
 ## PD charge falling at the bottom of the PDF range
 
 The 8 PDF firings of the trim sequence are the 5th to 12th of the run, and their steps shrink as the PDF node falls. In `fullscale.sp` at tt with codes 65, 67 and 70, the PDF node's own step per firing falls from 30.85 mV to 29.62 mV as the node goes from 1.68 V to 1.43 V, and the 8th firing's vs step is 4.7 % smaller than the 1st. With codes 53, 51 and 35 the node reaches 1.371 V and the last firing is 15.5 % short. The PDF/PUF ratio of the trim search includes this roll-off, so cal_pdf at tt settles at 36, near the low end of its middle half, where the smaller C_cal makes the node swing further still. The PD cell needs more headroom below vdd (or PDF a larger C_cal with a larger C_inj) before the PDF code can sit in the middle of its range. The cause is in the PD cell and is not fixed yet.
+
+## Gain error of the converged conversion
+
+With the converged solver setting, the sequencer in d_cosim and the trim table of this stop, the tt conversions read 17, 517 and 1013 at 10, 320 and 630 mV against ideal codes of 16.0, 511.6 and 1007.1 from the DAC-only full scale of 640.6 mV (`signoff sim` of the bench `conversion`, schematic). ss_cold at 320 mV reads 519 against 518.6. The tt error is about +1 LSB at the bottom and +5.5 to +5.9 LSB above mid-scale, so main_typical (3 LSB) is still missed. The converter counts each coarse firing as 64 fine steps, and the trim sets that ratio at the trip point, so the error means that the coarse firings of a conversion are worth about 1 % less, or the signal about 1 % more, than the DAC-only run shows. The cause is not found yet. The DAC-only run holds pout at its reset level throughout, while in a conversion pout swings with the residue in every cycle, and the PDF charge falls as its node descends (previous notes), so those are the first suspects. At ff_hot 320 mV reads 394 against 414.1, because the PDF trim code sits at 0 and the full scale is 791 mV.
