@@ -24,30 +24,30 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run: *CI b5f25fc*, `signoff run -j 7` through `.ci/run` on a clean clone of that commit, which took 74 minutes on 8 cores. The commits after it change only `signoff/pending` and the documents. The whole-converter decks use trapezoidal integration at ngspice's default tolerances, which moves the codes by up to about 15 LSB (see CPU time below).
+Every figure below is from the schematic (no block is drawn yet) and from one run: *CI cc26280*, `signoff run -j 8` through `.ci/run` on a clean clone of that commit, which took 86 minutes on 8 cores. It ended SIGNOFF FAIL only because cell_first_pd, then on the pending list, was met at every corner. The commits after it change only `signoff/pending` and the documents. Every bench in which a cell fires uses the solver setting of the benches section.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 5.7 / 14.0 / 30.4 | 0.2 / 6.8 / 78.3 | 13.2 / no code / 766 | open |
-| main_typical (err_lsb, 320 mV) | 3 LSB | 14.0 (code 519, ideal 533.0) | | | open |
-| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 / done never rose / 9.75 | open at ff_hot 320 mV |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.5 / 15.9 / 16.4 | 13.4 / 13.7 / 14.2 | 20.7 / no value / 20.5 | met (the row is at tt) |
-| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 16 / 368 / 732 | 19 / 401 / 764 | 8 / 336 / 688 | open: second-review case S3 |
+| main_typical (err_lsb, 320 mV) | 3 LSB | 5.45 (code 517, ideal 511.6) | | | open |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 1.0 / 5.45 / 5.9 | 0.8 / 0.4 / 2.0 | 10.9 / 20.1 / 31.2 | open |
+| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 14.8 / 15.2 / 15.8 | | | met (the row is at tt) |
+| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 22 / 368 / 722 | 26 / 400 / 758 | 8 / 340 / 672 | open: second-review case S3 |
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | met |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.365 | | | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
-| fs_drift (drift_pct, schematic) | 1.5 % | 16.6 | 11.8 | 21.9 | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
-| sequencer_current (i_seq_ua) | 5 uA | 3.94 | | | met |
+| fs_drift (drift_pct, schematic) | 1.5 % | 15.9 | 12.7 | 24.8 | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
+| sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | met |
+| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.043 / 0.009 | | | met |
 | tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | met |
-| tgate_injection (LSB) | 0.5 | 0.002 | 0.007 | 0.023 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.86 / 1.99 | 0.82 / 2.12 | 0.84 / 3.34 | open |
-| cell_first_pu (%) | 0.2 | 0.17 | 0.37 | 0.05 | open at ss_cold |
-| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 43.9 | open |
-| trim codes puc/puf/pdf | 32 to 95 at tt | 62/63/65 | 69/73/88 | 42/53/0 | met at tt, PDF at its end at ff |
+| tgate_injection (LSB) | 0.5 | 0.002 | 0.008 | 0.021 | met |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.82 / 2.17 | 0.76 / 2.03 | 0.82 / 2.48 | open |
+| cell_first_pu / first_pd (%) | 0.2 | 0.25 / 0.04 | 0.29 / 0.11 | 0.15 / 0.03 | open for PU at tt and ss_cold |
+| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 49.8 | open |
+| trim codes puc/puf/pdf | 32 to 95 at tt | 54/52/36 | 64/68/87 | 28/20/0 | met at tt, PDF at its end at ff |
+| trim pdf_ratio | 0.985 to 1.015 | 0.999 | 1.000 | 0.903 | open at ff |
 
-The sequencer_current figure alone comes from a later run of that one bench, `signoff sim signoff/cisar.toml seq_smoke --corner tt` on the schematic with the delay cells gone from the sequencer and its outputs loaded as in the converter, at ngspice's default tolerances. At that setting the sequencer as transistors ends that conversion with code 240 where its RTL gives 316, and with chgtol = 1e-16 it gives 316 and 3.80 uA (`doc/design_notes.md`, sequencer counter).
-
-In the conversion runs the gain from pix to vs is 0.545 at tt, 0.540 at ss_cold and 0.544 at ff_hot, and the replica's full scale is 615 mV at tt, 630 mV at ss_cold and 776 mV at ff_hot; the trim search at 27 C sets 640 mV at tt. The tt codes (11, 519 and 1019) lie on a line of about 630 mV full scale, so the replica and the converter disagree by a few percent under this integration method. At ff_hot the runs with the sequencer as transistors go wrong (no done at 320 mV, code 66 at 630 mV), while the test-mode runs of the same analog part with the sequencer in d_cosim finish in 79 cycles there. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. At ff_hot the PDF trim code sits at 0 and the full scale is 24 % above 640 mV, and the floating nodes droop. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -166,8 +166,8 @@ The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs 
 
 ## CPU time
 
-Each whole-converter run takes about 17 minutes of CPU, against a target of 6. Runs of `signoff sim` at 10, 320 and 630 mV at tt and at 320 mV at ss_cold and ff_hot, seven at once on 8 cores, took 51,334 to 53,865 accepted time points and 984 to 1,030 s for the conversion deck (`adc.sp`), and the DAC-only full-scale run added about 2 minutes, 19 minutes in all for one conversion bench. A test-mode run at tt took 55,899 points and 1,058 s. The figures come from the schematic and the solver setting above; a run alone on one thread was not timed.
+Each whole-converter run takes 10 to 20 minutes of CPU, against a target of 6. In CI cc26280, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,740 to 53,865 accepted time points and 742 to 1,097 s, and the test-mode deck 52,970 to 58,237 points and 648 to 1,205 s. The supply bench's three conversion decks ran while fewer jobs shared the machine and took 568 to 581 s. The DAC-only full-scale run adds about 2 minutes to each conversion, and the supply bench's transistor run of the sequencer about 30 minutes. The whole `.ci/run` took 86 minutes and 510 minutes of CPU. A run alone on one thread was not timed.
 
-The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter). The supply bench adds the sequencer's own transistor run to its conversion run, about 12 minutes more.
+The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
 
-The whole-converter benches come first in `signoff/cisar.toml`, the supply bench ahead of the others because it is the longest, and each has a 90-minute limit (`minutes` in `signoff/top.toml`). Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, past CI's 120 minutes (an estimate from the job counts, not a run).
+The whole-converter benches come first in `signoff/cisar.toml` and each has a 90-minute limit (`minutes` in `signoff/top.toml`). Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, past CI's 120 minutes (an estimate from the CPU total, not a run).
