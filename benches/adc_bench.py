@@ -92,7 +92,8 @@ def cmp_source(path, start, supply, edge=1e-9):
         points.append((time, value))
     if not points:
         raise code_error.BadRun(f"{Path(path).name} holds no comparator output")
-    high = points[0][1] > supply / 2
+    before = [value for time, value in points if time <= start + edge] or [points[0][1]]
+    high = before[-1] > supply / 2
     pwl = [(0.0, supply * high)]
     for time, value in points:
         if (value > supply / 2) != high and time > start + edge:
@@ -126,25 +127,19 @@ def main(argv=None):
             scale = simulate("fullscale", build("fullscale.sp", header, netlist, {}, setting), workdir)
             run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}, setting), workdir)
             figures = code_error.conversion(run, scale)
+            figures["t_conv_us"] = code_error.need(run, "t_conv_us")
+            figures["i_core_ua"] = code_error.need(run, "i_core_ua")
 
-        # solver: charge per firing at the sign-off setting against the reference setting
-        if args.mode == "solver":
-            figures = {}
-            plain = simulate("solver", build("solver.sp", header, netlist, {}), workdir)
-            tight = simulate("solver_reference", build("solver.sp", header, netlist, {}, REFERENCE), workdir)
-            for name in ("puf", "pdf"):
-                step, reference = (code_error.need(run, f"step_{name}_mv") for run in (plain, tight))
-                if reference <= 0:
-                    raise code_error.BadRun(f"the reference {name} step is {reference} mV")
-                figures[f"step_{name}_mv"] = step
-                figures[f"step_{name}_ref_mv"] = reference
-                figures[f"{name}_dev_pct"] = 100 * abs(step / reference - 1)
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
+        # test mode: the programmed code read back
+        elif args.mode == "testmode":
+            params = {"test_on": 1, "signal_mv": 0}
+            run = simulate("adc", build("adc.sp", header, netlist, params), workdir)
+            figures = code_error.testmode(run)
+            figures["t_conv_us"] = code_error.need(run, "t_conv_us")
+            figures["i_core_ua"] = code_error.need(run, "i_core_ua")
 
         # supply: the analog part's current, then the sequencer's replaying the same decisions
-        if args.mode == "supply":
+        elif args.mode == "supply":
             run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}), workdir)
             code = code_error.output_code(run)
             replay = Path(workdir) / "seq_cmp.inc"
@@ -156,17 +151,19 @@ def main(argv=None):
             figures = {"i_avg_ua": code_error.need(run, "i_core_ua") + code_error.need(seq, "i_seq_ua"),
                        "i_core_ua": code_error.need(run, "i_core_ua"), "i_seq_ua": code_error.need(seq, "i_seq_ua"),
                        "code": code, "done_cycle": code_error.need(seq, "done_cycle")}
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
 
-        # test mode: the programmed code read back
-        elif args.mode == "testmode":
-            params = {"test_on": 1, "signal_mv": 0}
-            run = simulate("adc", build("adc.sp", header, netlist, params), workdir)
-            figures = code_error.testmode(run)
-        figures["t_conv_us"] = code_error.need(run, "t_conv_us")
-        figures["i_core_ua"] = code_error.need(run, "i_core_ua")
+        # solver: charge per firing at the sign-off setting against the reference setting
+        else:
+            figures = {}
+            plain = simulate("solver", build("solver.sp", header, netlist, {}), workdir)
+            tight = simulate("solver_reference", build("solver.sp", header, netlist, {}, REFERENCE), workdir)
+            for name in ("puf", "pdf"):
+                step, reference = (code_error.need(run, f"step_{name}_mv") for run in (plain, tight))
+                if reference <= 0:
+                    raise code_error.BadRun(f"the reference {name} step is {reference} mV")
+                figures[f"step_{name}_mv"] = step
+                figures[f"step_{name}_ref_mv"] = reference
+                figures[f"{name}_dev_pct"] = 100 * abs(step / reference - 1)
     except (OSError, code_error.BadRun) as error:
         print(f"adc_bench: {error}", file=sys.stderr)
         return 1

@@ -79,6 +79,15 @@ def test_replay_keeps_each_decision_edge(tmp_path):
     assert "td={t_start}" in text
 
 
+def test_replay_starts_from_the_level_at_the_start_edge(tmp_path):
+    # high from 1 us, before the start edge at 2 us, low again at 2.5 us
+    path = tmp_path / "adc_cmp.txt"
+    path.write_text("0 0\n1e-6 1.8\n2e-6 1.8\n2.5e-6 0\n3e-6 0\n")
+    values = [float(v) for v in adc_bench.cmp_source(path, 2e-6, 1.8).split("pwl(")[1].split(")")[0].split()]
+    assert values[1::2] == [1.8, 1.8, 0]
+    assert values[2] == pytest.approx(0.5e-6 - 0.5e-9)
+
+
 def test_replay_of_a_garbled_file_fails(tmp_path):
     path = tmp_path / "adc_cmp.txt"
     path.write_text("0 0\n1e-6 high\n")

@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run: *CI cc26280*, `signoff run -j 8` through `.ci/run` on a clean clone of that commit, which took 86 minutes on 8 cores. It ended SIGNOFF FAIL only because cell_first_pd, then on the pending list, was met at every corner. The commits after it change only `signoff/pending` and the documents. Every bench in which a cell fires uses the solver setting of the benches section.
+Every figure below is from the schematic (no block is drawn yet) and from one run: *CI cc26280*, `signoff run -j 8` through `.ci/run` on a clean clone of that commit, which took 86 minutes on 8 cores. It ended SIGNOFF FAIL only because cell_first_pd, then on the pending list, was met at every corner. The commits after it change `signoff/pending` and the documents, and make the supply bench's replay start from the comparator's level at the start edge rather than at time 0, with the mode branches of `benches/adc_bench.py` in one chain. That replay change was not run through CI; in CI cc26280 every replay read its conversion's own code. Every bench in which a cell fires uses the solver setting of the benches section.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
