@@ -108,6 +108,8 @@ With the sequencer in d_cosim, test code 530 read 1023 at ss_cold, so the coarse
 
 ## Whole-converter solver settings
 
+This note describes the whole-converter decks before the solver study of the next note, whose setting replaces the one chosen here.
+
 CI's run of the whole sign-off has 120 minutes, and with gear integration and a 1 fC charge tolerance one conversion run took about an hour with seven runs at once (the first 4 us of the tt deck took 26 minutes: 10,535 accepted and 4,289 rejected time points, 62,749 iterations). Nine conversion and nine test-mode runs could not finish in time. Measured on the schematic, in runs by hand of the decks that `signoff sim` wrote (the sequencer and netlist of ac62028), on the first 4 us of the tt deck at 320 mV, with five or six runs sharing the machine; the other figures in this note and the next two come from such runs too, except those named CI b5f25fc:
 
 | setting | accepted / rejected points | iterations | minutes |
