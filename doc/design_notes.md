@@ -248,4 +248,4 @@ The 8 PDF firings of the trim sequence are the 5th to 12th of the run, and their
 
 ## Gain error of the converged conversion
 
-With the converged solver setting, the sequencer in d_cosim and the trim table of this stop, the tt conversions read 17, 517 and 1013 at 10, 320 and 630 mV against ideal codes of 16.0, 511.6 and 1007.1 from the DAC-only full scale of 640.6 mV (`signoff sim` of the bench `conversion`, schematic). ss_cold at 320 mV reads 519 against 518.6. The tt error is about +1 LSB at the bottom and +5.5 to +5.9 LSB above mid-scale, so main_typical (3 LSB) is still missed. The converter counts each coarse firing as 64 fine steps, and the trim sets that ratio at the trip point, so the error means that the coarse firings of a conversion are worth about 1 % less, or the signal about 1 % more, than the DAC-only run shows. The code does not follow the solver: `make reference` (the same header and netlist, trapezoidal with chgtol 1e-16 and a 0.5 ns step limit, 101,483 accepted points) also reads 517 at 320 mV, against an ideal 512.1 from a full scale of 639.9 mV (4.9 LSB). The cause is not found yet. The DAC-only run holds pout at its reset level throughout, while in a conversion pout swings with the residue in every cycle, and the PDF charge falls as its node descends (previous notes), so those are the first suspects. At ff_hot 320 mV reads 394 against 414.1, because the PDF trim code sits at 0 and the full scale is 791 mV. A run by hand of the tt 320 mV deck that saved vs, vr and the DAC nodes (same header and netlist, 52,540 points) shows both searches settling about 1 mV below vr, the comparator's residual offset at vs, which the CDS cancels. It also shows the four PDF firings of the centring moving vs by 29.8 units where the four PUF firings of the pre-shift moved it by 31.4, with pout at -155 mV and +851 mV from its reset level before the two groups, so part of that difference may be pout's kick through the input pair. That run was not analysed further.
+With the converged solver setting, the sequencer in d_cosim and the trim table of this stop, the tt conversions read 17, 517 and 1013 at 10, 320 and 630 mV against ideal codes of 16.0, 511.6 and 1007.1 from the DAC-only full scale of 640.6 mV (`signoff sim` of the bench `conversion`, schematic). ss_cold at 320 mV reads 519 against 518.6. The tt error is about +1 LSB at the bottom and +5.5 to +5.9 LSB above mid-scale, so main_typical (3 LSB) is still missed. The converter counts each coarse firing as 64 fine steps, and the trim sets that ratio at the trip point, so the error means that the coarse firings of a conversion are worth about 1 % less, or the signal about 1 % more, than the DAC-only run shows. The code does not follow the solver: `make reference` (the same header and netlist, trapezoidal with chgtol 1e-16 and a 0.5 ns step limit, 101,483 accepted points) also reads 517 at 320 mV, against an ideal 512.1 from a full scale of 639.9 mV (4.9 LSB). The cause is not found yet. The DAC-only run holds pout at its reset level throughout, while in a conversion pout swings with the residue in every cycle, and the PDF charge falls as its node descends (previous notes), so those are the first suspects. At ff_hot 320 mV reads 394 against 414.1, because the PDF trim code sits at 0 and the full scale is 791 mV. A run by hand of the tt 320 mV deck that saved vs, vr and the DAC nodes (same header and netlist, 52,540 points) shows both searches settling about 1 mV below vr, the comparator's residual offset at vs, which the CDS cancels. It also shows the four PDF firings of the centring moving vs by 10.24 mV where the four PUF firings of the pre-shift moved it by 10.79 mV, with pout at -155 mV and +851 mV from its reset level before the two groups, so part of that difference may be pout's kick through the input pair. That run was not analysed further.
