@@ -60,8 +60,8 @@ build/cosim/cisar_seq.vvp: build/seq/cisar_seq.spice rtl/tb/cisar_seq_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s cisar_seq_cosim -o $@ $(SC_MODELS) build/seq/cisar_seq.v rtl/tb/cisar_seq_cosim.sv
 
-# one conversion at tt at the sign-off setting, then again at the tight
-# reference setting of the solver study, from the same header and netlist
+# one conversion at tt at the sign-off setting, then again at a tighter one
+# (chgtol 1e-16, 0.5 ns step limit) from the same header and netlist
 .PHONY: reference
 
 REFERENCE_RUN := build/signoff/cisar.sim.conversion/spec/conversion/tt_signal_mv_320.0

@@ -151,6 +151,10 @@ With the tight charge tolerance the first whole-converter deck (sequencer in d_c
 
 The bench clock starts four cycles before the start pulse, so the 1.5 us of idle before it costs about 1,000 points instead of 12 edges' worth.
 
+## Bench pixel dropped before the start
+
+With the bench clock held until four cycles before the start pulse, the first runs of the d_cosim deck read code 1 at 320 mV (tt, schematic): the pixel source had already dropped by 1 us into the run. The sequencer's outputs stay undefined in d_cosim until its reset is taken, the bridge drives them to half the supply, and the kit inverter behind tx put just over half the supply on tx, which the bench pixel took as a transfer pulse. The bench pixel now counts tx only after the start pulse.
+
 ## Start too soon after reset
 
 To shorten the whole-converter runs, the start pulse was moved from 2 us to 1 us, 0.5 us after reset is released. With trapezoidal integration the tt conversion at 320 mV then read 389 against 519 with the start at 2 us, and at ff_hot 10 mV done never rose. The cause was not found in the time left; the start stays at 2 us, as in the earlier runs that finished in 78 cycles (79 in test mode). The conversion window in both decks now follows t_start through .csparam, and each run stops 10.2 us after the start.
