@@ -105,7 +105,7 @@ def main():
 
     # sensitivities of log(figure) to each code, from one step of 16 codes each
     names = ('puf', 'pdf', 'puc')
-    targets = ('lsb_in_uv', 'pdf_ratio', 'puc_ratio')
+    targets = tuple(TARGETS)
     base = {'puc': 64, 'puf': 64, 'pdf': 64}
     history = [(dict(base), evaluate(base, header, netlist, workdir, 0))]
     logs = lambda figures: numpy.log([figures[t] for t in targets])
