@@ -10,27 +10,41 @@
 + cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6
 + vbn vbp vpc vcm
 
+* strobe buffers
+* Each set's steering gates take their strobe from a local inverter pair, so the
+* edges they see, and with them the charge per firing, do not depend on the cell
+* that drives the strobe from outside.
+xinjpuca inj_puc vss vss vdd vdd inj_puc_b sky130_fd_sc_hd__inv_2
+xinjpucb inj_puc_b vss vss vdd vdd inj_puc_i sky130_fd_sc_hd__inv_2
+xinjpufa inj_puf vss vss vdd vdd inj_puf_b sky130_fd_sc_hd__inv_2
+xinjpufb inj_puf_b vss vss vdd vdd inj_puf_i sky130_fd_sc_hd__inv_2
+xinjpdfa inj_pdf vss vss vdd vdd inj_pdf_b sky130_fd_sc_hd__inv_2
+xinjpdfb inj_pdf_b vss vss vdd vdd inj_pdf_i sky130_fd_sc_hd__inv_2
+cwinjpuc inj_puc_i vss 2f
+cwinjpuf inj_puf_i vss 2f
+cwinjpdf inj_pdf_i vss 2f
+
 * park level of the pull-up cells
 xpark vdd vss vpc vpk cisar_park
 
 * coarse pull-up set
 * steering gates of each select group, scaled by m to its cells, and 0.6 fF of wire per cell
-xspuc0 vdd vss inj_puc sel_puc_0 rst_puc_0 rst_puc_0_b gt_puc_0 gd_puc_0 cisar_steer_up
+xspuc0 vdd vss inj_puc_i sel_puc_0 rst_puc_0 rst_puc_0_b gt_puc_0 gd_puc_0 cisar_steer_up
 cwrstpuc0 rst_puc_0 vss 0.6f
 cwrstpuc0b rst_puc_0_b vss 0.6f
 cwgtpuc0 gt_puc_0 vss 0.6f
 cwgdpuc0 gd_puc_0 vss 0.6f
-xspuc1 vdd vss inj_puc sel_puc_1 rst_puc_1 rst_puc_1_b gt_puc_1 gd_puc_1 cisar_steer_up
+xspuc1 vdd vss inj_puc_i sel_puc_1 rst_puc_1 rst_puc_1_b gt_puc_1 gd_puc_1 cisar_steer_up
 cwrstpuc1 rst_puc_1 vss 0.6f
 cwrstpuc1b rst_puc_1_b vss 0.6f
 cwgtpuc1 gt_puc_1 vss 0.6f
 cwgdpuc1 gd_puc_1 vss 0.6f
-xspuc2 vdd vss inj_puc sel_puc_2 rst_puc_2 rst_puc_2_b gt_puc_2 gd_puc_2 cisar_steer_up m=2
+xspuc2 vdd vss inj_puc_i sel_puc_2 rst_puc_2 rst_puc_2_b gt_puc_2 gd_puc_2 cisar_steer_up m=2
 cwrstpuc2 rst_puc_2 vss 1.2f
 cwrstpuc2b rst_puc_2_b vss 1.2f
 cwgtpuc2 gt_puc_2 vss 1.2f
 cwgdpuc2 gd_puc_2 vss 1.2f
-xspuc3 vdd vss inj_puc sel_puc_3 rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 cisar_steer_up m=4
+xspuc3 vdd vss inj_puc_i sel_puc_3 rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 cisar_steer_up m=4
 cwrstpuc3 rst_puc_3 vss 2.4f
 cwrstpuc3b rst_puc_3_b vss 2.4f
 cwgtpuc3 gt_puc_3 vss 2.4f
@@ -51,22 +65,22 @@ xprepuc vdd vss vpc puc pre_puc pre_puc_b vpc cisar_tswitch
 
 * fine pull-up set
 * steering gates of each select group, scaled by m to its cells, and 0.6 fF of wire per cell
-xspuf0 vdd vss inj_puf sel_puf_0 rst_puf_0 rst_puf_0_b gt_puf_0 gd_puf_0 cisar_steer_up
+xspuf0 vdd vss inj_puf_i sel_puf_0 rst_puf_0 rst_puf_0_b gt_puf_0 gd_puf_0 cisar_steer_up
 cwrstpuf0 rst_puf_0 vss 0.6f
 cwrstpuf0b rst_puf_0_b vss 0.6f
 cwgtpuf0 gt_puf_0 vss 0.6f
 cwgdpuf0 gd_puf_0 vss 0.6f
-xspuf1 vdd vss inj_puf sel_puf_1 rst_puf_1 rst_puf_1_b gt_puf_1 gd_puf_1 cisar_steer_up
+xspuf1 vdd vss inj_puf_i sel_puf_1 rst_puf_1 rst_puf_1_b gt_puf_1 gd_puf_1 cisar_steer_up
 cwrstpuf1 rst_puf_1 vss 0.6f
 cwrstpuf1b rst_puf_1_b vss 0.6f
 cwgtpuf1 gt_puf_1 vss 0.6f
 cwgdpuf1 gd_puf_1 vss 0.6f
-xspuf2 vdd vss inj_puf sel_puf_2 rst_puf_2 rst_puf_2_b gt_puf_2 gd_puf_2 cisar_steer_up m=2
+xspuf2 vdd vss inj_puf_i sel_puf_2 rst_puf_2 rst_puf_2_b gt_puf_2 gd_puf_2 cisar_steer_up m=2
 cwrstpuf2 rst_puf_2 vss 1.2f
 cwrstpuf2b rst_puf_2_b vss 1.2f
 cwgtpuf2 gt_puf_2 vss 1.2f
 cwgdpuf2 gd_puf_2 vss 1.2f
-xspuf3 vdd vss inj_puf sel_puf_3 rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 cisar_steer_up m=4
+xspuf3 vdd vss inj_puf_i sel_puf_3 rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 cisar_steer_up m=4
 cwrstpuf3 rst_puf_3 vss 2.4f
 cwrstpuf3b rst_puf_3_b vss 2.4f
 cwgtpuf3 gt_puf_3 vss 2.4f
@@ -87,19 +101,19 @@ xprepuf vdd vss vpc puf pre_fine pre_fine_b vpc cisar_tswitch
 
 * fine pull-down set
 * steering gates of each select group, scaled by m to its cells, and 0.6 fF of wire per cell
-xspdf0 vdd vss inj_pdf sel_pdf_0 rst_pdf_0 gt_pdf_0 gd_pdf_0 cisar_steer_dn
+xspdf0 vdd vss inj_pdf_i sel_pdf_0 rst_pdf_0 gt_pdf_0 gd_pdf_0 cisar_steer_dn
 cwrstpdf0 rst_pdf_0 vss 0.6f
 cwgtpdf0 gt_pdf_0 vss 0.6f
 cwgdpdf0 gd_pdf_0 vss 0.6f
-xspdf1 vdd vss inj_pdf sel_pdf_1 rst_pdf_1 gt_pdf_1 gd_pdf_1 cisar_steer_dn
+xspdf1 vdd vss inj_pdf_i sel_pdf_1 rst_pdf_1 gt_pdf_1 gd_pdf_1 cisar_steer_dn
 cwrstpdf1 rst_pdf_1 vss 0.6f
 cwgtpdf1 gt_pdf_1 vss 0.6f
 cwgdpdf1 gd_pdf_1 vss 0.6f
-xspdf2 vdd vss inj_pdf sel_pdf_2 rst_pdf_2 gt_pdf_2 gd_pdf_2 cisar_steer_dn m=2
+xspdf2 vdd vss inj_pdf_i sel_pdf_2 rst_pdf_2 gt_pdf_2 gd_pdf_2 cisar_steer_dn m=2
 cwrstpdf2 rst_pdf_2 vss 1.2f
 cwgtpdf2 gt_pdf_2 vss 1.2f
 cwgdpdf2 gd_pdf_2 vss 1.2f
-xspdf3 vdd vss inj_pdf sel_pdf_3 rst_pdf_3 gt_pdf_3 gd_pdf_3 cisar_steer_dn m=4
+xspdf3 vdd vss inj_pdf_i sel_pdf_3 rst_pdf_3 gt_pdf_3 gd_pdf_3 cisar_steer_dn m=4
 cwrstpdf3 rst_pdf_3 vss 2.4f
 cwgtpdf3 gt_pdf_3 vss 2.4f
 cwgdpdf3 gd_pdf_3 vss 2.4f
@@ -114,7 +128,7 @@ xpdf5 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vcm cisar_cell_dn
 xpdf6 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vcm cisar_cell_dn
 xpdf7 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vcm cisar_cell_dn
 xinjpdf pdf vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5 MF=1 m=1
-xcalpdf pdf vss cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6 cisar_calcap
+xcalpdf pdf vdd vss cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6 cisar_calcap_dn
 xprepdf vdd vss vdd pdf pre_fine pre_fine_b vdd cisar_tswitch
 
 * array and hold capacitor

@@ -104,6 +104,7 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_cell_dn | leaf | vdd vss out dmy rst gt gd vb pk |
 | cisar_park | leaf | vdd vss vpc vpk |
 | cisar_calcap | leaf | top vss cal_0 ... cal_6 |
+| cisar_calcap_dn | leaf | top vdd vss cal_0 ... cal_6 |
 | cisar_capdac | leaf | vs pix puc puf pdf vss |
 | cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b cal_*[6:0] vbn vbp vpc vcm |
 | cisar_comparator | level | vdd vss vs vr vcm az az_b prst latch_clk cmp ntail |
@@ -111,7 +112,7 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
 | cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in six places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group.
+These ports differ from the plan in seven places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group. The PDF node has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd, because that node only falls from vdd and a bottom plate left open below vss would turn its switch on.
 
 ## Conversion sequence
 
