@@ -253,3 +253,37 @@ The 8 PDF firings of the trim sequence are the 5th to 12th of the run, and their
 ## Gain error of the converged conversion
 
 With the converged solver setting, the sequencer in d_cosim and the trim table of this stop, the tt conversions read 17, 517 and 1013 at 10, 320 and 630 mV against ideal codes of 16.0, 511.6 and 1007.1 from the DAC-only full scale of 640.6 mV (`signoff sim` of the bench `conversion`, schematic). ss_cold at 320 mV reads 519 against 518.6. The tt error is about +1 LSB at the bottom and +5.5 to +5.9 LSB above mid-scale, so main_typical (3 LSB) is still missed. The converter counts each coarse firing as 64 fine steps, and the trim sets that ratio at the trip point, so the error means that the coarse firings of a conversion are worth about 1 % less, or the signal about 1 % more, than the DAC-only run shows. The code does not follow the solver: `make reference` (the same header and netlist, trapezoidal with chgtol 1e-16 and a 0.5 ns step limit, 101,483 accepted points) also reads 517 at 320 mV, against an ideal 512.1 from a full scale of 639.9 mV (4.9 LSB). The cause is not found yet. The DAC-only run holds pout at its reset level throughout, while in a conversion pout swings with the residue in every cycle, and the PDF charge falls as its node descends (previous notes), so those are the first suspects. At ff_hot 320 mV reads 394 against 414.1, because the PDF trim code sits at 0 and the full scale is 791 mV. A run by hand of the tt 320 mV deck that saved vs, vr and the DAC nodes (same header and netlist, 52,540 points) shows both searches settling about 1 mV below vr, the comparator's residual offset at vs, which the CDS cancels. It also shows the four PDF firings of the centring moving vs by 10.24 mV where the four PUF firings of the pre-shift moved it by 10.79 mV, with pout at -155 mV and +851 mV from its reset level before the two groups, so part of that difference may be pout's kick through the input pair. That run was not analysed further.
+
+## Crossed corners
+
+The locked corners pair the slow process with cold and high passives, and the fast process with hot and low passives. The shortest benches of the comparator, the sampling switch, the T-switch and the bias were also run once at crossings that the specification's range (1.62 to 1.98 V, -40 to 125 C) allows. Every figure in this note is from the schematic, in runs made by hand outside CI. Each run is the deck that `signoff sim signoff/cisar.toml BENCH --corner tt` wrote at commit 00973f8, copied to `build/cross/BENCH_CASE/` with its header edited (the fet corner files, the res/cap files, `.temp`, `vdd` and `trim_corner`) and run with `ngspice -b` beside signoff's `.spiceinit`. The same edit made for tt, ss_cold and ff_hot reproduces the figures that `signoff sim` prints at those corners, which are given for comparison. The offset run is the first mismatch sample (seed 1) that `signoff sim offset --samples 2` wrote, so it shows the offset of one sample and not the row's sigma.
+
+| case | process | vdd (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.62 | 125 | high |
+| ff_cold_1v62 | ff | 1.62 | -40 | low |
+| ss_rclow_27, ss_rclow_cold, ss_rclow_hot | ss | 1.62 | 27, -40, 125 | low |
+| ff_rchigh_27, ff_rchigh_cold, ff_rchigh_hot | ff | 1.98 | 27, -40, 125 | high |
+
+| case | R_on (kOhm) | settling (LSB) | injection (LSB) | cmp_step all_right | trip point (mV) | PM (deg) | noise (uV) | vcm (V) | vpc (V) | vos, seed 1 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | 40 | 0.25 | 0.5 | 1 | | 60 min | 400 | 0.75 to 0.95 | 0.25 to 0.36 | |
+| tt | 10.1 | 0.0002 | 0.002 | 1 | -1.58 | 89.1 | 257 | 0.888 | 0.328 | -1.46 |
+| ss_cold | 25.7 | 0.0002 | 0.008 | 1 | 0.06 | 69.7 | 212 | 0.813 | 0.348 | 0.16 |
+| ff_hot | 5.0 | 0.0010 | 0.021 | 1 | -4.55 | 103.5 | 339 | 0.838 | 0.310 | -4.35 |
+| ss_hot | 16.0 | 0.0011 | 0.004 | 1 | -0.81 | 89.4 | 305 | 0.873 | **0.383** | -0.64 |
+| ff_cold_1v62 | 11.3 | 0.0002 | 0.026 | 1 | -1.45 | 67.3 | 233 | 0.756 | 0.280 | -1.40 |
+| ss_rclow_27 | 19.1 | 0.0002 | 0.004 | 1 | -1.09 | 68.8 | 272 | **0.725** | 0.271 | -1.02 |
+| ss_rclow_cold | 25.7 | 0.0002 | 0.009 | 1 | -0.54 | 69.7 | 235 | **0.706** | 0.262 | -0.48 |
+| ss_rclow_hot | 16.0 | 0.0011 | 0.004 | 1 | -2.18 | 89.0 | 329 | 0.763 | 0.289 | -2.07 |
+| ff_rchigh_27 | 4.5 | 0.0002 | 0.004 | 1 | -1.58 | 103.3 | 247 | **1.054** | **0.386** | -1.43 |
+| ff_rchigh_cold | 4.1 | 0.0002 | 0.001 | 1 | -1.11 | 99.2 | 209 | **1.025** | **0.374** | -0.97 |
+| ff_rchigh_hot | 5.0 | 0.0010 | 0.018 | 1 | -2.34 | 102.9 | 319 | **1.110** | **0.411** | -2.08 |
+
+The comparator, the sampling switch and the T-switch meet every row at every crossing. The trip point is the comparator's offset at vs without mismatch from `cmp_step`, and the CDS cancels it. The phase margin is lowest at ff_cold_1v62 (67.3 deg), which is under the 70 deg target but above the 60 deg limit, like ss_cold. It is not set by the AZ T-switches, because doubling every T-switch width in a copy of that run moved it by 0.04 deg. The comparator benches take vcm from an ideal 0.85 V source. With that source set to the bias's extremes (0.706 V in ss_rclow_cold, 0.725 V in ss_rclow_27, 1.054 V in ff_rchigh_27 and 1.110 V in ff_rchigh_hot), `cmp_step` still decided all four cases right, and the trip point did not move by 0.01 mV, because vcm reaches only the middle nodes of the open T-switches.
+
+The bias misses its rows at the crossings in bold. vcm and vpc are each about I_REF times a res_high_po resistor, and the V_GS terms in their replica and follower cancel. The resistor's sheet corners are +14 % and -15 %, and its temperature coefficient (+0.05 %/K) adds +5 % at 125 C and -3 % at -40 C. At the locked corners the temperature works against the resistor corner (high resistors with cold, low resistors with hot), and at the crossings it does not. The high sheet corner alone (+14 %) is more than the 7 % of room above vcm's 0.888 V, and the low one (-15 %) takes nearly all of the 16 % below it, so vcm misses wherever the passives are crossed against the process. vpc misses at ss_hot and wherever the passives are high at ff. A level set by a resistor ratio or by vdd rather than by I_REF times one resistor would not follow the sheet corner. cisar_bias is unchanged. The ss_hot case can be shown at a locked corner, so the row bias_vpc_slow_hot reads vpc at ss_cold with the temperature at 125 C (0.383 V in `signoff sim` of `cell_charge`), and it stands in `signoff/pending`. The passive crossings cannot be shown at a locked corner, because each locked corner ties its passives to its process.
+
+The same runs of `cell_charge` also print the cells' flatness, which is open at every locked corner. It is worst with low passives at ss (pu_flat 1.30 % and pd_flat 3.88 % at ss_rclow_hot) and best with high passives at ff (0.52 % and 1.39 % at ff_rchigh_cold).
+
+Leakage into the floating side was checked with a DC deck of the open T-switch and the open sampling switch on the same headers (gmin 1e-15). The T-switch's b was swept from 0.3 V to vdd with a and mid held at 0.33 V, 0.85 V or vdd. Its worst leakage is 8.0 pA at ff_hot and ff_rchigh_hot, 7.6 pA at ss_hot and ss_rclow_hot, and under 0.05 pA at tt and ff_cold_1v62, all within the 20 pA budget. The sampling switch leaks 21.8 pA at pix at 125 C at either process, whatever the levels of col and pix, so that current is the junctions' and not the channels'. pix is not one of the budgeted floating nodes. Over 8 us on its 1.22 pF (`noise`, tt) that current moves pix by 0.14 mV, or about 0.2 LSB at vs.
