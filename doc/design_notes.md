@@ -262,6 +262,7 @@ The locked corners pair the slow process with cold and high passives, and the fa
 |---|---|---|---|---|
 | ss_hot | ss | 1.62 | 125 | high |
 | ff_cold_1v62 | ff | 1.62 | -40 | low |
+| ff_cold_1v62_rchigh | ff | 1.62 | -40 | high |
 | ss_rclow_27, ss_rclow_cold, ss_rclow_hot | ss | 1.62 | 27, -40, 125 | low |
 | ff_rchigh_27, ff_rchigh_cold, ff_rchigh_hot | ff | 1.98 | 27, -40, 125 | high |
 
@@ -273,6 +274,7 @@ The locked corners pair the slow process with cold and high passives, and the fa
 | ff_hot | 5.0 | 0.0010 | 0.021 | 1 | -4.55 | 103.5 | 339 | 0.838 | 0.310 | -4.35 |
 | ss_hot | 16.0 | 0.0011 | 0.004 | 1 | -0.81 | 89.4 | 305 | 0.873 | **0.383** | -0.64 |
 | ff_cold_1v62 | 11.3 | 0.0002 | 0.026 | 1 | -1.45 | 67.3 | 233 | 0.756 | 0.280 | -1.40 |
+| ff_cold_1v62_rchigh | 11.3 | 0.0002 | 0.020 | 1 | -0.58 | 67.5 | 210 | 0.861 | **0.372** | -0.48 |
 | ss_rclow_27 | 19.1 | 0.0002 | 0.004 | 1 | -1.09 | 68.8 | 272 | **0.725** | 0.271 | -1.02 |
 | ss_rclow_cold | 25.7 | 0.0002 | 0.009 | 1 | -0.54 | 69.7 | 235 | **0.706** | 0.262 | -0.48 |
 | ss_rclow_hot | 16.0 | 0.0011 | 0.004 | 1 | -2.18 | 89.0 | 329 | 0.763 | 0.289 | -2.07 |
