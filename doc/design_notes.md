@@ -284,7 +284,7 @@ The locked corners pair the slow process with cold and high passives, and the fa
 
 The comparator, the sampling switch and the T-switch meet every row at every crossing. The trip point is the comparator's offset at vs without mismatch from `cmp_step`, and the CDS cancels it. The phase margin is lowest at ff_cold_1v62 (67.3 deg), which is under the 70 deg target but above the 60 deg limit, like ss_cold. It is not set by the AZ T-switches, because doubling every T-switch width in a copy of that run moved it by 0.04 deg. It is set by the vr side of the auto-zero, where C_R is charged from pref's diode-connected load and vr drives the preamp's other input. In copies of the same run, C_R at 8 by 8 um gave 82.1 deg, at 33 by 33 um 61.0 deg, and vr held by a source 88.8 deg. C_R is unchanged, because the margin is met and C_R matches the capacitance of vs, so that the AZ switch charge and the droop stay common to both preamp inputs. The comparator benches take vcm from an ideal 0.85 V source. With that source set to the bias's extremes (0.706 V in ss_rclow_cold, 0.725 V in ss_rclow_27, 1.054 V in ff_rchigh_27 and 1.110 V in ff_rchigh_hot), `cmp_step` still decided all four cases right, and the trip point did not move by 0.01 mV, because vcm reaches only the middle nodes of the open T-switches.
 
-The bias misses its rows at the crossings in bold. vcm and vpc are each about I_REF times a res_high_po resistor, and the V_GS terms in their replica and follower cancel. The resistor's sheet corners are +14 % and -15 %, and its temperature coefficient (+0.05 %/K) adds +5 % at 125 C and -3 % at -40 C. At the locked corners the temperature works against the resistor corner (high resistors with cold, low resistors with hot), and at the crossings it does not. The high sheet corner alone (+14 %) is more than the 7 % of room above vcm's 0.888 V, and the low one (-15 %) takes nearly all of the 16 % below it, so vcm misses wherever the passives are crossed against the process. vpc misses at ss_hot and wherever the passives are high at ff. A level set by a resistor ratio or by vdd rather than by I_REF times one resistor would not follow the sheet corner. cisar_bias is unchanged. The ss_hot case can be shown at a locked corner, so the row bias_vpc_slow_hot reads vpc at ss_cold with the temperature at 125 C (0.383 V in `signoff sim` of `cell_charge`), and it stands in `signoff/pending`. The passive crossings cannot be shown at a locked corner, because each locked corner ties its passives to its process.
+The bias misses its rows at the crossings in bold. vcm and vpc are each about I_REF times a res_high_po resistor, and the V_GS terms in their replica and follower cancel. The resistor's sheet corners are +14 % and -15 %, and its temperature coefficient (+0.05 %/K) adds +5 % at 125 C and -3 % at -40 C. At the locked corners the temperature works against the resistor corner (high resistors with cold, low resistors with hot), and at the crossings it does not. The high sheet corner alone (+14 %) is more than the 7 % of room above vcm's 0.888 V, and the low one (-15 %) takes nearly all of the 16 % below it, so vcm misses in five of the seven cases whose passives are crossed against the process. In ss_rclow_hot the hot coefficient offsets the low corner. In ff_cold_1v62_rchigh vcm stays inside only because the PMOS source of its replica current has 0.13 V across it at 1.62 V and delivers about 15 % less than I_REF (the replica's resistor node at 0.890 V against 1.047 V in ff_rchigh_cold, from an operating point of the same decks). vpc misses at ss_hot and in every ff case with high passives. A level set by a resistor ratio or by vdd rather than by I_REF times one resistor would not follow the sheet corner. cisar_bias is unchanged. The ss_hot case can be shown at a locked corner, so the row bias_vpc_slow_hot reads vpc at ss_cold with the temperature at 125 C (0.383 V in `signoff sim` of `cell_charge`), and it stands in `signoff/pending`. The passive crossings cannot be shown at a locked corner, because each locked corner ties its passives to its process.
 
 The same runs of `cell_charge` also print the cells' flatness, which is open at every locked corner. It is worst with low passives at ss (pu_flat 1.30 % and pd_flat 3.88 % at ss_rclow_hot) and best with high passives at ff (0.52 % and 1.39 % at ff_rchigh_cold).
 
