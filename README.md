@@ -12,7 +12,7 @@ It is a charge-injection SAR after the capacitor array-assisted charge-injection
                                     │          │         │         │               │        ├─ pref ────┘
                                    vss        puc       puf       pdf    vr ─ inp ─┤        │
                                                │         │         │      │        └────────┘
-                                         8 PU cells  8 PU cells  8 PD cells  C_R ─[AZ to vcm]
+                                         8 PU cells  8 PU cells  8 PD cells  C_R ─[AZ to pref]
                                          + C_cal, T-switch precharge per set, steering gates per select group
  iref ──► bias ──► OTA tail, vbn/vbp of the cells, vcm, vpc
  clk, rst_n, start, test_en, test_code ──► sequencer ──► switch and cell strobes; code, done, tx
