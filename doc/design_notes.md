@@ -279,3 +279,39 @@ Attempts at main_typical, each at tt on the schematic:
 |---|---|---|---|
 | 1 | converged solver setting, sequencer in d_cosim (CI cc26280) | 517 against 511.6 | 5.45 |
 | 2 | local strobe buffers and cisar_calcap_dn, full scale without the PDF creep (runs by hand, old trim table) | 517 against 512.8 | about 4.2 |
+
+## Crossed corners
+
+The locked corners pair the slow process with cold and high passives, and the fast process with hot and low passives. The shortest benches of the comparator, the sampling switch, the T-switch and the bias were also run once at crossings that the specification's range (1.62 to 1.98 V, -40 to 125 C) allows. Every figure in this note is from the schematic, in runs made by hand outside CI. Each run is the deck that `signoff sim signoff/cisar.toml BENCH --corner tt` wrote at commit 00973f8, copied to `build/cross/BENCH_CASE/` with its header edited (the fet corner files, the res/cap files, `.temp`, `vdd` and `trim_corner`) and run with `ngspice -b` beside signoff's `.spiceinit`. The same edit made for tt, ss_cold and ff_hot reproduces the figures that `signoff sim` prints at those corners, which are given for comparison. The offset run is the first mismatch sample (seed 1) that `signoff sim offset --samples 2` wrote, so it shows the offset of one sample and not the row's sigma.
+
+| case | process | vdd (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.62 | 125 | high |
+| ff_cold_1v62 | ff | 1.62 | -40 | low |
+| ff_cold_1v62_rchigh | ff | 1.62 | -40 | high |
+| ss_rclow_27, ss_rclow_cold, ss_rclow_hot | ss | 1.62 | 27, -40, 125 | low |
+| ff_rchigh_27, ff_rchigh_cold, ff_rchigh_hot | ff | 1.98 | 27, -40, 125 | high |
+
+| case | R_on (kOhm) | settling (LSB) | injection (LSB) | cmp_step all_right | trip point (mV) | PM (deg) | noise (uV) | vcm (V) | vpc (V) | vos, seed 1 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | 40 | 0.25 | 0.5 | 1 | | 60 min | 400 | 0.75 to 0.95 | 0.25 to 0.36 | |
+| tt | 10.1 | 0.0002 | 0.002 | 1 | -1.58 | 89.1 | 257 | 0.888 | 0.328 | -1.46 |
+| ss_cold | 25.7 | 0.0002 | 0.008 | 1 | 0.06 | 69.7 | 212 | 0.813 | 0.348 | 0.16 |
+| ff_hot | 5.0 | 0.0010 | 0.021 | 1 | -4.55 | 103.5 | 339 | 0.838 | 0.310 | -4.35 |
+| ss_hot | 16.0 | 0.0011 | 0.004 | 1 | -0.81 | 89.4 | 305 | 0.873 | **0.383** | -0.64 |
+| ff_cold_1v62 | 11.3 | 0.0002 | 0.026 | 1 | -1.45 | 67.3 | 233 | 0.756 | 0.280 | -1.40 |
+| ff_cold_1v62_rchigh | 11.3 | 0.0002 | 0.020 | 1 | -0.58 | 67.5 | 210 | 0.861 | **0.372** | -0.48 |
+| ss_rclow_27 | 19.1 | 0.0002 | 0.004 | 1 | -1.09 | 68.8 | 272 | **0.725** | 0.271 | -1.02 |
+| ss_rclow_cold | 25.7 | 0.0002 | 0.009 | 1 | -0.54 | 69.7 | 235 | **0.706** | 0.262 | -0.48 |
+| ss_rclow_hot | 16.0 | 0.0011 | 0.004 | 1 | -2.18 | 89.0 | 329 | 0.763 | 0.289 | -2.07 |
+| ff_rchigh_27 | 4.5 | 0.0002 | 0.004 | 1 | -1.58 | 103.3 | 247 | **1.054** | **0.386** | -1.43 |
+| ff_rchigh_cold | 4.1 | 0.0002 | 0.001 | 1 | -1.11 | 99.2 | 209 | **1.025** | **0.374** | -0.97 |
+| ff_rchigh_hot | 5.0 | 0.0010 | 0.018 | 1 | -2.34 | 102.9 | 319 | **1.110** | **0.411** | -2.08 |
+
+The comparator, the sampling switch and the T-switch meet every row at every crossing. The trip point is the comparator's offset at vs without mismatch from `cmp_step`, and the CDS cancels it. The phase margin is lowest at ff_cold_1v62 (67.3 deg), which is under the 70 deg target but above the 60 deg limit, like ss_cold. It is not set by the AZ T-switches, because doubling every T-switch width in a copy of that run moved it by 0.04 deg. It is set by the vr side of the auto-zero, where C_R is charged from pref's diode-connected load and vr drives the preamp's other input. In copies of the same run, C_R at 8 by 8 um gave 82.1 deg, at 33 by 33 um 61.0 deg, and vr held by a source 88.8 deg. C_R is unchanged, because the margin is met and C_R matches the capacitance of vs, so that the AZ switch charge and the droop stay common to both preamp inputs. The comparator benches take vcm from an ideal 0.85 V source. With that source set to the bias's extremes (0.706 V in ss_rclow_cold, 0.725 V in ss_rclow_27, 1.054 V in ff_rchigh_27 and 1.110 V in ff_rchigh_hot), `cmp_step` still decided all four cases right, and the trip point did not move by 0.01 mV, because vcm reaches only the middle nodes of the open T-switches.
+
+The bias misses its rows at the crossings in bold. vcm and vpc are each about I_REF times a res_high_po resistor, and the V_GS terms in their replica and follower cancel. The resistor's sheet corners are +14 % and -15 %, and its temperature coefficient (+0.05 %/K) adds +5 % at 125 C and -3 % at -40 C. At the locked corners the temperature works against the resistor corner (high resistors with cold, low resistors with hot), and at the crossings it does not. The high sheet corner alone (+14 %) is more than the 7 % of room above vcm's 0.888 V, and the low one (-15 %) takes nearly all of the 16 % below it, so vcm misses in five of the seven cases whose passives are crossed against the process. In ss_rclow_hot the hot coefficient offsets the low corner. In ff_cold_1v62_rchigh vcm stays inside only because the PMOS source of its replica current has 0.13 V across it at 1.62 V and delivers about 15 % less than I_REF (the replica's resistor node at 0.890 V against 1.047 V in ff_rchigh_cold, from an operating point of the same decks). vpc misses at ss_hot and in every ff case with high passives. A level set by a resistor ratio or by vdd rather than by I_REF times one resistor would not follow the sheet corner. cisar_bias is unchanged. The ss_hot case can be shown at a locked corner, so the row bias_vpc_slow_hot reads vpc at ss_cold with the temperature at 125 C (0.383 V in `signoff sim` of `cell_charge`), and it stands in `signoff/pending`. The passive crossings cannot be shown at a locked corner, because each locked corner ties its passives to its process.
+
+The same runs of `cell_charge` also print the cells' flatness, which is open at every locked corner. It is worst with low passives at ss (pu_flat 1.30 % and pd_flat 3.88 % at ss_rclow_hot) and best with high passives at ff (0.52 % and 1.39 % at ff_rchigh_cold).
+
+Leakage into the floating side was checked with a DC deck of the open T-switch and the open sampling switch on the same headers (gmin 1e-15). The T-switch's b was swept from 0.3 V to vdd with a and mid held at 0.33 V, 0.85 V or vdd. Its worst leakage is 8.0 pA at ff_hot and ff_rchigh_hot, 7.6 pA at ss_hot and ss_rclow_hot, and under 0.05 pA at tt and ff_cold_1v62, all within the 20 pA budget. The sampling switch leaks 21.8 pA at pix at 125 C at either process, whatever the levels of col and pix, so that current is the junctions' and not the channels'. pix is not one of the budgeted floating nodes. Over 8 us on its 1.22 pF (`noise`, tt) that current moves pix by 0.14 mV, or about 0.2 LSB at vs.
