@@ -280,6 +280,10 @@ Attempts at main_typical, each at tt on the schematic:
 | 1 | converged solver setting, sequencer in d_cosim (CI cc26280) | 517 against 511.6 | 5.45 |
 | 2 | local strobe buffers and cisar_calcap_dn, full scale without the PDF creep (runs by hand, old trim table) | 517 against 512.8 | about 4.2 |
 
+## First conversion after reset
+
+The tt deck at 320 mV, with the strobe buffers and cisar_calcap_dn in the DAC and the trim table of the previous stop, read 517 with the start pulse at 2 us and 516 with it at 1 us, 0.5 us after reset is released (runs by hand of the deck that `signoff sim` wrote, tt, schematic, 52,815 and 52,107 accepted time points). The two agree within 1 LSB, so the earlier loss of 130 codes (note on the start too soon after reset) does not occur in this deck, and no wake-up time is needed at tt. The benches keep the start at 2 us. A start at 1 us saves no time points, because the bench clock only starts four cycles before the start pulse.
+
 ## Crossed corners
 
 The locked corners pair the slow process with cold and high passives, and the fast process with hot and low passives. The shortest benches of the comparator, the sampling switch, the T-switch and the bias were also run once at crossings that the specification's range (1.62 to 1.98 V, -40 to 125 C) allows. Every figure in this note is from the schematic, in runs made by hand outside CI. Each run is the deck that `signoff sim signoff/cisar.toml BENCH --corner tt` wrote at commit 00973f8, copied to `build/cross/BENCH_CASE/` with its header edited (the fet corner files, the res/cap files, `.temp`, `vdd` and `trim_corner`) and run with `ngspice -b` beside signoff's `.spiceinit`. The same edit made for tt, ss_cold and ff_hot reproduces the figures that `signoff sim` prints at those corners, which are given for comparison. The offset run is the first mismatch sample (seed 1) that `signoff sim offset --samples 2` wrote, so it shows the offset of one sample and not the row's sigma.
