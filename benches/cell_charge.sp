@@ -20,7 +20,7 @@ xisel sel_n 0 0 vddb vddb sel sky130_fd_sc_hd__inv_1
 xbias vdd 0 iref ntail vbn vbp vcm vpc cisar_bias
 vpu pu 0 {v_pu}
 vpd pd 0 {v_pd}
-xpark vdd 0 vpc vpk cisar_park
+xpark vdd 0 vbp vpku vpkd cisar_park
 
 * one-cell select groups, each with its steering gates and 0.6 fF of wire
 xsu vdd 0 inj sel rstu rstu_b gtu gdu cisar_steer_up
@@ -28,12 +28,12 @@ cwrstu rstu 0 0.6f
 cwrstu_b rstu_b 0 0.6f
 cwgtu gtu 0 0.6f
 cwgdu gdu 0 0.6f
-xup vdd 0 pu 0 rstu rstu_b gtu gdu vbp vpk cisar_cell_up
+xup vdd 0 pu 0 rstu rstu_b gtu gdu vbp vpku cisar_cell_up
 xsd vdd 0 inj sel rstd gtd gdd cisar_steer_dn
 cwrstd rstd 0 0.6f
 cwgtd gtd 0 0.6f
 cwgdd gdd 0 0.6f
-xdn vdd 0 pd vdd rstd gtd gdd vbn vcm cisar_cell_dn
+xdn vdd 0 pd vdd rstd gtd gdd vbn vpkd cisar_cell_dn
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@
 + cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6
 + vbn vbp vpc vcm
 
-* park level of the pull-up cells
-xpark vdd vss vpc vpk cisar_park
+* park levels of both cell types
+xpark vdd vss vbp vpku vpkd cisar_park
 
 * coarse pull-up set
 * steering gates of each select group, scaled by m to its cells, and 0.6 fF of wire per cell
@@ -37,16 +37,16 @@ cwgtpuc3 gt_puc_3 vss 2.4f
 cwgdpuc3 gd_puc_3 vss 2.4f
 
 * cells
-xpuc0 vdd vss puc vss rst_puc_0 rst_puc_0_b gt_puc_0 gd_puc_0 vbp vpk cisar_cell_up
-xpuc1 vdd vss puc vss rst_puc_1 rst_puc_1_b gt_puc_1 gd_puc_1 vbp vpk cisar_cell_up
-xpuc2 vdd vss puc vss rst_puc_2 rst_puc_2_b gt_puc_2 gd_puc_2 vbp vpk cisar_cell_up
-xpuc3 vdd vss puc vss rst_puc_2 rst_puc_2_b gt_puc_2 gd_puc_2 vbp vpk cisar_cell_up
-xpuc4 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpk cisar_cell_up
-xpuc5 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpk cisar_cell_up
-xpuc6 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpk cisar_cell_up
-xpuc7 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpk cisar_cell_up
+xpuc0 vdd vss puc vss rst_puc_0 rst_puc_0_b gt_puc_0 gd_puc_0 vbp vpku cisar_cell_up
+xpuc1 vdd vss puc vss rst_puc_1 rst_puc_1_b gt_puc_1 gd_puc_1 vbp vpku cisar_cell_up
+xpuc2 vdd vss puc vss rst_puc_2 rst_puc_2_b gt_puc_2 gd_puc_2 vbp vpku cisar_cell_up
+xpuc3 vdd vss puc vss rst_puc_2 rst_puc_2_b gt_puc_2 gd_puc_2 vbp vpku cisar_cell_up
+xpuc4 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpku cisar_cell_up
+xpuc5 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpku cisar_cell_up
+xpuc6 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpku cisar_cell_up
+xpuc7 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpku cisar_cell_up
 xinjpuc puc vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
-xcalpuc puc vss cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6 cisar_calcap
+xcalpuc puc vss vdd vpc pre_puc cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6 cisar_calcap
 xprepuc vdd vss vpc puc pre_puc pre_puc_b vpc cisar_tswitch
 
 * fine pull-up set
@@ -73,16 +73,16 @@ cwgtpuf3 gt_puf_3 vss 2.4f
 cwgdpuf3 gd_puf_3 vss 2.4f
 
 * cells
-xpuf0 vdd vss puf vss rst_puf_0 rst_puf_0_b gt_puf_0 gd_puf_0 vbp vpk cisar_cell_up
-xpuf1 vdd vss puf vss rst_puf_1 rst_puf_1_b gt_puf_1 gd_puf_1 vbp vpk cisar_cell_up
-xpuf2 vdd vss puf vss rst_puf_2 rst_puf_2_b gt_puf_2 gd_puf_2 vbp vpk cisar_cell_up
-xpuf3 vdd vss puf vss rst_puf_2 rst_puf_2_b gt_puf_2 gd_puf_2 vbp vpk cisar_cell_up
-xpuf4 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpk cisar_cell_up
-xpuf5 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpk cisar_cell_up
-xpuf6 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpk cisar_cell_up
-xpuf7 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpk cisar_cell_up
+xpuf0 vdd vss puf vss rst_puf_0 rst_puf_0_b gt_puf_0 gd_puf_0 vbp vpku cisar_cell_up
+xpuf1 vdd vss puf vss rst_puf_1 rst_puf_1_b gt_puf_1 gd_puf_1 vbp vpku cisar_cell_up
+xpuf2 vdd vss puf vss rst_puf_2 rst_puf_2_b gt_puf_2 gd_puf_2 vbp vpku cisar_cell_up
+xpuf3 vdd vss puf vss rst_puf_2 rst_puf_2_b gt_puf_2 gd_puf_2 vbp vpku cisar_cell_up
+xpuf4 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpku cisar_cell_up
+xpuf5 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpku cisar_cell_up
+xpuf6 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpku cisar_cell_up
+xpuf7 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpku cisar_cell_up
 xinjpuf puf vss sky130_fd_pr__cap_mim_m3_1 W=14.4 L=14.4 MF=1 m=1
-xcalpuf puf vss cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6 cisar_calcap
+xcalpuf puf vss vdd vpc pre_fine cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6 cisar_calcap
 xprepuf vdd vss vpc puf pre_fine pre_fine_b vpc cisar_tswitch
 
 * fine pull-down set
@@ -105,16 +105,16 @@ cwgtpdf3 gt_pdf_3 vss 2.4f
 cwgdpdf3 gd_pdf_3 vss 2.4f
 
 * cells
-xpdf0 vdd vss pdf vdd rst_pdf_0 gt_pdf_0 gd_pdf_0 vbn vcm cisar_cell_dn
-xpdf1 vdd vss pdf vdd rst_pdf_1 gt_pdf_1 gd_pdf_1 vbn vcm cisar_cell_dn
-xpdf2 vdd vss pdf vdd rst_pdf_2 gt_pdf_2 gd_pdf_2 vbn vcm cisar_cell_dn
-xpdf3 vdd vss pdf vdd rst_pdf_2 gt_pdf_2 gd_pdf_2 vbn vcm cisar_cell_dn
-xpdf4 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vcm cisar_cell_dn
-xpdf5 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vcm cisar_cell_dn
-xpdf6 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vcm cisar_cell_dn
-xpdf7 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vcm cisar_cell_dn
+xpdf0 vdd vss pdf vdd rst_pdf_0 gt_pdf_0 gd_pdf_0 vbn vpkd cisar_cell_dn
+xpdf1 vdd vss pdf vdd rst_pdf_1 gt_pdf_1 gd_pdf_1 vbn vpkd cisar_cell_dn
+xpdf2 vdd vss pdf vdd rst_pdf_2 gt_pdf_2 gd_pdf_2 vbn vpkd cisar_cell_dn
+xpdf3 vdd vss pdf vdd rst_pdf_2 gt_pdf_2 gd_pdf_2 vbn vpkd cisar_cell_dn
+xpdf4 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vpkd cisar_cell_dn
+xpdf5 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vpkd cisar_cell_dn
+xpdf6 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vpkd cisar_cell_dn
+xpdf7 vdd vss pdf vdd rst_pdf_3 gt_pdf_3 gd_pdf_3 vbn vpkd cisar_cell_dn
 xinjpdf pdf vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5 MF=1 m=1
-xcalpdf pdf vss cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6 cisar_calcap
+xcalpdf pdf vss vdd vpc pre_fine cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6 cisar_calcap
 xprepdf vdd vss vdd pdf pre_fine pre_fine_b vdd cisar_tswitch
 
 * array and hold capacitor

@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l20 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l21 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=Mpk L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=Mpk L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l23 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l24 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l25 sig_type=std_logic lab=pk}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mpkd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mpkd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l27 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l29 sig_type=std_logic lab=pk}

@@ -4,26 +4,136 @@ K {}
 V {}
 S {}
 E {}
-T {Park level of the pull-up cells} -300 -200 0 0 0.4 0.4 {}
-T {vpk sits one diode drop of a cascode replica below vdd, about 0.3 V above vbp,} -300 -160 0 0 0.2 0.2 {}
-T {so a parked PU cascode is off while the park charge stays small and independent of vdd} -300 -140 0 0 0.2 0.2 {}
-T {Mkd sinks the park charge of the PU cells; Rk to vpc sets its current near 0.5 uA} -300 -120 0 0 0.2 0.2 {}
+T {Park levels of the charge-injection cells} -300 -240 0 0 0.4 0.4 {}
+T {vpku sits a fixed margin below the level at which a PU cascode source ends a firing, and vpkd the same margin above the PD one} -300 -200 0 0 0.2 0.2 {}
+T {Each level is I_REF times a res_high_po resistor against a V_GS difference of two lvt devices at a 36:1 current density, so it tracks} -300 -180 0 0 0.2 0.2 {}
+T {the cells' end level with temperature and leaves the parked cascodes off by about 0.45 V at ff and 125 C} -300 -160 0 0 0.2 0.2 {}
+T {Mfu sinks and Mfd sources the charge that the cells return at each park, so each line is a follower on its own decoupling} -300 -140 0 0 0.2 0.2 {}
+T {Currents come from a copy of the vbp branch of cisar_bias (Mpr with Rpr), mirrored by lvt devices} -300 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vpc}
-C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vpk}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mkd L=4 W=9 nf=1 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=vpk}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=vpk}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vbp}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vpku}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=vpkd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mpr L=4 W=9 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=rpr}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l2 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=Rk L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 sig_type=std_logic lab=vpk}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l6 sig_type=std_logic lab=vpc}
+T {copy of Mrp, 125 nA} 140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=Rpr L=2480 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l6 sig_type=std_logic lab=rpr}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Ck model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=vpk}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 0 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l10 sig_type=std_logic lab=vpk}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+T {four times Rp} 340 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=Mnr L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l8 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=vss}
+T {lvt keeps nref low for the mirrors} 540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mnp L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l12 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {125 nA to the PMOS mirror} 740 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=Mpp L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l17 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
+T {PMOS mirror diode} 940 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=Rru L=4450 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l21 sig_type=std_logic lab=au}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {sets vpku, about 0.97 V at 250 nA} 1140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mru L=1 W=9 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l23 sig_type=std_logic lab=au}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l24 sig_type=std_logic lab=gu}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l25 sig_type=std_logic lab=gu}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=vdd}
+T {1/36 of the follower density} 1340 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Msu L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l27 sig_type=std_logic lab=gu}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l29 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {250 nA} 1540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mfu L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l31 sig_type=std_logic lab=vpku}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l33 sig_type=std_logic lab=gu}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {follower, sinks the PU park charge} 1740 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mcu L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l36 sig_type=std_logic lab=vpku}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l37 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
+T {500 nA, follower bias} 1940 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=Cu model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -30 0 0 {name=l39 sig_type=std_logic lab=vpku}
+C {devices/lab_pin.sym} 2200 30 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {about 1 pF for the park charge of a set} 2140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mcd L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l42 sig_type=std_logic lab=gd}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l43 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {250 nA} 2340 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=Mrd L=1 W=9 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=l45 sig_type=std_logic lab=gd}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l46 sig_type=std_logic lab=ad}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l47 sig_type=std_logic lab=gd}
+C {devices/lab_pin.sym} 2620 0 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {1/36 of the follower density} 2540 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2800 0 0 0 {name=Rrd L=3800 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 -30 0 0 {name=l49 sig_type=std_logic lab=ad}
+C {devices/lab_pin.sym} 2800 30 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {sets vpkd, about 0.95 V at 250 nA} 2740 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=Mfd L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l53 sig_type=std_logic lab=vpkd}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l54 sig_type=std_logic lab=gd}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {follower, sources the PD park charge} 2940 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 0 0 0 {name=Msd L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -30 0 0 {name=l56 sig_type=std_logic lab=vpkd}
+C {devices/lab_pin.sym} 3220 30 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l58 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 3220 0 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {500 nA, follower bias} 3140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=Cd model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 -30 0 0 {name=l60 sig_type=std_logic lab=vpkd}
+C {devices/lab_pin.sym} 3400 30 0 0 {name=l61 sig_type=std_logic lab=vss}
+T {about 1 pF for the park charge of a set} 3340 50 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3600 0 0 0 {name=CW1 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 3600 -30 0 0 {name=l62 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 3600 30 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 3800 0 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -30 0 0 {name=l64 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 3800 30 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4000 0 0 0 {name=CW3 m=1 value=2f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 4000 -30 0 0 {name=l66 sig_type=std_logic lab=rpr}
+C {devices/lab_pin.sym} 4000 30 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4200 0 0 0 {name=CW4 m=1 value=2f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 4200 -30 0 0 {name=l68 sig_type=std_logic lab=au}
+C {devices/lab_pin.sym} 4200 30 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4400 0 0 0 {name=CW5 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 4400 -30 0 0 {name=l70 sig_type=std_logic lab=gu}
+C {devices/lab_pin.sym} 4400 30 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4600 0 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 4600 -30 0 0 {name=l72 sig_type=std_logic lab=vpku}
+C {devices/lab_pin.sym} 4600 30 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 4800 0 0 0 {name=CW7 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -30 0 0 {name=l74 sig_type=std_logic lab=gd}
+C {devices/lab_pin.sym} 4800 30 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5000 0 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 5000 -30 0 0 {name=l76 sig_type=std_logic lab=ad}
+C {devices/lab_pin.sym} 5000 30 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 5200 0 0 0 {name=CW9 m=1 value=3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 5200 -30 0 0 {name=l78 sig_type=std_logic lab=vpkd}
+C {devices/lab_pin.sym} 5200 30 0 0 {name=l79 sig_type=std_logic lab=vss}
