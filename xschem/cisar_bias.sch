@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l35 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=Rn L=730 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=Rn L=785 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l37 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l39 sig_type=std_logic lab=vss}

@@ -8,6 +8,7 @@ T {Pull-up charge-injection cell} -300 -200 0 0 0.4 0.4 {}
 T {Ccic is i_cap, reset to vdd while rst is high} -300 -160 0 0 0.2 0.2 {}
 T {Mpk and Mpkd park t and td at pk between firings, so the cascode is off and} -300 -140 0 0 0.2 0.2 {}
 T {every firing starts from the same state with no charge reaching out after it} -300 -120 0 0 0.2 0.2 {}
+T {Mpk and Mpkd are lvt, because a standard device leaves t above vpku at the end of the reset at ss_cold and 1.62 V} -300 -240 0 0 0.2 0.2 {}
 T {M1 and M1d join i_cap straight to t or td, so no shared switch node adds to the park charge} -300 -100 0 0 0.2 0.2 {}
 T {gt, gd and rst come from the select group's cisar_steer_up, which keeps them from overlapping} -300 -80 0 0 0.2 0.2 {}
 T {Steering M1/M1d sits below the single cascode M2, so no node reset each cycle touches out} -300 -60 0 0 0.2 0.2 {}
