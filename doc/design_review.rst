@@ -170,15 +170,21 @@ on the pending list (``signoff/pending``).
      - The PU park level rises about 1.85 mV/K and the cascode's end level
        does not, so the charge per firing rises 17.8 % from 27 to 125 C.
      - high
-     - Not fixed yet.
-     - Row ``fs_drift``, on the pending list.
+     - cisar_park holds each cell type's park line a fixed margin from the
+       level at which its cascode's source ends a firing. The PU charge
+       still bows up at both ends of the temperature range, through the
+       kick of M1 as it opens and the swing's own curvature.
+     - Rows ``cell_temp_pu`` and ``cell_temp_pd`` (bench ``cell_temp``,
+       every corner) and ``fs_drift``, those missed on the pending list.
    * - T4
      - PU and PD charges drift apart with temperature (PDF/PUF 0.80 at
        125 C), and no bench saw it.
      - high
-     - Not fixed yet.
-     - Ratio rows in ``fsdrift`` are *not built yet*; row ``conversion`` at
-       ss_cold and ff_hot.
+     - The PD cells park at their own tracking line, vpkd, instead of vcm.
+       Rn is longer, so the PD charge sits 8 % above the PU charge at tt and
+       the PDF trim code near the middle of its range.
+     - Rows ``drift_pdf_ratio`` and ``drift_puc_ratio`` (bench ``fsdrift``),
+       row ``conversion`` at ss_cold and ff_hot.
    * - T5
      - The cascode is one 0.42/1.0 device, whose output conductance moves the
        charge 0.5 % (PU) and 2.5 % (PD) over the node range.
@@ -204,7 +210,9 @@ on the pending list (``signoff/pending``).
      - The parked PU cascodes leak about 1.7 nA into PUC at ff_hot, 44 LSB of
        vs droop in 8 us.
      - high
-     - Not fixed yet.
+     - The cascodes are parked about 0.5 V off. The leak was found in
+       cisar_calcap instead: an off bit's floating plate fell below vss with
+       PUC and turned its switch on. The off plates are now preset to vpc.
      - Rows ``droop_*`` at ff_hot, on the pending list.
    * - T9
      - The tt code at 320 mV moved from 519 to 389 when the conversion

@@ -102,8 +102,8 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_steer_dn | leaf | vdd vss inj sel rst gt gd |
 | cisar_cell_up | leaf | vdd vss out dmy rst rst_b gt gd vb pk |
 | cisar_cell_dn | leaf | vdd vss out dmy rst gt gd vb pk |
-| cisar_park | leaf | vdd vss vpc vpk |
-| cisar_calcap | leaf | top vss cal_0 ... cal_6 |
+| cisar_park | leaf | vdd vss vbp vpku vpkd |
+| cisar_calcap | leaf | top vss vdd pset pre cal_0 ... cal_6 |
 | cisar_capdac | leaf | vs pix puc puf pdf vss |
 | cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b cal_*[6:0] vbn vbp vpc vcm |
 | cisar_comparator | level | vdd vss vs vr vcm az az_b prst latch_clk cmp ntail |
@@ -111,7 +111,7 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
 | cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in six places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group.
+These ports differ from the plan in seven places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings. cisar_park makes one for each cell type (vpku and vpkd) and takes only vbp, whose branch it copies for its currents. cisar_calcap has vdd, pset and pre, because a bit at 0 presets its floating bottom plate to pset (vpc) while its node is precharged, so the plate cannot fall below vss and turn its switch on. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group.
 
 ## Conversion sequence
 
@@ -150,10 +150,11 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 | cmp_step | `benches/cmp_step.sp` | decisions on a 0.5 LSB residue right after a 32 LSB step |
 | tgate | `benches/tgate.sp` | on-resistance of the sampling switch over 0.46 to 1.1 V, settling error and injection |
 | cell_charge | `benches/cell_charge.sp` | charge per firing of a PU and a PD cell over its node's range |
-| cell_timing | `benches/cell_timing.sp` | first firing after an idle period and late charge of a set of 8 cells |
+| cell_temp | `benches/cell_temp.sp` | charge per firing of a PU and a PD cell at -40, 27 and 125 C, as a change from 27 C |
+| cell_timing | `benches/cell_timing.sp` | first firing after an idle period and late charge of a set of 8 cells, and the supply current of the bias and the park over the run (i_bias_park_ua, with the 1 uA reference) |
 | droop | `benches/droop.sp` | droop of each floating node over 8 us at ff_hot |
 | trim | `benches/trim_search.py` | trim search at 27 C for the corner's process |
-| fsdrift | `benches/fsdrift.sp` | DAC full scale at 27, -40 and 125 C with the 27 C trim |
+| fsdrift | `benches/fsdrift.sp` | DAC full scale and the PDF/PUF and PUC/PUF ratios at 27, -40 and 125 C with the 27 C trim |
 | seq_smoke | `benches/seq_smoke.sp` | the sequencer netlist alone through one conversion, loaded as in the converter, its supply current and the cycle of done |
 
 seq_smoke runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, done_cycle, the cycle in which done rose (78 for a normal conversion), and code, read 20 ns after done. Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards. The supply bench replays the decisions of its own conversion run this way and fails unless the sequencer's code matches the run's.

@@ -64,7 +64,7 @@ Test mode at first applied the reset-loss correction, and test codes read up to 
 
 ## Park line and charge dump
 
-Parking the cascode's source at its own gate line moved vbp by 14 mV for one cell and about 100 mV for a set of 8, because each park dumps the node's charge into the line. The PU cells park at a separate vdd-referenced line (vpk, from cisar_park) and the PD cells at vcm. The park line still has about 40 kOhm of output resistance, so at ss_cold the first PU firing after an idle period differs from the tenth by 0.37 % (`cell_timing`), over the 0.2 % limit.
+Parking the cascode's source at its own gate line moved vbp by 14 mV for one cell and about 100 mV for a set of 8, because each park dumps the node's charge into the line. The cells park at separate lines from cisar_park (vpku and vpkd, see park levels that track the end of a firing). The first PU line had about 40 kOhm of output resistance, so at ss_cold the first PU firing after an idle period differed from the tenth by 0.37 % (`cell_timing`), over the 0.2 % limit.
 
 ## Bias decoupling wired as off transistors
 
@@ -250,6 +250,52 @@ The trim's single PUC firing leaves the PUC node one coarse step (about 40 mV) h
 
 The 8 PDF firings of the trim sequence are the 5th to 12th of the run, and their steps shrink as the PDF node falls. In `fullscale.sp` at tt with codes 65, 67 and 70, the PDF node's own step per firing falls from 30.85 mV to 29.62 mV as the node goes from 1.68 V to 1.43 V, and the 8th firing's vs step is 4.7 % smaller than the 1st. With codes 53, 51 and 35 the node reaches 1.371 V and the last firing is 15.5 % short. The PDF/PUF ratio of the trim search includes this roll-off, so cal_pdf at tt settles at 36, near the low end of its middle half, where the smaller C_cal makes the node swing further still. The PD cell needs more headroom below vdd (or PDF a larger C_cal with a larger C_inj) before the PDF code can sit in the middle of its range. The cause is in the PD cell and is not fixed yet.
 
+With the tracking park (park levels that track the end of a firing) the PD cell gave 4 % less charge than the PU cell at tt, and the trim search at tt read a PDF/PUF ratio of 0.933 with every code at 64. Rn is now 785 um long instead of 730 um, which raises the PD charge by 12 % (`cell_temp`, tt: 3.05 fC against 2.83 fC for the PU cell), and the trim search at tt chooses cal_pdf 80 (`signoff sim` of the bench `trim`, tt). The roll-off itself is not fixed.
+
 ## Gain error of the converged conversion
 
 With the converged solver setting, the sequencer in d_cosim and the trim table of this stop, the tt conversions read 17, 517 and 1013 at 10, 320 and 630 mV against ideal codes of 16.0, 511.6 and 1007.1 from the DAC-only full scale of 640.6 mV (`signoff sim` of the bench `conversion`, schematic). ss_cold at 320 mV reads 519 against 518.6. The tt error is about +1 LSB at the bottom and +5.5 to +5.9 LSB above mid-scale, so main_typical (3 LSB) is still missed. The converter counts each coarse firing as 64 fine steps, and the trim sets that ratio at the trip point, so the error means that the coarse firings of a conversion are worth about 1 % less, or the signal about 1 % more, than the DAC-only run shows. The code does not follow the solver: `make reference` (the same header and netlist, trapezoidal with chgtol 1e-16 and a 0.5 ns step limit, 101,483 accepted points) also reads 517 at 320 mV, against an ideal 512.1 from a full scale of 639.9 mV (4.9 LSB). The cause is not found yet. The DAC-only run holds pout at its reset level throughout, while in a conversion pout swings with the residue in every cycle, and the PDF charge falls as its node descends (previous notes), so those are the first suspects. At ff_hot 320 mV reads 394 against 414.1, because the PDF trim code sits at 0 and the full scale is 791 mV. A run by hand of the tt 320 mV deck that saved vs, vr and the DAC nodes (same header and netlist, 52,540 points) shows both searches settling about 1 mV below vr, the comparator's residual offset at vs, which the CDS cancels. It also shows the four PDF firings of the centring moving vs by 10.24 mV where the four PUF firings of the pre-shift moved it by 10.79 mV, with pout at -155 mV and +851 mV from its reset level before the two groups, so part of that difference may be pout's kick through the input pair. That run was not analysed further.
+
+## Park levels that track the end of a firing
+
+Every firing first carries the cascode's source t from its park level to the level at which the firing ends, and the charge that t keeps (about 1.2 fF times that difference) never reaches the node. In the first circuit the PU cells parked at a PMOS V_SG below vdd, which rose 0.31 V from -40 to 125 C at tt while the end level stayed within 13 mV, and the PD cells parked at vcm, 0.56 V above their end level. `cell_temp` at tt (the first circuit, with the bench's park ports set back to vpk and vcm) read a PU charge change of -3.5 % at -40 C and +15.3 % at 125 C, and a PD change of +0.7 % and -0.3 %. `fsdrift` read a full-scale drift of 15.9 % at tt and 24.8 % at ff_hot, with the PDF/PUF ratio moving by +6.8 % and -21.2 % at tt.
+
+cisar_park now sets vpku about 0.46 V below the PU end level and vpkd about 0.50 V above the PD end level. Each line is a res_high_po drop from its rail at 250 nA, set against the V_GS difference of two lvt devices at a 36:1 current density, and buffered by an lvt follower with 500 nA of bias and 1 pF of MIM. The PU follower sinks and the PD follower sources the charge that the cells return at each park. The currents come from a copy of the vbp branch of cisar_bias, so every level derives from I_REF. The PD cells no longer load vcm.
+
+The margin rises with temperature by about 0.7 mV/K (PU) and 0.5 mV/K (PD), mostly through the resistor drop. At 125 C and ff the PU cascode is parked 0.49 V below its end level, about 11 nVT or nearly five decades below its end current of about 10 nA.
+
+## Charge left at the end of a PU firing
+
+With the park tracking, the PU charge still rises at both ends of the temperature range (`cell_temp`, tt: +5.1 % at -40 C, +2.0 % at 125 C), while the PD charge stays within 0.5 %. Hand-run decks that drive one PU cell's gates from ideal sources (tt, schematic) split this into three parts. The swing of i_cap grows by 13 mV at 125 C through the resistor's temperature coefficient, about +4.4 % of the charge. When M1 opens, its gate edge kicks t up by about 0.14 V, and M2 passes part of that to the node before rst closes the park switch about 0.3 ns later. That escape is 0.11 fC at 27 and 125 C and 0.15 fC at -40 C, where the park switch is slower. The rest, about +1.5 % at -40 C, is in the firing window itself, and its size fits M1's channel charge changing with its threshold. With the margin held fixed these give +3.1 % at -40 C and +4.7 % at 125 C, a bow that no linear term in the park level can remove (the best slope leaves about +3.8 % at both ends).
+
+Three changes were tried in the hand-run decks, none enough:
+
+| change | -40 C | 125 C |
+|---|---|---|
+| park switch gated by gt instead of rst | +5.2 % | +2.5 % |
+| park switch 1.5 um wide | +12.0 % | -0.8 % |
+| park 10 ns after M1 opens (ideal gates) | +3.2 % | +3.1 % |
+
+A replica of M2's own geometry in cisar_bias (W 0.42 um, L 1 um) halved the bow of the swing but doubled the escape at -40 C. The bow is not fixed yet. Its likely cure is an edge that kicks t down as M1 opens, or a park that closes before M1 opens without joining i_cap to the park line.
+
+## PU park switch at ss_cold
+
+A standard NMOS park switch with its source at vpku (about 0.82 V at 1.62 V) left t 0.28 V above vpku at the end of the reset at ss and -40 C, so M2 kept conducting into the node between firings. Mpk and Mpkd of the PU cell are lvt devices, which pull t to vpku within the reset at every corner.
+
+## Floating trim plates at ff_hot
+
+With the new park the cascodes are off at ff_hot, but `droop` at ff_hot still read 49.6 LSB on vs and 37.3 mV on PUC. Hand-run copies of that deck with one suspect removed at a time (schematic) gave:
+
+| removed | vs (LSB) | PUC (mV) | PUF (mV) | PDF (mV) |
+|---|---|---|---|---|
+| nothing | 49.6 | 37.3 | 3.68 | 1.61 |
+| PU cascode drain junction area | 49.7 | 37.4 | 3.68 | 1.62 |
+| the eight PUC cells | 49.6 | 37.5 | 3.69 | 1.63 |
+| the PUC precharge T-switch | 49.1 | 36.9 | 3.66 | 1.60 |
+| the three cisar_calcap | 3.9 | 3.26 | 1.54 | 1.26 |
+
+The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot now reads 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF. The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still miss their 20 pA budgets, and the rest is not traced yet.
+
+## Longer cascode
+
+A longer M2 in both cells (hand-run copy of `cell_charge`, tt, W 0.42 um) made the charge less flat, not more: L 2 um gave pu_flat 1.11 % and pd_flat 4.11 %, L 4 um 0.69 % and 3.20 %, against 0.78 % and 2.15 % at 1 um. The slower cascode ends each firing at a higher current, where the output conductance weighs more. A self-cascode or a stacked pair needs its middle node parked as well, or it recharges from the node between firings as the first cell did (late charge from the injection cells). That is not built yet, so cell_charge_pu_flat and cell_charge_pd_flat stay open.
