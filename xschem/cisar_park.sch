@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Park levels of the charge-injection cells} -300 -240 0 0 0.4 0.4 {}
-T {vpku sits a fixed margin below the level at which a PU cascode source ends a firing, and vpkd the same margin above the PD one} -300 -200 0 0 0.2 0.2 {}
-T {Each level is I_REF times a res_high_po resistor against a V_GS difference of two lvt devices at a 36:1 current density, so it tracks} -300 -180 0 0 0.2 0.2 {}
-T {the cells' end level with temperature and leaves the parked cascodes off by about 0.45 V at ff and 125 C} -300 -160 0 0 0.2 0.2 {}
+T {vpku sits a fixed margin below the level at which a PU cascode source ends a firing, and vpkd a similar margin above the PD one} -300 -200 0 0 0.2 0.2 {}
+T {Each level is a res_high_po drop at 250 nA from I_REF against the V_GS difference of two lvt devices at a 36:1 current density,} -300 -180 0 0 0.2 0.2 {}
+T {which holds a near-fixed margin from the cells' end level over temperature and leaves the parked cascodes about 0.5 V off at ff and 125 C} -300 -160 0 0 0.2 0.2 {}
 T {Mfu sinks and Mfd sources the charge that the cells return at each park, so each line is a follower on its own decoupling} -300 -140 0 0 0.2 0.2 {}
 T {Currents come from a copy of the vbp branch of cisar_bias (Mpr with Rpr), mirrored by lvt devices} -300 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}

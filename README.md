@@ -36,16 +36,38 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
-| fs_drift (drift_pct, schematic) | 1.5 % | 15.9 | 12.7 | 24.8 | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
+| fs_drift (drift_pct, schematic) | 1.5 % | 15.9 | 12.7 | 24.8 | superseded, see the rerun table below |
 | sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | met |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.043 / 0.009 | | | met |
 | tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | met |
 | tgate_injection (LSB) | 0.5 | 0.002 | 0.008 | 0.021 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.82 / 2.17 | 0.76 / 2.03 | 0.82 / 2.48 | open |
-| cell_first_pu / first_pd (%) | 0.2 | 0.25 / 0.04 | 0.29 / 0.11 | 0.15 / 0.03 | open for PU at tt and ss_cold |
-| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 49.8 | open |
-| trim codes puc/puf/pdf | 32 to 95 at tt | 54/52/36 | 64/68/87 | 28/20/0 | met at tt, PDF at its end at ff |
-| trim pdf_ratio | 0.985 to 1.015 | 0.999 | 1.000 | 0.903 | open at ff |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.82 / 2.17 | 0.76 / 2.03 | 0.82 / 2.48 | superseded, see the rerun table below |
+| cell_first_pu / first_pd (%) | 0.2 | 0.25 / 0.04 | 0.29 / 0.11 | 0.15 / 0.03 | superseded, see the rerun table below |
+| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 49.8 | superseded, see the rerun table below |
+| trim codes puc/puf/pdf | 32 to 95 at tt | 54/52/36 | 64/68/87 | 28/20/0 | superseded, see the rerun table below |
+| trim pdf_ratio | 0.985 to 1.015 | 0.999 | 1.000 | 0.903 | superseded, see the rerun table below |
+
+The rows below were rerun after the cells' park levels were made to track the end of a firing, the trim plates were preset and the trim table was regenerated, each with `signoff sim` of its bench at the corner named (schematic). They replace the figures of the table above for the same rows. The before column is CI cc26280, or for the rows that did not exist then, the same bench run on the circuit before these changes.
+
+| row (bench) | limit | corner | before | after | state |
+|---|---|---|---|---|---|
+| fs_drift (fsdrift) | 1.5 % | tt / ss_cold / ff_hot | 15.9 / 12.7 / 24.8 | 5.09 / 10.78 / 8.89 | open |
+| drift_pdf_ratio (fsdrift) | 0.5 % | tt / ss_cold / ff_hot | 21.2 / - / 29.7 | 4.26 / 9.30 / 8.52 | open |
+| drift_puc_ratio (fsdrift) | 0.5 % | tt / ss_cold / ff_hot | 0.90 / - / 1.11 | 0.44 / 0.15 / 0.74 | open at ff_hot |
+| cell_temp_pu (cell_temp) | 0.75 % | tt / ss_cold / ff_hot | 15.3 / - / - | 5.12 / 10.4 / 7.64 | open |
+| cell_temp_pd (cell_temp) | 0.75 % | tt / ss_cold / ff_hot | 0.70 / - / - | 0.50 / 0.93 / 0.71 | open at ss_cold |
+| cell_charge_pu_flat / pd_flat (cell_charge) | 0.4 % | tt | 0.82 / 2.17 | 0.80 / 1.85 | open |
+| | | ss_cold | 0.76 / 2.03 | 0.68 / 1.87 | open |
+| | | ff_hot | 0.82 / 2.48 | 0.82 / 2.30 | open |
+| cell_first_pu / first_pd (cell_timing) | 0.2 % | tt | 0.21 / 0.09 | 0.32 / 0.19 | open for PU |
+| droop_vs (droop) | 3 LSB | ff_hot | 49.8 | 1.60 | met |
+| droop_puc / puf / pdf (droop) | 0.38 / 0.27 / 0.26 mV | ff_hot | 37.4 / 3.8 / 1.6 | 1.74 / 0.28 / 3.07 | open |
+| trim codes puc/puf/pdf (trim) | 32 to 95 at tt | tt / ss_cold / ff_hot | 54/52/36, 64/68/87, 28/20/0 | 65/67/80, 76/80/121, 44/41/18 | superseded, see the rerun table below |
+| trim_pdf_ratio (trim) | 0.985 to 1.015 | tt / ss_cold / ff_hot | 0.999 / 1.000 / 0.903 | 0.998 / 1.001 / 0.994 | met |
+| trim_lsb (trim) | 615 to 635 uV | tt / ss_cold / ff_hot | | 626.0 / 624.2 / 624.1 | met |
+| trim_puc_ratio (trim) | 63.5 to 64.5 | tt / ss_cold / ff_hot | | 64.09 / 64.00 / 64.06 | met |
+
+The cell_first before figures are the same bench on the earlier circuit (0.25 and 0.04 in CI cc26280). `cell_timing` at tt also prints the supply current of cisar_bias and cisar_park over the run, with the 1 uA reference: 7.17 uA, against 6.71 uA for the earlier bias and park. The PU charge still bows up at both ends of the temperature range, which sets fs_drift and the PDF/PUF drift (`doc/design_notes.md`, charge left at the end of a PU firing). The conversion rows were not rerun.
 
 The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. At ff_hot the PDF trim code sits at 0 and the full scale is 24 % above 640 mV, and the floating nodes droop. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 

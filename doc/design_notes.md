@@ -262,6 +262,8 @@ Every firing first carries the cascode's source t from its park level to the lev
 
 cisar_park now sets vpku about 0.46 V below the PU end level and vpkd about 0.50 V above the PD end level. Each line is a res_high_po drop from its rail at 250 nA, set against the V_GS difference of two lvt devices at a 36:1 current density, and buffered by an lvt follower with 500 nA of bias and 1 pF of MIM. The PU follower sinks and the PD follower sources the charge that the cells return at each park. The currents come from a copy of the vbp branch of cisar_bias, so every level derives from I_REF. The PD cells no longer load vcm.
 
+With the new park, the longer Rn (PD charge falling at the bottom of the PDF range) and the regenerated trim table, `cell_temp` reads a PU change of 5.1 % at tt, 10.4 % at ss_cold and 7.6 % at ff_hot and a PD change of 0.50, 0.93 and 0.71 %. `fsdrift` reads a full-scale drift of 5.09 % at tt, 10.78 % at ss_cold and 8.89 % at ff_hot, the PDF/PUF ratio moves by 4.26, 9.30 and 8.52 % and the PUC/PUF ratio by 0.44, 0.15 and 0.74 % (each `signoff sim` of its bench at that corner). The bias and the park draw 7.17 uA at tt with the 1 uA reference, averaged over a run of firings and an idle period in `cell_timing`, against 6.71 uA before. The park followers' output resistance (about 70 kOhm, an estimate from their 500 nA) lets vpku move during a run of firings, so cell_first_pu reads 0.32 % at tt, against 0.21 % with the earlier park.
+
 The margin rises with temperature by about 0.7 mV/K (PU) and 0.5 mV/K (PD), mostly through the resistor drop. At 125 C and ff the PU cascode is parked 0.49 V below its end level, about 11 nVT or nearly five decades below its end current of about 10 nA.
 
 ## Charge left at the end of a PU firing
@@ -294,7 +296,7 @@ With the new park the cascodes are off at ff_hot, but `droop` at ff_hot still re
 | the PUC precharge T-switch | 49.1 | 36.9 | 3.66 | 1.60 |
 | the three cisar_calcap | 3.9 | 3.26 | 1.54 | 1.26 |
 
-The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot now reads 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF. The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still miss their 20 pA budgets, and the rest is not traced yet.
+The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot then read 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF with the earlier trim table, and 1.60 LSB, 1.74 mV, 0.28 mV and 3.07 mV with the present one (codes 44, 41 and 18 at ff). The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still miss their 20 pA budgets, and the rest is not traced yet.
 
 ## Longer cascode
 
