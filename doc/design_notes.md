@@ -262,7 +262,7 @@ Every firing first carries the cascode's source t from its park level to the lev
 
 cisar_park now sets vpku about 0.46 V below the PU end level and vpkd about 0.50 V above the PD end level. Each line is a res_high_po drop from its rail at 250 nA, set against the V_GS difference of two lvt devices at a 36:1 current density, and buffered by an lvt follower with 500 nA of bias and 1 pF of MIM. The PU follower sinks and the PD follower sources the charge that the cells return at each park. The currents come from a copy of the vbp branch of cisar_bias, so every level derives from I_REF. The PD cells no longer load vcm.
 
-With the new park, the longer Rn (PD charge falling at the bottom of the PDF range) and the regenerated trim table, `cell_temp` reads a PU change of 5.1 % at tt, 10.4 % at ss_cold and 7.6 % at ff_hot and a PD change of 0.50, 0.93 and 0.71 %. `fsdrift` reads a full-scale drift of 5.09 % at tt, 10.78 % at ss_cold and 8.89 % at ff_hot, the PDF/PUF ratio moves by 4.26, 9.30 and 8.52 % and the PUC/PUF ratio by 0.44, 0.15 and 0.74 % (each `signoff sim` of its bench at that corner). The bias and the park draw 7.17 uA at tt with the 1 uA reference, averaged over a run of firings and an idle period in `cell_timing`, against 6.71 uA before. The park followers' output resistance (about 70 kOhm, an estimate from their 500 nA) lets vpku move during a run of firings, so cell_first_pu reads 0.32 % at tt, against 0.21 % with the earlier park.
+With the new park, the longer Rn (PD charge falling at the bottom of the PDF range) and the regenerated trim table, `cell_temp` reads a PU change of 5.1 % at tt, 10.4 % at ss_cold and 7.6 % at ff_hot and a PD change of 0.50, 0.93 and 0.71 %. `fsdrift` reads a full-scale drift of 5.09 % at tt, 10.78 % at ss_cold and 8.89 % at ff_hot, the PDF/PUF ratio moves by 4.26, 9.30 and 8.52 % and the PUC/PUF ratio by 0.44, 0.15 and 0.74 % (each `signoff sim` of its bench at that corner). The bias and the park draw 7.17 uA at tt with the 1 uA reference, averaged over a run of firings and an idle period in `cell_timing`, against 6.71 uA before. The park followers' output resistance (about 70 kOhm, an estimate from their 500 nA) lets vpku move during a run of firings, so cell_first_pu reads 0.32 % at tt, 0.42 % at ss_cold and 0.29 % at ff_hot, against 0.21 % at tt with the earlier park. vpkd does the same for the PD cells, and cell_first_pd, met before, reads 0.46 % at ss_cold (0.19 % at tt, 0.13 % at ff_hot). More follower current would fit only at the cost of the supply budget, and a feedback follower was not tried.
 
 The margin rises with temperature by about 0.7 mV/K (PU) and 0.5 mV/K (PD), mostly through the resistor drop. At 125 C and ff the PU cascode is parked 0.49 V below its end level, about 11 nVT or nearly five decades below its end current of about 10 nA.
 
