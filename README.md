@@ -64,14 +64,14 @@ The rows below were rerun after the cells' park levels were made to track the en
 | | | ff_hot | 0.15 / 0.03 | 0.29 / 0.13 | open for PU |
 | droop_vs (droop) | 3 LSB | ff_hot | 49.8 | 1.60 | met |
 | droop_puc / puf / pdf (droop) | 0.38 / 0.27 / 0.26 mV | ff_hot | 37.4 / 3.8 / 1.6 | 1.74 / 0.28 / 3.07 | open |
-| trim codes puc/puf/pdf (trim) | 32 to 95 at tt | tt / ss_cold / ff_hot | 54/52/36, 64/68/87, 28/20/0 | 65/67/80, 76/80/121, 44/41/18 | superseded, see the rerun table below |
+| trim codes puc/puf/pdf (trim) | 32 to 95 at tt | tt / ss_cold / ff_hot | 54/52/36, 64/68/87, 28/20/0 | 65/67/80, 76/80/121, 44/41/18 | met at tt; ss_cold PDF near its top end |
 | trim_pdf_ratio (trim) | 0.985 to 1.015 | tt / ss_cold / ff_hot | 0.999 / 1.000 / 0.903 | 0.998 / 1.001 / 0.994 | met |
 | trim_lsb (trim) | 615 to 635 uV | tt / ss_cold / ff_hot | | 626.0 / 624.2 / 624.1 | met |
 | trim_puc_ratio (trim) | 63.5 to 64.5 | tt / ss_cold / ff_hot | | 64.09 / 64.00 / 64.06 | met |
 
 The cell_first before figures at tt are the same bench on the earlier circuit (0.25 and 0.04 in CI cc26280), and at ss_cold and ff_hot those of CI cc26280. `cell_timing` at tt also prints the supply current of cisar_bias and cisar_park over the run, with the 1 uA reference: 7.17 uA, against 6.71 uA for the earlier bias and park, and 6.85 uA at ss_cold and 7.42 uA at ff_hot. The PU charge still bows up at both ends of the temperature range, which sets fs_drift and the PDF/PUF drift (`doc/design_notes.md`, charge left at the end of a PU firing). The conversion rows were not rerun.
 
-The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. At ff_hot the PDF trim code sits at 0 and the full scale is 24 % above 640 mV, and the floating nodes droop. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. In CI cc26280 the PDF trim code sat at 0 at ff_hot, the full scale was 24 % above 640 mV there, and the floating nodes drooped (both changed in the rerun above). vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
