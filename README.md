@@ -36,18 +36,42 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
-| fs_drift (drift_pct, schematic) | 1.5 % | 15.9 | 12.7 | 24.8 | open: the charge per firing rises with temperature, and the row wants the drawn DAC |
+| fs_drift (drift_pct, schematic) | 1.5 % | 15.9 | 12.7 | 24.8 | superseded, see the rerun table below |
 | sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | met |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.043 / 0.009 | | | met |
 | tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | met |
 | tgate_injection (LSB) | 0.5 | 0.002 | 0.008 | 0.021 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.82 / 2.17 | 0.76 / 2.03 | 0.82 / 2.48 | open |
-| cell_first_pu / first_pd (%) | 0.2 | 0.25 / 0.04 | 0.29 / 0.11 | 0.15 / 0.03 | open for PU at tt and ss_cold |
-| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 49.8 | open |
-| trim codes puc/puf/pdf | 32 to 95 at tt | 54/52/36 | 64/68/87 | 28/20/0 | met at tt, PDF at its end at ff |
-| trim pdf_ratio | 0.985 to 1.015 | 0.999 | 1.000 | 0.903 | open at ff |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.82 / 2.17 | 0.76 / 2.03 | 0.82 / 2.48 | superseded, see the rerun table below |
+| cell_first_pu / first_pd (%) | 0.2 | 0.25 / 0.04 | 0.29 / 0.11 | 0.15 / 0.03 | superseded, see the rerun table below |
+| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 49.8 | superseded, see the rerun table below |
+| trim codes puc/puf/pdf | 32 to 95 at tt | 54/52/36 | 64/68/87 | 28/20/0 | superseded, see the rerun table below |
+| trim pdf_ratio | 0.985 to 1.015 | 0.999 | 1.000 | 0.903 | superseded, see the rerun table below |
 
-The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. At ff_hot the PDF trim code sits at 0 and the full scale is 24 % above 640 mV, and the floating nodes droop. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The rows below were rerun after the cells' park levels were made to track the end of a firing, the trim plates were preset and the trim table was regenerated, each with `signoff sim` of its bench at the corner named (schematic). They replace the figures of the table above for the same rows. The before column is CI cc26280, or for the rows that did not exist then, the same bench run on the circuit before these changes.
+
+| row (bench) | limit | corner | before | after | state |
+|---|---|---|---|---|---|
+| fs_drift (fsdrift) | 1.5 % | tt / ss_cold / ff_hot | 15.9 / 12.7 / 24.8 | 5.09 / 10.78 / 8.89 | open |
+| drift_pdf_ratio (fsdrift) | 0.5 % | tt / ss_cold / ff_hot | 21.2 / - / 29.7 | 4.26 / 9.30 / 8.52 | open |
+| drift_puc_ratio (fsdrift) | 0.5 % | tt / ss_cold / ff_hot | 0.90 / - / 1.11 | 0.44 / 0.15 / 0.74 | open at ff_hot |
+| cell_temp_pu (cell_temp) | 0.75 % | tt / ss_cold / ff_hot | 15.3 / - / - | 5.12 / 10.4 / 7.64 | open |
+| cell_temp_pd (cell_temp) | 0.75 % | tt / ss_cold / ff_hot | 0.70 / - / - | 0.50 / 0.93 / 0.71 | open at ss_cold |
+| cell_charge_pu_flat / pd_flat (cell_charge) | 0.4 % | tt | 0.82 / 2.17 | 0.80 / 1.85 | open |
+| | | ss_cold | 0.76 / 2.03 | 0.68 / 1.87 | open |
+| | | ff_hot | 0.82 / 2.48 | 0.82 / 2.30 | open |
+| cell_first_pu / first_pd (cell_timing) | 0.2 % | tt | 0.21 / 0.09 | 0.32 / 0.19 | open for PU |
+| | | ss_cold | 0.29 / 0.11 | 0.42 / 0.46 | open |
+| | | ff_hot | 0.15 / 0.03 | 0.29 / 0.13 | open for PU |
+| droop_vs (droop) | 3 LSB | ff_hot | 49.8 | 1.60 | met |
+| droop_puc / puf / pdf (droop) | 0.38 / 0.27 / 0.26 mV | ff_hot | 37.4 / 3.8 / 1.6 | 1.74 / 0.28 / 3.07 | open |
+| trim codes puc/puf/pdf (trim) | 32 to 95 at tt | tt / ss_cold / ff_hot | 54/52/36, 64/68/87, 28/20/0 | 65/67/80, 76/80/121, 44/41/18 | met at tt; ss_cold PDF near its top end |
+| trim_pdf_ratio (trim) | 0.985 to 1.015 | tt / ss_cold / ff_hot | 0.999 / 1.000 / 0.903 | 0.998 / 1.001 / 0.994 | met |
+| trim_lsb (trim) | 615 to 635 uV | tt / ss_cold / ff_hot | | 626.0 / 624.2 / 624.1 | met |
+| trim_puc_ratio (trim) | 63.5 to 64.5 | tt / ss_cold / ff_hot | | 64.09 / 64.00 / 64.06 | met |
+
+The cell_first before figures at tt are the same bench on the earlier circuit (0.25 and 0.04 in CI cc26280), and at ss_cold and ff_hot those of CI cc26280. `cell_timing` at tt also prints the supply current of cisar_bias and cisar_park over the run, with the 1 uA reference: 7.17 uA, against 6.71 uA for the earlier bias and park, and 6.85 uA at ss_cold and 7.42 uA at ff_hot. The PU charge still bows up at both ends of the temperature range, which sets fs_drift and the PDF/PUF drift (`doc/design_notes.md`, charge left at the end of a PU firing). The conversion rows were not rerun.
+
+The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. In CI cc26280 the PDF trim code sat at 0 at ff_hot, the full scale was 24 % above 640 mV there, and the floating nodes drooped (both changed in the rerun above). vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -102,8 +126,8 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_steer_dn | leaf | vdd vss inj sel rst gt gd |
 | cisar_cell_up | leaf | vdd vss out dmy rst rst_b gt gd vb pk |
 | cisar_cell_dn | leaf | vdd vss out dmy rst gt gd vb pk |
-| cisar_park | leaf | vdd vss vpc vpk |
-| cisar_calcap | leaf | top vss cal_0 ... cal_6 |
+| cisar_park | leaf | vdd vss vbp vpku vpkd |
+| cisar_calcap | leaf | top vss vdd pset pre cal_0 ... cal_6 |
 | cisar_calcap_dn | leaf | top vdd vss cal_0 ... cal_6 |
 | cisar_capdac | leaf | vs pix puc puf pdf vss |
 | cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b cal_*[6:0] vbn vbp vpc vcm |
@@ -112,7 +136,7 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
 | cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in seven places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group. The PDF node has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd, because that node only falls from vdd and a bottom plate left open below vss would turn its switch on.
+These ports differ from the plan in eight places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings. cisar_park makes one for each cell type (vpku and vpkd) and takes only vbp, whose branch it copies for its currents. cisar_calcap has vdd, pset and pre, because a bit at 0 presets its floating bottom plate to pset (vpc) while its node is precharged, so the plate cannot fall below vss and turn its switch on. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group. The PDF node has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd with PMOS. That node only falls from vdd, so an open plate only goes further below vdd and its switch stays off, where a plate preset to vpc would still reach below vss after deep PDF firings.
 
 ## Conversion sequence
 
@@ -151,10 +175,11 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 | cmp_step | `benches/cmp_step.sp` | decisions on a 0.5 LSB residue right after a 32 LSB step |
 | tgate | `benches/tgate.sp` | on-resistance of the sampling switch over 0.46 to 1.1 V, settling error and injection |
 | cell_charge | `benches/cell_charge.sp` | charge per firing of a PU and a PD cell over its node's range |
-| cell_timing | `benches/cell_timing.sp` | first firing after an idle period and late charge of a set of 8 cells |
+| cell_temp | `benches/cell_temp.sp` | charge per firing of a PU and a PD cell at -40, 27 and 125 C, as a change from 27 C |
+| cell_timing | `benches/cell_timing.sp` | first firing after an idle period and late charge of a set of 8 cells, and the supply current of the bias and the park over the run (i_bias_park_ua, with the 1 uA reference) |
 | droop | `benches/droop.sp` | droop of each floating node over 8 us at ff_hot |
 | trim | `benches/trim_search.py` | trim search at 27 C for the corner's process |
-| fsdrift | `benches/fsdrift.sp` | DAC full scale at 27, -40 and 125 C with the 27 C trim |
+| fsdrift | `benches/fsdrift.sp` | DAC full scale and the PDF/PUF and PUC/PUF ratios at 27, -40 and 125 C with the 27 C trim |
 | seq_smoke | `benches/seq_smoke.sp` | the sequencer netlist alone through one conversion, loaded as in the converter, its supply current and the cycle of done |
 
 seq_smoke runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, done_cycle, the cycle in which done rose (78 for a normal conversion), and code, read 20 ns after done. Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards. The supply bench replays the decisions of its own conversion run this way and fails unless the sequencer's code matches the run's.
