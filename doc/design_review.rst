@@ -218,5 +218,8 @@ on the pending list (``signoff/pending``).
      - The tt code at 320 mV moved from 519 to 389 when the conversion
        started 0.5 us after reset instead of 1.5 us.
      - medium
-     - Not fixed yet.
-     - A run started 0.5 us after reset is *not built yet*.
+     - No change was needed in the present deck: the tt conversion at
+       320 mV read 516 with the start 0.5 us after reset and 517 with it
+       at 2 us. No wake-up time is stated.
+     - Two runs by hand of the conversion deck (tt, schematic), in the
+       design notes (first conversion after reset).

@@ -8,7 +8,7 @@ T {7-bit trim capacitor of the PDF node} -300 -280 0 0 0.4 0.4 {}
 T {One 1 um x 1 um MIM unit per LSB, bit k has 2^k units, so the weights are exactly binary} -300 -240 0 0 0.2 0.2 {}
 T {A bit switches its bottom plate to vdd. PDF only falls from vdd, so an open bottom plate only goes below vdd} -300 -220 0 0 0.2 0.2 {}
 T {and its PMOS stays off. An NMOS to vss turned on as the plate went below vss and let PDF creep up after deep firings} -300 -200 0 0 0.2 0.2 {}
-T {Switches and inverters minimum size: the 128 fF of bit 6 settles through its switch in about 1 ns, and the bits are static} -300 -180 0 0 0.2 0.2 {}
+T {Switches hvt and 0.5 um long, so an open plate below vdd leaks little into its node at ff and 125 C, and bit 6 still settles in about 5 ns. Inverters minimum size, as the bits are static} -300 -180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vss}
@@ -22,7 +22,7 @@ C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=cal_6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cc0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=b0}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Ms0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=Ms0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=b0}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 420 60 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Cc1 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l15 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l16 sig_type=std_logic lab=b1}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Ms1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=Ms1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=b1}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1020 60 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cc2 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l29 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l30 sig_type=std_logic lab=b2}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=Ms2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 0 0 0 {name=Ms2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l32 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l33 sig_type=std_logic lab=b2}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1620 60 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cc3 model=cap_mim_m3_1 W=1 L=1 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l43 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l44 sig_type=std_logic lab=b3}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Ms3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 0 0 0 {name=Ms3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l46 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l47 sig_type=std_logic lab=b3}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 2220 60 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cc4 model=cap_mim_m3_1 W=1 L=1 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l57 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l58 sig_type=std_logic lab=b4}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=Ms4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 300 0 0 {name=Ms4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l60 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l61 sig_type=std_logic lab=b4}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 420 360 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=Cc5 model=cap_mim_m3_1 W=1 L=1 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 600 270 0 1 {name=l71 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 600 330 0 1 {name=l72 sig_type=std_logic lab=b5}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Ms5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 300 0 0 {name=Ms5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l74 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l75 sig_type=std_logic lab=b5}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1020 360 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=Cc6 model=cap_mim_m3_1 W=1 L=1 MF=64 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l85 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l86 sig_type=std_logic lab=b6}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=Ms6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 300 0 0 {name=Ms6 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l88 sig_type=std_logic lab=g6}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l89 sig_type=std_logic lab=b6}
