@@ -254,13 +254,13 @@ With the tracking park (park levels that track the end of a firing) the PD cell 
 
 ## Gain error of the converged conversion
 
-With the converged solver setting, the sequencer in d_cosim and the trim table of this stop, the tt conversions read 17, 517 and 1013 at 10, 320 and 630 mV against ideal codes of 16.0, 511.6 and 1007.1 from the DAC-only full scale of 640.6 mV (`signoff sim` of the bench `conversion`, schematic). ss_cold at 320 mV reads 519 against 518.6. The tt error is about +1 LSB at the bottom and +5.5 to +5.9 LSB above mid-scale, so main_typical (3 LSB) is still missed. The converter counts each coarse firing as 64 fine steps, and the trim sets that ratio at the trip point, so the error means that the coarse firings of a conversion are worth about 1 % less, or the signal about 1 % more, than the DAC-only run shows. The code does not follow the solver: `make reference` (the same header and netlist, trapezoidal with chgtol 1e-16 and a 0.5 ns step limit, 101,483 accepted points) also reads 517 at 320 mV, against an ideal 512.1 from a full scale of 639.9 mV (4.9 LSB). The cause is not found yet. The DAC-only run holds pout at its reset level throughout, while in a conversion pout swings with the residue in every cycle, and the PDF charge falls as its node descends (previous notes), so those are the first suspects. At ff_hot 320 mV reads 394 against 414.1, because the PDF trim code sits at 0 and the full scale is 791 mV. A run by hand of the tt 320 mV deck that saved vs, vr and the DAC nodes (same header and netlist, 52,540 points) shows both searches settling about 1 mV below vr, the comparator's residual offset at vs, which the CDS cancels. It also shows the four PDF firings of the centring moving vs by 10.24 mV where the four PUF firings of the pre-shift moved it by 10.79 mV, with pout at -155 mV and +851 mV from its reset level before the two groups, so part of that difference may be pout's kick through the input pair. That run was not analysed further.
+With the converged solver setting, the sequencer in d_cosim and the trim table of this stop, the tt conversions read 17, 517 and 1013 at 10, 320 and 630 mV against ideal codes of 16.0, 511.6 and 1007.1 from the DAC-only full scale of 640.6 mV (`signoff sim` of the bench `conversion`, schematic). ss_cold at 320 mV reads 519 against 518.6. The tt error is about +1 LSB at the bottom and +5.5 to +5.9 LSB above mid-scale, so main_typical (3 LSB) is still missed. The converter counts each coarse firing as 64 fine steps, and the trim sets that ratio at the trip point, so the error means that the coarse firings of a conversion are worth about 1 % less, or the signal about 1 % more, than the DAC-only run shows. The code does not follow the solver: `make reference` (the same header and netlist, trapezoidal with chgtol 1e-16 and a 0.5 ns step limit, 101,483 accepted points) also reads 517 at 320 mV, against an ideal 512.1 from a full scale of 639.9 mV (4.9 LSB). The cause is not found yet. The DAC-only run holds pout at its reset level throughout, while in a conversion pout swings with the residue in every cycle, and the PDF charge falls as its node descends (previous notes), so those are the first suspects. At ff_hot 320 mV reads 394 against 414.1, because the PDF trim code sits at 0 and the full scale is 791 mV. A run by hand of the tt 320 mV deck that saved vs, vr and the DAC nodes (same header and netlist, 52,540 points) shows both searches settling about 1 mV below vr, the comparator's residual offset at vs, which the CDS cancels. It also shows the four PDF firings of the centring moving vs by 10.24 mV where the four PUF firings of the pre-shift moved it by 10.79 mV, with pout at -155 mV and +851 mV from its reset level before the two groups, so part of that difference may be pout's kick through the input pair. The next three notes give the causes that were found afterwards.
 
 ## Full scale read high through the PDF trim capacitor
 
 The run by hand of the tt 320 mV deck, read against a run of `fullscale.sp` that saved the same nodes, shows the conversion's charge per PUC firing to be the same as the DAC-only run's within 0.2 %. Each PUC firing raises PUC by 33.71 mV (DAC-only) and 33.76 mV (conversion) at a fixed vs. The difference lies in the full-scale measurement itself. The twelve PDF firings of the trim sequence leave PDF at 1.39 V, and PDF then crept up by about 10 mV/us, 1.2 mV in each cycle of the 16 PUC firings. The open bits of cal_pdf were the cause. Their bottom plates float, and when PDF fell 0.41 V they followed it to about 0.4 V below vss, so their NMOS switches conducted from vss and pulled the plates, and with them PDF, back up. Through its unit capacitor PDF lifted vs by about 1.2 mV during the 16 firings, and the full scale read 0.37 % high. The same deck with the open bits left out (an ideal trim capacitor) keeps PDF within 0.1 mV from 3.5 us on, where the real one moved 3.1 mV, and with no trim firings before the pixel step the full-scale relation holds within 0.03 % (16 PUC steps of 352.02 mV at vs over a gain of 0.5509 give 638.98 mV, against 638.81 mV from the PUC steps at a fixed vs and the coupling of the floating pix). All runs are by hand of decks that `signoff sim` wrote (tt, schematic).
 
-The conversion's own fine search can take PDF as low (fourteen firings at most), so the fault was not only in the bench. PDF now has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd with PMOS. PDF only falls from vdd, so an open plate only goes further below vdd, where its switch stays off. The droop bench at tt then reads 0.108 mV on PDF against 0.180 mV before (`signoff sim`, schematic).
+The conversion's own fine search can take PDF as low (fourteen firings at most), so the fault was not only in the bench. PDF now has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd with PMOS. PDF only falls from vdd, so an open plate only goes further below vdd, where its switch stays off. The droop bench at tt then read 0.108 mV on PDF against 0.180 mV before (`signoff sim`, schematic). At ff_hot, with the tracking park levels and the preset PUC and PUF plates, minimum switches let PDF droop 4.28 mV in 8 us through the subthreshold current of the open switches, against 3.07 mV with the PDF plates preset to vpc. The switches are now hvt and 0.5 um long, and PDF droops 0.94 mV (`signoff sim` of `droop` at ff_hot with the present trim table, schematic), still over its 0.26 mV row. The trim search was run again at every corner after these changes, and cal_puc, cal_puf and cal_pdf are 66, 67 and 82 at tt, 76, 80 and 121 at ss and 44, 41 and 20 at ff. These trim runs still had switches of minimum length. The longer switch keeps the drain junction and overlap that face the plates, so the trim was not run again for it.
 
 ## Charge per firing against the strobe driver
 
@@ -268,7 +268,7 @@ The conversion drives inj_puc, inj_puf and inj_pdf through the kit inverters tha
 
 ## Mid-scale error of the conversion
 
-With the DAC-only full scale measured as above, the tt conversion of the 320 mV deck still reads about 4 LSB high (517 against 512.8 from 638.98 mV, before the trim is searched again). Two causes are known, both estimated from the node voltages of the conversion and of the DAC-only run (tt, schematic).
+With the DAC-only full scale measured as above and the trim table of the previous stop, the tt conversion of the 320 mV deck still read about 4 LSB high (517 against 512.8 from 638.98 mV). Two causes are known, both estimated from the node voltages of the conversion and of the DAC-only run (tt, schematic).
 
 - The pixel is sampled with pix driven and the search runs with pix floating, so the search balances the signal less the part of the vs drop that the floating pix follows (a fraction k = 0.2815 of it). The gain from pix to vs falls from 0.5509 over the whole range to 0.5413 over the upper half, because the comparator's input device adds capacitance to vs as vs nears the trip point. The code is therefore not linear in the signal. Scaled to the end points, a 320 mV signal reads about 1.6 LSB high and a 630 mV signal about 0.5 LSB high.
 - The PDF steps of the fine search, near the trip point and with PDF between 1.76 V and 1.49 V, are 1.6 % larger than the PUF steps (2.73 mV against 2.685 mV of vs for eight cells), where the trim sets the ratio to 1.0018 from PDF firings between 1.68 V and 1.39 V, whose charge falls as the node descends (earlier note). Each conversion fires 60 to 70 PDF cells, so the code reads about 1 LSB high at every level.
@@ -280,7 +280,10 @@ Attempts at main_typical, each at tt on the schematic:
 | attempt | change | 320 mV reads | err_lsb |
 |---|---|---|---|
 | 1 | converged solver setting, sequencer in d_cosim (CI cc26280) | 517 against 511.6 | 5.45 |
-| 2 | local strobe buffers and cisar_calcap_dn, full scale without the PDF creep (runs by hand, old trim table) | 517 against 512.8 | about 4.2 |
+| 2 | local strobe buffers and cisar_calcap_dn, before the trim was searched again (runs by hand) | 517 against 512.8 | 4.2 |
+| 3 | the same with the tracking park levels, the preset PUC and PUF plates and the trim searched again (`signoff sim` of `conversion`) | 515 against 512.8 | 2.20 (met) |
+
+In the last run the tt conversions read 17, 515 and 1009 at 10, 320 and 630 mV against 16.0, 512.8 and 1009.6 from a full scale of 639.0 mV, errors of 0.97, 2.20 and 0.58 LSB, so main_typical and the conversion row are met at tt. The mid-scale error is mostly the bend from the floating pix described above.
 
 ## First conversion after reset
 
