@@ -24,54 +24,33 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run: *CI cc26280*, `signoff run -j 8` through `.ci/run` on a clean clone of that commit, which took 86 minutes on 8 cores. It ended SIGNOFF FAIL only because cell_first_pd, then on the pending list, was met at every corner. The commits after it change `signoff/pending` and the documents, and make the supply bench's replay start from the comparator's level at the start edge rather than at time 0, with the mode branches of `benches/adc_bench.py` in one chain. That replay change was not run through CI; in CI cc26280 every replay read its conversion's own code. Every bench in which a cell fires uses the solver setting of the benches section.
+Every figure below is from the schematic (no block is drawn yet). The figures come from two kinds of run, named in the last column. *sim d945622* is `signoff sim` of the row's bench at the corner named, on commit d945622, whose circuit is the one of this README (the strobe buffers and the PDF trim capacitor in cisar_dac, the tracking park levels, the preset trim plates and the trim table below). *CI cc26280* is the earlier `signoff run` through `.ci/run` on a clean clone, kept for the blocks that the later changes do not touch. A row marked *not rerun* depends on blocks that have changed since its run.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| main_typical (err_lsb, 320 mV) | 3 LSB | 5.45 (code 517, ideal 511.6) | | | open |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 1.0 / 5.45 / 5.9 | 0.8 / 0.4 / 2.0 | 10.9 / 20.1 / 31.2 | open |
-| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 14.8 / 15.2 / 15.8 | | | met (the row is at tt) |
-| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 22 / 368 / 722 | 26 / 400 / 758 | 8 / 340 / 672 | open: second-review case S3 |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | met |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
-| fs_drift (drift_pct, schematic) | 1.5 % | 15.9 | 12.7 | 24.8 | superseded, see the rerun table below |
-| sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | met |
-| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.043 / 0.009 | | | met |
-| tgate_on_resistance (kOhm) | 40 | 10.1 | 25.7 | 5.0 | met |
-| tgate_injection (LSB) | 0.5 | 0.002 | 0.008 | 0.021 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.82 / 2.17 | 0.76 / 2.03 | 0.82 / 2.48 | superseded, see the rerun table below |
-| cell_first_pu / first_pd (%) | 0.2 | 0.25 / 0.04 | 0.29 / 0.11 | 0.15 / 0.03 | superseded, see the rerun table below |
-| droop_vs at ff_hot (LSB in 8 us) | 3 | | | 49.8 | superseded, see the rerun table below |
-| trim codes puc/puf/pdf | 32 to 95 at tt | 54/52/36 | 64/68/87 | 28/20/0 | superseded, see the rerun table below |
-| trim pdf_ratio | 0.985 to 1.015 | 0.999 | 1.000 | 0.903 | superseded, see the rerun table below |
+| row | limit | tt | ss_cold | ff_hot | run | state |
+|---|---|---|---|---|---|---|
+| main_typical (err_lsb, 320 mV) | 3 LSB | 2.20 (code 515, ideal 512.8) | | | sim d945622 | met |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | - / 5.54 / - | - / 1.43 / - | sim d945622 (ss_cold and ff_hot at 320 mV only) | open at ss_cold |
+| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | sim d945622 | met |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 14.8 / 15.2 / 15.8 | | | CI cc26280, not rerun | met then |
+| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 22 / 368 / 722 | 26 / 400 / 758 | 8 / 340 / 672 | CI cc26280, not rerun | open: second-review case S3 |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | CI cc26280 | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | CI cc26280 | met |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | CI cc26280 | met |
+| sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | CI cc26280 | met |
+| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | CI cc26280 | met |
+| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.031 / 0.076 | | | sim d945622 | met |
+| fs_drift (drift_pct) | 1.5 % | 5.19 | 10.79 | 8.61 | sim d945622 | open |
+| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 4.63 / 0.28 | 9.34 / 0.13 | 7.98 / 0.39 | sim d945622 | open for PDF/PUF |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 2.14 / 1.88 / 0.259 / 0.94 | sim d945622 | open for PUC and PDF |
+| trim codes puc/puf/pdf | 32 to 95 at tt | 66/67/82 | 76/80/121 | 44/41/20 | `signoff sim` of `trim` on 417f4a7 | met at tt |
+| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.0 / 0.998 / 63.88 | 624.5 / 1.001 / 64.00 | 625.0 / 0.998 / 63.97 | `signoff sim` of `trim` on 417f4a7 | met |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.80 / 1.85 | 0.68 / 1.87 | 0.82 / 2.30 | `signoff sim` of the cell benches at 94ca794 | open |
+| cell_first_pu / first_pd (%) | 0.2 | 0.32 / 0.19 | 0.42 / 0.46 | 0.29 / 0.13 | `signoff sim` of the cell benches at 94ca794 | open |
+| cell_temp_pu / cell_temp_pd (%) | 0.75 | 5.12 / 0.50 | 10.4 / 0.93 | 7.64 / 0.71 | `signoff sim` of the cell benches at 94ca794 | open |
+| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.328 | 0.813 / 0.348 | 0.838 / 0.310 | CI cc26280 | met |
+| bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.383 | | `signoff sim` on 19a5f91 | open |
 
-The rows below were rerun after the cells' park levels were made to track the end of a firing, the trim plates were preset and the trim table was regenerated, each with `signoff sim` of its bench at the corner named (schematic). They replace the figures of the table above for the same rows. The before column is CI cc26280, or for the rows that did not exist then, the same bench run on the circuit before these changes.
-
-| row (bench) | limit | corner | before | after | state |
-|---|---|---|---|---|---|
-| fs_drift (fsdrift) | 1.5 % | tt / ss_cold / ff_hot | 15.9 / 12.7 / 24.8 | 5.09 / 10.78 / 8.89 | open |
-| drift_pdf_ratio (fsdrift) | 0.5 % | tt / ss_cold / ff_hot | 21.2 / - / 29.7 | 4.26 / 9.30 / 8.52 | open |
-| drift_puc_ratio (fsdrift) | 0.5 % | tt / ss_cold / ff_hot | 0.90 / - / 1.11 | 0.44 / 0.15 / 0.74 | open at ff_hot |
-| cell_temp_pu (cell_temp) | 0.75 % | tt / ss_cold / ff_hot | 15.3 / - / - | 5.12 / 10.4 / 7.64 | open |
-| cell_temp_pd (cell_temp) | 0.75 % | tt / ss_cold / ff_hot | 0.70 / - / - | 0.50 / 0.93 / 0.71 | open at ss_cold |
-| cell_charge_pu_flat / pd_flat (cell_charge) | 0.4 % | tt | 0.82 / 2.17 | 0.80 / 1.85 | open |
-| | | ss_cold | 0.76 / 2.03 | 0.68 / 1.87 | open |
-| | | ff_hot | 0.82 / 2.48 | 0.82 / 2.30 | open |
-| cell_first_pu / first_pd (cell_timing) | 0.2 % | tt | 0.21 / 0.09 | 0.32 / 0.19 | open for PU |
-| | | ss_cold | 0.29 / 0.11 | 0.42 / 0.46 | open |
-| | | ff_hot | 0.15 / 0.03 | 0.29 / 0.13 | open for PU |
-| droop_vs (droop) | 3 LSB | ff_hot | 49.8 | 1.60 | met |
-| droop_puc / puf / pdf (droop) | 0.38 / 0.27 / 0.26 mV | ff_hot | 37.4 / 3.8 / 1.6 | 1.74 / 0.28 / 3.07 | open |
-| trim codes puc/puf/pdf (trim) | 32 to 95 at tt | tt / ss_cold / ff_hot | 54/52/36, 64/68/87, 28/20/0 | 65/67/80, 76/80/121, 44/41/18 | met at tt; ss_cold PDF near its top end |
-| trim_pdf_ratio (trim) | 0.985 to 1.015 | tt / ss_cold / ff_hot | 0.999 / 1.000 / 0.903 | 0.998 / 1.001 / 0.994 | met |
-| trim_lsb (trim) | 615 to 635 uV | tt / ss_cold / ff_hot | | 626.0 / 624.2 / 624.1 | met |
-| trim_puc_ratio (trim) | 63.5 to 64.5 | tt / ss_cold / ff_hot | | 64.09 / 64.00 / 64.06 | met |
-
-The cell_first before figures at tt are the same bench on the earlier circuit (0.25 and 0.04 in CI cc26280), and at ss_cold and ff_hot those of CI cc26280. `cell_timing` at tt also prints the supply current of cisar_bias and cisar_park over the run, with the 1 uA reference: 7.17 uA, against 6.71 uA for the earlier bias and park, and 6.85 uA at ss_cold and 7.42 uA at ff_hot. The PU charge still bows up at both ends of the temperature range, which sets fs_drift and the PDF/PUF drift (`doc/design_notes.md`, charge left at the end of a PU firing). The conversion rows were not rerun.
-
-The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. In CI cc26280 the PDF trim code sat at 0 at ff_hot, the full scale was 24 % above 640 mV there, and the floating nodes drooped (both changed in the rerun above). vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim codes were searched on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
