@@ -24,33 +24,33 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The figures come from two kinds of run, named in the last column. *sim d945622* is `signoff sim` of the row's bench at the corner named, on commit d945622, whose circuit is the one of this README (the strobe buffers and the PDF trim capacitor in cisar_dac, the tracking park levels, the preset trim plates and the trim table below). *CI cc26280* is the earlier `signoff run` through `.ci/run` on a clean clone, kept for the blocks that the later changes do not touch. A row marked *not rerun* depends on blocks that have changed since its run.
+Every figure below is from the schematic (no block is drawn yet) and from one run, *CI f8a6927*: `signoff run -j 8` through `.ci/run` on a clean clone of commit f8a6927, which took 99 minutes on 8 cores and ended SIGNOFF OPEN. The commits after it change only documents and the reason text of `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | run | state |
-|---|---|---|---|---|---|---|
-| main_typical (err_lsb, 320 mV) | 3 LSB | 2.20 (code 515, ideal 512.8) | | | sim d945622 | met |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | - / 5.54 / - | - / 1.43 / - | sim d945622 (ss_cold and ff_hot at 320 mV only) | open at ss_cold |
-| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | sim d945622 | met |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 14.8 / 15.2 / 15.8 | | | CI cc26280, not rerun | met then |
-| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 22 / 368 / 722 | 26 / 400 / 758 | 8 / 340 / 672 | CI cc26280, not rerun | open: second-review case S3 |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | CI cc26280 | met |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | CI cc26280 | met |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | CI cc26280 | met |
-| sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | CI cc26280 | met |
-| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | CI cc26280 | met |
-| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.031 / 0.076 | | | sim d945622 | met |
-| fs_drift (drift_pct) | 1.5 % | 5.19 | 10.79 | 8.61 | sim d945622 | open |
-| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 4.63 / 0.28 | 9.34 / 0.13 | 7.98 / 0.39 | sim d945622 | open for PDF/PUF |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 2.14 / 1.88 / 0.259 / 0.94 | sim d945622 | open for PUC and PDF |
-| trim codes puc/puf/pdf | 32 to 95 at tt | 66/67/82 | 76/80/121 | 44/41/20 | `signoff sim` of `trim` on 417f4a7 | met at tt |
-| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.0 / 0.998 / 63.88 | 624.5 / 1.001 / 64.00 | 625.0 / 0.998 / 63.97 | `signoff sim` of `trim` on 417f4a7 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.80 / 1.85 | 0.68 / 1.87 | 0.82 / 2.30 | `signoff sim` of the cell benches at 94ca794 | open |
-| cell_first_pu / first_pd (%) | 0.2 | 0.32 / 0.19 | 0.42 / 0.46 | 0.29 / 0.13 | `signoff sim` of the cell benches at 94ca794 | open |
-| cell_temp_pu / cell_temp_pd (%) | 0.75 | 5.12 / 0.50 | 10.4 / 0.93 | 7.64 / 0.71 | `signoff sim` of the cell benches at 94ca794 | open |
-| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.328 | 0.813 / 0.348 | 0.838 / 0.310 | CI cc26280 | met |
-| bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.383 | | `signoff sim` on 19a5f91 | open |
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| main_typical (err_lsb, 320 mV) | 3 LSB | 2.20 (code 515, ideal 512.8) | | | met |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | 6.45 / 5.54 / 6.62 | 2.73 / 1.43 / - | open at ss_cold |
+| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 | | | met (the row is at tt) |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: second-review case S3 |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
+| sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | met |
+| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met |
+| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.031 / 0.076 | | | met |
+| fs_drift (drift_pct) | 1.5 % | 5.19 | 10.79 | 8.61 | open |
+| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 4.63 / 0.28 | 9.34 / 0.13 | 7.98 / 0.39 | open for PDF/PUF |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 2.14 / 1.88 / 0.259 / 0.94 | open for PUC and PDF |
+| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 66/67/82 | 76/80/121 | 44/41/20 | met at tt |
+| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.0 / 0.998 / 63.85 | 624.4 / 1.001 / 63.99 | 625.0 / 1.000 / 64.00 | met |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.80 / 1.85 | 0.68 / 1.87 | 0.82 / 2.30 | open |
+| cell_first_pu / first_pd (%) | 0.2 | 0.32 / 0.19 | 0.42 / 0.46 | 0.29 / 0.13 | open |
+| cell_temp_pu / cell_temp_pd (%) | 0.75 | 5.12 / 0.50 | 10.4 / 0.93 | 7.64 / 0.71 | open |
+| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met |
+| bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
 
-The trim codes were searched on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates, and CI f8a6927 reads the trim rows above with the present switches. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C (drift_pdf_ratio, an estimate). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -171,7 +171,7 @@ The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs 
 
 ## CPU time
 
-Each whole-converter run takes 10 to 20 minutes of CPU, against a target of 6. In CI cc26280, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,740 to 53,865 accepted time points and 742 to 1,097 s, and the test-mode deck 52,970 to 58,237 points and 648 to 1,205 s. The supply bench's three conversion decks ran while fewer jobs shared the machine and took 568 to 581 s. The DAC-only full-scale run adds about 2 minutes to each conversion, and the supply bench's transistor run of the sequencer about 30 minutes. The whole `.ci/run` took 86 minutes and 510 minutes of CPU. A run alone on one thread was not timed.
+Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. In CI f8a6927, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,566 to 54,011 accepted time points and 1,026 to 1,159 s, and the test-mode deck 52,871 to 58,473 points and 996 to 1,214 s. The supply bench's transistor run of the sequencer took over 30 minutes of CPU in each of its three runs, and these runs started last, so they set the end of the sign-off. The whole `.ci/run` took 99 minutes. A run alone on one thread was not timed.
 
 The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
 
