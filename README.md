@@ -29,7 +29,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 2.20 (code 515, ideal 512.8) | | | met |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | 6.45 / 5.54 / 6.62 | 2.73 / 1.43 / - | open at ss_cold |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | 6.45 / 5.54 / 6.62 | 2.73 / 1.43 / 4.12 | open at ss_cold and ff_hot 630 mV |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 | | | met (the row is at tt) |
 | test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: second-review case S3 |
