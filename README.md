@@ -36,7 +36,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
-| sequencer_current (i_seq_ua) | 5 uA | 3.70 | | | met |
+| sequencer_current (i_seq_ua at 10 / 320 / 630 mV, supply bench) | 5 uA | 3.70 (seq_smoke deck alone, CI f8a6927) | | | met |
 | tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.031 / 0.076 | | | met |
 | fs_drift (drift_pct) | 1.5 % | 5.19 | 10.79 | 8.61 | open |
@@ -146,7 +146,7 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 |---|---|---|
 | conversion | `benches/adc_bench.py` | the DAC full scale from a DAC-only run (`benches/fullscale.sp`), then one pixel level through the whole sequence (`benches/adc.sp`): err_lsb, t_conv_us |
 | testmode | `benches/adc_bench.py` | test-mode readback of one code through the same deck |
-| supply | `benches/adc_bench.py` | i_avg_ua: the analog part's current over one conversion plus the sequencer's own as transistors (`benches/seq_smoke.sp`) replaying that conversion's decisions |
+| supply | `benches/adc_bench.py` | i_avg_ua: the analog part's current over one conversion plus the sequencer's own (i_seq_ua) as transistors (`benches/seq_smoke.sp`) replaying that conversion's decisions |
 | solver | `benches/adc_bench.py` | charge per firing of PUF and PDF at the sign-off solver setting against a tight reference (`benches/solver.sp`) |
 | offset | `benches/offset.sp` | preamp offset after AZ, one mismatch sample per run |
 | noise | `benches/noise.sp` | .noise on the comparator in its decision state plus the kT/C of both samples and an estimate of the cells' charge noise |
@@ -159,9 +159,8 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 | droop | `benches/droop.sp` | droop of each floating node over 8 us at ff_hot |
 | trim | `benches/trim_search.py` | trim search at 27 C for the corner's process |
 | fsdrift | `benches/fsdrift.sp` | DAC full scale and the PDF/PUF and PUC/PUF ratios at 27, -40 and 125 C with the 27 C trim |
-| seq_smoke | `benches/seq_smoke.sp` | the sequencer netlist alone through one conversion, loaded as in the converter, its supply current and the cycle of done |
 
-seq_smoke runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, done_cycle, the cycle in which done rose (78 for a normal conversion), and code, read 20 ns after done. Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards. The supply bench replays the decisions of its own conversion run this way and fails unless the sequencer's code matches the run's.
+`benches/seq_smoke.sp` runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, done_cycle, the cycle in which done rose (78 for a normal conversion), and code, read 20 ns after done. Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards, for a run by hand. The supply bench replays the decisions of its own conversion run this way and fails unless the sequencer's code matches the run's.
 
 The whole-converter benches are command benches. They build their decks from the corner's header and netlist that signoff provides, run the sequencer's gate netlist in d_cosim behind kit inverters on a supply of their own (`benches/adc_cosim.inc`), and start the bench clock four cycles before the start pulse. The full scale comes from a DAC-only run at the same corner with the comparator as the load, never from a fit of the codes. The measurement scripts (`benches/adc_bench.py`, `benches/code_error.py`) and the trim search have their own tests in `tests/`, run by `make test`.
 
