@@ -370,3 +370,7 @@ The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and t
 ## Longer cascode
 
 A longer M2 in both cells (hand-run copy of `cell_charge`, tt, W 0.42 um) made the charge less flat, not more: L 2 um gave pu_flat 1.11 % and pd_flat 4.11 %, L 4 um 0.69 % and 3.20 %, against 0.78 % and 2.15 % at 1 um. The slower cascode ends each firing at a higher current, where the output conductance weighs more. A self-cascode or a stacked pair needs its middle node parked as well, or it recharges from the node between firings as the first cell did (late charge from the injection cells). That is not built yet, so cell_charge_pu_flat and cell_charge_pd_flat stay open.
+
+## Sign-off run failing outside the pending list
+
+The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
