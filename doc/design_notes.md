@@ -371,6 +371,19 @@ The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and t
 
 A longer M2 in both cells (hand-run copy of `cell_charge`, tt, W 0.42 um) made the charge less flat, not more: L 2 um gave pu_flat 1.11 % and pd_flat 4.11 %, L 4 um 0.69 % and 3.20 %, against 0.78 % and 2.15 % at 1 um. The slower cascode ends each firing at a higher current, where the output conductance weighs more. A self-cascode or a stacked pair needs its middle node parked as well, or it recharges from the node between firings as the first cell did (late charge from the injection cells). That is not built yet, so cell_charge_pu_flat and cell_charge_pd_flat stay open.
 
+## Whole-converter time points against the solver setting
+
+The whole-converter runs take 15 to 20 minutes of CPU each against a target of 6. Runs by hand of the tt 320 mV conversion deck that CI f8a6927 wrote, stopped 1.5 us after the start, show where the time goes: 7,009 accepted and 2,042 rejected time points, 28,888 iterations and 124 s of analysis, of which 91 s is the device load, 11 s the factorisation and 3 s the solve. The time points sit in the few ns after each clock edge, about 430 for each clock cycle. Three settings were tried on that window:
+
+| change to the sign-off setting | accepted / rejected points | analysis time | charge per firing against the reference (solver, tt) |
+|---|---|---|---|
+| none (trapezoidal, reltol 1e-4, chgtol 1e-15) | 7,009 / 2,042 | 143 s | PUF 0.031 %, PDF 0.076 % (CI f8a6927) |
+| trtol 20 in place of 7 | 7,009 / 2,042 | 140 s | not run, the points did not change |
+| chgtol 1e-14 | not run | | PUF 0.080 %, PDF 0.42 % |
+| chgtol 1e-13 | 2,877 / 444 | 71 s | PUF 1.14 %, PDF 0.49 % |
+
+The charge tolerance sets the time points, but a tolerance coarse enough to halve them moves the PDF charge by four to five times the 0.1 % that the solver rows allow, so the setting stays. Raising the iteration limit itl4 to 40 left the points as they were. The load time is spread over about 900 MOS, of which the twelve steering groups hold 294, so a faster deck needs fewer devices switching at each edge rather than another solver setting.
+
 ## Sign-off run failing outside the pending list
 
 The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
