@@ -168,6 +168,16 @@ Every bench in which a cell fires uses one solver setting: trapezoidal integrati
 
 The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
+### Planted faults
+
+The sign-off plants each fault below in a copy of the project and expects the named row to fail there.
+
+| fault | patch | row that must fail |
+|---|---|---|
+| tgate_standard_vt | `tests/faults/tgate_standard_vt.patch`: MN and MP of cisar_tgate drawn with the standard-Vt symbols | tgate_on_resistance (8.4 MOhm at ss_cold against 40 kOhm, `signoff sim` of tgate on the patched schematic) |
+
+The fault on the model, the layout fault and the logic fault are not built yet (`signoff/pending`).
+
 ## CPU time
 
 Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. In CI f8a6927, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,566 to 54,011 accepted time points and 1,026 to 1,159 s, and the test-mode deck 52,871 to 58,473 points and 996 to 1,214 s. The supply bench's transistor run of the sequencer took over 30 minutes of CPU in each of its three runs, and these runs started last, so they set the end of the sign-off. The whole `.ci/run` took 99 minutes. A run alone on one thread was not timed.
