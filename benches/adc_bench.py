@@ -17,6 +17,9 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # of a set, and a tighter one than sign-off's for a whole conversion
 REFERENCE = {"options": ".options method=gear chgtol=1e-17 reltol=1e-3", "step": "0.1n"}
 CONVERSION_REFERENCE = {"options": ".options method=trap chgtol=1e-16 reltol=1e-4", "step": "0.5n"}
+# The sequencer's replay fires no cell, and its code is checked against the
+# conversion's, so it runs at a charge tolerance ten times the cells' one.
+REPLAY = {"options": ".options chgtol=1e-14", "step": "2n"}
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.I)
 
@@ -145,7 +148,7 @@ def main(argv=None):
             replay = Path(workdir) / "seq_cmp.inc"
             start = code_error.need(run, "t_begin_s")
             replay.write_text(cmp_source(Path(workdir) / "adc_cmp.txt", start, code_error.need(run, "v_sup")))
-            seq = simulate("seq", build("seq_smoke.sp", header, netlist, {}, swap={"seq_cmp.inc": replay}), workdir)
+            seq = simulate("seq", build("seq_smoke.sp", header, netlist, {}, REPLAY, swap={"seq_cmp.inc": replay}), workdir)
             if code_error.need(seq, "code") != code:
                 raise code_error.BadRun(f"the replay read {code_error.need(seq, 'code'):g}, the conversion {code}")
             figures = {"i_avg_ua": code_error.need(run, "i_core_ua") + code_error.need(seq, "i_seq_ua"),

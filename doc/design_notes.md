@@ -384,6 +384,18 @@ The whole-converter runs take 15 to 20 minutes of CPU each against a target of 6
 
 The charge tolerance sets the time points, but a tolerance coarse enough to halve them moves the PDF charge by four to five times the 0.1 % that the solver rows allow, so the setting stays. Raising the iteration limit itl4 to 40 left the points as they were. The load time is spread over about 900 MOS, of which the twelve steering groups hold 294, so a faster deck needs fewer devices switching at each edge rather than another solver setting.
 
+## Sequencer replay at a coarser charge tolerance
+
+The supply bench's transistor run of the sequencer took about 35 minutes of CPU in each of its three runs in CI f8a6927 (28,545 accepted time points), and the three runs started last, so they set the end of the sign-off. The replay fires no cell, and the bench fails unless its code equals the conversion's, so it now runs at chgtol 1e-14 in place of the cells' 1e-15 (reltol stays 1e-4). Runs by hand of the replay decks that CI f8a6927 wrote (tt, schematic) gave:
+
+| pixel level | chgtol 1e-15 (CI f8a6927): code, i_seq_ua | chgtol 1e-14: code, i_seq_ua | points at 1e-14 | analysis time at 1e-14 |
+|---|---|---|---|---|
+| 10 mV | 17, 3.699 uA | 17, 3.714 uA | 13,135 | 1,086 s |
+| 320 mV | 515, 3.958 uA | 515, 3.976 uA | 13,370 | 994 s |
+| 630 mV | 1009, 4.228 uA | 1009, 4.248 uA | 13,462 | 986 s |
+
+The code and done cycle (78) are unchanged and the current moves by 0.5 %, against a 5 uA budget and a 20 uA row.
+
 ## Sign-off run failing outside the pending list
 
 The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
