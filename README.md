@@ -184,4 +184,4 @@ Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. I
 
 The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
 
-The whole-converter benches come first in `signoff/cisar.toml` and each has a 90-minute limit (`minutes` in `signoff/top.toml`). Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, past CI's 120 minutes (an estimate from the CPU total, not a run).
+The whole-converter benches come first in `signoff/cisar.toml`. The conversion and test-mode runs each have a 90-minute limit and the supply runs, which add the sequencer's transistor replay to a conversion, 150 minutes (`minutes` in `signoff/top.toml`). The replay runs at chgtol 1e-14, where its code, done cycle and current agree with the cells' setting (`doc/design_notes.md`, sequencer replay). Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, past CI's 120 minutes (an estimate from the CPU total, not a run).
