@@ -22,10 +22,12 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=gt}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=gd}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=vb}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=pk}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Ccic model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Ccic model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+T {1.85 um sets 2.9 fC at tt with the longer Mrst} 140 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mrst L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=Mrst L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt: a standard device leaks into i_cap during a firing at ff and 125 C. 0.5 um long, because its channel charge tilts the temperature slope of the charge up} 340 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l4 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
@@ -41,6 +43,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l12 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M2 L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {narrow, because a parked cascode leaks into the floating node in proportion to W/L at ff and 125 C} 940 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l15 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17 sig_type=std_logic lab=t}
@@ -93,3 +96,14 @@ C {devices/lab_pin.sym} 3600 30 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 3800 0 0 0 {name=CW11 m=1 value=1f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 3800 -30 0 0 {name=l51 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 3800 30 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=Mpkp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {with Mpk a transmission gate, so t settles at pk at ss and -40 C} 3940 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 4020 -30 0 0 {name=l53 sig_type=std_logic lab=t}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l54 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 4020 30 0 0 {name=l55 sig_type=std_logic lab=pk}
+C {devices/lab_pin.sym} 4020 0 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mpkdp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -30 0 0 {name=l57 sig_type=std_logic lab=td}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l58 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 4220 30 0 0 {name=l59 sig_type=std_logic lab=pk}
+C {devices/lab_pin.sym} 4220 0 0 0 {name=l60 sig_type=std_logic lab=vdd}

@@ -347,11 +347,40 @@ Three changes were tried in the hand-run decks, none enough:
 | park switch 1.5 um wide | +12.0 % | -0.8 % |
 | park 10 ns after M1 opens (ideal gates) | +3.2 % | +3.1 % |
 
-A replica of M2's own geometry in cisar_bias (W 0.42 um, L 1 um) halved the bow of the swing but doubled the escape at -40 C. The bow is not fixed yet. Its likely cure is an edge that kicks t down as M1 opens, or a park that closes before M1 opens without joining i_cap to the park line.
+A replica of M2's own geometry in cisar_bias (W 0.42 um, L 1 um) halved the bow of the swing but doubled the escape at -40 C.
+
+The next round used copies of `cell_temp` run by hand that also print the charge reaching the node after gt rises (the escape), i_cap at the end of the firing (the swing) and t before the firing (its margin below the end level). Each attempt below builds on the one named in its change, and gives the PU change at -40 C and at 125 C against 27 C (schematic; rows 0 and 5 are `signoff sim` of `cell_temp`, the others runs by hand of the same deck).
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | the cell before this round | +5.12 / +1.98 | +10.41 / -1.61 | +3.38 / +7.64 |
+| 1 | 0 with a dummy PMOS on t, driven by a local inverter of gt | +3.94 / +2.45 | | |
+| 2 | 0 with a PMOS beside each park switch, gated by rst_b | +3.09 / +2.64 | +6.26 / -0.77 | +1.78 / +7.83 |
+| 3 | 2 with an hvt reset switch | +3.22 / +1.54 | +6.44 / -1.08 | +1.92 / +2.94 |
+| 4 | 3 with the reset switch 0.5 um long | +1.31 / +3.38 | +4.47 / +0.82 | -0.04 / +4.42 |
+| 5 | 4 with Ccic 1.85 um square (the present cell) | +1.02 / +3.70 | +4.35 / +1.08 | -0.29 / +4.74 |
+| 6 | 3 with M2 and M2d 2.52 um wide, the reset switch 0.2 um, Ccic 2.28 um | +0.48 / +0.72 | +2.14 / +0.45 | -0.50 / +0.55 |
+| 7 | 5 with the vbp replica at a lower density (Mrp 70 units, Rp 712 um) | +2.80 / +2.59 | +6.23 / -0.03 | +1.46 / +3.82 |
+
+The dummy of attempt 1 switches one inverter delay after gt, so t still rose by 0.07 V and the escape fell only from 0.18 to 0.10 fC. It was not kept. The PMOS partner of attempt 2 makes each park switch a transmission gate. The lvt NMOS alone closed slowly at -40 C, so the escape was 0.22 fC there against 0.18 fC at 27 C, and with the partner it is 0.12 fC at every temperature. A variant of attempt 6 without the partner read +13.8 % at ss_cold, where t no longer reached vpku within the reset. The hvt reset switch of attempt 3 removes a leak at ff and 125 C (next note). The reset switch leaves part of its channel charge on i_cap as it opens, and that share grows with temperature, so its length tilts the slope of the charge against temperature (attempt 4). Ccic was then made smaller to bring the charge at tt back to 2.9 fC, which keeps the trim codes in the middle half of their range.
+
+The wider cascode of attempt 6 ends each firing deeper in weak inversion, where its V_GS bends with temperature like the replica's, and it met cell_temp_pu at tt and ff_hot. It was not kept, because a parked cascode leaks into its floating node in proportion to its W/L. `droop` at ff_hot then read 5.98 LSB on vs (2.14 before, limit 3), 4.48 mV on PUC, 1.72 mV on PUF (0.259 mV before, limit 0.27 mV) and 0.825 mV on PDF, and `cell_charge` read a pu_flat of 1.18 % at tt (0.80 % before). An hvt cascode 4.2 um wide, to cut that leak, raised the end level by the threshold difference, the escape grew to 0.5 fC and the charge fell 7 % at 125 C (tt). The lower replica density of attempt 7 acts as a linear term, and because cisar_park copies the vbp branch for its currents, it also moved vpkd and the PD charge (-0.30 / +0.85 % at tt and +1.30 % at 125 C at ss_cold). A replica of M2's geometry (0.42/1 um, 32 units, Rp 680 to 720 um) moved the PD charge to -1.4 / +4.3 % at tt in the same way.
+
+Two terms are left in the present cell, both read from the runs of attempt 5. The swing of i_cap grows by 4.4 to 5.1 % from 27 to 125 C at every corner through the resistor, while from 27 to -40 C it moves by -0.9 to +1.4 %, so the swing still bows. The park level vpku falls with temperature at a slope that depends on the process: -1.07 mV/K at ss_cold, -0.75 mV/K at tt and -0.55 mV/K at ff_hot between -40 and 27 C. The charge that t keeps follows it, which spreads the -40 C figure by about 4.6 % between ss_cold and ff_hot. A cure for the first must not widen M2, and the second lies in cisar_park. cell_temp_pu stays open with its best figure from the present cell, 4.74 % (ff_hot).
 
 ## PU park switch at ss_cold
 
 A standard NMOS park switch with its source at vpku (about 0.82 V at 1.62 V) left t 0.28 V above vpku at the end of the reset at ss and -40 C, so M2 kept conducting into the node between firings. Mpk and Mpkd of the PU cell are lvt devices, which pull t to vpku within the reset at every corner.
+
+Each of them now has a standard PMOS in parallel, gated by rst_b, which makes the park switch a transmission gate. The lvt NMOS alone still closed more slowly at -40 C, and the charge that escaped through M2 before it closed added about 1.5 % to the PU charge at -40 C (previous note).
+
+## PU reset switch leakage at ff and 125 C
+
+The PU cell's reset switch Mrst stays off through the 62 ns firing with i_cap about 0.35 V below vdd. At ff and 125 C a standard PMOS of minimum length leaked enough into i_cap during that time to raise the PU charge by about 5 % (hand-run `cell_temp`, ff_hot: +7.83 % at 125 C with a standard Mrst, +2.94 % with an hvt one, the rest of the cell alike). Mrst is an hvt device.
+
+## PD temperature figure and the time step
+
+The PD cell was not changed in this round, and its static levels (vbn, vpkd, i_cap at the end of a firing) are the same to 0.1 mV in every run, yet `cell_temp` read its ff_hot figure between 0.68 % and 0.85 % in runs that differ only in the PU cell. The PD charge moves by about 0.002 fC with where the time steps fall around the firing's edges, which is 0.1 % of the charge. The PD row at ff_hot (0.75 %) is therefore met or missed inside the bench's own scatter.
 
 ## Floating trim plates at ff_hot
 
