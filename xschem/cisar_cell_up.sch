@@ -27,7 +27,7 @@ T {1.85 um sets 2.9 fC at tt with the longer Mrst} 140 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=Mrst L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {hvt: a standard device leaks into i_cap during a firing at ff and 125 C. 0.5 um long, because its channel charge tilts the temperature slope of the charge up} 340 50 0 0 0.15 0.15 {}
+T {hvt against leakage into i_cap during a firing at ff and 125 C. The 0.5 um length sets the temperature slope of the charge} 340 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l4 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}

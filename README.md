@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run, *CI f8a6927*: `signoff run -j 8` through `.ci/run` on a clean clone of commit f8a6927, which took 99 minutes on 8 cores and ended SIGNOFF OPEN. The commits after it change only documents and the reason text of `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). The rows marked *sim* come from `signoff sim` of their bench at each corner after the PU cell was changed and the trim searched again (commit 0265495, the PU cell of `doc/design_notes.md`, charge left at the end of a PU firing). Every other row is from one run, *CI f8a6927*: `signoff run -j 8` through `.ci/run` on a clean clone of commit f8a6927, which took 99 minutes on 8 cores and ended SIGNOFF OPEN. The whole-converter rows (conversion, supply, test mode, noise) therefore still show the previous PU cell and trim table.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -39,18 +39,18 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | sequencer_current (i_seq_ua at 10 / 320 / 630 mV, supply bench) | 5 uA | 3.70 (seq_smoke deck alone, CI f8a6927) | | | met |
 | tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.031 / 0.076 | | | met |
-| fs_drift (drift_pct) | 1.5 % | 5.19 | 10.79 | 8.61 | open |
-| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 4.63 / 0.28 | 9.34 / 0.13 | 7.98 / 0.39 | open for PDF/PUF |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 2.14 / 1.88 / 0.259 / 0.94 | open for PUC and PDF |
-| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 66/67/82 | 76/80/121 | 44/41/20 | met at tt |
-| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.0 / 0.998 / 63.85 | 624.4 / 1.001 / 63.99 | 625.0 / 1.000 / 64.00 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.80 / 1.85 | 0.68 / 1.87 | 0.82 / 2.30 | open |
-| cell_first_pu / first_pd (%) | 0.2 | 0.32 / 0.19 | 0.42 / 0.46 | 0.29 / 0.13 | open |
-| cell_temp_pu / cell_temp_pd (%) | 0.75 | 5.12 / 0.50 | 10.4 / 0.93 | 7.64 / 0.71 | open |
-| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met |
+| fs_drift (drift_pct) | 1.5 % | 3.89 | 4.24 | 5.62 | open, *sim* |
+| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 2.86 / 0.27 | 3.86 / 0.10 | 5.51 / 0.37 | open for PDF/PUF, *sim* |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.87 / 0.83 / 0.289 / 0.977 | open for PUC, PUF and PDF, *sim* |
+| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 72/74/82 | 63/67/122 | 82/79/17 | met at tt, *sim* |
+| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 625.3 / 0.999 / 64.03 | 626.3 / 1.002 / 64.16 | 625.3 / 1.000 / 63.79 | met, *sim* |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.71 / 1.88 | 0.69 / 1.84 | 0.69 / 2.23 | open, *sim* |
+| cell_first_pu / first_pd (%) | 0.2 | 0.44 / 0.17 | 0.29 / 0.12 | 0.23 / 0.38 | open, *sim* |
+| cell_temp_pu / cell_temp_pd (%) | 0.75 | 3.70 / 0.49 | 4.35 / 0.94 | 4.74 / 0.85 | open, *sim* |
+| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met, *sim* |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
 
-The trim table was searched with `signoff sim` of `trim` on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates, and CI f8a6927 reads the trim rows above with the present switches. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C (drift_pdf_ratio, an estimate). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched again with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the present PU cell and written by `trim/gen_codes.py`. The droop of each floating node follows the code of its trim capacitor, and the same cells read 0.2605 mV on PUF with the previous codes (44, 41 and 20 at ff), so droop_puf moved with the table (design notes, floating trim plates at ff_hot). In CI f8a6927 the conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions of CI f8a6927 read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C that the previous PU cell gave (drift_pdf_ratio, an estimate); the present cell gives 3.9 %. Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`signoff sim` of `cell_timing`, i_bias_park_ua). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 

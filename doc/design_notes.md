@@ -368,11 +368,34 @@ The wider cascode of attempt 6 ends each firing deeper in weak inversion, where 
 
 Two terms are left in the present cell, both read from the runs of attempt 5. The swing of i_cap grows by 4.4 to 5.1 % from 27 to 125 C at every corner through the resistor, while from 27 to -40 C it moves by -0.9 to +1.4 %, so the swing still bows. The park level vpku falls with temperature at a slope that depends on the process: -1.07 mV/K at ss_cold, -0.75 mV/K at tt and -0.55 mV/K at ff_hot between -40 and 27 C. The charge that t keeps follows it, which spreads the -40 C figure by about 4.6 % between ss_cold and ff_hot. A cure for the first must not widen M2, and the second lies in cisar_park. cell_temp_pu stays open with its best figure from the present cell, 4.74 % (ff_hot).
 
+With the present cell the trim search was run again at every corner (`signoff sim` of `trim`), and it chose cal_puc, cal_puf and cal_pdf of 72, 74 and 82 at tt, 63, 67 and 122 at ss and 82, 79 and 17 at ff. The PU charge now spreads less over process (3.31, 2.91 and 2.52 fC at ss_cold, tt and ff_hot against 3.52, 2.83 and 2.17 fC), so the PU codes at ss and ff moved toward the middle. With that table `fsdrift` reads:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drift_pct | 3.89 (5.19) | 4.24 (10.79) | 5.62 (8.61) |
+| pdf_ratio_drift_pct | 2.86 (4.63) | 3.86 (9.34) | 5.51 (7.98) |
+| puc_ratio_drift_pct | 0.27 (0.28) | 0.10 (0.13) | 0.37 (0.39) |
+
+The figures in brackets are those of CI f8a6927 with the previous cell. Each is `signoff sim` of `fsdrift` at that corner (schematic). The PD charge holds within 1 % at every corner, so the PDF/PUF ratio follows the PU bow. fs_drift and drift_pdf_ratio stay open.
+
 ## PU park switch at ss_cold
 
 A standard NMOS park switch with its source at vpku (about 0.82 V at 1.62 V) left t 0.28 V above vpku at the end of the reset at ss and -40 C, so M2 kept conducting into the node between firings. Mpk and Mpkd of the PU cell are lvt devices, which pull t to vpku within the reset at every corner.
 
 Each of them now has a standard PMOS in parallel, gated by rst_b, which makes the park switch a transmission gate. The lvt NMOS alone still closed more slowly at -40 C, and the charge that escaped through M2 before it closed added about 1.5 % to the PU charge at -40 C (previous note).
+
+## First firing after idle with the transmission-gate park
+
+With the present PU cell, `cell_timing` reads a first PU firing 0.44 % short at tt, 0.29 % at ss_cold and 0.23 % at ff_hot (0.32, 0.42 and 0.29 % with the previous cell), and a first PD firing 0.17, 0.12 and 0.38 % short (0.19, 0.46 and 0.13 %), each `signoff sim` of `cell_timing` (schematic). The PD cell did not change, yet cell_first_pd, met at ff_hot before, is missed there now. Runs by hand of the ff_hot deck that `signoff sim` wrote, with only the PU cell swapped, gave:
+
+| PU cell | first_pu_pct | first_pd_pct | late_pu_pct |
+|---|---|---|---|
+| previous cell | 0.294 | 0.129 | 0.040 |
+| present cell | 0.232 | 0.380 | 0.002 |
+| present cell without the PMOS park partners | 0.209 | 0.262 | 0.024 |
+| present cell with the partner on t only | 0.230 | 0.241 | 0.003 |
+
+The PU cells and the PD cells park on two lines of the same cisar_park, so a change in the charge that the PU cells return at each park reaches vpkd, and the PD figure moves by up to 0.25 % with changes that leave the PD cell alone. Earlier notes found the same figure moving by 0.2 % with the solver setting (steering gates per select group). The bias and the park draw 7.17 uA at tt, 6.85 uA at ss_cold and 7.42 uA at ff_hot (i_bias_park_ua), as before.
 
 ## PU reset switch leakage at ff and 125 C
 
@@ -395,6 +418,8 @@ With the new park the cascodes are off at ff_hot, but `droop` at ff_hot still re
 | the three cisar_calcap | 3.9 | 3.26 | 1.54 | 1.26 |
 
 The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot then read 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF with the earlier trim table, and 1.60 LSB, 1.74 mV, 0.28 mV and 3.07 mV with the present one (codes 44, 41 and 18 at ff). The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still miss their 20 pA budgets, and the rest is not traced yet.
+
+With the PU cell of the temperature round (charge left at the end of a PU firing) and the trim table searched again, `droop` at ff_hot reads 0.87 LSB on vs, 0.83 mV on PUC, 0.289 mV on PUF and 0.977 mV on PDF with codes 82, 79 and 17 at ff (`signoff sim`, schematic). A run by hand of the same deck with the previous codes (44, 41 and 20) reads 2.13 LSB, 1.87 mV, 0.2605 mV and 0.94 mV, the figures of the previous cell. The cells therefore do not change the droop, and each node's droop follows the code of its trim capacitor, which decides how many bottom plates are open. droop_puf, met at 0.259 mV with the previous codes, now misses its 0.27 mV by 0.02 mV.
 
 ## Longer cascode
 
