@@ -395,7 +395,7 @@ With the present PU cell, `cell_timing` reads a first PU firing 0.44 % short at 
 | present cell without the PMOS park partners | 0.209 | 0.262 | 0.024 |
 | present cell with the partner on t only | 0.230 | 0.241 | 0.003 |
 
-The PU cells and the PD cells park on two lines of the same cisar_park, so a change in the charge that the PU cells return at each park reaches vpkd, and the PD figure moves by up to 0.25 % with changes that leave the PD cell alone. Earlier notes found the same figure moving by 0.2 % with the solver setting (steering gates per select group). The bias and the park draw 7.17 uA at tt, 6.85 uA at ss_cold and 7.42 uA at ff_hot (i_bias_park_ua), as before.
+The same two decks with chgtol 1e-16 instead of the sign-off 1e-15 read a first PD firing 0.250 % short with the previous PU cell and 0.251 % with the present one (first_pu_pct 0.263 and 0.233). The PD figure at ff_hot therefore does not follow the PU cell. It is about 0.25 % with either, and the 0.13 % that met the row before and the 0.38 % of the present run are both where the time steps of the sign-off setting fall, as an earlier note found for this figure at tt (steering gates per select group). cell_first_pd at ff_hot is open at either setting. The bias and the park draw 7.17 uA at tt, 6.85 uA at ss_cold and 7.42 uA at ff_hot (i_bias_park_ua), as before.
 
 ## PU reset switch leakage at ff and 125 C
 
