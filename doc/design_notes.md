@@ -424,3 +424,15 @@ With the PU cell of the temperature round (charge left at the end of a PU firing
 ## Longer cascode
 
 A longer M2 in both cells (hand-run copy of `cell_charge`, tt, W 0.42 um) made the charge less flat, not more: L 2 um gave pu_flat 1.11 % and pd_flat 4.11 %, L 4 um 0.69 % and 3.20 %, against 0.78 % and 2.15 % at 1 um. The slower cascode ends each firing at a higher current, where the output conductance weighs more. A self-cascode or a stacked pair needs its middle node parked as well, or it recharges from the node between firings as the first cell did (late charge from the injection cells). That is not built yet, so cell_charge_pu_flat and cell_charge_pd_flat stay open.
+
+Stacked PU cascodes were then tried in copies of `cell_charge` run by hand (tt, schematic, the present PU cell otherwise), with the middle node parked at pk by an lvt NMOS and a PMOS like t, on both the out and the dmy side:
+
+| cascode, source side then drain side | middle node | q_pu_fc | pu_flat_pct |
+|---|---|---|---|
+| single 0.42/1 um (present cell) | | 2.906 | 0.71 |
+| 0.42/0.5 and 0.84/0.5 um | parked | 2.552 | 1.72 |
+| 0.42/1 and 0.42/1 um | parked | 1.672 | 0.96 |
+| 0.42/1 and 0.84/0.5 um | parked | 2.042 | 1.10 |
+| 0.42/0.5 and 0.84/0.5 um | floating | 3.166 | 1.30 |
+
+Every stack was less flat than the single device, with the middle node parked or not, so the slope over the node's range is not set by the cascode's output conductance alone. The parked middle node also takes its own share of charge at each firing, as t does. The single cascode stays, and the cause of the slope is not found yet.
