@@ -347,11 +347,63 @@ Three changes were tried in the hand-run decks, none enough:
 | park switch 1.5 um wide | +12.0 % | -0.8 % |
 | park 10 ns after M1 opens (ideal gates) | +3.2 % | +3.1 % |
 
-A replica of M2's own geometry in cisar_bias (W 0.42 um, L 1 um) halved the bow of the swing but doubled the escape at -40 C. The bow is not fixed yet. Its likely cure is an edge that kicks t down as M1 opens, or a park that closes before M1 opens without joining i_cap to the park line.
+A replica of M2's own geometry in cisar_bias (W 0.42 um, L 1 um) halved the bow of the swing but doubled the escape at -40 C.
+
+The next round used copies of `cell_temp` run by hand that also print the charge reaching the node after gt rises (the escape), i_cap at the end of the firing (the swing) and t before the firing (its margin below the end level). Each attempt below builds on the one named in its change, and gives the PU change at -40 C and at 125 C against 27 C (schematic; rows 0 and 5 are `signoff sim` of `cell_temp`, the others runs by hand of the same deck).
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | the cell before this round | +5.12 / +1.98 | +10.41 / -1.61 | +3.38 / +7.64 |
+| 1 | 0 with a dummy PMOS on t, driven by a local inverter of gt | +3.94 / +2.45 | | |
+| 2 | 0 with a PMOS beside each park switch, gated by rst_b | +3.09 / +2.64 | +6.26 / -0.77 | +1.78 / +7.83 |
+| 3 | 2 with an hvt reset switch | +3.22 / +1.54 | +6.44 / -1.08 | +1.92 / +2.94 |
+| 4 | 3 with the reset switch 0.5 um long | +1.31 / +3.38 | +4.47 / +0.82 | -0.04 / +4.42 |
+| 5 | 4 with Ccic 1.85 um square (the present cell) | +1.02 / +3.70 | +4.35 / +1.08 | -0.29 / +4.74 |
+| 6 | 3 with M2 and M2d 2.52 um wide, the reset switch 0.2 um, Ccic 2.28 um | +0.48 / +0.72 | +2.14 / +0.45 | -0.50 / +0.55 |
+| 7 | 5 with the vbp replica at a lower density (Mrp 70 units, Rp 712 um) | +2.80 / +2.59 | +6.23 / -0.03 | +1.46 / +3.82 |
+
+The dummy of attempt 1 switches one inverter delay after gt, so t still rose by 0.07 V and the escape fell only from 0.18 to 0.10 fC. It was not kept. The PMOS partner of attempt 2 makes each park switch a transmission gate. The lvt NMOS alone closed slowly at -40 C, so the escape was 0.22 fC there against 0.18 fC at 27 C, and with the partner it is 0.12 fC at every temperature. A variant of attempt 6 without the partner read +13.8 % at ss_cold, where t no longer reached vpku within the reset. The hvt reset switch of attempt 3 removes a leak at ff and 125 C (next note). The reset switch leaves part of its channel charge on i_cap as it opens, and that share grows with temperature, so its length tilts the slope of the charge against temperature (attempt 4). Ccic was then made smaller to bring the charge at tt back to 2.9 fC, which keeps the trim codes in the middle half of their range.
+
+The wider cascode of attempt 6 ends each firing deeper in weak inversion, where its V_GS bends with temperature like the replica's, and it met cell_temp_pu at tt and ff_hot. It was not kept, because a parked cascode leaks into its floating node in proportion to its W/L. `droop` at ff_hot then read 5.98 LSB on vs (2.14 before, limit 3), 4.48 mV on PUC, 1.72 mV on PUF (0.259 mV before, limit 0.27 mV) and 0.825 mV on PDF, and `cell_charge` read a pu_flat of 1.18 % at tt (0.80 % before). An hvt cascode 4.2 um wide, to cut that leak, raised the end level by the threshold difference, the escape grew to 0.5 fC and the charge fell 7 % at 125 C (tt). The lower replica density of attempt 7 acts as a linear term, and because cisar_park copies the vbp branch for its currents, it also moved vpkd and the PD charge (-0.30 / +0.85 % at tt and +1.30 % at 125 C at ss_cold). A replica of M2's geometry (0.42/1 um, 32 units, Rp 680 to 720 um) moved the PD charge to -1.4 / +4.3 % at tt in the same way.
+
+Two terms are left in the present cell, both read from the runs of attempt 5. The swing of i_cap grows by 4.4 to 5.1 % from 27 to 125 C at every corner through the resistor, while from 27 to -40 C it moves by -0.9 to +1.4 %, so the swing still bows. The park level vpku falls with temperature at a slope that depends on the process: -1.07 mV/K at ss_cold, -0.75 mV/K at tt and -0.55 mV/K at ff_hot between -40 and 27 C. The charge that t keeps follows it, which spreads the -40 C figure by about 4.6 % between ss_cold and ff_hot. A cure for the first must not widen M2, and the second lies in cisar_park. cell_temp_pu stays open with its best figure from the present cell, 4.74 % (ff_hot).
+
+With the present cell the trim search was run again at every corner (`signoff sim` of `trim`), and it chose cal_puc, cal_puf and cal_pdf of 72, 74 and 82 at tt, 63, 67 and 122 at ss and 82, 79 and 17 at ff. The PU charge now spreads less over process (3.31, 2.91 and 2.52 fC at ss_cold, tt and ff_hot against 3.52, 2.83 and 2.17 fC), so the PU codes at ss and ff moved toward the middle. With that table `fsdrift` reads:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drift_pct | 3.89 (5.19) | 4.24 (10.79) | 5.62 (8.61) |
+| pdf_ratio_drift_pct | 2.86 (4.63) | 3.86 (9.34) | 5.51 (7.98) |
+| puc_ratio_drift_pct | 0.27 (0.28) | 0.10 (0.13) | 0.37 (0.39) |
+
+The figures in brackets are those of CI f8a6927 with the previous cell. Each is `signoff sim` of `fsdrift` at that corner (schematic). The PD charge holds within 1 % at every corner, so the PDF/PUF ratio follows the PU bow. fs_drift and drift_pdf_ratio stay open.
 
 ## PU park switch at ss_cold
 
 A standard NMOS park switch with its source at vpku (about 0.82 V at 1.62 V) left t 0.28 V above vpku at the end of the reset at ss and -40 C, so M2 kept conducting into the node between firings. Mpk and Mpkd of the PU cell are lvt devices, which pull t to vpku within the reset at every corner.
+
+Each of them now has a standard PMOS in parallel, gated by rst_b, which makes the park switch a transmission gate. The lvt NMOS alone still closed more slowly at -40 C, and the charge that escaped through M2 before it closed added about 1.5 % to the PU charge at -40 C (previous note).
+
+## First firing after idle with the transmission-gate park
+
+With the present PU cell, `cell_timing` reads a first PU firing 0.44 % short at tt, 0.29 % at ss_cold and 0.23 % at ff_hot (0.32, 0.42 and 0.29 % with the previous cell), and a first PD firing 0.17, 0.12 and 0.38 % short (0.19, 0.46 and 0.13 %), each `signoff sim` of `cell_timing` (schematic). The PD cell did not change, yet cell_first_pd, met at ff_hot before, is missed there now. Runs by hand of the ff_hot deck that `signoff sim` wrote, with only the PU cell swapped, gave:
+
+| PU cell | first_pu_pct | first_pd_pct | late_pu_pct |
+|---|---|---|---|
+| previous cell | 0.294 | 0.129 | 0.040 |
+| present cell | 0.232 | 0.380 | 0.002 |
+| present cell without the PMOS park partners | 0.209 | 0.262 | 0.024 |
+| present cell with the partner on t only | 0.230 | 0.241 | 0.003 |
+
+The same two decks with chgtol 1e-16 instead of the sign-off 1e-15 read a first PD firing 0.250 % short with the previous PU cell and 0.251 % with the present one (first_pu_pct 0.263 and 0.233). The PD figure at ff_hot therefore does not follow the PU cell. It is about 0.25 % with either, and the 0.13 % that met the row before and the 0.38 % of the present run are both where the time steps of the sign-off setting fall, as an earlier note found for this figure at tt (steering gates per select group). cell_first_pd at ff_hot is open at either setting. The bias and the park draw 7.17 uA at tt, 6.85 uA at ss_cold and 7.42 uA at ff_hot (i_bias_park_ua), as before.
+
+## PU reset switch leakage at ff and 125 C
+
+The PU cell's reset switch Mrst stays off through the 62 ns firing with i_cap about 0.35 V below vdd. At ff and 125 C a standard PMOS of minimum length leaked enough into i_cap during that time to raise the PU charge by about 5 % (hand-run `cell_temp`, ff_hot: +7.83 % at 125 C with a standard Mrst, +2.94 % with an hvt one, the rest of the cell alike). Mrst is an hvt device.
+
+## PD temperature figure and the time step
+
+The PD cell was not changed in this round, and its static levels (vbn, vpkd, i_cap at the end of a firing) are the same to 0.1 mV in every run, yet `cell_temp` read its ff_hot figure between 0.68 % and 0.85 % in runs that differ only in the PU cell. The PD charge moves by about 0.002 fC with where the time steps fall around the firing's edges, which is 0.1 % of the charge. The PD row at ff_hot (0.75 %) is therefore met or missed inside the bench's own scatter.
 
 ## Floating trim plates at ff_hot
 
@@ -367,9 +419,23 @@ With the new park the cascodes are off at ff_hot, but `droop` at ff_hot still re
 
 The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot then read 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF with the earlier trim table, and 1.60 LSB, 1.74 mV, 0.28 mV and 3.07 mV with the present one (codes 44, 41 and 18 at ff). The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still miss their 20 pA budgets, and the rest is not traced yet.
 
+With the PU cell of the temperature round (charge left at the end of a PU firing) and the trim table searched again, `droop` at ff_hot reads 0.87 LSB on vs, 0.83 mV on PUC, 0.289 mV on PUF and 0.977 mV on PDF with codes 82, 79 and 17 at ff (`signoff sim`, schematic). A run by hand of the same deck with the previous codes (44, 41 and 20) reads 2.13 LSB, 1.87 mV, 0.2605 mV and 0.94 mV, the figures of the previous cell. The cells therefore do not change the droop, and each node's droop follows the code of its trim capacitor, which decides how many bottom plates are open. droop_puf, met at 0.259 mV with the previous codes, now misses its 0.27 mV by 0.02 mV.
+
 ## Longer cascode
 
 A longer M2 in both cells (hand-run copy of `cell_charge`, tt, W 0.42 um) made the charge less flat, not more: L 2 um gave pu_flat 1.11 % and pd_flat 4.11 %, L 4 um 0.69 % and 3.20 %, against 0.78 % and 2.15 % at 1 um. The slower cascode ends each firing at a higher current, where the output conductance weighs more. A self-cascode or a stacked pair needs its middle node parked as well, or it recharges from the node between firings as the first cell did (late charge from the injection cells). That is not built yet, so cell_charge_pu_flat and cell_charge_pd_flat stay open.
+
+Stacked PU cascodes were then tried in copies of `cell_charge` run by hand (tt, schematic, the present PU cell otherwise), with the middle node parked at pk by an lvt NMOS and a PMOS like t, on both the out and the dmy side:
+
+| cascode, source side then drain side | middle node | q_pu_fc | pu_flat_pct |
+|---|---|---|---|
+| single 0.42/1 um (present cell) | | 2.906 | 0.71 |
+| 0.42/0.5 and 0.84/0.5 um | parked | 2.552 | 1.72 |
+| 0.42/1 and 0.42/1 um | parked | 1.672 | 0.96 |
+| 0.42/1 and 0.84/0.5 um | parked | 2.042 | 1.10 |
+| 0.42/0.5 and 0.84/0.5 um | floating | 3.166 | 1.30 |
+
+Every stack was less flat than the single device, with the middle node parked or not, so the slope over the node's range is not set by the cascode's output conductance alone. The parked middle node also takes its own share of charge at each firing, as t does. The single cascode stays, and the cause of the slope is not found yet.
 
 ## Whole-converter time points against the solver setting
 
