@@ -60,7 +60,9 @@ xpuc5 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpku cisar_cel
 xpuc6 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpku cisar_cell_up
 xpuc7 vdd vss puc vss rst_puc_3 rst_puc_3_b gt_puc_3 gd_puc_3 vbp vpku cisar_cell_up
 xinjpuc puc vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
-xcalpuc puc vss vdd vpc pre_puc cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6 cisar_calcap
+* Open trim plates are preset to vcm rather than vpc, so that a plate kicked
+* down by its preset switch and carried down with its node stays above vss.
+xcalpuc puc vss vdd vcm pre_puc cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6 cisar_calcap
 xprepuc vdd vss vpc puc pre_puc pre_puc_b vpc cisar_tswitch
 
 * fine pull-up set
@@ -96,7 +98,8 @@ xpuf5 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpku cisar_cel
 xpuf6 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpku cisar_cell_up
 xpuf7 vdd vss puf vss rst_puf_3 rst_puf_3_b gt_puf_3 gd_puf_3 vbp vpku cisar_cell_up
 xinjpuf puf vss sky130_fd_pr__cap_mim_m3_1 W=14.4 L=14.4 MF=1 m=1
-xcalpuf puf vss vdd vpc pre_fine cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6 cisar_calcap
+* open trim plates preset to vcm, as for PUC
+xcalpuf puf vss vdd vcm pre_fine cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6 cisar_calcap
 xprepuf vdd vss vpc puf pre_fine pre_fine_b vpc cisar_tswitch
 
 * fine pull-down set

@@ -6,8 +6,8 @@ S {}
 E {}
 T {7-bit trim capacitor} -300 -260 0 0 0.4 0.4 {}
 T {One 1 um x 1 um MIM unit per LSB, bit k has 2^k units, so the weights are exactly binary} -300 -220 0 0 0.2 0.2 {}
-T {A bit at 1 ties its bottom plate to vss through Ms. A bit at 0 leaves the plate floating, preset to pset during pre} -300 -200 0 0 0.2 0.2 {}
-T {through Mq and Mr, so the plate follows the node from pset and never falls below vss, where Ms would conduct} -300 -180 0 0 0.2 0.2 {}
+T {A bit at 1 ties its bottom plate to vss through the stack Ms, Mt, Mv. A bit at 0 leaves the plate floating, preset to pset (vcm) during pre} -300 -200 0 0 0.2 0.2 {}
+T {through Mq and Mr, so the plate follows the node from well above vss, where Mr stays off and no junction on the plate turns on} -300 -180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
@@ -25,10 +25,10 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=b0}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Ms0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l4 sig_type=std_logic lab=sa0}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=cal_0}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {L=1 against the off leakage at ff_hot} 140 50 0 0 0.15 0.15 {}
+T {first of a stack of three, L=1 against the off leakage at ff_hot} 140 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mip0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l8 sig_type=std_logic lab=cb0}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 0 270 0 0 {name=l23 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l24 sig_type=std_logic lab=b1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=Ms1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l25 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l26 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l27 sig_type=std_logic lab=cal_1}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=Mip1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 0 570 0 0 {name=l45 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l46 sig_type=std_logic lab=b2}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=Ms2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l47 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l48 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l49 sig_type=std_logic lab=cal_2}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=Mip2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 0 870 0 0 {name=l67 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l68 sig_type=std_logic lab=b3}
 C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=Ms3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 870 0 0 {name=l69 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 220 930 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 930 0 0 {name=l70 sig_type=std_logic lab=sa3}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l71 sig_type=std_logic lab=cal_3}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mip3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 0 1170 0 0 {name=l89 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l90 sig_type=std_logic lab=b4}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=Ms4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l91 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 220 1230 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l92 sig_type=std_logic lab=sa4}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l93 sig_type=std_logic lab=cal_4}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=Mip4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 0 1470 0 0 {name=l111 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l112 sig_type=std_logic lab=b5}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=Ms5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1470 0 0 {name=l113 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 220 1530 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l114 sig_type=std_logic lab=sa5}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l115 sig_type=std_logic lab=cal_5}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=Mip5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 0 1770 0 0 {name=l133 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l134 sig_type=std_logic lab=b6}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=Ms6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1770 0 0 {name=l135 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 220 1830 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1830 0 0 {name=l136 sig_type=std_logic lab=sa6}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l137 sig_type=std_logic lab=cal_6}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=Mip6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -313,3 +313,122 @@ C {devices/lab_pin.sym} 1400 2130 0 0 {name=l214 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 2100 0 0 {name=CW31 m=1 value=1f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 1600 2070 0 0 {name=l215 sig_type=std_logic lab=pset}
 C {devices/lab_pin.sym} 1600 2130 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mt0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l400 sig_type=std_logic lab=sa0}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l401 sig_type=std_logic lab=sb0}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l402 sig_type=std_logic lab=cal_0}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l403 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=Mv0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l404 sig_type=std_logic lab=sb0}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l405 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l406 sig_type=std_logic lab=cal_0}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l407 sig_type=std_logic lab=vss}
+T {stack of three with Ms, so a bit at 0 leaks little at ff_hot} 1940 50 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 0 0 0 {name=CW32 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l408 sig_type=std_logic lab=sa0}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l409 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 0 0 0 {name=CW33 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=l410 sig_type=std_logic lab=sb0}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=l411 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=Mt1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 0 {name=l412 sig_type=std_logic lab=sa1}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l413 sig_type=std_logic lab=sb1}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l414 sig_type=std_logic lab=cal_1}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l415 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=Mv1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 270 0 0 {name=l416 sig_type=std_logic lab=sb1}
+C {devices/lab_pin.sym} 2220 330 0 0 {name=l417 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l418 sig_type=std_logic lab=cal_1}
+C {devices/lab_pin.sym} 2220 300 0 0 {name=l419 sig_type=std_logic lab=vss}
+T {stack of three with Ms, so a bit at 0 leaks little at ff_hot} 1940 350 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 300 0 0 {name=CW34 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l420 sig_type=std_logic lab=sa1}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l421 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 300 0 0 {name=CW35 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 270 0 0 {name=l422 sig_type=std_logic lab=sb1}
+C {devices/lab_pin.sym} 2600 330 0 0 {name=l423 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=Mt2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l424 sig_type=std_logic lab=sa2}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=l425 sig_type=std_logic lab=sb2}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l426 sig_type=std_logic lab=cal_2}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=l427 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=Mv2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 570 0 0 {name=l428 sig_type=std_logic lab=sb2}
+C {devices/lab_pin.sym} 2220 630 0 0 {name=l429 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l430 sig_type=std_logic lab=cal_2}
+C {devices/lab_pin.sym} 2220 600 0 0 {name=l431 sig_type=std_logic lab=vss}
+T {stack of three with Ms, so a bit at 0 leaks little at ff_hot} 1940 650 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 600 0 0 {name=CW36 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=l432 sig_type=std_logic lab=sa2}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=l433 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 600 0 0 {name=CW37 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 570 0 0 {name=l434 sig_type=std_logic lab=sb2}
+C {devices/lab_pin.sym} 2600 630 0 0 {name=l435 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=Mt3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l436 sig_type=std_logic lab=sa3}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l437 sig_type=std_logic lab=sb3}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l438 sig_type=std_logic lab=cal_3}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l439 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 900 0 0 {name=Mv3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 870 0 0 {name=l440 sig_type=std_logic lab=sb3}
+C {devices/lab_pin.sym} 2220 930 0 0 {name=l441 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 900 0 0 {name=l442 sig_type=std_logic lab=cal_3}
+C {devices/lab_pin.sym} 2220 900 0 0 {name=l443 sig_type=std_logic lab=vss}
+T {stack of three with Ms, so a bit at 0 leaks little at ff_hot} 1940 950 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 900 0 0 {name=CW38 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 870 0 0 {name=l444 sig_type=std_logic lab=sa3}
+C {devices/lab_pin.sym} 2400 930 0 0 {name=l445 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 900 0 0 {name=CW39 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 870 0 0 {name=l446 sig_type=std_logic lab=sb3}
+C {devices/lab_pin.sym} 2600 930 0 0 {name=l447 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=Mt4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l448 sig_type=std_logic lab=sa4}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l449 sig_type=std_logic lab=sb4}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l450 sig_type=std_logic lab=cal_4}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=Mv4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1170 0 0 {name=l452 sig_type=std_logic lab=sb4}
+C {devices/lab_pin.sym} 2220 1230 0 0 {name=l453 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l454 sig_type=std_logic lab=cal_4}
+C {devices/lab_pin.sym} 2220 1200 0 0 {name=l455 sig_type=std_logic lab=vss}
+T {stack of three with Ms, so a bit at 0 leaks little at ff_hot} 1940 1250 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 1200 0 0 {name=CW40 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 1170 0 0 {name=l456 sig_type=std_logic lab=sa4}
+C {devices/lab_pin.sym} 2400 1230 0 0 {name=l457 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 1200 0 0 {name=CW41 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 1170 0 0 {name=l458 sig_type=std_logic lab=sb4}
+C {devices/lab_pin.sym} 2600 1230 0 0 {name=l459 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=Mt5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 0 {name=l460 sig_type=std_logic lab=sa5}
+C {devices/lab_pin.sym} 2020 1530 0 0 {name=l461 sig_type=std_logic lab=sb5}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l462 sig_type=std_logic lab=cal_5}
+C {devices/lab_pin.sym} 2020 1500 0 0 {name=l463 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1500 0 0 {name=Mv5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1470 0 0 {name=l464 sig_type=std_logic lab=sb5}
+C {devices/lab_pin.sym} 2220 1530 0 0 {name=l465 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 1500 0 0 {name=l466 sig_type=std_logic lab=cal_5}
+C {devices/lab_pin.sym} 2220 1500 0 0 {name=l467 sig_type=std_logic lab=vss}
+T {stack of three with Ms, so a bit at 0 leaks little at ff_hot} 1940 1550 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 1500 0 0 {name=CW42 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 1470 0 0 {name=l468 sig_type=std_logic lab=sa5}
+C {devices/lab_pin.sym} 2400 1530 0 0 {name=l469 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 1500 0 0 {name=CW43 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 1470 0 0 {name=l470 sig_type=std_logic lab=sb5}
+C {devices/lab_pin.sym} 2600 1530 0 0 {name=l471 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=Mt6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1770 0 0 {name=l472 sig_type=std_logic lab=sa6}
+C {devices/lab_pin.sym} 2020 1830 0 0 {name=l473 sig_type=std_logic lab=sb6}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l474 sig_type=std_logic lab=cal_6}
+C {devices/lab_pin.sym} 2020 1800 0 0 {name=l475 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1800 0 0 {name=Mv6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1770 0 0 {name=l476 sig_type=std_logic lab=sb6}
+C {devices/lab_pin.sym} 2220 1830 0 0 {name=l477 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 1800 0 0 {name=l478 sig_type=std_logic lab=cal_6}
+C {devices/lab_pin.sym} 2220 1800 0 0 {name=l479 sig_type=std_logic lab=vss}
+T {stack of three with Ms, so a bit at 0 leaks little at ff_hot} 1940 1850 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 1800 0 0 {name=CW44 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 1770 0 0 {name=l480 sig_type=std_logic lab=sa6}
+C {devices/lab_pin.sym} 2400 1830 0 0 {name=l481 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2600 1800 0 0 {name=CW45 m=1 value=0.3f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 1770 0 0 {name=l482 sig_type=std_logic lab=sb6}
+C {devices/lab_pin.sym} 2600 1830 0 0 {name=l483 sig_type=std_logic lab=vss}
