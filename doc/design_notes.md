@@ -329,11 +329,46 @@ Leakage into the floating side was checked with a DC deck of the open T-switch a
 
 Every firing first carries the cascode's source t from its park level to the level at which the firing ends, and the charge that t keeps (about 1.2 fF times that difference) never reaches the node. In the first circuit the PU cells parked at a PMOS V_SG below vdd, which rose 0.31 V from -40 to 125 C at tt while the end level stayed within 13 mV, and the PD cells parked at vcm, 0.56 V above their end level. `cell_temp` at tt (the first circuit, with the bench's park ports set back to vpk and vcm) read a PU charge change of -3.5 % at -40 C and +15.3 % at 125 C, and a PD change of +0.7 % and -0.3 %. `fsdrift` read a full-scale drift of 15.9 % at tt and 24.8 % at ff_hot, with the PDF/PUF ratio moving by +6.8 % and -21.2 % at tt.
 
-cisar_park now sets vpku about 0.46 V below the PU end level and vpkd about 0.50 V above the PD end level. Each line is a res_high_po drop from its rail at 250 nA, set against the V_GS difference of two lvt devices at a 36:1 current density, and buffered by an lvt follower with 500 nA of bias and 1 pF of MIM. The PU follower sinks and the PD follower sources the charge that the cells return at each park. The currents come from a copy of the vbp branch of cisar_bias, so every level derives from I_REF. The PD cells no longer load vcm.
+cisar_park now sets vpku about 0.46 V below the PU end level and vpkd about 0.50 V above the PD end level. Each line is a res_high_po drop from its rail at 250 nA, set against the V_GS difference of two lvt devices at a 36:1 current density, and buffered by an lvt follower with 500 nA of bias and 1 pF of MIM. The PU follower sinks and the PD follower sources the charge that the cells return at each park. The followers are now flipped voltage followers (next note). The currents come from a copy of the vbp branch of cisar_bias, so every level derives from I_REF. The PD cells no longer load vcm.
 
-With the new park, the longer Rn (PD charge falling at the bottom of the PDF range) and the regenerated trim table, `cell_temp` reads a PU change of 5.1 % at tt, 10.4 % at ss_cold and 7.6 % at ff_hot and a PD change of 0.50, 0.93 and 0.71 %. `fsdrift` reads a full-scale drift of 5.09 % at tt, 10.78 % at ss_cold and 8.89 % at ff_hot, the PDF/PUF ratio moves by 4.26, 9.30 and 8.52 % and the PUC/PUF ratio by 0.44, 0.15 and 0.74 % (each `signoff sim` of its bench at that corner). The bias and the park draw 7.17 uA at tt with the 1 uA reference, averaged over a run of firings and an idle period in `cell_timing`, against 6.71 uA before. The park followers' output resistance (about 70 kOhm, an estimate from their 500 nA) lets vpku move during a run of firings, so cell_first_pu reads 0.32 % at tt, 0.42 % at ss_cold and 0.29 % at ff_hot, against 0.21 % at tt with the earlier park. vpkd does the same for the PD cells, and cell_first_pd, met before, reads 0.46 % at ss_cold (0.19 % at tt, 0.13 % at ff_hot). More follower current would fit only at the cost of the supply budget, and a feedback follower was not tried.
+With the new park, the longer Rn (PD charge falling at the bottom of the PDF range) and the regenerated trim table, `cell_temp` reads a PU change of 5.1 % at tt, 10.4 % at ss_cold and 7.6 % at ff_hot and a PD change of 0.50, 0.93 and 0.71 %. `fsdrift` reads a full-scale drift of 5.09 % at tt, 10.78 % at ss_cold and 8.89 % at ff_hot, the PDF/PUF ratio moves by 4.26, 9.30 and 8.52 % and the PUC/PUF ratio by 0.44, 0.15 and 0.74 % (each `signoff sim` of its bench at that corner). The bias and the park draw 7.17 uA at tt with the 1 uA reference, averaged over a run of firings and an idle period in `cell_timing`, against 6.71 uA before. The park followers' output resistance (about 70 kOhm, an estimate from their 500 nA) lets vpku move during a run of firings, so cell_first_pu reads 0.32 % at tt, 0.42 % at ss_cold and 0.29 % at ff_hot, against 0.21 % at tt with the earlier park. vpkd does the same for the PD cells, and cell_first_pd, met before, reads 0.46 % at ss_cold (0.19 % at tt, 0.13 % at ff_hot). More follower current would fit only at the cost of the supply budget, so the next note makes each follower a feedback circuit instead.
 
 The margin rises with temperature by about 0.7 mV/K (PU) and 0.5 mV/K (PD), mostly through the resistor drop. At 125 C and ff the PU cascode is parked 0.49 V below its end level, about 11 nVT or nearly five decades below its end current of about 10 nA.
+
+## Park lines as flipped voltage followers
+
+Each park returns the charge of t to its line. A set of eight PU cells returns about 6 fC per firing, so a run at 8 MHz draws about 50 nA from vpku on average, and the plain followers (about 70 kOhm) let vpku rise 5.3 mV and vpkd fall 4.1 mV by the tenth firing (hand-run copy of `cell_timing`, tt, schematic). The first firing after an idle period starts from the undisturbed level, so the first and the tenth firing differ.
+
+Each line is now a flipped voltage follower. The follower (Mfu, Mfd) runs at a fixed 375 nA, set by a mirror on its drain node (xu, xd), and a shunt device driven from that node (Mxu, Mxd) takes the park charge. The source on the line (Mcu, Mcd) still gives 500 nA, so the supply current is unchanged. An 8 by 8 um MOS capacitor (about 0.5 pF) on the shunt's gate sets the dominant pole, because the 1 pF on the line would otherwise sit next to it. A deck of the bias and the park alone, with a DC load of 64 nA on each line, moved vpku by 0.27, 0.35 and 0.24 mV and vpkd by 0.37, 0.37 and 2.1 mV at tt, ss_cold and ff_hot, against 6.2, 5.9 and 6.5 mV and 4.6, 4.4 and 5.3 mV with the plain followers (schematic, runs by hand). At ff_hot the PD shunt, an lvt PMOS, sits at about 0.14 V of V_SG, which leaves the current source on xd little headroom and the loop little gain. A longer shunt (0.42/4) raised that to 0.35 V and halved the PD shift at ff_hot, but it took xd down to 0.79 V at ss_cold, next to vpkd at 0.75 V, and the loop lost its gain there, so the shunt stays 1/1.
+
+Attempts at cell_first_pu and cell_first_pd (first firing after 5 us idle against the tenth, limit 0.2 %), on the schematic:
+
+| attempt | park | tt PU / PD (%) | ss_cold PU / PD (%) | ff_hot PU / PD (%) | run |
+|---|---|---|---|---|---|
+| 0 | plain followers, 500 nA | 0.32 / 0.19 | 0.42 / 0.46 | 0.29 / 0.13 | CI f8a6927 |
+| 1 | flipped followers 3/1, ideal 0.5 pF on xu and xd | 0.129 / 0.004 | | | by hand |
+| 2 | followers 2.6/1 and 3.7/1, levels matched at 27 C | 0.119 / 0.037 | | | by hand |
+| 3 | followers 3/1.15 and 7.4/2, Rru and Rrd retuned, 8/8 MOS capacitors (the present park) | 0.127 / 0.032 | 0.203 / 0.188 | 0.301 / 0.087 | `signoff sim`, db8b5cb |
+| 4 | 3 with 2 pF on each line (31 by 31 um MIM) | | 0.225 / 0.062 | | by hand |
+| 5 | 3 with 5/5 MOS capacitors | | 0.195 / 0.042 | | by hand |
+| 6 | 3 with 500 nA followers and 625 nA sources (0.2 uA more) | | 0.54 / 0.040 | | by hand |
+
+The rest of the figure at ss_cold does not come from the park lines alone. With both lines held by ideal sources at their idle levels, hand-run copies of `cell_timing` read 0.053 % (PU) and 0.085 % (PD) at tt and 0.123 % and 0.381 % at ss_cold. At ss_cold, first_pd moved between 0.04 % and 0.37 % among runs whose PD side was the same and whose PU follower alone was changed, and first_pu moved from 0.17 % to 0.28 % when vpku was moved by -1.4 mV and +1.4 mV through Rru. At ff_hot the ideal sources give 0.090 % and 0.100 %, and the present park, netlisted by the hand-run deck in another device order, read 0.211 % and 0.189 % where `signoff sim` reads 0.301 % and 0.087 %, so the bench's numerical spread at the project's solver setting is about 0.1 %. In that run vpku sat 1.7 mV below its idle level at the tenth firing and vpkd 5.9 mV below it, because the PD loop has little gain at ff_hot (above). TIGHTSOLVER
+
+The follower's drain now sits near the shunt's V_GS instead of at a rail, and that changed the levels' temperature slope through the follower's DIBL and the mirror errors. With the first sizes (followers 2.6/1 and 3.7/1, levels matched at 27 C), vpku read +1.9 mV at -40 C and -2.0 mV at 125 C against the plain followers, vpkd -2.5 mV and +5.2 mV, and `cell_temp` at tt read 5.24 % (PU) and 0.65 % (PD) against 5.12 % and 0.50 %. The followers are now 3/1.15 (PU) and 7.4/2 (PD), and Rru and Rrd are 4479 and 3724 um long, which brings both levels within 0.7 mV of the plain followers' at -40, 27 and 125 C (hand-run copy of `cell_temp`, tt, schematic). At ss_cold the match does not hold. The follower's drain-source voltage there is only about 0.3 V (PU) and 0.23 V (PD), and vpku sits 3.5, 4.8 and 3.2 mV above the plain followers' level at 27, -40 and 125 C, vpkd about 5 mV above. `signoff sim` of `cell_temp` on db8b5cb reads a PU and PD change of 5.14 % and 0.47 % at tt, 10.77 % and 0.94 % at ss_cold and 7.63 % and 0.76 % at ff_hot, against 5.12 % and 0.50 %, 10.4 % and 0.93 % and 7.64 % and 0.71 % with the plain followers (CI f8a6927). The PU figure at ss_cold is worse by 0.37 points, and cell_temp_pd now misses at ff_hot too. The PU charge at -40 C and ss moves by about 0.1 % for each mV of vpku, and these sizes were tried on the PU follower (hand-run copies of `cell_temp`, PU change in %, schematic):
+
+| PU follower W/L, Rru length | tt | ss_cold |
+|---|---|---|
+| plain follower 4/1, 4450 um | 5.12 | 10.41 |
+| 3/1.15, 4479 um (the present park) | 5.14 | 10.77 |
+| 3.3/1.15, 4461 um | 5.16 | 10.71 |
+| 3.3/1.15, 4479 um | 5.13 | 10.65 |
+| 3.3/1.15, 4500 um | 5.08 | 10.60 |
+| 3.3/1.15, 4520 um | 5.03 | 10.56 |
+| 6.8/2, 4552 um | 5.26 | 11.79 |
+| 8/2, 4491 um | 5.38 | 11.67 |
+
+A 2 um follower follows the plain one's level across process within about 1 mV (its DIBL is smaller), but its slope over temperature differs, and none of the sizes brings the ss_cold figure back to 10.4 %. Lowering vpku helps both corners slowly, by about 0.02 points per mV at ss_cold. The PD figures of these runs moved between 0.37 % and 0.57 % at tt with the PD side unchanged, which is the bench's own spread at the project's solver setting.
 
 ## Charge left at the end of a PU firing
 
@@ -365,7 +400,29 @@ With the new park the cascodes are off at ff_hot, but `droop` at ff_hot still re
 | the PUC precharge T-switch | 49.1 | 36.9 | 3.66 | 1.60 |
 | the three cisar_calcap | 3.9 | 3.26 | 1.54 | 1.26 |
 
-The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot then read 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF with the earlier trim table, and 1.60 LSB, 1.74 mV, 0.28 mV and 3.07 mV with the present one (codes 44, 41 and 18 at ff). The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still miss their 20 pA budgets, and the rest is not traced yet.
+The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot then read 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF with the earlier trim table, and 1.60 LSB, 1.74 mV, 0.28 mV and 3.07 mV with the present one (codes 44, 41 and 18 at ff). The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still missed their 20 pA budgets. The next note traces the rest.
+
+## Leakage into the floating nodes at ff_hot
+
+The kit's junctions leak strongly at ff and 125 C. A DC deck of one device with W 0.42 um (drain 0.42 by 0.29 um) at ff_hot reads about 7 pA for a PMOS drain 1.9 V below its well and 5 pA for an NMOS drain only 0.06 V above the substrate, and ngspice's gmin (1e-12 S across each junction) adds 1.9 pA at 1.9 V. Each DAC node carries eight cascode drains, so the cells alone put about 70 pA on it, more than the 20 pA budget.
+
+The device currents of a hand-run copy of `droop` at ff_hot (`@m[id]`, `[ibd]` and `[ibs]` averaged over the 8 us, schematic) showed, on PUC: 9.2 pA into the node from each PU cell's cascode drain, 20 and 21 pA from the preset switches Mr into the plates of bits 0 and 1, which sat 42 and 32 mV below vss, 4.5 to 7.5 pA from Mr of the other open bits, and 3.6 pA from the channel of the T-switch's floating-side NMOS. The T-switch's share is within the budget, so it is unchanged. Copies of the same deck with one change each gave (trim codes 44, 41 and 20, schematic; the sign gives the direction of the droop):
+
+| change | vs (LSB) | PUC (mV) | PUF (mV) | PDF (mV) |
+|---|---|---|---|---|
+| none (`signoff sim`) | 2.14 | +1.88 | -0.259 | -0.94 |
+| cascode drain junctions of the PU and PD cells removed | 0.46 | +0.62 | -1.21 | -0.059 |
+| Ms and Mr of cisar_calcap each a stack of two | 3.45 | +2.80 | +0.219 | -0.90 |
+| open plates preset to vcm | 1.16 | -0.54 | -0.60 | -1.04 |
+| open plates preset to vcm, Ms a stack of two | 0.58 | -0.15 | -0.289 | -1.02 |
+| open plates preset to vcm, one plate switch per bit gated by the bit or pre | 1.38 | +1.18 | +0.75 | -0.96 |
+| open plates preset to vcm, Ms a stack of three (the present circuit) | 0.49 | -0.093 | -0.244 | -1.02 |
+
+With pset at vpc, Mr's gate edge kicked the small plates about 0.2 V down when the preset ended, and the pixel step carried them below vss, so Mr and the plates' own junctions conducted into them and added to the cells' leak. A stack of two in place of Mr kicked them further. The open plates are now preset to vcm (pset in cisar_dac), which keeps every plate at least 0.4 V above vss, and Mr is then off by that margin. The switch to vss is a stack of three 0.42/1 devices. `signoff sim` of `droop` at ff_hot on db8b5cb reads 0.50 LSB on vs, 0.099 mV on PUC, 0.248 mV on PUF and 1.022 mV on PDF.
+
+Note that PUC and PUF meet their rows by a balance and not because the leak is gone. The PU cells' drains push both nodes up by about 70 pA, and each open plate pulls its node down through two n+ junctions and the stack's remaining channel current. The balance follows the number of open bits, four on each node at ff with the codes of the table, and a code with fewer open bits will droop more. A plate switch shared with the preset path (one junction per plate and no channel current) removed most of the plates' own leak, and PUC and PUF then drooped up by 1.18 mV and 0.75 mV, the cells' share. The trim search after the change (`signoff sim` of `trim` on db8b5cb) chooses cal_puc, cal_puf and cal_pdf of 65, 66 and 81 at tt and 43, 41 and 22 at ff, against 66, 67 and 82 and 44, 41 and 20 in `trim/codes.spice`, which is not regenerated yet. At ff, code 43 leaves three PUC bits open instead of four.
+
+PDF is set by the PD cells. Without their cascode drain junctions PDF droops 0.059 mV, so 0.88 mV of the 0.94 mV come from cisar_cell_dn, and its own trim capacitor and T-switch stay within the budget. A smaller drain on that node (two cells sharing one drain, or a narrower cascode) is a change to the cell.
 
 ## Longer cascode
 
