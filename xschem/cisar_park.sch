@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1020 30 0 0 {name=l17 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {PMOS mirror diode} 940 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=Rru L=4479 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=Rru L=4520 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l21 sig_type=std_logic lab=au}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1620 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {250 nA} 1540 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mfu L=1.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mfu L=1.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l31 sig_type=std_logic lab=vpku}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l32 sig_type=std_logic lab=xu}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l33 sig_type=std_logic lab=gu}
