@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run, *CI f8a6927*: `signoff run -j 8` through `.ci/run` on a clean clone of commit f8a6927, which took 99 minutes on 8 cores and ended SIGNOFF OPEN. The figures marked *db8b5cb* are the exception. They come from `signoff sim` of single benches on commit db8b5cb, which makes the park lines flipped voltage followers and the trim capacitors' switches to vss stacks of three with their open plates preset to vcm. CI has not run that commit, and the conversion, supply, fsdrift and test-mode rows were not run on it.
+Every figure below is from the schematic (no block is drawn yet) and from one run, *CI f8a6927*: `signoff run -j 8` through `.ci/run` on a clean clone of commit f8a6927, which took 99 minutes on 8 cores and ended SIGNOFF OPEN. The figures marked *dfbf997* are the exception. They come from `signoff sim` of single benches on commit dfbf997, which makes the park lines flipped voltage followers and the trim capacitors' switches to vss stacks of three with their open plates preset to vcm. CI has not run that commit, and the conversion, supply, fsdrift and test-mode rows were not run on it.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -41,16 +41,16 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.031 / 0.076 | | | met |
 | fs_drift (drift_pct) | 1.5 % | 5.19 | 10.79 | 8.61 | open |
 | drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 4.63 / 0.28 | 9.34 / 0.13 | 7.98 / 0.39 | open for PDF/PUF |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.50 / 0.099 / 0.248 / 1.022 (db8b5cb) | open for PDF |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.51 / 0.102 / 0.250 / 1.022 (dfbf997) | open for PDF |
 | trim codes puc/puf/pdf (table) | 32 to 95 at tt | 66/67/82 | 76/80/121 | 44/41/20 | met at tt |
 | trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.0 / 0.998 / 63.85 | 624.4 / 1.001 / 63.99 | 625.0 / 1.000 / 64.00 | met |
 | cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.80 / 1.85 | 0.68 / 1.87 | 0.82 / 2.30 | open |
-| cell_first_pu / first_pd (%) | 0.2 | 0.127 / 0.032 (db8b5cb) | 0.203 / 0.188 (db8b5cb) | 0.301 / 0.087 (db8b5cb) | open for PU at ss_cold and ff_hot |
-| cell_temp_pu / cell_temp_pd (%) | 0.75 | 5.14 / 0.47 (db8b5cb) | 10.77 / 0.94 (db8b5cb) | 7.63 / 0.76 (db8b5cb) | open |
+| cell_first_pu / first_pd (%) | 0.2 | 0.130 / 0.047 (dfbf997) | 0.091 / 0.285 (dfbf997) | 0.263 / 0.053 (dfbf997) | open for PU at ff_hot and PD at ss_cold |
+| cell_temp_pu / cell_temp_pd (%) | 0.75 | 5.03 / 0.38 (dfbf997) | 10.56 / 0.97 (dfbf997) | 7.66 / 0.79 (dfbf997) | open |
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
 
-The trim table was searched with `signoff sim` of `trim` on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates, and CI f8a6927 reads the trim rows above with the present switches. The trim search on db8b5cb (`signoff sim` of `trim` at tt and ff_hot) chooses cal_puc, cal_puf and cal_pdf of 65, 66 and 81 at tt and 43, 41 and 22 at ff, with an LSB of 625.6 and 626.4 uV, a PDF/PUF ratio of 1.000 and 0.996 and a PUC/PUF ratio of 64.03 and 64.45. `trim/codes.spice` still holds the earlier codes, which the droop figures of db8b5cb use. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C (drift_pdf_ratio, an estimate). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates, and CI f8a6927 reads the trim rows above with the present switches. The trim search on dfbf997 (`signoff sim` of `trim` at tt and ff_hot) chooses cal_puc, cal_puf and cal_pdf of 64, 65 and 81 at tt and 42, 39 and 20 at ff, with an LSB of 624.9 and 625.0 uV, a PDF/PUF ratio of 1.001 and 0.999 and a PUC/PUF ratio of 64.00 and 63.97. `trim/codes.spice` still holds the earlier codes, which the droop figures of dfbf997 use. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C (drift_pdf_ratio, an estimate). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 

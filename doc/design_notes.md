@@ -348,27 +348,30 @@ Attempts at cell_first_pu and cell_first_pd (first firing after 5 us idle agains
 | 0 | plain followers, 500 nA | 0.32 / 0.19 | 0.42 / 0.46 | 0.29 / 0.13 | CI f8a6927 |
 | 1 | flipped followers 3/1, ideal 0.5 pF on xu and xd | 0.129 / 0.004 | | | by hand |
 | 2 | followers 2.6/1 and 3.7/1, levels matched at 27 C | 0.119 / 0.037 | | | by hand |
-| 3 | followers 3/1.15 and 7.4/2, Rru and Rrd retuned, 8/8 MOS capacitors (the present park) | 0.127 / 0.032 | 0.203 / 0.188 | 0.301 / 0.087 | `signoff sim`, db8b5cb |
+| 3 | followers 3/1.15 and 7.4/2, Rru and Rrd retuned, 8/8 MOS capacitors | 0.127 / 0.032 | 0.203 / 0.188 | 0.301 / 0.087 | `signoff sim`, db8b5cb |
 | 4 | 3 with 2 pF on each line (31 by 31 um MIM) | | 0.225 / 0.062 | | by hand |
 | 5 | 3 with 5/5 MOS capacitors | | 0.195 / 0.042 | | by hand |
 | 6 | 3 with 500 nA followers and 625 nA sources (0.2 uA more) | | 0.54 / 0.040 | | by hand |
+| 7 | 3 with vpku 1.4 mV lower (Rru 4496 um) | | 0.169 / 0.366 | | by hand |
+| 8 | 3 with vpku 1.4 mV higher (Rru 4462 um) | | 0.277 / 0.099 | | by hand |
+| 9 | 3 with a 3.3/1.15 PU follower and Rru 4520 um, vpku 5.5 mV lower at ss_cold (the present park) | 0.130 / 0.047 | 0.091 / 0.285 | 0.263 / 0.053 | `signoff sim`, dfbf997 |
 
-The rest of the figure at ss_cold does not come from the park lines alone. With both lines held by ideal sources at their idle levels, hand-run copies of `cell_timing` read 0.053 % (PU) and 0.085 % (PD) at tt and 0.123 % and 0.381 % at ss_cold. At ss_cold, first_pd moved between 0.04 % and 0.37 % among runs whose PD side was the same and whose PU follower alone was changed, and first_pu moved from 0.17 % to 0.28 % when vpku was moved by -1.4 mV and +1.4 mV through Rru. At ff_hot the ideal sources give 0.090 % and 0.100 %, and the present park, netlisted by the hand-run deck in another device order, read 0.211 % and 0.189 % where `signoff sim` reads 0.301 % and 0.087 %, so the bench's numerical spread at the project's solver setting is about 0.1 %. In that run vpku sat 1.7 mV below its idle level at the tenth firing and vpkd 5.9 mV below it, because the PD loop has little gain at ff_hot (above). TIGHTSOLVER
+The rest of the figure at ss_cold does not come from the park lines alone. With both lines held by ideal sources at their idle levels, hand-run copies of `cell_timing` read 0.053 % (PU) and 0.085 % (PD) at tt and 0.123 % and 0.381 % at ss_cold. At ss_cold, first_pd moved between 0.04 % and 0.37 % among runs whose PD side was the same and whose PU follower alone was changed, and first_pu moved from 0.17 % to 0.28 % when vpku was moved by -1.4 mV and +1.4 mV through Rru. At ff_hot the ideal sources give 0.090 % and 0.100 %, and the present park, netlisted by the hand-run deck in another device order, read 0.211 % and 0.189 % where `signoff sim` reads 0.301 % and 0.087 %, so the bench's numerical spread at the project's solver setting is about 0.1 %. In that run vpku sat 1.7 mV below its idle level at the tenth firing and vpkd 5.9 mV below it, because the PD loop has little gain at ff_hot (above). The same ss_cold deck with the park of attempt 3, run by hand at a tight setting (gear, reltol 1e-5, chgtol 1e-17, 20 ps step), read 0.207 % (PU) and 0.039 % (PD), so the PU figure of that park is not a solver artefact. The run of the plain followers at that setting was stopped for time.
 
-The follower's drain now sits near the shunt's V_GS instead of at a rail, and that changed the levels' temperature slope through the follower's DIBL and the mirror errors. With the first sizes (followers 2.6/1 and 3.7/1, levels matched at 27 C), vpku read +1.9 mV at -40 C and -2.0 mV at 125 C against the plain followers, vpkd -2.5 mV and +5.2 mV, and `cell_temp` at tt read 5.24 % (PU) and 0.65 % (PD) against 5.12 % and 0.50 %. The followers are now 3/1.15 (PU) and 7.4/2 (PD), and Rru and Rrd are 4479 and 3724 um long, which brings both levels within 0.7 mV of the plain followers' at -40, 27 and 125 C (hand-run copy of `cell_temp`, tt, schematic). At ss_cold the match does not hold. The follower's drain-source voltage there is only about 0.3 V (PU) and 0.23 V (PD), and vpku sits 3.5, 4.8 and 3.2 mV above the plain followers' level at 27, -40 and 125 C, vpkd about 5 mV above. `signoff sim` of `cell_temp` on db8b5cb reads a PU and PD change of 5.14 % and 0.47 % at tt, 10.77 % and 0.94 % at ss_cold and 7.63 % and 0.76 % at ff_hot, against 5.12 % and 0.50 %, 10.4 % and 0.93 % and 7.64 % and 0.71 % with the plain followers (CI f8a6927). The PU figure at ss_cold is worse by 0.37 points, and cell_temp_pd now misses at ff_hot too. The PU charge at -40 C and ss moves by about 0.1 % for each mV of vpku, and these sizes were tried on the PU follower (hand-run copies of `cell_temp`, PU change in %, schematic):
+The follower's drain now sits near the shunt's V_GS instead of at a rail, and that changed the levels' temperature slope through the follower's DIBL and the mirror errors. With the first sizes (followers 2.6/1 and 3.7/1, levels matched at 27 C), vpku read +1.9 mV at -40 C and -2.0 mV at 125 C against the plain followers, vpkd -2.5 mV and +5.2 mV, and `cell_temp` at tt read 5.24 % (PU) and 0.65 % (PD) against 5.12 % and 0.50 %. Followers of 3/1.15 (PU) and 7.4/2 (PD), with Rru and Rrd 4479 and 3724 um long (db8b5cb), brought both levels within 0.7 mV of the plain followers' at -40, 27 and 125 C (hand-run copy of `cell_temp`, tt, schematic). At ss_cold the match does not hold. The follower's drain-source voltage there is only about 0.3 V (PU) and 0.23 V (PD), and vpku sits 3.5, 4.8 and 3.2 mV above the plain followers' level at 27, -40 and 125 C, vpkd about 5 mV above. `signoff sim` of `cell_temp` on db8b5cb reads a PU and PD change of 5.14 % and 0.47 % at tt, 10.77 % and 0.94 % at ss_cold and 7.63 % and 0.76 % at ff_hot, against 5.12 % and 0.50 %, 10.4 % and 0.93 % and 7.64 % and 0.71 % with the plain followers (CI f8a6927). The PU figure at ss_cold is worse by 0.37 points, and cell_temp_pd now misses at ff_hot too. The PU charge at -40 C and ss moves by about 0.1 % for each mV of vpku, and these sizes were tried on the PU follower (hand-run copies of `cell_temp`, PU change in %, schematic):
 
 | PU follower W/L, Rru length | tt | ss_cold |
 |---|---|---|
 | plain follower 4/1, 4450 um | 5.12 | 10.41 |
-| 3/1.15, 4479 um (the present park) | 5.14 | 10.77 |
+| 3/1.15, 4479 um (db8b5cb) | 5.14 | 10.77 |
 | 3.3/1.15, 4461 um | 5.16 | 10.71 |
 | 3.3/1.15, 4479 um | 5.13 | 10.65 |
 | 3.3/1.15, 4500 um | 5.08 | 10.60 |
-| 3.3/1.15, 4520 um | 5.03 | 10.56 |
+| 3.3/1.15, 4520 um (the present park) | 5.03 | 10.56 |
 | 6.8/2, 4552 um | 5.26 | 11.79 |
 | 8/2, 4491 um | 5.38 | 11.67 |
 
-A 2 um follower follows the plain one's level across process within about 1 mV (its DIBL is smaller), but its slope over temperature differs, and none of the sizes brings the ss_cold figure back to 10.4 %. Lowering vpku helps both corners slowly, by about 0.02 points per mV at ss_cold. The PD figures of these runs moved between 0.37 % and 0.57 % at tt with the PD side unchanged, which is the bench's own spread at the project's solver setting.
+A 2 um follower follows the plain one's level across process within about 1 mV (its DIBL is smaller), but its slope over temperature differs, and none of the sizes brings the ss_cold figure back to 10.4 %. Lowering vpku helps both corners slowly, by about 0.02 points per mV at ss_cold. The present park takes the 3.3/1.15 follower with a 4520 um Rru (dfbf997), which sets vpku about 10 mV below the plain follower's level at tt and 4.5 mV below it at ss_cold (27 C), so the PU cascode is parked that much further off. It also brings first_pu at ss_cold down (attempts 7 to 9 above). `signoff sim` of `cell_temp` on dfbf997 reads a PU and PD change of 5.03 % and 0.38 % at tt, 10.56 % and 0.97 % at ss_cold and 7.66 % and 0.79 % at ff_hot. Against the plain followers, tt is better, and ss_cold (PU +0.16 points) and ff_hot (PD +0.08 points) are still worse. The PD figures of these runs moved between 0.37 % and 0.57 % at tt with the PD side unchanged, which is the bench's own spread at the project's solver setting.
 
 ## Charge left at the end of a PU firing
 
@@ -400,7 +403,7 @@ With the new park the cascodes are off at ff_hot, but `droop` at ff_hot still re
 | the PUC precharge T-switch | 49.1 | 36.9 | 3.66 | 1.60 |
 | the three cisar_calcap | 3.9 | 3.26 | 1.54 | 1.26 |
 
-The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates are now preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss is 1 um long. `droop` at ff_hot then read 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF with the earlier trim table, and 1.60 LSB, 1.74 mV, 0.28 mV and 3.07 mV with the present one (codes 44, 41 and 18 at ff). The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still missed their 20 pA budgets. The next note traces the rest.
+The leak was in cisar_calcap. A bit at 0 leaves its bottom plate floating, and the plate rested near vss. When PUC falls by up to 0.25 V with the pixel step, the plate follows it below vss, and the plate's switch, whose source is then the plate, conducts with about +0.24 V of V_GS. The off plates were then preset to vpc during precharge (through Mq, gated by the inverted bit, and Mr, gated by pre), so a plate follows its node from vpc and stays above vss. The switch to vss was 1 um long. `droop` at ff_hot then read 2.35 LSB on vs, 2.48 mV on PUC, 0.41 mV on PUF and 4.0 mV on PDF with the earlier trim table, and 1.60 LSB, 1.74 mV, 0.28 mV and 3.07 mV with the present one (codes 44, 41 and 18 at ff). The PDF plates sit 0.3 V above vss with the node near vdd, and their switches leak (about 50 pA each, estimated from the droop), so PDF droops more than before. A T-switch form of the plate switch (its middle held at vpc) brought PDF to 2.6 mV but vs to 4.1 LSB. PUC, PUF and PDF still missed their 20 pA budgets. The next note traces the rest and changes the preset level and the switch.
 
 ## Leakage into the floating nodes at ff_hot
 
@@ -412,15 +415,15 @@ The device currents of a hand-run copy of `droop` at ff_hot (`@m[id]`, `[ibd]` a
 |---|---|---|---|---|
 | none (`signoff sim`) | 2.14 | +1.88 | -0.259 | -0.94 |
 | cascode drain junctions of the PU and PD cells removed | 0.46 | +0.62 | -1.21 | -0.059 |
-| Ms and Mr of cisar_calcap each a stack of two | 3.45 | +2.80 | +0.219 | -0.90 |
+| Ms and Mr of cisar_calcap each a stack of two, pset at vpc | 3.45 | +2.80 | +0.219 | -0.90 |
 | open plates preset to vcm | 1.16 | -0.54 | -0.60 | -1.04 |
 | open plates preset to vcm, Ms a stack of two | 0.58 | -0.15 | -0.289 | -1.02 |
 | open plates preset to vcm, one plate switch per bit gated by the bit or pre | 1.38 | +1.18 | +0.75 | -0.96 |
 | open plates preset to vcm, Ms a stack of three (the present circuit) | 0.49 | -0.093 | -0.244 | -1.02 |
 
-With pset at vpc, Mr's gate edge kicked the small plates about 0.2 V down when the preset ended, and the pixel step carried them below vss, so Mr and the plates' own junctions conducted into them and added to the cells' leak. A stack of two in place of Mr kicked them further. The open plates are now preset to vcm (pset in cisar_dac), which keeps every plate at least 0.4 V above vss, and Mr is then off by that margin. The switch to vss is a stack of three 0.42/1 devices. `signoff sim` of `droop` at ff_hot on db8b5cb reads 0.50 LSB on vs, 0.099 mV on PUC, 0.248 mV on PUF and 1.022 mV on PDF.
+With pset at vpc, Mr's gate edge kicked the small plates about 0.2 V down when the preset ended, and the pixel step carried them below vss, so Mr and the plates' own junctions conducted into them and added to the cells' leak. A stack of two in place of Mr kicked them further. The open plates are now preset to vcm (pset in cisar_dac), which keeps every plate at least 0.4 V above vss, and Mr is then off by that margin. The switch to vss is a stack of three 0.42/1 devices. `signoff sim` of `droop` at ff_hot reads 0.50 LSB on vs, 0.099 mV on PUC, 0.248 mV on PUF and 1.022 mV on PDF on db8b5cb, and 0.51 LSB, 0.102 mV, 0.250 mV and 1.022 mV on dfbf997, whose park level is a few mV lower.
 
-Note that PUC and PUF meet their rows by a balance and not because the leak is gone. The PU cells' drains push both nodes up by about 70 pA, and each open plate pulls its node down through two n+ junctions and the stack's remaining channel current. The balance follows the number of open bits, four on each node at ff with the codes of the table, and a code with fewer open bits will droop more. A plate switch shared with the preset path (one junction per plate and no channel current) removed most of the plates' own leak, and PUC and PUF then drooped up by 1.18 mV and 0.75 mV, the cells' share. The trim search after the change (`signoff sim` of `trim` on db8b5cb) chooses cal_puc, cal_puf and cal_pdf of 65, 66 and 81 at tt and 43, 41 and 22 at ff, against 66, 67 and 82 and 44, 41 and 20 in `trim/codes.spice`, which is not regenerated yet. At ff, code 43 leaves three PUC bits open instead of four.
+Note that PUC and PUF meet their rows by a balance and not because the leak is gone. The PU cells' drains push both nodes up by about 70 pA, and each open plate pulls its node down through two n+ junctions and the stack's remaining channel current. The balance follows the number of open bits, four on each node at ff with the codes of the table, and a code with fewer open bits will droop more. A plate switch shared with the preset path (one junction per plate and no channel current) removed most of the plates' own leak, and PUC and PUF then drooped up by 1.18 mV and 0.75 mV, the cells' share. The trim search after the change (`signoff sim` of `trim` on db8b5cb) chooses cal_puc, cal_puf and cal_pdf of 65, 66 and 81 at tt and 43, 41 and 22 at ff, against 66, 67 and 82 and 44, 41 and 20 in `trim/codes.spice`, which is not regenerated yet. At ff, code 43 leaves three PUC bits open instead of four. A hand-run copy of `droop` at ff_hot with the new ff codes (43, 41 and 22) reads 0.13 LSB on vs, 0.186 mV on PUC, 0.238 mV on PUF and 1.05 mV on PDF. On dfbf997 the search chooses 64, 65 and 81 at tt and 42, 39 and 20 at ff, and a hand-run copy of `droop` at ff_hot with those ff codes reads 0.50 LSB, 0.133 mV, 0.022 mV and 1.02 mV. Code 39 leaves three PUF bits open, and the PUF droop falls from 0.250 mV to 0.022 mV, which shows how closely the two leaks cancel.
 
 PDF is set by the PD cells. Without their cascode drain junctions PDF droops 0.059 mV, so 0.88 mV of the 0.94 mV come from cisar_cell_dn, and its own trim capacitor and T-switch stay within the budget. A smaller drain on that node (two cells sharing one drain, or a narrower cascode) is a change to the cell.
 
