@@ -354,9 +354,9 @@ Attempts at cell_first_pu and cell_first_pd (first firing after 5 us idle agains
 | 6 | 3 with 500 nA followers and 625 nA sources (0.2 uA more) | | 0.54 / 0.040 | | by hand |
 | 7 | 3 with vpku 1.4 mV lower (Rru 4496 um) | | 0.169 / 0.366 | | by hand |
 | 8 | 3 with vpku 1.4 mV higher (Rru 4462 um) | | 0.277 / 0.099 | | by hand |
-| 9 | 3 with a 3.3/1.15 PU follower and Rru 4520 um, vpku 5.5 mV lower at ss_cold (the present park) | 0.130 / 0.047 | 0.091 / 0.285 | 0.263 / 0.053 | `signoff sim`, dfbf997 |
+| 9 | 3 with a 3.3/1.15 PU follower and Rru 4520 um, vpku 5.5 mV lower than in 3 at ss_cold (the present park) | 0.130 / 0.047 | 0.091 / 0.285 | 0.263 / 0.053 | `signoff sim`, dfbf997 |
 
-The rest of the figure at ss_cold does not come from the park lines alone. With both lines held by ideal sources at their idle levels, hand-run copies of `cell_timing` read 0.053 % (PU) and 0.085 % (PD) at tt and 0.123 % and 0.381 % at ss_cold. At ss_cold, first_pd moved between 0.04 % and 0.37 % among runs whose PD side was the same and whose PU follower alone was changed, and first_pu moved from 0.17 % to 0.28 % when vpku was moved by -1.4 mV and +1.4 mV through Rru. At ff_hot the ideal sources give 0.090 % and 0.100 %, and the present park, netlisted by the hand-run deck in another device order, read 0.211 % and 0.189 % where `signoff sim` reads 0.301 % and 0.087 %, so the bench's numerical spread at the project's solver setting is about 0.1 %. In that run vpku sat 1.7 mV below its idle level at the tenth firing and vpkd 5.9 mV below it, because the PD loop has little gain at ff_hot (above). The same ss_cold deck with the park of attempt 3, run by hand at a tight setting (gear, reltol 1e-5, chgtol 1e-17, 20 ps step), read 0.207 % (PU) and 0.039 % (PD), so the PU figure of that park is not a solver artefact. The run of the plain followers at that setting was stopped for time.
+The rest of the figure at ss_cold does not come from the park lines alone. With both lines held by ideal sources at their idle levels, hand-run copies of `cell_timing` read 0.053 % (PU) and 0.085 % (PD) at tt and 0.123 % and 0.381 % at ss_cold. At ss_cold, first_pd moved between 0.04 % and 0.37 % among runs whose PD side was the same and whose PU follower alone was changed, and first_pu moved from 0.17 % to 0.28 % when vpku was moved by -1.4 mV and +1.4 mV through Rru. At ff_hot the ideal sources give 0.090 % and 0.100 %, and the present park, netlisted by the hand-run deck in another device order, read 0.211 % and 0.189 % where `signoff sim` reads 0.301 % and 0.087 %, so the bench's numerical spread at the project's solver setting is about 0.1 %. In that run vpku sat 1.7 mV below its idle level at the tenth firing and vpkd 5.9 mV below it, because the PD loop has little gain at ff_hot (above). The same ss_cold deck with the park of attempt 3, run by hand at a tight setting (gear, reltol 1e-5, chgtol 1e-17, 20 ps step), read 0.207 % (PU) and 0.039 % (PD), so the PU figure of that park is not a solver artefact. The present park (attempt 9) at that setting reads 0.098 % and 0.038 % at ss_cold, so its PD miss of 0.285 % at the project's setting is numerical. Each of these runs took 15 minutes on one thread. The run of the plain followers at that setting was stopped for time.
 
 The follower's drain now sits near the shunt's V_GS instead of at a rail, and that changed the levels' temperature slope through the follower's DIBL and the mirror errors. With the first sizes (followers 2.6/1 and 3.7/1, levels matched at 27 C), vpku read +1.9 mV at -40 C and -2.0 mV at 125 C against the plain followers, vpkd -2.5 mV and +5.2 mV, and `cell_temp` at tt read 5.24 % (PU) and 0.65 % (PD) against 5.12 % and 0.50 %. Followers of 3/1.15 (PU) and 7.4/2 (PD), with Rru and Rrd 4479 and 3724 um long (db8b5cb), brought both levels within 0.7 mV of the plain followers' at -40, 27 and 125 C (hand-run copy of `cell_temp`, tt, schematic). At ss_cold the match does not hold. The follower's drain-source voltage there is only about 0.3 V (PU) and 0.23 V (PD), and vpku sits 3.5, 4.8 and 3.2 mV above the plain followers' level at 27, -40 and 125 C, vpkd about 5 mV above. `signoff sim` of `cell_temp` on db8b5cb reads a PU and PD change of 5.14 % and 0.47 % at tt, 10.77 % and 0.94 % at ss_cold and 7.63 % and 0.76 % at ff_hot, against 5.12 % and 0.50 %, 10.4 % and 0.93 % and 7.64 % and 0.71 % with the plain followers (CI f8a6927). The PU figure at ss_cold is worse by 0.37 points, and cell_temp_pd now misses at ff_hot too. The PU charge at -40 C and ss moves by about 0.1 % for each mV of vpku, and these sizes were tried on the PU follower (hand-run copies of `cell_temp`, PU change in %, schematic):
 
@@ -423,7 +423,7 @@ The device currents of a hand-run copy of `droop` at ff_hot (`@m[id]`, `[ibd]` a
 
 With pset at vpc, Mr's gate edge kicked the small plates about 0.2 V down when the preset ended, and the pixel step carried them below vss, so Mr and the plates' own junctions conducted into them and added to the cells' leak. A stack of two in place of Mr kicked them further. The open plates are now preset to vcm (pset in cisar_dac), which keeps every plate at least 0.4 V above vss, and Mr is then off by that margin. The switch to vss is a stack of three 0.42/1 devices. `signoff sim` of `droop` at ff_hot reads 0.50 LSB on vs, 0.099 mV on PUC, 0.248 mV on PUF and 1.022 mV on PDF on db8b5cb, and 0.51 LSB, 0.102 mV, 0.250 mV and 1.022 mV on dfbf997, whose park level is a few mV lower.
 
-Note that PUC and PUF meet their rows by a balance and not because the leak is gone. The PU cells' drains push both nodes up by about 70 pA, and each open plate pulls its node down through two n+ junctions and the stack's remaining channel current. The balance follows the number of open bits, four on each node at ff with the codes of the table, and a code with fewer open bits will droop more. A plate switch shared with the preset path (one junction per plate and no channel current) removed most of the plates' own leak, and PUC and PUF then drooped up by 1.18 mV and 0.75 mV, the cells' share. The trim search after the change (`signoff sim` of `trim` on db8b5cb) chooses cal_puc, cal_puf and cal_pdf of 65, 66 and 81 at tt and 43, 41 and 22 at ff, against 66, 67 and 82 and 44, 41 and 20 in `trim/codes.spice`, which is not regenerated yet. At ff, code 43 leaves three PUC bits open instead of four. A hand-run copy of `droop` at ff_hot with the new ff codes (43, 41 and 22) reads 0.13 LSB on vs, 0.186 mV on PUC, 0.238 mV on PUF and 1.05 mV on PDF. On dfbf997 the search chooses 64, 65 and 81 at tt and 42, 39 and 20 at ff, and a hand-run copy of `droop` at ff_hot with those ff codes reads 0.50 LSB, 0.133 mV, 0.022 mV and 1.02 mV. Code 39 leaves three PUF bits open, and the PUF droop falls from 0.250 mV to 0.022 mV, which shows how closely the two leaks cancel.
+Note that PUC and PUF meet their rows by a balance and not because the leak is gone. The PU cells' drains push both nodes up by about 70 pA, and each open plate pulls its node down through two n+ junctions and the stack's remaining channel current. The balance follows the number of open bits, four on each node at ff with the codes of the table, and a code with fewer open bits will droop more. A plate switch shared with the preset path (one junction per plate and no channel current) removed most of the plates' own leak, and PUC and PUF then drooped up by 1.18 mV and 0.75 mV, the cells' share. The trim search after the change (`signoff sim` of `trim` on db8b5cb) chooses cal_puc, cal_puf and cal_pdf of 65, 66 and 81 at tt and 43, 41 and 22 at ff, against 66, 67 and 82 and 44, 41 and 20 in `trim/codes.spice`, which is not regenerated yet. At ff, code 43 leaves three PUC bits open instead of four. A hand-run copy of `droop` at ff_hot with the new ff codes (43, 41 and 22) reads 0.13 LSB on vs, 0.186 mV on PUC, 0.238 mV on PUF and 1.05 mV on PDF. On dfbf997 the search chooses 64, 65 and 81 at tt and 42, 39 and 20 at ff, and a hand-run copy of `droop` at ff_hot with those ff codes reads 0.50 LSB, 0.133 mV, 0.022 mV and 1.02 mV. Code 39 leaves three PUF bits open, and the PUF droop falls from 0.250 mV to 0.022 mV, which shows how much the balance depends on the code.
 
 PDF is set by the PD cells. Without their cascode drain junctions PDF droops 0.059 mV, so 0.88 mV of the 0.94 mV come from cisar_cell_dn, and its own trim capacitor and T-switch stay within the budget. A smaller drain on that node (two cells sharing one drain, or a narrower cascode) is a change to the cell.
 
