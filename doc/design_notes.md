@@ -339,7 +339,7 @@ The margin rises with temperature by about 0.7 mV/K (PU) and 0.5 mV/K (PD), most
 
 Each park returns the charge of t to its line. A set of eight PU cells returns about 6 fC per firing, so a run at 8 MHz draws about 50 nA from vpku on average, and the plain followers (about 70 kOhm) let vpku rise 5.3 mV and vpkd fall 4.1 mV by the tenth firing (hand-run copy of `cell_timing`, tt, schematic). The first firing after an idle period starts from the undisturbed level, so the first and the tenth firing differ.
 
-Each line is now a flipped voltage follower. The follower (Mfu, Mfd) runs at a fixed 375 nA, set by a mirror on its drain node (xu, xd), and a shunt device driven from that node (Mxu, Mxd) takes the park charge. The source on the line (Mcu, Mcd) still gives 500 nA, so the supply current is unchanged. An 8 by 8 um MOS capacitor (about 0.5 pF) on the shunt's gate sets the dominant pole, because the 1 pF on the line would otherwise sit next to it. A deck of the bias and the park alone, with a DC load of 64 nA on each line, moved vpku by 0.27, 0.35 and 0.24 mV and vpkd by 0.37, 0.37 and 2.1 mV at tt, ss_cold and ff_hot, against 6.2, 5.9 and 6.5 mV and 4.6, 4.4 and 5.3 mV with the plain followers (schematic, runs by hand). At ff_hot the PD shunt, an lvt PMOS, sits at about 0.14 V of V_SG, which leaves the current source on xd little headroom and the loop little gain. A longer shunt (0.42/4) raised that to 0.35 V and halved the PD shift at ff_hot, but it took xd down to 0.79 V at ss_cold, next to vpkd at 0.75 V, and the loop lost its gain there, so the shunt stays 1/1.
+Each line is now a flipped voltage follower. The follower (Mfu, Mfd) runs at a fixed 375 nA, set by a mirror on its drain node (xu, xd), and a shunt device driven from that node (Mxu, Mxd) takes the park charge. The source on the line (Mcu, Mcd) still gives 500 nA, so the supply current is unchanged. An 8 by 8 um MOS capacitor (about 0.5 pF) on the shunt's gate sets the dominant pole, because the 1 pF on the line would otherwise sit next to it. A deck of the bias and the park alone (sizes of db8b5cb), with a DC load of 64 nA on each line, moved vpku by 0.27, 0.35 and 0.24 mV and vpkd by 0.37, 0.37 and 2.1 mV at tt, ss_cold and ff_hot, against 6.2, 5.9 and 6.5 mV and 4.6, 4.4 and 5.3 mV with the plain followers (schematic, runs by hand). At ff_hot the PD shunt, an lvt PMOS, sits at about 0.14 V of V_SG, which leaves the current source on xd little headroom and the loop little gain. A longer shunt (0.42/4) raised that to 0.35 V and halved the PD shift at ff_hot, but it took xd down to 0.79 V at ss_cold, next to vpkd at 0.75 V, and the loop lost its gain there, so the shunt stays 1/1.
 
 Attempts at cell_first_pu and cell_first_pd (first firing after 5 us idle against the tenth, limit 0.2 %), on the schematic:
 
