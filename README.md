@@ -115,7 +115,7 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
 | cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in eight places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings. cisar_park makes one for each cell type (vpku and vpkd) and takes only vbp, whose branch it copies for its currents. cisar_calcap has vdd, pset and pre, because a bit at 0 presets its floating bottom plate to pset (vpc) while its node is precharged, so the plate cannot fall below vss and turn its switch on. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group. The PDF node has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd with PMOS. That node only falls from vdd, so an open plate only goes further below vdd and its switch stays off, where a plate preset to vpc would still reach below vss after deep PDF firings.
+These ports differ from the plan in eight places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings. cisar_park makes one for each cell type (vpku and vpkd) and takes only vbp, whose branch it copies for its currents. cisar_calcap has vdd, pset and pre, because a bit at 0 presets its floating bottom plate to pset (vcm in cisar_dac) while its node is precharged, so the plate cannot fall below vss and turn its switch on. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group. The PDF node has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd with PMOS. That node only falls from vdd, so an open plate only goes further below vdd and its switch stays off, where a plate preset to vpc would still reach below vss after deep PDF firings.
 
 ## Conversion sequence
 
