@@ -154,8 +154,14 @@ on the pending list (``signoff/pending``).
        the sequencer's gate netlist in d_cosim behind kit inverters in every
        whole-converter run (the supply bench alone adds its transistor run),
        the full scale from a DAC-only run, an RC strobe delay in place of
-       eight delay gates. The 6-minute target is not met yet.
-     - CPU times in the README, from the CI run.
+       eight delay gates. The supply bench's sequencer replay runs at
+       chgtol 1e-14, checked by its code. The 6-minute target is not met:
+       a coarser charge tolerance halves the time points but moves the PDF
+       charge by 0.4 % or more, and trtol or itl4 left the points as they
+       were.
+     - CPU times in the README, from the CI run; the settings tried in the
+       design notes (whole-converter time points against the solver
+       setting).
    * - T2
      - The charge per firing followed the step limit, because the default
        charge tolerance is larger than a firing. The sequencer hid a solver
@@ -173,7 +179,11 @@ on the pending list (``signoff/pending``).
      - cisar_park holds each cell type's park line a fixed margin from the
        level at which its cascode's source ends a firing. The PU charge
        still bows up at both ends of the temperature range, through the
-       kick of M1 as it opens and the swing's own curvature.
+       kick of M1 as it opens and the swing's own curvature. A
+       transmission-gate park switch and a long hvt reset switch in the PU
+       cell halved the bow at ss_cold and ff_hot, and the park lines are
+       flipped voltage followers; eight further attempts are in the design
+       notes.
      - Rows ``cell_temp_pu`` and ``cell_temp_pd`` (bench ``cell_temp``,
        every corner) and ``fs_drift``, those missed on the pending list.
    * - T4
@@ -189,7 +199,9 @@ on the pending list (``signoff/pending``).
      - The cascode is one 0.42/1.0 device, whose output conductance moves the
        charge 0.5 % (PU) and 2.5 % (PD) over the node range.
      - medium
-     - Not fixed yet.
+     - Not fixed. Four stacked PU cascodes, with the middle node parked or
+       floating, and a longer or wider single device were all less flat
+       than the present one (design notes, longer cascode).
      - Rows ``cell_charge_pu_flat`` and ``cell_charge_pd_flat``, on the
        pending list.
    * - T6
@@ -204,15 +216,20 @@ on the pending list (``signoff/pending``).
    * - T7
      - Test-mode readback loses about 30 % of the loaded coarse steps (S3).
      - high
-     - Not fixed yet.
-     - Row ``test_readback``, on the pending list.
+     - Two passes, each from a fixed drop made by clearing PUC through a
+       test-only T-switch (clr_puc). The second pass fires the programmed
+       code upward before its search, and the code is the difference of
+       the two passes.
+     - Row ``test_readback`` at every corner, sequencer testbench.
    * - T8
      - The parked PU cascodes leak about 1.7 nA into PUC at ff_hot, 44 LSB of
        vs droop in 8 us.
      - high
      - The cascodes are parked about 0.5 V off. The leak was found in
        cisar_calcap instead: an off bit's floating plate fell below vss with
-       PUC and turned its switch on. The off plates are now preset to vpc.
+       PUC and turned its switch on. The off plates are now preset to vcm,
+       and the plate switches to vss are stacks of three. The PD and PU
+       cells' cascode drains still leak about 7 pA each at ff and 125 C.
      - Rows ``droop_*`` at ff_hot, on the pending list.
    * - T9
      - The tt code at 320 mV moved from 519 to 389 when the conversion
