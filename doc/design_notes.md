@@ -325,6 +325,15 @@ The same runs of `cell_charge` also print the cells' flatness, which is open at 
 
 Leakage into the floating side was checked with a DC deck of the open T-switch and the open sampling switch on the same headers (gmin 1e-15). The T-switch's b was swept from 0.3 V to vdd with a and mid held at 0.33 V, 0.85 V or vdd. Its worst leakage is 8.0 pA at ff_hot and ff_rchigh_hot, 7.6 pA at ss_hot and ss_rclow_hot, and under 0.05 pA at tt and ff_cold_1v62, all within the 20 pA budget. The sampling switch leaks 21.8 pA at pix at 125 C at either process, whatever the levels of col and pix, so that current is the junctions' and not the channels'. pix is not one of the budgeted floating nodes. Over 8 us on its 1.22 pF (`noise`, tt) that current moves pix by 0.14 mV, or about 0.2 LSB at vs.
 
+The cells were run at the two process and temperature crossings later, on the flipped-follower park, the transmission-gate PU park switch and the trim table searched for them (`signoff sim` of `cell_charge` and `cell_timing` with `--corner ss_cold --at temp=125` and with `--corner ff_hot --at temp=-40 --at vdd=1.62`, schematic):
+
+| case | q_pu_fc | q_pd_fc | pu_flat (%) | pd_flat (%) | first_pu (%) | first_pd (%) | late_pu (%) | i_bias_park_ua |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 3.33 | 4.21 | 1.00 | 2.01 | 0.131 | 0.018 | 0.001 | 6.99 |
+| ff_cold_1v62 | 2.34 | 2.25 | 0.74 | 2.09 | 0.213 | 0.074 | 0.000 | 7.22 |
+
+Both cell types fire at both crossings, the late charge stays far under its 0.2 % limit, and the flatness and first-firing figures miss by about as much as at the locked corners (pending list). The PD charge at ss_hot (4.2 fC) lies above the plan's 2.5 to 3.5 fC, which the trim at 27 C does not see, so it adds to the full-scale drift rather than to a trim code at its end.
+
 ## Park levels that track the end of a firing
 
 Every firing first carries the cascode's source t from its park level to the level at which the firing ends, and the charge that t keeps (about 1.2 fF times that difference) never reaches the node. In the first circuit the PU cells parked at a PMOS V_SG below vdd, which rose 0.31 V from -40 to 125 C at tt while the end level stayed within 13 mV, and the PD cells parked at vcm, 0.56 V above their end level. `cell_temp` at tt (the first circuit, with the bench's park ports set back to vpk and vcm) read a PU charge change of -3.5 % at -40 C and +15.3 % at 125 C, and a PD change of +0.7 % and -0.3 %. `fsdrift` read a full-scale drift of 15.9 % at tt and 24.8 % at ff_hot, with the PDF/PUF ratio moving by +6.8 % and -21.2 % at tt.
