@@ -105,17 +105,17 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_park | leaf | vdd vss vpc vpk |
 | cisar_calcap | leaf | top vss cal_0 ... cal_6 |
 | cisar_capdac | leaf | vs pix puc puf pdf vss |
-| cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b cal_*[6:0] vbn vbp vpc vcm |
+| cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b cal_*[6:0] vbn vbp vpc vcm |
 | cisar_comparator | level | vdd vss vs vr vcm az az_b prst latch_clk cmp ntail |
 | cisar_core | level | vdd vss col iref clk, the sequencer's strobes and levels, cal_*[6:0], clk_dly cmp |
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
 | cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in six places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group.
+These ports differ from the plan in seven places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings, from the new leaf cisar_park. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, and PUC has a clear switch to vss (clr_puc and clr_puc_b, a cisar_tswitch), because a test-mode readback clears PUC while PUF and PDF stay precharged. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group.
 
 ## Conversion sequence
 
-One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (79 in test mode). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 3 ns to 65 ns into the cycle at tt, 4 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
+One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (156 for a test-mode readback). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 3 ns to 65 ns into the cycle at tt, 4 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
 
 | cycles | phase | action |
 |---|---|---|
@@ -134,14 +134,25 @@ One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the s
 
 The code is 32 + 64 k + F, less the share of the reset search's shift F_R that is lost when the TG closes again for the signal sample (RESET_LOSS, 5/32 of F_R), plus half a step for each closing decision. The sum spans -81 to 1105. It is held in 11 bits modulo 2048 and clamped to 0 to 1023.
 
-In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC fires k_load times with vs and pix floating as in a search, and both close again. After the reset search, PUC is precharged again, the fine part is fired (PDF by test_code[5:0], or for a fine part above 32 one more coarse step and PUF by 64 minus the fine part), and the normal pre-shift and searches follow.
+In test mode (test_en high at the start pulse) the converter reads test_code back through its own searches, in two passes of 78 cycles, and done rises in cycle 156. Each pass first drops vs by a fixed amount of about 1000 LSB and then runs the searches of a normal conversion, from the pre-shift to the closing decision (cycles 38 to 77 of the pass). The second pass fires the code upward before its searches with the sets that the search uses. Its coarse part is forced onto the first coarse cycles as PUC firings, and its fine part is fired on PUF in cycles 34 to 37. A fine part above 32 is taken as one more coarse step, and 64 less the fine part is then fired on PUF in the first pass instead. The code is the first pass's search result less the second one's. Both passes start from the same drop, and the n-th PUC firing of either pass happens at the same PUC level, so no capacitor ratio enters the result, only the steps of the search itself.
+
+| cycles of a pass | action |
+|---|---|
+| 0 to 3 | AZ and TG on, PUF and PDF precharged, PUC cleared to vss in cycles 2 and 3 (and precharged to vpc in cycle 0 of the first pass, from idle) |
+| 5 to 26 | hold load: 22 PUC firings while AZ holds vs |
+| 29 | AZ off |
+| 30 to 32 | TG off, PUC cleared to vss with vs floating, which drops vs |
+| 34 to 37 | fine part of the code on PUF, in the second pass (fine part up to 32) or the first (64 less a fine part above 32) |
+| 38 to 77 | pre-shift, coarse search (in the second pass the first coarse cycles fire unconditionally), centring, fine search, closing decision |
+
+The drop is the charge of the hold load, which PUC keeps while AZ holds vs and which the clear then takes off vs. A held firing leaves about 0.73 of a search step on PUC, so the 22 firings drop vs by 1022 LSB at tt and 1050 LSB at ss_cold (`doc/design_notes.md`, test-mode readback in two passes). The readback is exact while the drop lies between 961 LSB, where the second pass of code 1023 still reads within the fine search's range, and 1087 LSB, the top of the first pass's range. PUC is cleared to vss rather than precharged to vpc, because the search must end below the PU cells' headroom of 0.92 V at 1.62 V. From vss the hold load peaks at 0.76 V and a search of 16 firings ends near the same level.
 
 ## Benches
 
 | bench | deck | what it measures |
 |---|---|---|
 | conversion | `benches/adc_bench.py` | the DAC full scale from a DAC-only run (`benches/fullscale.sp`), then one pixel level through the whole sequence (`benches/adc.sp`): err_lsb, t_conv_us |
-| testmode | `benches/adc_bench.py` | test-mode readback of one code through the same deck |
+| testmode | `benches/adc_bench.py` | test-mode readback of one code through the same deck, with a window of two conversion times |
 | supply | `benches/adc_bench.py` | i_avg_ua: the analog part's current over one conversion plus the sequencer's own as transistors (`benches/seq_smoke.sp`) replaying that conversion's decisions |
 | solver | `benches/adc_bench.py` | charge per firing of PUF and PDF at the sign-off solver setting against a tight reference (`benches/solver.sp`) |
 | offset | `benches/offset.sp` | preamp offset after AZ, one mismatch sample per run |

@@ -104,7 +104,17 @@ At the default charge tolerance the sequencer as transistors ends 76 LSB low in 
 
 ## Test-mode readback at ss_cold
 
-With the sequencer in d_cosim, test code 530 read 1023 at ss_cold, so the coarse search never saw vs above the trip point. The cause is not found yet.
+With the sequencer in d_cosim, test code 530 read 1023 at ss_cold, so the coarse search never saw vs above the trip point. The cause was not found. That readback has since been replaced by the two-pass readback of the next note.
+
+## Test-mode readback in two passes
+
+The first readback fired the code's coarse part on PUC with vs floating, closed AZ again, and precharged PUC after the reset search. Closing AZ brought vs back to the trip point and pulled the floating PUC node down with it, so the precharge took off only about 69 % of the loaded steps. In CI cc26280 (`testmode`, schematic) codes 45, 530 and 1000 read 22, 368 and 722 at tt, 26, 400 and 758 at ss_cold and 8, 340 and 672 at ff_hot.
+
+The readback now runs two passes from the same drop of vs and reports the difference of their searches (README, conversion sequence). The bench holds the pixel at its reset level, so the drop has to come from the DAC. A first version fired PUC 20 times while AZ held vs, then precharged PUC to vpc with vs floating. It dropped vs by 894.7 LSB at tt and 923.2 LSB at ss_cold, which is 0.70 and 0.72 of a search step per held firing. PUC, though, reached 1.00 V in the hold load, and the 16 PUC firings that a search of that drop needs took it to 1.09 V, over the PU cells' headroom of 0.92 V at 1.62 V. A precharge with vs far below the trip point leaves PUC at vpc there, so when the search brings vs back, PUC ends the coupled share of the drop above the level that a normal conversion reaches. Clearing PUC to vss, before the hold load and again for the drop, fixes both. With 22 held firings the drop is 1021.9 LSB at tt and 1050.1 LSB at ss_cold, PUC peaks at 0.755 V and 0.750 V in the hold load, and the 16 search firings after the drop end at 0.756 V and 0.731 V. The two-pass readback is exact in search steps for a drop between 961 and 1087 LSB.
+
+These figures come from DAC-only decks run by hand on the header and netlist of `signoff sim` of the droop bench at each corner (schematic). The decks hold the comparator on vs as `benches/dac_bench.inc` does, replace its controls with the hold load, the clear and 16 PUC firings with vs floating, and take the drop as 1024 times the fall of vs at the clear over the rise of vs in the 16 firings.
+
+The clear is a cisar_tswitch from PUC to vss, so PUC carries one more switch's drain junction and 1 fF of wire. The trim search has not been run again with it, so the trim table's PUC codes were chosen without that load.
 
 ## Whole-converter solver settings
 
