@@ -51,10 +51,10 @@ module cisar_seq #(
     localparam logic [3:0] TEST_HOLD    = 4'd10;
     localparam logic [3:0] TEST_DROP    = 4'd11;
     localparam logic [3:0] TEST_FINE    = 4'd12;
+    localparam logic [3:0] TEST_LOAD    = 4'd13;
 
-    // The first eleven PUC firings of the hold load fall in TEST_AZ, the
-    // rest in TEST_HOLD, which ends with two settling cycles.
-    localparam logic [3:0] HOLD_LENGTH = 4'(HOLD_STEPS - 10);
+    // The hold load fires through TEST_HOLD (16 cycles) and TEST_LOAD
+    localparam logic [3:0] LOAD_LENGTH = 4'(HOLD_STEPS - 17);
 
     logic [3:0] phase, phase_next, left, length;
     logic       last, accept, testing, second;
@@ -75,7 +75,8 @@ module cisar_seq #(
             CENTRE:    phase_next = FINE;
             FINE:      phase_next = testing && !second ? TEST_AZ : IDLE;
             TEST_AZ:   phase_next = TEST_HOLD;
-            TEST_HOLD: phase_next = TEST_DROP;
+            TEST_HOLD: phase_next = TEST_LOAD;
+            TEST_LOAD: phase_next = TEST_DROP;
             TEST_DROP: phase_next = TEST_FINE;
             TEST_FINE: phase_next = SHIFT;
             default:   phase_next = IDLE;
@@ -86,11 +87,12 @@ module cisar_seq #(
             RESET:              length = 4'd9;
             SIGNAL:             length = 4'd11;
             SHIFT, CENTRE,
-            TEST_FINE:          length = 4'd3;
-            TEST_DROP:          length = 4'd4;
-            TEST_HOLD:          length = HOLD_LENGTH;
+            TEST_FINE,
+            TEST_DROP:          length = 4'd3;
+            TEST_LOAD:          length = LOAD_LENGTH;
+            TEST_AZ:            length = 4'd14;
             COARSE, FINE,
-            TEST_AZ:            length = 4'd15;
+            TEST_HOLD:          length = 4'd15;
             default:            length = 4'd0;
         endcase
     end
@@ -142,10 +144,11 @@ module cisar_seq #(
                 az_next = last && testing && !second; tg_next = az_next; pre_fine_next = az_next;
             end
             TEST_AZ: begin
-                az_next = 1'b1; tg_next = 1'b1; pre_fine_next = left >= 4'd13;
-                clr_puc_next = left == 4'd14 || left == 4'd13;
+                az_next = 1'b1; tg_next = 1'b1;
+                pre_fine_next = left >= 4'd3; clr_puc_next = left >= 4'd2;
             end
-            TEST_HOLD: begin az_next = !last; tg_next = 1'b1; end
+            TEST_HOLD: begin az_next = 1'b1; tg_next = 1'b1; end
+            TEST_LOAD: begin az_next = !last; tg_next = 1'b1; end
             TEST_DROP: clr_puc_next = left >= 4'd2;
             default: ;
         endcase
@@ -159,7 +162,7 @@ module cisar_seq #(
     logic levels_enable;
 
     assign levels_enable = (left <= 4'd1 && phase != IDLE) || left == 4'd4 || left == 4'd8 ||
-                           phase == TEST_AZ || levels.done;
+                           phase == TEST_AZ || phase == TEST_DROP || levels.done;
 
     sky130_fd_sc_hd__dlclkp_1 levels_gate (.CLK(clk), .GATE(levels_enable), .GCLK(levels_clk));
 
@@ -258,7 +261,7 @@ module cisar_seq #(
     // taken from it directly. The flow constrains this path as an exception.
     logic fire_up, fire_down, fire_hold, fire_coarse, stopped;
 
-    assign fire_hold   = (phase == TEST_AZ && left <= 4'd10) || (phase == TEST_HOLD && left >= 4'd2);
+    assign fire_hold   = phase == TEST_HOLD || phase == TEST_LOAD;
     assign fire_up     = phase == SHIFT || (test_fine && test_fires) || (search_step && !cmp);
     assign fire_down   = phase == CENTRE || (search_step && cmp);
     assign fire_coarse = fire_hold || forced || (phase == COARSE && !stopped && !cmp);

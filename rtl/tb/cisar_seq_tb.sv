@@ -8,7 +8,7 @@ module cisar_seq_tb;
     localparam real CLK_DELAY = 8.0;
     localparam real CMP_DELAY = 3.0;
     localparam real LOSS = 5.0 / 32.0;
-    localparam int PASS = 78;
+    localparam int PASS = 85;
     localparam int HOLD_STEPS = 22;
 
     // Drive the clocks
@@ -172,9 +172,10 @@ module cisar_seq_tb;
         return s;
     endfunction
 
-    // A test pass holds AZ for the hold load from cycle 5, opens AZ at 29
-    // and the TG at 30, clears PUC in 30 to 32 and fires the fine part in 34
-    // to 37. From cycle 38 on it follows a normal conversion.
+    // A test pass clears PUC in cycles 1 to 13 while AZ settles, holds AZ
+    // for the hold load in 15 to 36, opens AZ at 37 and the TG at 38, clears
+    // PUC in 38 and 39 and fires the fine part in 41 to 44. From cycle 45 on
+    // it follows a normal conversion from its cycle 38.
     function automatic slot_t test_slot(input int n, input logic [9:0] value);
         slot_t s;
         int    up, steps, part, pass, m;
@@ -183,23 +184,23 @@ module cisar_seq_tb;
         pass  = n >= PASS;
         m     = n - pass * PASS;
         part  = (pass == 1 && !up) ? value[5:0] : (pass == 0 && up) ? 64 - value[5:0] : 0;
-        if (n == 2 * PASS) return normal_slot(PASS);
-        s = m >= 38 ? normal_slot(m) : idle_slot();
-        if (m <= 28) begin
+        if (n == 2 * PASS) return normal_slot(78);
+        s = m >= 45 ? normal_slot(m - 7) : idle_slot();
+        if (m <= 36) begin
             s.az = 1; s.tg = 1; s.prst = 0;
             s.pre_puc  = n == 0;
-            s.pre_fine = m <= 3;
-            s.clr_puc  = m == 2 || m == 3;
-            if (m >= 5 && m < 5 + HOLD_STEPS) begin
+            s.pre_fine = m <= 12;
+            s.clr_puc  = m >= 1 && m <= 13;
+            if (m >= 15 && m < 15 + HOLD_STEPS) begin
                 s.fire = LOAD; s.cells = 64;
             end
-        end else if (m == 29) s.tg = 1;
-        else if (m >= 30 && m <= 32) s.clr_puc = 1;
-        else if (m >= 34 && m <= 37 && part - 8 * (m - 34) > 0) begin
+        end else if (m == 37) s.tg = 1;
+        else if (m == 38 || m == 39) s.clr_puc = 1;
+        else if (m >= 41 && m <= 44 && part - 8 * (m - 41) > 0) begin
             s.fire  = TEST_FINE;
-            s.cells = part - 8 * (m - 34) >= 8 ? 8 : part - 8 * (m - 34);
+            s.cells = part - 8 * (m - 41) >= 8 ? 8 : part - 8 * (m - 41);
         end
-        if (pass == 1 && m >= 42 && m < 42 + steps) s.fire = FORCED;
+        if (pass == 1 && m >= 49 && m < 49 + steps) s.fire = FORCED;
         return s;
     endfunction
 
@@ -264,7 +265,7 @@ module cisar_seq_tb;
                             levels_done, s.az, s.tg, s.pre_puc, s.pre_fine, s.clr_puc, s.tx, s.done));
         if (!complements) fault("a complement output does not match its signal");
         if (s.decide && !mode && cycle == 25) reset_close = cmp_now;
-        if (s.decide && cycle - pass * PASS == 77) signal_close[pass] = cmp_now;
+        if (s.decide && cycle - pass * PASS == (mode ? 84 : 77)) signal_close[pass] = cmp_now;
         if (levels_done) begin
             done_cycle = cycle;
             done_code  = code;
@@ -314,8 +315,8 @@ module cisar_seq_tb;
             #(PERIOD - 100.0);
         end
         if (done_cycle < 0) fault("no done");
-        else if (done_cycle != (test ? 2 * PASS : PASS))
-            fault($sformatf("done in cycle %0d, expected %0d", done_cycle, test ? 2 * PASS : PASS));
+        else if (done_cycle != (test ? 2 * PASS : 78))
+            fault($sformatf("done in cycle %0d, expected %0d", done_cycle, test ? 2 * PASS : 78));
         if (strobe_faults != 0) fault($sformatf("%0d strobe timing faults", strobe_faults));
         strobe_faults = 0;
         result = done_code;
@@ -415,9 +416,9 @@ module cisar_seq_tb;
         score("signal 100.3, reset decision 1", 1'b0, 100.3, result);
         convert(1'b0, '0, 100.3, 0.6, -1, 50, result);
         score("signal 100.3, coarse decision 9", 1'b0, 100.3, result);
-        convert(1'b1, 10'd45, 0.0, 0.6, -1, 57, result);
+        convert(1'b1, 10'd45, 0.0, 0.6, -1, 64, result);
         score("test code 45, pass 1 coarse decision 16", 1'b1, 45.0, result);
-        convert(1'b1, 10'd45, 0.0, 0.6, -1, PASS + 57, result);
+        convert(1'b1, 10'd45, 0.0, 0.6, -1, PASS + 64, result);
         score("test code 45, pass 2 coarse decision 16", 1'b1, 45.0, result);
 
         $display("sweep");
