@@ -32,7 +32,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 1.0 / 5.45 / 5.9 | 0.8 / 0.4 / 2.0 | 10.9 / 20.1 / 31.2 | open |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 14.8 / 15.2 / 15.8 | | | met (the row is at tt) |
-| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 22 / 368 / 722 | 26 / 400 / 758 | 8 / 340 / 672 | open: second-review case S3 |
+| test_readback (code read for 45 / 530 / 1000) | 2 LSB | 44 / 530 / not run | not run | not run | open: the two-pass readback is run at tt only |
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 339 | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
@@ -47,7 +47,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | trim codes puc/puf/pdf | 32 to 95 at tt | 54/52/36 | 64/68/87 | 28/20/0 | met at tt, PDF at its end at ff |
 | trim pdf_ratio | 0.985 to 1.015 | 0.999 | 1.000 | 0.903 | open at ff |
 
-The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. At ff_hot the PDF trim code sits at 0 and the full scale is 24 % above 640 mV, and the floating nodes droop. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The test_readback figures are not from CI cc26280 but from `signoff sim` of the bench `testmode` at tt on commit a0c8723 (schematic), the first runs of the two-pass readback, which took 1,981 and 1,985 s with two runs at once on a loaded machine. In CI cc26280 the earlier single-pass readback read 22, 368 and 722 at tt. The conversion bench's DAC-only run gives a full scale of 640.6 mV at tt, 631.8 mV at ss_cold and 791.4 mV at ff_hot, and a gain from pix to vs of 0.550, 0.543 and 0.565. The tt codes lie about 1 % steeper than that full scale, which is why main_typical is missed; the cause is not found yet (`doc/design_notes.md`, gain error of the converged conversion). The code does not follow the solver: `make reference`, the same tt conversion at 320 mV with chgtol 1e-16 and a 0.5 ns step limit, also reads 517 (full scale 639.9 mV). That run was made by hand before CI cc26280, with the target's command on the header and netlist of a `signoff sim` run of the same deck. In the supply bench the analog part draws 11.0 to 11.5 uA and the sequencer as transistors 3.8 to 4.3 uA, and each replay reads the conversion's own code in cycle 78. At ff_hot the PDF trim code sits at 0 and the full scale is 24 % above 640 mV, and the floating nodes droop. vpc and vcm are 0.328 V and 0.888 V at tt. The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 

@@ -118,6 +118,8 @@ The clear is a cisar_tswitch from PUC to vss, so PUC carries one more switch's d
 
 The first version of this sequence cleared PUC in cycles 2 and 3 of each pass and started the hold load in cycle 5. Through the whole converter (`signoff sim` of `testmode` at tt, schematic) codes 45, 530 and 1000 read 20, 506 and 976, all 24 to 25 LSB low. The comparator decisions of the 45 run give 998 for the first pass and 978 for the second, where 953 was due. A run by hand of the same deck that saved the analog nodes showed why. The clear pulls vs down through PUC's capacitor while AZ holds it, by 37 mV in the first pass (PUC from vpc) and by 122 mV in the second (PUC from 0.75 V, where the first pass's search left it). The AZ loop recovers by a factor of about 0.6 per cycle, so when the clear opened in cycle 4, vs in the two passes was still 15 mV apart. PUC keeps the charge that vs gives it at that moment, and it ended the hold load at 0.755 V in the first pass and 0.773 V in the second. Those 18 mV are 25 LSB of drop. The clear now stays closed from cycle 1 to 13, so the passes differ by about 0.6^11 of those 15 mV when it opens, and the pass grew from 78 to 85 cycles.
 
+With that change the same bench at tt reads 44 for code 45 and 530 for 530. Their first passes read 984 (after the 19 PUF cells that code 45 fires in that pass) and 1004, so the drop through the whole converter is about 1003 LSB at tt, 19 LSB less than the DAC-only deck gave and inside the range of 961 to 1087 LSB.
+
 ## Whole-converter solver settings
 
 This note describes the whole-converter decks before the solver study of the next note, whose setting replaces the one chosen here.
