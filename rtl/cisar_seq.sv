@@ -37,7 +37,9 @@ module cisar_seq #(
     // Phases
     // A phase runs until its count of cycles left reaches 0. A test-mode
     // readback runs two passes, each of the test phases followed by the
-    // searches of a normal conversion from the pre-shift on.
+    // searches of a normal conversion from the coarse search on. The
+    // pre-shift of a pass is fired during its first four coarse cycles,
+    // where vs lies far below the trip point in either pass.
     localparam logic [3:0] IDLE         = 4'd0;
     localparam logic [3:0] AZ           = 4'd1;
     localparam logic [3:0] RELEASE      = 4'd2;
@@ -78,7 +80,7 @@ module cisar_seq #(
             TEST_HOLD: phase_next = TEST_LOAD;
             TEST_LOAD: phase_next = TEST_DROP;
             TEST_DROP: phase_next = TEST_FINE;
-            TEST_FINE: phase_next = SHIFT;
+            TEST_FINE: phase_next = COARSE;
             default:   phase_next = IDLE;
         endcase
         case (phase_next)
@@ -259,10 +261,11 @@ module cisar_seq #(
     // cmp settles a few ns after the decision edge and before clk_dly rises,
     // so the direction of a search step and the end of the coarse search are
     // taken from it directly. The flow constrains this path as an exception.
-    logic fire_up, fire_down, fire_hold, fire_coarse, stopped;
+    logic fire_up, fire_down, fire_hold, fire_coarse, test_shift, stopped;
 
     assign fire_hold   = phase == TEST_HOLD || phase == TEST_LOAD;
-    assign fire_up     = phase == SHIFT || (test_fine && test_fires) || (search_step && !cmp);
+    assign test_shift  = phase == COARSE && testing && left >= 4'd12;
+    assign fire_up     = phase == SHIFT || test_shift || (test_fine && test_fires) || (search_step && !cmp);
     assign fire_down   = phase == CENTRE || (search_step && cmp);
     assign fire_coarse = fire_hold || forced || (phase == COARSE && !stopped && !cmp);
 
@@ -274,7 +277,7 @@ module cisar_seq #(
     // Pulse the latch clock at decision edges
     logic decide_next;
 
-    assign decide_next = (last && (phase == RELEASE || phase == SHIFT || phase == CENTRE)) ||
+    assign decide_next = (last && (phase == RELEASE || phase == SHIFT || phase == CENTRE || phase == TEST_FINE)) ||
                          (phase == COARSE && !last) ||
                          (searching && ((left >= 4'd6 && left <= 4'd10) || left == 4'd1)) ||
                          (phase == FINE && left == 4'd12);

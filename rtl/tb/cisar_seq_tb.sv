@@ -8,7 +8,7 @@ module cisar_seq_tb;
     localparam real CLK_DELAY = 8.0;
     localparam real CMP_DELAY = 3.0;
     localparam real LOSS = 5.0 / 32.0;
-    localparam int PASS = 85;
+    localparam int PASS = 81;
     localparam int HOLD_STEPS = 22;
 
     // Drive the clocks
@@ -131,6 +131,7 @@ module cisar_seq_tb;
 
     typedef struct packed {
         logic  decide;
+        logic  shift;
         fire_t fire;
         int    cells;
         logic  prst;
@@ -139,7 +140,7 @@ module cisar_seq_tb;
 
     function automatic slot_t idle_slot();
         slot_t s;
-        s.decide = 0; s.fire = NONE; s.cells = 8; s.prst = 1;
+        s.decide = 0; s.shift = 0; s.fire = NONE; s.cells = 8; s.prst = 1;
         s.az = 0; s.tg = 0; s.pre_puc = 0; s.pre_fine = 0; s.clr_puc = 0; s.tx = 0; s.done = 0;
         return s;
     endfunction
@@ -175,7 +176,8 @@ module cisar_seq_tb;
     // A test pass clears PUC in cycles 1 to 13 while AZ settles, holds AZ
     // for the hold load in 15 to 36, opens AZ at 37 and the TG at 38, clears
     // PUC in 38 and 39 and fires the fine part in 41 to 44. From cycle 45 on
-    // it follows a normal conversion from its cycle 38.
+    // it follows a normal conversion from its cycle 42, and the pre-shift's
+    // four PUF firings go with its first four coarse cycles.
     function automatic slot_t test_slot(input int n, input logic [9:0] value);
         slot_t s;
         int    up, steps, part, pass, m;
@@ -185,7 +187,8 @@ module cisar_seq_tb;
         m     = n - pass * PASS;
         part  = (pass == 1 && !up) ? value[5:0] : (pass == 0 && up) ? 64 - value[5:0] : 0;
         if (n == 2 * PASS) return normal_slot(78);
-        s = m >= 45 ? normal_slot(m - 7) : idle_slot();
+        s = m >= 45 ? normal_slot(m - 3) : idle_slot();
+        s.shift = m >= 45 && m <= 48;
         if (m <= 36) begin
             s.az = 1; s.tg = 1; s.prst = 0;
             s.pre_puc  = n == 0;
@@ -200,7 +203,7 @@ module cisar_seq_tb;
             s.fire  = TEST_FINE;
             s.cells = part - 8 * (m - 41) >= 8 ? 8 : part - 8 * (m - 41);
         end
-        if (pass == 1 && m >= 49 && m < 49 + steps) s.fire = FORCED;
+        if (pass == 1 && m >= 45 && m < 45 + steps) s.fire = FORCED;
         return s;
     endfunction
 
@@ -250,10 +253,12 @@ module cisar_seq_tb;
             TEST_FINE: want_puf = 1;
             default: ;
         endcase
+        if (s.shift) want_puf = 1;
         if (puf_rises != want_puf || pdf_rises != want_pdf || puc_rises != want_puc)
             fault($sformatf("firings puf/pdf/puc %0d/%0d/%0d, expected %0d/%0d/%0d",
                             puf_rises, pdf_rises, puc_rises, want_puf, want_pdf, want_puc));
-        if (want_puf && puf_cells != s.cells) fault($sformatf("puf fired %0d cells, expected %0d", puf_cells, s.cells));
+        if (want_puf && puf_cells != (s.shift ? 8 : s.cells))
+            fault($sformatf("puf fired %0d cells, expected %0d", puf_cells, s.shift ? 8 : s.cells));
         if (want_pdf && pdf_cells != s.cells) fault($sformatf("pdf fired %0d cells, expected %0d", pdf_cells, s.cells));
         if (want_puc && puc_cells != 8) fault($sformatf("puc fired %0d cells, expected 8", puc_cells));
         if (prst_high !== s.prst || prst_low !== 1'b0)
@@ -265,7 +270,7 @@ module cisar_seq_tb;
                             levels_done, s.az, s.tg, s.pre_puc, s.pre_fine, s.clr_puc, s.tx, s.done));
         if (!complements) fault("a complement output does not match its signal");
         if (s.decide && !mode && cycle == 25) reset_close = cmp_now;
-        if (s.decide && cycle - pass * PASS == (mode ? 84 : 77)) signal_close[pass] = cmp_now;
+        if (s.decide && cycle - pass * PASS == (mode ? PASS - 1 : 77)) signal_close[pass] = cmp_now;
         if (levels_done) begin
             done_cycle = cycle;
             done_code  = code;
@@ -416,9 +421,9 @@ module cisar_seq_tb;
         score("signal 100.3, reset decision 1", 1'b0, 100.3, result);
         convert(1'b0, '0, 100.3, 0.6, -1, 50, result);
         score("signal 100.3, coarse decision 9", 1'b0, 100.3, result);
-        convert(1'b1, 10'd45, 0.0, 0.6, -1, 64, result);
+        convert(1'b1, 10'd45, 0.0, 0.6, -1, 60, result);
         score("test code 45, pass 1 coarse decision 16", 1'b1, 45.0, result);
-        convert(1'b1, 10'd45, 0.0, 0.6, -1, PASS + 64, result);
+        convert(1'b1, 10'd45, 0.0, 0.6, -1, PASS + 60, result);
         score("test code 45, pass 2 coarse decision 16", 1'b1, 45.0, result);
 
         $display("sweep");
