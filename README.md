@@ -119,7 +119,7 @@ These ports differ from the plan in nine places. The preamp brings out its mirro
 
 ## Conversion sequence
 
-One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (170 for a test-mode readback). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 3 ns to 65 ns into the cycle at tt, 4 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
+One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (162 for a test-mode readback). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 3 ns to 65 ns into the cycle at tt, 4 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
 
 | cycles | phase | action |
 |---|---|---|
@@ -138,7 +138,7 @@ One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the s
 
 The code is 32 + 64 k + F, less the share of the reset search's shift F_R that is lost when the TG closes again for the signal sample (RESET_LOSS, 5/32 of F_R), plus half a step for each closing decision. The sum spans -81 to 1105. It is held in 11 bits modulo 2048 and clamped to 0 to 1023.
 
-In test mode (test_en high at the start pulse) the converter reads test_code back through its own searches, in two passes of 85 cycles, and done rises in cycle 170 (21.25 us). Each pass first drops vs by a fixed amount of about 1000 LSB and then runs the searches of a normal conversion, from the pre-shift to the closing decision (cycles 45 to 84 of the pass, cycles 38 to 77 of a conversion). The second pass fires the code upward before its searches with the sets that the search uses. Its coarse part is forced onto the first coarse cycles as PUC firings, and its fine part is fired on PUF in cycles 41 to 44. A fine part above 32 is taken as one more coarse step, and 64 less the fine part is then fired on PUF in the first pass instead. The code is the first pass's search result less the second one's. Both passes start from the same drop, and the n-th PUC firing of either pass happens at the same PUC level, so no capacitor ratio enters the result, only the steps of the search itself.
+In test mode (test_en high at the start pulse) the converter reads test_code back through its own searches, in two passes of 81 cycles, and done rises in cycle 162 (20.25 us). Each pass first drops vs by a fixed amount of about 1000 LSB and then runs the searches of a normal conversion, from the coarse search to the closing decision (cycles 45 to 80 of the pass, cycles 42 to 77 of a conversion). The second pass fires the code upward before its searches with the sets that the search uses. Its coarse part is forced onto the first coarse cycles as PUC firings, and its fine part is fired on PUF in cycles 41 to 44. A fine part above 32 is taken as one more coarse step, and 64 less the fine part is then fired on PUF in the first pass instead. The code is the first pass's search result less the second one's. Both passes start from the same drop, and the n-th PUC firing of either pass happens at the same PUC level, so no capacitor ratio enters the result, only the steps of the search itself.
 
 | cycles of a pass | action |
 |---|---|
@@ -148,18 +148,21 @@ In test mode (test_en high at the start pulse) the converter reads test_code bac
 | 37 | AZ off |
 | 38 to 39 | TG off, PUC cleared to vss with vs floating, which drops vs |
 | 41 to 44 | fine part of the code on PUF, in the second pass (fine part up to 32) or the first (64 less a fine part above 32) |
-| 45 to 84 | pre-shift, coarse search (in the second pass the first coarse cycles fire unconditionally), centring, fine search, closing decision |
+| 45 to 60 | coarse search, with the pre-shift's four full PUF firings in cycles 45 to 48 (in the second pass the first coarse cycles fire unconditionally) |
+| 61 to 80 | centring, fine search, closing decision |
 
-The drop is the charge of the hold load, which PUC keeps while AZ holds vs and which the clear then takes off vs. A held firing leaves about 0.73 of a search step on PUC, so the 22 firings drop vs by 1022 LSB at tt and 1050 LSB at ss_cold (`doc/design_notes.md`, test-mode readback in two passes). The readback is exact while the drop lies between 961 LSB, where the second pass of code 1023 still reads within the fine search's range, and 1087 LSB, the top of the first pass's range. PUC is cleared to vss rather than precharged to vpc, because the search must end below the PU cells' headroom of 0.92 V at 1.62 V. From vss the hold load peaks at 0.76 V and a search of 16 firings ends near the same level.
+The drop is the charge of the hold load, which PUC keeps while AZ holds vs and which the clear then takes off vs. A held firing leaves about 0.73 of a search step on PUC, so the 22 firings dropped vs by 1022 LSB at tt and 1050 LSB at ss_cold in DAC-only runs with the older cells (`doc/design_notes.md`, test-mode readback in two passes). The readback is exact while the drop lies between 961 LSB, where the second pass of code 1023 still reads within the fine search's range, and 1087 LSB, the top of the first pass's range. Through the whole converter the first pass of code 530 reads 1024 at tt, 1040 at ss_cold and 974 at ff_hot (`signoff sim` of `testmode` on ef51a29, schematic), so the drop at ff_hot lies only 13 LSB above the bottom of that range. PUC is cleared to vss rather than precharged to vpc, because the search must end below the PU cells' headroom of 0.92 V at 1.62 V. From vss the hold load peaks at 0.76 V and a search of 16 firings ends near the same level.
 
-The first clear is held for 13 cycles because PUC keeps whatever charge vs gives it when the clear opens. The clear pulls vs down through PUC's capacitor, by more in the second pass (PUC starts from the end of a search) than in the first (PUC starts from vpc), and the AZ loop takes about 2 cycles per e-fold to recover. Released after 3 cycles, the two passes left PUC 18 mV apart after the hold load and read 24 to 25 LSB low at tt. The 13 cycles make a readback take 170 cycles, about 9 % more than two conversion times.
+The first clear is held for 13 cycles because PUC keeps whatever charge vs gives it when the clear opens. The clear pulls vs down through PUC's capacitor, by more in the second pass (PUC starts from the end of a search) than in the first (PUC starts from vpc), and the AZ loop takes about 2 cycles per e-fold to recover. Released after 3 cycles, the two passes left PUC 18 mV apart after the hold load and read 24 to 25 LSB low at tt. The 13 cycles make a pass 7 cycles longer than a conversion.
+
+The pre-shift is fired together with the first four coarse firings rather than in cycles of its own, which saves 4 cycles per pass. Those four coarse decisions are taken with vs about 700 LSB or more below the trip point in either pass, so they fire PUC as they would after a separate pre-shift, and both passes carry the same concurrent PUF and PUC firings, so the difference of the passes keeps no share of them. The fine part of the code keeps cycles of its own, because its charge must match that of the fine search's steps, which fire on PUF alone.
 
 ## Benches
 
 | bench | deck | what it measures |
 |---|---|---|
 | conversion | `benches/adc_bench.py` | the DAC full scale from a DAC-only run (`benches/fullscale.sp`), then one pixel level through the whole sequence (`benches/adc.sp`): err_lsb, t_conv_us |
-| testmode | `benches/adc_bench.py` | test-mode readback of one code through the same deck, with a window of 22 us |
+| testmode | `benches/adc_bench.py` | test-mode readback of one code through the same deck, with a window of 21 us |
 | supply | `benches/adc_bench.py` | i_avg_ua: the analog part's current over one conversion plus the sequencer's own (i_seq_ua) as transistors (`benches/seq_smoke.sp`) replaying that conversion's decisions |
 | solver | `benches/adc_bench.py` | charge per firing of PUF and PDF at the sign-off solver setting against a tight reference (`benches/solver.sp`) |
 | offset | `benches/offset.sp` | preamp offset after AZ, one mismatch sample per run |

@@ -120,6 +120,14 @@ The first version of this sequence cleared PUC in cycles 2 and 3 of each pass an
 
 With that change the same bench at tt reads 44 for code 45 and 530 for 530. Their first passes read 984 (after the 19 PUF cells that code 45 fires in that pass) and 1004, so the drop through the whole converter is about 1003 LSB at tt, 19 LSB less than the DAC-only deck gave and inside the range of 961 to 1087 LSB.
 
+## Test-mode pass without its own pre-shift
+
+After the merge with the present circuit (the PDF trim capacitor cisar_calcap_dn, the preset cisar_calcap, the tracking park and the local strobe buffers), the 85-cycle pass read code 530 exactly (`signoff sim` of `testmode` at tt on 8e7fa1c, schematic). Its first pass read 1024, with all 16 coarse firings and a fine search that ended at the trip point, so the drop through the whole converter is now about 1024 LSB at tt, 21 LSB more than with the older cells and 63 LSB below the top of the exact range. That run took 2,045 s of CPU and 114,318 accepted time points, with up to twelve ngspice runs sharing the 8 cores.
+
+The pass was then shortened to 81 cycles by firing the pre-shift together with the first four coarse firings (README, conversion sequence). Firing the code's fine part in those cycles as well was not tried, because the fine part must fire on PUF alone to match the fine search's steps. The same bench at tt with the sequencer and deck of ef51a29 again read 530, with first and second passes of 1024 and 494, and took 1,872 s and 109,278 points under the same load. Every firing of the 85-cycle pass is kept, and only the four cycles of the separate pre-shift are gone.
+
+At ss_cold and ff_hot the same bench on ef51a29 reads 529 and 530 for code 530 (schematic). The first passes read 1040 and 974, so the drop spans 974 LSB at ff_hot to 1040 LSB at ss_cold. The ff_hot drop lies 13 LSB above the 961 LSB below which the second pass of a code of 993 or more would end outside the fine search's range. The ss_cold error comes from the second pass, which read 511 where 510 was due. Its fine search began and ended with the residue at the trip point, and each pass rounds its residue to a whole step, so the difference of two passes can be 1 LSB off. The two runs took 1,606 s (ss_cold, 109,193 points) and 1,486 s (ff_hot, 108,024 points).
+
 ## Whole-converter solver settings
 
 This note describes the whole-converter decks before the solver study of the next note, whose setting replaces the one chosen here.
