@@ -32,7 +32,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | 6.45 / 5.54 / 6.62 | 2.73 / 1.43 / 4.12 | open at ss_cold and ff_hot 630 mV |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 | | | met (the row is at tt) |
-| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | | | | open: the two-pass readback is not run yet on the present circuit |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 1 / 0 / 0 | not run / 1 / not run | not run / 0 / not run | open: 45 and 1000 not run at ss_cold and ff_hot (`signoff sim` on ef51a29) |
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
@@ -50,7 +50,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
 
-The trim table was searched with `signoff sim` of `trim` on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates, and CI f8a6927 reads the trim rows above with the present switches. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C (drift_pdf_ratio, an estimate). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The test_readback figures are not from CI f8a6927 but from `signoff sim` of `testmode` on ef51a29, one code and corner per run, with the two-pass readback of 162 cycles (schematic). In CI f8a6927 the single-pass readback that it replaces read 15, 104 and 208 LSB off at tt. The trim table was searched with `signoff sim` of `trim` on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates, and CI f8a6927 reads the trim rows above with the present switches. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C (drift_pdf_ratio, an estimate). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -187,7 +187,7 @@ The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs 
 
 ## CPU time
 
-Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. In CI f8a6927, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,566 to 54,011 accepted time points and 1,026 to 1,159 s, and the test-mode deck 52,871 to 58,473 points and 996 to 1,214 s. The supply bench's transistor run of the sequencer took over 30 minutes of CPU in each of its three runs, and these runs started last, so they set the end of the sign-off. The whole `.ci/run` took 99 minutes. A run alone on one thread was not timed.
+Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. In CI f8a6927, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,566 to 54,011 accepted time points and 1,026 to 1,159 s, and the test-mode deck 52,871 to 58,473 points and 996 to 1,214 s. A two-pass test-mode readback (162 cycles) took 1,486 to 1,872 s of CPU and 108,024 to 109,635 accepted time points in the `signoff sim` runs of ef51a29 at tt, ss_cold and ff_hot, with six to twelve ngspice runs sharing the 8 cores, and the 170-cycle pass of 8e7fa1c took 2,045 s and 114,318 points at tt for code 530. The supply bench's transistor run of the sequencer took over 30 minutes of CPU in each of its three runs, and these runs started last, so they set the end of the sign-off. The whole `.ci/run` took 99 minutes. A run alone on one thread was not timed.
 
 The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
 

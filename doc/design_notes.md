@@ -128,6 +128,8 @@ The pass was then shortened to 81 cycles by firing the pre-shift together with t
 
 At ss_cold and ff_hot the same bench on ef51a29 reads 529 and 530 for code 530 (schematic). The first passes read 1040 and 974, so the drop spans 974 LSB at ff_hot to 1040 LSB at ss_cold. The ff_hot drop lies 13 LSB above the 961 LSB below which the second pass of a code of 993 or more would end outside the fine search's range. The ss_cold error comes from the second pass, which read 511 where 510 was due. Its fine search began and ended with the residue at the trip point, and each pass rounds its residue to a whole step, so the difference of two passes can be 1 LSB off. The two runs took 1,606 s (ss_cold, 109,193 points) and 1,486 s (ff_hot, 108,024 points).
 
+At tt the bench on ef51a29 reads 44 for code 45 and 1000 for 1000. The second pass of 45 reads 960 (15 searched coarse steps), which puts the drop at 1024 LSB again, and the first pass reads 1004 after the 19 PUF cells of 64 less the fine part, where 1005 was due. The fine searches of both passes ended with the residue at the trip point, as in the 530 run, so the 1 LSB is the rounding of one pass. The code 1000 passes read 1000 (after 24 PUF cells) and 0 (16 forced coarse steps and a fine search that ended at the trip point). The runs took 1,784 s (45, 109,635 points) and 1,729 s (1000, 108,729 points).
+
 ## Whole-converter solver settings
 
 This note describes the whole-converter decks before the solver study of the next note, whose setting replaces the one chosen here.
