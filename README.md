@@ -32,7 +32,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one ru
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | 6.45 / 5.54 / 6.62 | 2.73 / 1.43 / 4.12 | open at ss_cold and ff_hot 630 mV |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 | | | met (the row is at tt) |
-| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 1 / 0 / 0 | not run / 1 / not run | not run / 0 / not run | open: 45 and 1000 not run at ss_cold and ff_hot (`signoff sim` on ef51a29) |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 1 / 0 / 0 | not run / 1 / 2 | not run / 0 / 4 | open: ff_hot 1000 reads 1004, 45 not run at ss_cold and ff_hot (`signoff sim` on ef51a29) |
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |

@@ -130,6 +130,8 @@ At ss_cold and ff_hot the same bench on ef51a29 reads 529 and 530 for code 530 (
 
 At tt the bench on ef51a29 reads 44 for code 45 and 1000 for 1000. The second pass of 45 reads 960 (15 searched coarse steps), which puts the drop at 1024 LSB again, and the first pass reads 1004 after the 19 PUF cells of 64 less the fine part, where 1005 was due. The fine searches of both passes ended with the residue at the trip point, as in the 530 run, so the 1 LSB is the rounding of one pass. The code 1000 passes read 1000 (after 24 PUF cells) and 0 (16 forced coarse steps and a fine search that ended at the trip point). The runs took 1,784 s (45, 109,635 points) and 1,729 s (1000, 108,729 points).
 
+Code 1000 reads 998 at ss_cold and 1004 at ff_hot (same bench and commit). At ff_hot the first pass fired only 15 coarse steps and read 950 after the 24 PUF cells, which puts the drop at 974 LSB again. The second pass forces 16 coarse steps, so its 16th step has no counterpart among the first pass's search steps and is read by the fine search, which read 54 where 50 was due. Whenever the drop is below 1024 LSB, a code with as many coarse steps as the first pass does not search brings the PUC/PUF ratio at the top of the PUC range back into the result. The fix needs a drop of at least 1024 LSB at every corner and at most 1087 LSB at ss_cold (1040 now), a spread of 63 LSB where tt, ss_cold and ff_hot now span 66. It is not made yet. The runs took 2,264 s (ss_cold, 108,175 points) and 2,251 s (ff_hot, 108,916 points).
+
 ## Whole-converter solver settings
 
 This note describes the whole-converter decks before the solver study of the next note, whose setting replaces the one chosen here.
