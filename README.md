@@ -151,7 +151,7 @@ In test mode (test_en high at the start pulse) the converter reads test_code bac
 | 45 to 60 | coarse search, with the pre-shift's four full PUF firings in cycles 45 to 48 (in the second pass the first coarse cycles fire unconditionally) |
 | 61 to 80 | centring, fine search, closing decision |
 
-The drop is the charge of the hold load, which PUC keeps while AZ holds vs and which the clear then takes off vs. A held firing leaves about 0.73 of a search step on PUC, so the 22 firings dropped vs by 1022 LSB at tt and 1050 LSB at ss_cold in DAC-only runs with the older cells (`doc/design_notes.md`, test-mode readback in two passes). The readback is exact while the drop lies between 961 LSB, where the second pass of code 1023 still reads within the fine search's range, and 1087 LSB, the top of the first pass's range. Through the whole converter the first pass of code 530 reads 1024 at tt, 1040 at ss_cold and 974 at ff_hot (`signoff sim` of `testmode` on ef51a29, schematic), so the drop at ff_hot lies only 13 LSB above the bottom of that range. PUC is cleared to vss rather than precharged to vpc, because the search must end below the PU cells' headroom of 0.92 V at 1.62 V. From vss the hold load peaks at 0.76 V and a search of 16 firings ends near the same level.
+The drop is the charge of the hold load, which PUC keeps while AZ holds vs and which the clear then takes off vs. A held firing leaves about 0.73 of a search step on PUC, so the 22 firings dropped vs by 1022 LSB at tt and 1050 LSB at ss_cold in DAC-only runs with the older cells (`doc/design_notes.md`, test-mode readback in two passes). The readback is exact while the drop lies between 961 LSB, where the second pass of code 1023 still reads within the fine search's range, and 1087 LSB, the top of the first pass's range. Through the whole converter the first pass of code 530 reads 1024 at tt, 1040 at ss_cold and 974 at ff_hot (`signoff sim` of `testmode` on ef51a29, schematic), so the drop at ff_hot lies only 13 LSB above the bottom of that range. Below 1024 LSB, though, a code with more coarse steps than the first pass searched is read partly through the PUC/PUF ratio, and code 1000 reads 1004 at ff_hot (`doc/design_notes.md`, test-mode pass without its own pre-shift). PUC is cleared to vss rather than precharged to vpc, because the search must end below the PU cells' headroom of 0.92 V at 1.62 V. From vss the hold load peaks at 0.76 V and a search of 16 firings ends near the same level.
 
 The first clear is held for 13 cycles because PUC keeps whatever charge vs gives it when the clear opens. The clear pulls vs down through PUC's capacitor, by more in the second pass (PUC starts from the end of a search) than in the first (PUC starts from vpc), and the AZ loop takes about 2 cycles per e-fold to recover. Released after 3 cycles, the two passes left PUC 18 mV apart after the hold load and read 24 to 25 LSB low at tt. With them a pass takes 81 cycles, 3 more than a conversion.
 
