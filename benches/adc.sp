@@ -23,10 +23,9 @@ cisar conversion through the full CDS sequence
 .param t_clk=125n
 .param t_start=2u
 * the control block reads the conversion window from these
-* A test-mode readback runs two passes of 81 cycles, so its window is 21 us.
 .csparam t_begin={t_start}
-.csparam t_end={t_start + 10u + 11u * test_on}
-.csparam t_stop={t_start + 10.2u + 11u * test_on}
+.csparam t_end={t_start + 10u}
+.csparam t_stop={t_start + 10.2u}
 .func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
 
 .include cisar_bench.inc

@@ -15,7 +15,7 @@
 
 * analog part
 xcore vdd vss col iref clk
-+ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b prst latch_clk
++ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b prst latch_clk
 + inj_puc inj_puf inj_pdf
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
 + sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
@@ -56,7 +56,7 @@ ain [in_clk in_clk_dly in_rst_n in_start in_test_en
 * sequencer gate netlist
 aseq [d_clk d_clk_dly d_rst_n d_start d_test_en
 + d_tc9 d_tc8 d_tc7 d_tc6 d_tc5 d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_cmp]
-+ [d_tg d_tg_b d_az d_az_b d_pre_puc d_pre_puc_b d_pre_fine d_pre_fine_b d_clr_puc d_clr_puc_b d_prst d_latch_clk
++ [d_tg d_tg_b d_az d_az_b d_pre_puc d_pre_puc_b d_pre_fine d_pre_fine_b d_prst d_latch_clk
 + d_inj_puc d_inj_puf d_inj_pdf
 + d_sel_puc3 d_sel_puc2 d_sel_puc1 d_sel_puc0
 + d_sel_puf3 d_sel_puf2 d_sel_puf1 d_sel_puf0
@@ -68,14 +68,13 @@ aseq [d_clk d_clk_dly d_rst_n d_start d_test_en
 .model seq_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cisar_seq.vvp"] delay=300p
 
 * sequencer outputs to levels
-aout [d_tg d_tg_b d_az d_az_b d_pre_puc d_pre_puc_b d_pre_fine d_pre_fine_b d_clr_puc d_clr_puc_b d_prst d_latch_clk
+aout [d_tg d_tg_b d_az d_az_b d_pre_puc d_pre_puc_b d_pre_fine d_pre_fine_b d_prst d_latch_clk
 + d_inj_puc d_inj_puf d_inj_pdf
 + d_sel_puc3 d_sel_puc2 d_sel_puc1 d_sel_puc0
 + d_sel_puf3 d_sel_puf2 d_sel_puf1 d_sel_puf0
 + d_sel_pdf3 d_sel_pdf2 d_sel_pdf1 d_sel_pdf0
 + d_tx d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done]
-+ [out_tg out_tg_b out_az out_az_b out_pre_puc out_pre_puc_b out_pre_fine out_pre_fine_b out_clr_puc out_clr_puc_b
-+ out_prst out_latch_clk
++ [out_tg out_tg_b out_az out_az_b out_pre_puc out_pre_puc_b out_pre_fine out_pre_fine_b out_prst out_latch_clk
 + out_inj_puc out_inj_puf out_inj_pdf
 + out_sel_puc3 out_sel_puc2 out_sel_puc1 out_sel_puc0
 + out_sel_puf3 out_sel_puf2 out_sel_puf1 out_sel_puf0
@@ -93,8 +92,6 @@ xouprepuc out_pre_puc vss vss vdd_seq vdd_seq pre_puc sky130_fd_sc_hd__inv_1
 xouprepucb out_pre_puc_b vss vss vdd_seq vdd_seq pre_puc_b sky130_fd_sc_hd__inv_1
 xouprefine out_pre_fine vss vss vdd_seq vdd_seq pre_fine sky130_fd_sc_hd__inv_1
 xouprefineb out_pre_fine_b vss vss vdd_seq vdd_seq pre_fine_b sky130_fd_sc_hd__inv_1
-xouclrpuc out_clr_puc vss vss vdd_seq vdd_seq clr_puc sky130_fd_sc_hd__inv_1
-xouclrpucb out_clr_puc_b vss vss vdd_seq vdd_seq clr_puc_b sky130_fd_sc_hd__inv_1
 xouprst out_prst vss vss vdd_seq vdd_seq prst sky130_fd_sc_hd__inv_1
 xoulatch out_latch_clk vss vss vdd_seq vdd_seq latch_clk sky130_fd_sc_hd__inv_1
 xouinjpuc out_inj_puc vss vss vdd_seq vdd_seq inj_puc sky130_fd_sc_hd__inv_1

@@ -139,7 +139,7 @@ xbias vdd 0 iref ntail vbn vbp vcm vpc cisar_bias
 xtg vdd 0 col pix tg tg_b cisar_tgate
 xdac vdd 0 vs pix inj_puc inj_puf inj_pdf
 + hi hi hi hi hi hi hi hi hi hi hi hi
-+ pre pre_b pre pre_b lo hi
++ pre pre_b pre pre_b
 + cpuc0 cpuc1 cpuc2 cpuc3 cpuc4 cpuc5 cpuc6
 + cpuf0 cpuf1 cpuf2 cpuf3 cpuf4 cpuf5 cpuf6
 + cpdf0 cpdf1 cpdf2 cpdf3 cpdf4 cpdf5 cpdf6

@@ -31,7 +31,7 @@ xtg vdd 0 col pix low high cisar_tgate
 * DAC idle, vs floating on it as during a search
 xdac vdd 0 vs pix low low low
 + low low low low low low low low low low low low
-+ low high low high low high
++ low high low high
 + low low low low low low high
 + low low low low low low high
 + low low low low low low high

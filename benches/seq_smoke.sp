@@ -40,8 +40,7 @@ vss_in vss_in 0 0
 
 * device under test
 xseq vdd_seq 0 clk clk_dly rst_n start zero zero zero zero zero zero zero zero zero zero zero cmp
-+ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b prst latch_clk
-+ inj_puc inj_puf inj_pdf
++ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b prst latch_clk inj_puc inj_puf inj_pdf
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3 sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
 + sel_pdf_0 sel_pdf_1 sel_pdf_2 sel_pdf_3 tx code_0 code_1 code_2 code_3 code_4 code_5
 + code_6 code_7 code_8 code_9 done cisar_seq
@@ -63,10 +62,6 @@ xlprefine0 pre_fine vdd_in vss_in load_tswitch_en
 xlprefine1 pre_fine vdd_in vss_in load_tswitch_en
 xlprefineb0 pre_fine_b vdd_in vss_in load_tswitch_en_b
 xlprefineb1 pre_fine_b vdd_in vss_in load_tswitch_en_b
-
-* test-mode clear switch of PUC
-xlclrpuc clr_puc vdd_in vss_in load_tswitch_en
-xlclrpucb clr_puc_b vdd_in vss_in load_tswitch_en_b
 
 * latch clock gate, prst inverter and pout reset switch
 xlprst prst latch_clk vss_in vss_in vdd_in vdd_in clk_int sky130_fd_sc_hd__and2b_1

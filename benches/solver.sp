@@ -38,7 +38,7 @@ vvs vs 0 0.9
 vpix pix 0 1.1
 xdac vdd 0 vs pix lo inj_puf inj_pdf
 + hi hi hi hi hi hi hi hi hi hi hi hi
-+ pre pre_b pre pre_b lo hi
++ pre pre_b pre pre_b
 + cpuc0 cpuc1 cpuc2 cpuc3 cpuc4 cpuc5 cpuc6
 + cpuf0 cpuf1 cpuf2 cpuf3 cpuf4 cpuf5 cpuf6
 + cpdf0 cpdf1 cpdf2 cpdf3 cpdf4 cpdf5 cpdf6

@@ -1,8 +1,7 @@
 // cisar conversion sequencer
 
 module cisar_seq #(
-    parameter int RESET_LOSS = 5,
-    parameter int HOLD_STEPS = 22
+    parameter int RESET_LOSS = 5
 ) (
     input  logic       clk,
     input  logic       clk_dly,
@@ -19,8 +18,6 @@ module cisar_seq #(
     output logic       pre_puc_b,
     output logic       pre_fine,
     output logic       pre_fine_b,
-    output logic       clr_puc,
-    output logic       clr_puc_b,
     output logic       prst,
     output logic       latch_clk,
     output logic       inj_puc,
@@ -35,31 +32,26 @@ module cisar_seq #(
 );
 
     // Phases
-    // A phase runs until its count of cycles left reaches 0. A test-mode
-    // readback runs two passes, each of the test phases followed by the
-    // searches of a normal conversion from the coarse search on. The
-    // pre-shift of a pass is fired during its first four coarse cycles,
-    // where vs lies far below the trip point in either pass.
-    localparam logic [3:0] IDLE         = 4'd0;
-    localparam logic [3:0] AZ           = 4'd1;
-    localparam logic [3:0] RELEASE      = 4'd2;
-    localparam logic [3:0] RESET        = 4'd3;
-    localparam logic [3:0] SIGNAL       = 4'd4;
-    localparam logic [3:0] SHIFT        = 4'd5;
-    localparam logic [3:0] COARSE       = 4'd6;
-    localparam logic [3:0] CENTRE       = 4'd7;
-    localparam logic [3:0] FINE         = 4'd8;
-    localparam logic [3:0] TEST_AZ      = 4'd9;
-    localparam logic [3:0] TEST_HOLD    = 4'd10;
-    localparam logic [3:0] TEST_DROP    = 4'd11;
-    localparam logic [3:0] TEST_FINE    = 4'd12;
-    localparam logic [3:0] TEST_LOAD    = 4'd13;
-
-    // The hold load fires through TEST_HOLD (16 cycles) and TEST_LOAD
-    localparam logic [3:0] LOAD_LENGTH = 4'(HOLD_STEPS - 17);
+    // A phase runs until its count of cycles left reaches 0. Test mode has
+    // its own release and reset-search phases, so no mode bit is stored.
+    localparam logic [3:0] IDLE          = 4'd0;
+    localparam logic [3:0] AZ            = 4'd1;
+    localparam logic [3:0] RELEASE       = 4'd2;
+    localparam logic [3:0] RESET         = 4'd3;
+    localparam logic [3:0] SIGNAL        = 4'd4;
+    localparam logic [3:0] SHIFT         = 4'd5;
+    localparam logic [3:0] COARSE        = 4'd6;
+    localparam logic [3:0] CENTRE        = 4'd7;
+    localparam logic [3:0] FINE          = 4'd8;
+    localparam logic [3:0] TEST_AZ       = 4'd9;
+    localparam logic [3:0] TEST_LOAD     = 4'd10;
+    localparam logic [3:0] TEST_RESETTLE = 4'd11;
+    localparam logic [3:0] TEST_RELEASE  = 4'd12;
+    localparam logic [3:0] TEST_RESET    = 4'd13;
+    localparam logic [3:0] TEST_SIGNAL   = 4'd14;
 
     logic [3:0] phase, phase_next, left, length;
-    logic       last, accept, testing, second;
+    logic       last, accept;
 
     assign last   = left == 4'd0;
     assign accept = start && phase == IDLE;
@@ -67,35 +59,34 @@ module cisar_seq #(
     // Step the phases
     always_comb begin
         case (phase)
-            IDLE:      phase_next = !accept ? IDLE : test_en ? TEST_AZ : AZ;
-            AZ:        phase_next = RELEASE;
-            RELEASE:   phase_next = RESET;
-            RESET:     phase_next = SIGNAL;
-            SIGNAL:    phase_next = SHIFT;
-            SHIFT:     phase_next = COARSE;
-            COARSE:    phase_next = CENTRE;
-            CENTRE:    phase_next = FINE;
-            FINE:      phase_next = testing && !second ? TEST_AZ : IDLE;
-            TEST_AZ:   phase_next = TEST_HOLD;
-            TEST_HOLD: phase_next = TEST_LOAD;
-            TEST_LOAD: phase_next = TEST_DROP;
-            TEST_DROP: phase_next = TEST_FINE;
-            TEST_FINE: phase_next = COARSE;
-            default:   phase_next = IDLE;
+            IDLE:          phase_next = !accept ? IDLE : test_en ? TEST_AZ : AZ;
+            AZ:            phase_next = RELEASE;
+            RELEASE:       phase_next = RESET;
+            RESET:         phase_next = SIGNAL;
+            SIGNAL:        phase_next = SHIFT;
+            SHIFT:         phase_next = COARSE;
+            COARSE:        phase_next = CENTRE;
+            CENTRE:        phase_next = FINE;
+            TEST_AZ:       phase_next = TEST_LOAD;
+            TEST_LOAD:     phase_next = TEST_RESETTLE;
+            TEST_RESETTLE: phase_next = TEST_RELEASE;
+            TEST_RELEASE:  phase_next = TEST_RESET;
+            TEST_RESET:    phase_next = TEST_SIGNAL;
+            TEST_SIGNAL:   phase_next = SHIFT;
+            default:       phase_next = IDLE;
         endcase
         case (phase_next)
-            AZ:                 length = 4'd13;
-            RELEASE:            length = 4'd1;
-            RESET:              length = 4'd9;
-            SIGNAL:             length = 4'd11;
+            AZ:                     length = 4'd13;
+            RELEASE, TEST_AZ,
+            TEST_RELEASE:           length = 4'd1;
+            RESET, TEST_RESET:      length = 4'd9;
+            SIGNAL:                 length = 4'd11;
             SHIFT, CENTRE,
-            TEST_FINE,
-            TEST_DROP:          length = 4'd3;
-            TEST_LOAD:          length = LOAD_LENGTH;
-            TEST_AZ:            length = 4'd14;
+            TEST_RESETTLE:          length = 4'd3;
+            TEST_SIGNAL:            length = 4'd4;
             COARSE, FINE,
-            TEST_HOLD:          length = 4'd15;
-            default:            length = 4'd0;
+            TEST_LOAD:              length = 4'd15;
+            default:                length = 4'd0;
         endcase
     end
 
@@ -116,18 +107,16 @@ module cisar_seq #(
         logic tg_b;
         logic pre_puc_b;
         logic pre_fine_b;
-        logic clr_puc;
         logic tx;
         logic done;
     } levels_t;
 
     levels_t levels, levels_next;
-    logic    levels_clk, az_next, tg_next, pre_puc_next, pre_fine_next, clr_puc_next;
-    logic    tx_next, done_next;
+    logic    levels_clk, az_next, tg_next, pre_puc_next, pre_fine_next, tx_next, done_next;
 
     always_comb begin
         az_next = 1'b0; tg_next = 1'b0; pre_puc_next = 1'b0; pre_fine_next = 1'b0;
-        clr_puc_next = 1'b0; tx_next = 1'b0; done_next = 1'b0;
+        tx_next = 1'b0; done_next = 1'b0;
         case (phase)
             IDLE: begin
                 az_next = 1'b1; tg_next = 1'b1; pre_puc_next = 1'b1; pre_fine_next = 1'b1;
@@ -136,35 +125,28 @@ module cisar_seq #(
                 az_next = !last; tg_next = 1'b1;
                 pre_puc_next = left >= 4'd2; pre_fine_next = left >= 4'd2;
             end
-            RESET:     begin tg_next = last; tx_next = last; end
+            RESET:         begin tg_next = last; tx_next = last; end
+            TEST_RESET:    pre_puc_next = last;
             SIGNAL: begin
                 tg_next = !last;
                 tx_next = left >= 4'd9 && left <= 4'd11;
             end
-            FINE: begin
-                done_next = last && !(testing && !second);
-                az_next = last && testing && !second; tg_next = az_next; pre_fine_next = az_next;
-            end
-            TEST_AZ: begin
-                az_next = 1'b1; tg_next = 1'b1;
-                pre_fine_next = left >= 4'd3; clr_puc_next = left >= 4'd2;
-            end
-            TEST_HOLD: begin az_next = 1'b1; tg_next = 1'b1; end
-            TEST_LOAD: begin az_next = !last; tg_next = 1'b1; end
-            TEST_DROP: clr_puc_next = left >= 4'd2;
+            FINE:          done_next = last;
+            TEST_AZ:       begin az_next = !last; tg_next = !last; end
+            TEST_LOAD:     begin az_next = last; tg_next = last; pre_fine_next = last; end
+            TEST_RESETTLE: begin az_next = !last; tg_next = 1'b1; pre_fine_next = left >= 4'd2; end
             default: ;
         endcase
     end
 
-    assign levels_next = {!az_next, !tg_next, !pre_puc_next, !pre_fine_next, clr_puc_next, tx_next,
-                          done_next};
+    assign levels_next = {!az_next, !tg_next, !pre_puc_next, !pre_fine_next, tx_next, done_next};
 
     // Clock the group in every cycle where a level can change. The first
     // idle cycle is found from done, which is high only then.
     logic levels_enable;
 
     assign levels_enable = (left <= 4'd1 && phase != IDLE) || left == 4'd4 || left == 4'd8 ||
-                           phase == TEST_AZ || phase == TEST_DROP || levels.done;
+                           levels.done;
 
     sky130_fd_sc_hd__dlclkp_1 levels_gate (.CLK(clk), .GATE(levels_enable), .GCLK(levels_clk));
 
@@ -180,58 +162,39 @@ module cisar_seq #(
     assign pre_puc    = !levels.pre_puc_b;
     assign pre_fine_b = levels.pre_fine_b;
     assign pre_fine   = !levels.pre_fine_b;
-    assign clr_puc    = levels.clr_puc;
-    assign clr_puc_b  = !levels.clr_puc;
     assign tx         = levels.tx;
     assign done       = levels.done;
 
     // Decode the present cycle
     logic searching, search_step, integrating, accumulating;
 
-    assign searching    = phase == RESET || phase == FINE;
+    assign searching    = phase == RESET || phase == TEST_RESET || phase == FINE;
     assign search_step  = searching && left >= 4'd5;
     assign integrating  = searching && !last && left <= 4'd4;
-    assign accumulating = searching && left >= 4'd5;
-
-    // Hold the test code and the pass
-    // The code is taken at the start pulse and the pass bit at the end of
-    // each fine search. testing and second are read only after a start pulse
-    // has written them, so they need no reset.
-    logic       code_clk, pass_clk, pass_end;
-    logic [9:0] value;
-
-    assign pass_end = phase == FINE && last;
-
-    sky130_fd_sc_hd__dlclkp_1 code_gate (.CLK(clk), .GATE(accept), .GCLK(code_clk));
-    sky130_fd_sc_hd__dlclkp_1 pass_gate (.CLK(clk), .GATE(accept || pass_end), .GCLK(pass_clk));
-
-    always_ff @(posedge code_clk) {testing, value} <= {test_en, test_code};
-
-    always_ff @(posedge pass_clk) second <= !accept && testing && !second;
+    assign accumulating = (phase == RESET || phase == FINE) && left >= 4'd5;
 
     // Split the test code
-    // The code is fired upward in the second pass as coarse steps at the
-    // start of its coarse search and a pull-up of the fine part. A fine part
-    // above 32 is taken as one more coarse step, and 64 minus the fine part
-    // is fired in the first pass instead, as the complement of the low five
-    // bits plus the single cell on select bit 1.
-    logic       load_up, test_fine, test_fires, forced;
+    // The accumulator holds the test code from the start pulse until the
+    // fine part has been fired. A fine part above 32 is loaded as one more
+    // coarse step and a pull-up of 64 minus the fine part, fired as the
+    // complement of the low five bits plus the single cell on select bit 1.
+    logic       load_up, loading, test_fine, test_fires;
     logic [1:0] test_slot;
     logic [2:0] load_full, load_cells;
     logic [3:0] partial_cells, cells;
-    logic [4:0] load_steps, forced_index;
+    logic [10:0] sum;
 
-    assign load_up       = value[5] && value[4:0] != 5'd0;
-    assign load_full     = {value[5] && !load_up, value[4:3] ^ {2{load_up}}};
-    assign load_cells    = value[2:0] ^ {3{load_up}};
+    assign load_up       = sum[5] && sum[4:0] != 5'd0;
+    assign load_full     = {sum[5] && !load_up, sum[4:3] ^ {2{load_up}}};
+    assign load_cells    = sum[2:0] ^ {3{load_up}};
     assign partial_cells = {load_cells[2], load_cells[1], load_up, load_cells[0]};
     assign test_slot     = ~left[1:0];
-    assign test_fine     = phase == TEST_FINE && (second ^ load_up);
+    assign test_fine     = phase == TEST_SIGNAL && left <= 4'd3;
 
-    // Force the first coarse firings of the second pass
-    assign load_steps   = {1'b0, value[9:6]} + {4'd0, load_up};
-    assign forced_index = {1'b0, left} + load_steps;
-    assign forced       = phase == COARSE && testing && second && forced_index[4];
+    // Fire one coarse step per cycle while the coarse part is above 0. Each
+    // step takes 64 off the accumulator, and the extra step for a fine part
+    // above 32 turns it negative.
+    assign loading = phase == TEST_LOAD && !sum[10] && (sum[9:6] != 4'd0 || load_up);
 
     // Choose the cells of a fine firing
     always_comb begin
@@ -261,13 +224,13 @@ module cisar_seq #(
     // cmp settles a few ns after the decision edge and before clk_dly rises,
     // so the direction of a search step and the end of the coarse search are
     // taken from it directly. The flow constrains this path as an exception.
-    logic fire_up, fire_down, fire_hold, fire_coarse, test_shift, stopped;
+    logic fire_up, fire_down, fire_coarse, stopped;
 
-    assign fire_hold   = phase == TEST_HOLD || phase == TEST_LOAD;
-    assign test_shift  = phase == COARSE && testing && left >= 4'd12;
-    assign fire_up     = phase == SHIFT || test_shift || (test_fine && test_fires) || (search_step && !cmp);
-    assign fire_down   = phase == CENTRE || (search_step && cmp);
-    assign fire_coarse = fire_hold || forced || (phase == COARSE && !stopped && !cmp);
+    assign fire_up     = phase == SHIFT || (test_fine && test_fires && load_up) ||
+                         (search_step && !cmp);
+    assign fire_down   = phase == CENTRE || (test_fine && test_fires && !load_up) ||
+                         (search_step && cmp);
+    assign fire_coarse = loading || (phase == COARSE && !stopped && !cmp);
 
     assign inj_puf = clk_dly && fire_up;
     assign inj_pdf = clk_dly && fire_down;
@@ -277,7 +240,8 @@ module cisar_seq #(
     // Pulse the latch clock at decision edges
     logic decide_next;
 
-    assign decide_next = (last && (phase == RELEASE || phase == SHIFT || phase == CENTRE || phase == TEST_FINE)) ||
+    assign decide_next = (last && (phase == RELEASE || phase == TEST_RELEASE ||
+                                   phase == SHIFT || phase == CENTRE)) ||
                          (phase == COARSE && !last) ||
                          (searching && ((left >= 4'd6 && left <= 4'd10) || left == 4'd1)) ||
                          (phase == FINE && left == 4'd12);
@@ -291,20 +255,20 @@ module cisar_seq #(
     // fine firings their cells, and each closing decision counts as a half
     // step. The sum spans -81 to 1105 and is held modulo 2048, so a sum
     // below 0 reads 1967 or more and one above 1023 reads 1024 to 1105.
-    // A test-mode readback starts from 0 and takes the second pass's search
-    // off the first one's, so only search decisions are counted.
-    logic [10:0] sum, base, addend, total;
+    // In test mode the closing decision of the reset search waits in bit 10
+    // until the fine part of the test code has been fired.
+    logic [10:0] base, addend, total;
     logic signed [2:0]  loss;
     logic [3:0]         magnitude;
-    logic               carry, sum_clk, load, reset_close, coarse_step, fine_close;
-    logic               negate, down;
+    logic               carry, sum_clk, load, reset_close, test_close, test_clear;
+    logic               coarse_step, fine_close;
 
     assign load        = accept && test_en;
     assign reset_close = phase == RESET && last;
-    assign coarse_step = phase == COARSE && !stopped && !forced;
-    assign fine_close  = pass_end;
-    assign negate      = testing && second;
-    assign down        = cmp ^ negate;
+    assign test_close  = phase == TEST_RESET && last;
+    assign test_clear  = phase == TEST_SIGNAL && last;
+    assign coarse_step = phase == COARSE && !stopped;
+    assign fine_close  = phase == FINE && last;
 
     // Look up the loss of each even shift from -16 to 16
     always_comb begin
@@ -323,25 +287,32 @@ module cisar_seq #(
         addend = '0;
         carry  = 1'b0;
         if (load)
-            base = '0;
+            base = {1'b0, test_code};
+        else if (test_close)
+            base = {cmp, sum[9:0]};
+        else if (test_clear)
+            base = {10'd0, sum[10]};
         else if (reset_close) begin
             base   = {10'd0, cmp};
             addend = ~11'(loss);
             carry  = 1'b1;
-        end else if (coarse_step)
-            addend = cmp ? 11'd0 : negate ? 11'h7c0 : 11'd64;
+        end else if (loading)
+            addend = 11'h7c0;
+        else if (coarse_step)
+            addend = cmp ? 11'd0 : 11'd64;
         else if (fine_close)
-            addend = negate ? {10'd0, cmp} : {11{cmp}};
+            addend = {11{cmp}};
         else begin
             if (phase == RESET && left == 4'd9) base = '0;
-            addend = {7'd0, magnitude} ^ {11{down}};
-            carry  = down;
+            addend = {7'd0, magnitude} ^ {11{cmp}};
+            carry  = cmp;
         end
     end
 
     sky130_fd_sc_hd__dlclkp_1 sum_gate (
         .CLK(clk),
-        .GATE(load || accumulating || reset_close || coarse_step || fine_close),
+        .GATE(load || accumulating || reset_close || test_close || test_clear ||
+              loading || coarse_step || fine_close),
         .GCLK(sum_clk)
     );
 

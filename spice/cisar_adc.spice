@@ -9,7 +9,7 @@
 
 * analog part
 xcore vdd vss col iref clk
-+ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b prst latch_clk
++ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b prst latch_clk
 + inj_puc inj_puf inj_pdf
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
 + sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
@@ -22,7 +22,7 @@ xcore vdd vss col iref clk
 * sequencer
 xseq vdd vss clk clk_dly rst_n start test_en
 + test_code_0 test_code_1 test_code_2 test_code_3 test_code_4 test_code_5 test_code_6 test_code_7 test_code_8 test_code_9
-+ cmp tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b prst latch_clk
++ cmp tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b prst latch_clk
 + inj_puc inj_puf inj_pdf
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
 + sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3

@@ -1,7 +1,7 @@
 * cisar_core analog part
 
 .subckt cisar_core vdd vss col iref clk
-+ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b prst latch_clk
++ tg tg_b az az_b pre_puc pre_puc_b pre_fine pre_fine_b prst latch_clk
 + inj_puc inj_puf inj_pdf
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
 + sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
@@ -22,7 +22,7 @@ xdac vdd vss vs pix inj_puc inj_puf inj_pdf
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
 + sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
 + sel_pdf_0 sel_pdf_1 sel_pdf_2 sel_pdf_3
-+ pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b
++ pre_puc pre_puc_b pre_fine pre_fine_b
 + cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6
 + cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6
 + cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6

@@ -4,7 +4,7 @@
 + sel_puc_0 sel_puc_1 sel_puc_2 sel_puc_3
 + sel_puf_0 sel_puf_1 sel_puf_2 sel_puf_3
 + sel_pdf_0 sel_pdf_1 sel_pdf_2 sel_pdf_3
-+ pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b
++ pre_puc pre_puc_b pre_fine pre_fine_b
 + cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6
 + cal_puf_0 cal_puf_1 cal_puf_2 cal_puf_3 cal_puf_4 cal_puf_5 cal_puf_6
 + cal_pdf_0 cal_pdf_1 cal_pdf_2 cal_pdf_3 cal_pdf_4 cal_pdf_5 cal_pdf_6
@@ -64,8 +64,6 @@ xinjpuc puc vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
 * down by its preset switch and carried down with its node stays above vss.
 xcalpuc puc vss vdd vcm pre_puc cal_puc_0 cal_puc_1 cal_puc_2 cal_puc_3 cal_puc_4 cal_puc_5 cal_puc_6 cisar_calcap
 xprepuc vdd vss vpc puc pre_puc pre_puc_b vpc cisar_tswitch
-* test-mode clear of PUC to vss, for the readback's drop
-xclrpuc vdd vss vss puc clr_puc clr_puc_b vss cisar_tswitch
 
 * fine pull-up set
 * steering gates of each select group, scaled by m to its cells, and 0.6 fF of wire per cell

@@ -8,8 +8,7 @@ module cisar_seq_tb;
     localparam real CLK_DELAY = 8.0;
     localparam real CMP_DELAY = 3.0;
     localparam real LOSS = 5.0 / 32.0;
-    localparam int PASS = 81;
-    localparam int HOLD_STEPS = 22;
+    localparam int LAST_DONE = 79;
 
     // Drive the clocks
     logic clk = 1'b0, clk_dly = 1'b0;
@@ -18,7 +17,7 @@ module cisar_seq_tb;
 
     logic       rst_n = 1'b0, start = 1'b0, test_en = 1'b0, cmp = 1'b0;
     logic [9:0] test_code = '0;
-    wire        tg, tg_b, az, az_b, pre_puc, pre_puc_b, pre_fine, pre_fine_b, clr_puc, clr_puc_b;
+    wire        tg, tg_b, az, az_b, pre_puc, pre_puc_b, pre_fine, pre_fine_b;
     wire        prst, latch_clk, inj_puc, inj_puf, inj_pdf, tx, done;
     wire [3:0]  sel_puc, sel_puf, sel_pdf;
     wire [9:0]  code;
@@ -30,11 +29,9 @@ module cisar_seq_tb;
     // Track the residue on vs
     // The residue is in LSB at the input, firings move it by whole cells, and
     // the latch reads its sign. Charge fired onto a DAC node stays there until
-    // the node is precharged or cleared again, and the shift fired while the
-    // TG is open loses LOSS of itself when the TG closes. A PUC firing while
-    // AZ holds vs leaves hold_ratio of a search step on PUC, which a clear
-    // with vs floating takes off vs.
-    real residue = 0.0, offset = 0.0, signal = 0.0, hold_ratio = 0.7;
+    // the node is precharged again, and the shift fired while the TG is open
+    // loses LOSS of itself when the TG closes.
+    real residue = 0.0, offset = 0.0, signal = 0.0;
     real puc_held = 0.0, fine_held = 0.0, floating_shift = 0.0;
 
     function automatic int cells(input logic [3:0] sel);
@@ -57,11 +54,11 @@ module cisar_seq_tb;
     end
 
     always @(posedge inj_puc) begin
-        puc_held = puc_held + (az ? hold_ratio : 1.0) * 8 * cells(sel_puc);
+        puc_held = puc_held + 8 * cells(sel_puc);
         move(8 * cells(sel_puc));
     end
 
-    always @(posedge pre_puc or posedge clr_puc) begin
+    always @(posedge pre_puc) begin
         if (!az) residue = residue - puc_held;
         puc_held = 0.0;
     end
@@ -127,21 +124,20 @@ module cisar_seq_tb;
 
     // Expected schedule
     // Cycle numbers count from the clock edge that takes the start pulse.
-    typedef enum {NONE, SEARCH, UP, DOWN, COARSE, LOAD, FORCED, TEST_FINE} fire_t;
+    typedef enum {NONE, SEARCH, UP, DOWN, COARSE, LOAD, TEST_FINE} fire_t;
 
     typedef struct packed {
         logic  decide;
-        logic  shift;
         fire_t fire;
         int    cells;
         logic  prst;
-        logic  az, tg, pre_puc, pre_fine, clr_puc, tx, done;
+        logic  az, tg, pre_puc, pre_fine, tx, done;
     } slot_t;
 
     function automatic slot_t idle_slot();
         slot_t s;
-        s.decide = 0; s.shift = 0; s.fire = NONE; s.cells = 8; s.prst = 1;
-        s.az = 0; s.tg = 0; s.pre_puc = 0; s.pre_fine = 0; s.clr_puc = 0; s.tx = 0; s.done = 0;
+        s.decide = 0; s.fire = NONE; s.cells = 8; s.prst = 1;
+        s.az = 0; s.tg = 0; s.pre_puc = 0; s.pre_fine = 0; s.tx = 0; s.done = 0;
         return s;
     endfunction
 
@@ -173,37 +169,32 @@ module cisar_seq_tb;
         return s;
     endfunction
 
-    // A test pass clears PUC in cycles 1 to 13 while AZ settles, holds AZ
-    // for the hold load in 15 to 36, opens AZ at 37 and the TG at 38, clears
-    // PUC in 38 and 39 and fires the fine part in 41 to 44. From cycle 45 on
-    // it follows a normal conversion from its cycle 42, and the pre-shift's
-    // four PUF firings go with its first four coarse cycles.
     function automatic slot_t test_slot(input int n, input logic [9:0] value);
         slot_t s;
-        int    up, steps, part, pass, m;
+        int    up, steps, part;
         up    = value[5:0] > 32;
         steps = value[9:6] + up;
-        pass  = n >= PASS;
-        m     = n - pass * PASS;
-        part  = (pass == 1 && !up) ? value[5:0] : (pass == 0 && up) ? 64 - value[5:0] : 0;
-        if (n == 2 * PASS) return normal_slot(78);
-        s = m >= 45 ? normal_slot(m - 3) : idle_slot();
-        s.shift = m >= 45 && m <= 48;
-        if (m <= 36) begin
-            s.az = 1; s.tg = 1; s.prst = 0;
-            s.pre_puc  = n == 0;
-            s.pre_fine = m <= 12;
-            s.clr_puc  = m >= 1 && m <= 13;
-            if (m >= 15 && m < 15 + HOLD_STEPS) begin
-                s.fire = LOAD; s.cells = 64;
+        part  = up ? 64 - value[5:0] : value[5:0];
+        if (n >= 24 && n <= 34) s = normal_slot(n - 8);
+        else if (n >= 39) s = normal_slot(n - 1);
+        else s = idle_slot();
+        if (n == 0) begin
+            s.az = 1; s.tg = 1; s.pre_puc = 1; s.pre_fine = 1; s.prst = 0;
+        end else if (n == 1 || (n >= 18 && n <= 21)) begin
+            s.az = 1; s.tg = 1; s.prst = 0; s.pre_fine = n >= 18 && n <= 20;
+        end else if (n >= 2 && n <= 17) begin
+            s.fire = (n - 2) < steps ? LOAD : NONE; s.cells = 64;
+        end else if (n == 22) s.tg = 1;
+        else if (n == 34) begin
+            s = idle_slot();
+            s.pre_puc = 1;
+        end else if (n >= 35 && n <= 38) begin
+            s.fire = NONE;
+            if (part - 8 * (n - 35) > 0) begin
+                s.fire = TEST_FINE;
+                s.cells = part - 8 * (n - 35) >= 8 ? 8 : part - 8 * (n - 35);
             end
-        end else if (m == 37) s.tg = 1;
-        else if (m == 38 || m == 39) s.clr_puc = 1;
-        else if (m >= 41 && m <= 44 && part - 8 * (m - 41) > 0) begin
-            s.fire  = TEST_FINE;
-            s.cells = part - 8 * (m - 41) >= 8 ? 8 : part - 8 * (m - 41);
         end
-        if (pass == 1 && m >= 45 && m < 45 + steps) s.fire = FORCED;
         return s;
     endfunction
 
@@ -212,10 +203,10 @@ module cisar_seq_tb;
     logic mode;
     logic [9:0] value;
     logic stopped;
-    int   coarse_steps[2], signal_shift[2], signal_close[2], reset_shift, reset_close;
-    int   done_cycle, pass;
+    int   coarse_steps, reset_shift, signal_shift, reset_close, signal_close;
+    int   done_cycle;
     logic [9:0] done_code;
-    logic levels_az, levels_tg, levels_pre_puc, levels_pre_fine, levels_clr_puc, levels_tx, levels_done;
+    logic levels_az, levels_tg, levels_pre_puc, levels_pre_fine, levels_tx, levels_done;
     logic prst_high, prst_low, complements, cmp_now;
 
     task automatic fault(input string what);
@@ -229,8 +220,6 @@ module cisar_seq_tb;
         logic  up;
         s = mode ? test_slot(cycle, value) : normal_slot(cycle);
         want_puf = 0; want_pdf = 0; want_puc = 0;
-        pass = mode && cycle >= PASS;
-        if (mode && cycle == PASS) stopped = 0;
 
         if (latch_rises != s.decide) fault($sformatf("latch_clk pulsed %0d times, expected %0d", latch_rises, s.decide));
         case (s.fire)
@@ -238,39 +227,37 @@ module cisar_seq_tb;
                 up = !cmp_now;
                 if (up) want_puf = 1; else want_pdf = 1;
                 if (cycle_in_reset()) reset_shift += up ? s.cells : -s.cells;
-                else signal_shift[pass] += up ? s.cells : -s.cells;
+                else signal_shift += up ? s.cells : -s.cells;
             end
             UP: want_puf = 1;
             DOWN: begin
                 want_pdf = 1;
-                signal_shift[pass] -= s.cells;
+                signal_shift -= s.cells;
             end
             COARSE: if (!stopped) begin
                 if (cmp_now) stopped = 1;
-                else begin want_puc = 1; coarse_steps[pass]++; end
+                else begin want_puc = 1; coarse_steps++; end
             end
-            LOAD, FORCED: want_puc = 1;
-            TEST_FINE: want_puf = 1;
+            LOAD: want_puc = 1;
+            TEST_FINE: if (value[5:0] > 32) want_puf = 1; else want_pdf = 1;
             default: ;
         endcase
-        if (s.shift) want_puf = 1;
         if (puf_rises != want_puf || pdf_rises != want_pdf || puc_rises != want_puc)
             fault($sformatf("firings puf/pdf/puc %0d/%0d/%0d, expected %0d/%0d/%0d",
                             puf_rises, pdf_rises, puc_rises, want_puf, want_pdf, want_puc));
-        if (want_puf && puf_cells != (s.shift ? 8 : s.cells))
-            fault($sformatf("puf fired %0d cells, expected %0d", puf_cells, s.shift ? 8 : s.cells));
+        if (want_puf && puf_cells != s.cells) fault($sformatf("puf fired %0d cells, expected %0d", puf_cells, s.cells));
         if (want_pdf && pdf_cells != s.cells) fault($sformatf("pdf fired %0d cells, expected %0d", pdf_cells, s.cells));
         if (want_puc && puc_cells != 8) fault($sformatf("puc fired %0d cells, expected 8", puc_cells));
         if (prst_high !== s.prst || prst_low !== 1'b0)
             fault($sformatf("prst %b/%b in the two halves, expected %b/0", prst_high, prst_low, s.prst));
-        if ({levels_az, levels_tg, levels_pre_puc, levels_pre_fine, levels_clr_puc, levels_tx, levels_done} !==
-            {s.az, s.tg, s.pre_puc, s.pre_fine, s.clr_puc, s.tx, s.done})
-            fault($sformatf("az tg pre_puc pre_fine clr_puc tx done %b%b%b%b%b%b%b, expected %b%b%b%b%b%b%b",
-                            levels_az, levels_tg, levels_pre_puc, levels_pre_fine, levels_clr_puc, levels_tx,
-                            levels_done, s.az, s.tg, s.pre_puc, s.pre_fine, s.clr_puc, s.tx, s.done));
+        if ({levels_az, levels_tg, levels_pre_puc, levels_pre_fine, levels_tx, levels_done} !==
+            {s.az, s.tg, s.pre_puc, s.pre_fine, s.tx, s.done})
+            fault($sformatf("az tg pre_puc pre_fine tx done %b%b%b%b%b%b, expected %b%b%b%b%b%b",
+                            levels_az, levels_tg, levels_pre_puc, levels_pre_fine, levels_tx, levels_done,
+                            s.az, s.tg, s.pre_puc, s.pre_fine, s.tx, s.done));
         if (!complements) fault("a complement output does not match its signal");
-        if (s.decide && !mode && cycle == 25) reset_close = cmp_now;
-        if (s.decide && cycle - pass * PASS == (mode ? PASS - 1 : 77)) signal_close[pass] = cmp_now;
+        if (s.decide && cycle == (mode ? 33 : 25)) reset_close = cmp_now;
+        if (s.decide && cycle == (mode ? 78 : 77)) signal_close = cmp_now;
         if (levels_done) begin
             done_cycle = cycle;
             done_code  = code;
@@ -278,7 +265,7 @@ module cisar_seq_tb;
     endtask
 
     function automatic logic cycle_in_reset();
-        return !mode && cycle < 26;
+        return cycle < (mode ? 34 : 26);
     endfunction
 
     // Run one conversion and check it
@@ -289,14 +276,14 @@ module cisar_seq_tb;
                            output logic [9:0] result);
         mode = test; value = test_value; signal = test ? 0.0 : lsb; offset = vs_offset;
         residue = offset;
-        stopped = 0; coarse_steps = '{0, 0}; signal_shift = '{0, 0}; signal_close = '{0, 0};
-        reset_shift = 0; reset_close = 0; done_cycle = -1; errors = 0;
+        stopped = 0; coarse_steps = 0; reset_shift = 0; signal_shift = 0;
+        reset_close = 0; signal_close = 0; done_cycle = -1; errors = 0;
 
         @(negedge clk);
         start = 1'b1; test_en = test; test_code = test_value;
         @(posedge clk);
 
-        for (cycle = 0; cycle < 2 * PASS + 10 && done_cycle < 0; cycle++) begin
+        for (cycle = 0; cycle < 90 && done_cycle < 0; cycle++) begin
             latch_rises = 0; puf_rises = 0; pdf_rises = 0; puc_rises = 0;
             #2.0;
             if (cycle == 0 || cycle == stray_start + 1) begin
@@ -309,9 +296,9 @@ module cisar_seq_tb;
             #60.0;
             prst_low = prst;
             levels_az = az; levels_tg = tg; levels_pre_puc = pre_puc;
-            levels_pre_fine = pre_fine; levels_clr_puc = clr_puc; levels_tx = tx; levels_done = done;
+            levels_pre_fine = pre_fine; levels_tx = tx; levels_done = done;
             complements = az_b === !az && tg_b === !tg && pre_puc_b === !pre_puc &&
-                          pre_fine_b === !pre_fine && clr_puc_b === !clr_puc;
+                          pre_fine_b === !pre_fine;
             if (cycle == stray_start) begin
                 start = 1'b1; test_en = !test; test_code = $urandom;
             end
@@ -320,8 +307,7 @@ module cisar_seq_tb;
             #(PERIOD - 100.0);
         end
         if (done_cycle < 0) fault("no done");
-        else if (done_cycle != (test ? 2 * PASS : 78))
-            fault($sformatf("done in cycle %0d, expected %0d", done_cycle, test ? 2 * PASS : 78));
+        else if (done_cycle > LAST_DONE) fault($sformatf("done in cycle %0d, after cycle %0d", done_cycle, LAST_DONE));
         if (strobe_faults != 0) fault($sformatf("%0d strobe timing faults", strobe_faults));
         strobe_faults = 0;
         result = done_code;
@@ -331,13 +317,10 @@ module cisar_seq_tb;
     endtask
 
     // Score a result
-    // A test-mode readback is the first pass's search less the second one's.
     function automatic int formula(input logic test);
-        int shift_loss, total, search[2];
-        for (int p = 0; p < 2; p++)
-            search[p] = 32 + 64 * coarse_steps[p] + signal_shift[p] - signal_close[p];
-        shift_loss = $floor(LOSS * reset_shift + 0.5);
-        total = test ? search[0] - search[1] : search[0] - shift_loss + reset_close;
+        int shift_loss, total;
+        shift_loss = test ? 0 : $floor(LOSS * reset_shift + 0.5);
+        total = 32 + 64 * coarse_steps + signal_shift - shift_loss + reset_close - signal_close;
         return total < 0 ? 0 : total > 1023 ? 1023 : total;
     endfunction
 
@@ -363,9 +346,8 @@ module cisar_seq_tb;
     logic [9:0] result;
     real        lsb, vs_offset;
     int         seed, k;
-    logic [39:0] outputs;
-    int         test_values[9] = '{0, 32, 33, 63, 64, 530, 1000, 1023, 45};
-    real        hold_ratios[4] = '{0.69, 0.70, 0.73, 0.76};
+    logic [37:0] outputs;
+    int         test_values[9] = '{0, 32, 33, 63, 64, 1023, 45, 530, 1000};
     real        signals[15] = '{0.0, 0.3, -1.0, 31.6, 32.0, 63.5, 64.2, 320.25, 511.0,
                                 512.5, 992.4, 1000.4, 1023.0, 1024.0, 1120.0};
 
@@ -375,7 +357,7 @@ module cisar_seq_tb;
         #(3 * PERIOD);
         rst_n = 1'b1;
         #(2 * PERIOD);
-        outputs = {tg, tg_b, az, az_b, pre_puc, pre_puc_b, pre_fine, pre_fine_b, clr_puc, clr_puc_b, prst,
+        outputs = {tg, tg_b, az, az_b, pre_puc, pre_puc_b, pre_fine, pre_fine_b, prst,
                    latch_clk, inj_puc, inj_puf, inj_pdf, sel_puc, sel_puf, sel_pdf,
                    tx, code, done};
         if ($isunknown(outputs)) begin
@@ -397,23 +379,18 @@ module cisar_seq_tb;
         convert(1'b0, '0, 0.0, 15.3, -1, -1, result);
         score("signal 0, offset +15.3", 1'b0, 0.0, result);
 
-        $display("test-mode readbacks");
-        for (int j = 0; j < 4; j++) begin
-            hold_ratio = hold_ratios[j];
-            for (int i = 0; i < 9; i++) begin
-                convert(1'b1, test_values[i], 0.0, 0.37 - 0.2 * i, -1, -1, result);
-                score($sformatf("test code %0d, hold ratio %.2f", test_values[i], hold_ratio), 1'b1,
-                      test_values[i], result);
-            end
+        $display("test-mode conversions");
+        for (int i = 0; i < 9; i++) begin
+            convert(1'b1, test_values[i], 0.0, 0.37 - 0.2 * i, -1, -1, result);
+            score($sformatf("test code %0d", test_values[i]), 1'b1, test_values[i], result);
         end
-        hold_ratio = 0.72;
 
         $display("start pulses during conversions");
         for (int i = 0; i < 4; i++) begin
             convert(1'b0, '0, 700.3, 2.2, 5 + 22 * i, -1, result);
             score($sformatf("signal 700.3, start in %0d", 5 + 22 * i), 1'b0, 700.3, result);
-            convert(1'b1, 10'd777, 0.0, -3.4, 3 + 40 * i, -1, result);
-            score($sformatf("test code 777, start in %0d", 3 + 40 * i), 1'b1, 777.0, result);
+            convert(1'b1, 10'd777, 0.0, -3.4, 3 + 22 * i, -1, result);
+            score($sformatf("test code 777, start in %0d", 3 + 22 * i), 1'b1, 777.0, result);
         end
 
         $display("upset decisions");
@@ -421,10 +398,8 @@ module cisar_seq_tb;
         score("signal 100.3, reset decision 1", 1'b0, 100.3, result);
         convert(1'b0, '0, 100.3, 0.6, -1, 50, result);
         score("signal 100.3, coarse decision 9", 1'b0, 100.3, result);
-        convert(1'b1, 10'd45, 0.0, 0.6, -1, 60, result);
-        score("test code 45, pass 1 coarse decision 16", 1'b1, 45.0, result);
-        convert(1'b1, 10'd45, 0.0, 0.6, -1, PASS + 60, result);
-        score("test code 45, pass 2 coarse decision 16", 1'b1, 45.0, result);
+        convert(1'b1, 10'd45, 0.0, 0.6, -1, 55, result);
+        score("test code 45, coarse decision 13", 1'b1, 45.0, result);
 
         $display("sweep");
         for (k = 0; k < 40; k++) begin

@@ -32,7 +32,7 @@ Every figure below is from the schematic (no block is drawn yet). The rows marke
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | 6.45 / 5.54 / 6.62 | 2.73 / 1.43 / 4.12 | open at ss_cold and ff_hot 630 mV |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 | | | met (the row is at tt) |
-| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 1 / 0 / 0 | not run / 1 / 2 | not run / 0 / 4 | open: ff_hot 1000 reads 1004, 45 not run at ss_cold and ff_hot (`signoff sim` on ef51a29) |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: second-review case S3 |
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
@@ -51,8 +51,6 @@ Every figure below is from the schematic (no block is drawn yet). The rows marke
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
 
 The trim table was searched again with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the present PU cell and written by `trim/gen_codes.py`. The droop of each floating node follows the code of its trim capacitor, and the same cells read 0.2605 mV on PUF with the previous codes (44, 41 and 20 at ff), so droop_puf moved with the table (design notes, floating trim plates at ff_hot). In CI f8a6927 the conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions of CI f8a6927 read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C that the previous PU cell gave (drift_pdf_ratio, an estimate); the present cell gives 3.9 %. Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`signoff sim` of `cell_timing`, i_bias_park_ua). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
-
-The test_readback figures are not from CI f8a6927 but from `signoff sim` of `testmode` on ef51a29, one code and corner per run, with the two-pass readback of 162 cycles (schematic). In CI f8a6927 the single-pass readback that it replaces read 15, 104 and 208 LSB off at tt. The trim table was searched with `signoff sim` of `trim` on 417f4a7, where the PDF trim capacitor's switches were still of minimum length; d945622 makes them 0.5 um long hvt devices, which keeps the drain junction and overlap that face the plates, and CI f8a6927 reads the trim rows above with the present switches. The conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C (drift_pdf_ratio, an estimate). Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -111,17 +109,17 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_calcap | leaf | top vss vdd pset pre cal_0 ... cal_6 |
 | cisar_calcap_dn | leaf | top vdd vss cal_0 ... cal_6 |
 | cisar_capdac | leaf | vs pix puc puf pdf vss |
-| cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b clr_puc clr_puc_b cal_*[6:0] vbn vbp vpc vcm |
+| cisar_dac | level | vdd vss vs pix inj_* sel_*[3:0] pre_puc pre_puc_b pre_fine pre_fine_b cal_*[6:0] vbn vbp vpc vcm |
 | cisar_comparator | level | vdd vss vs vr vcm az az_b prst latch_clk cmp ntail |
 | cisar_core | level | vdd vss col iref clk, the sequencer's strobes and levels, cal_*[6:0], clk_dly cmp |
 | cisar_seq | RTL | clk clk_dly rst_n start test_en test_code[9:0] cmp, and the strobes, code[9:0], done, tx |
 | cisar_adc | top | the pins above (cisar_core and cisar_seq) |
 
-These ports differ from the plan in nine places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings. cisar_park makes one for each cell type (vpku and vpkd) and takes only vbp, whose branch it copies for its currents. cisar_calcap has vdd, pset and pre, because a bit at 0 presets its floating bottom plate to pset (vcm in cisar_dac) while its node is precharged, so the plate cannot fall below vss and turn its switch on. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, and PUC has a clear switch to vss (clr_puc and clr_puc_b, a cisar_tswitch), because a test-mode readback clears PUC while PUF and PDF stay precharged. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group. The PDF node has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd with PMOS. That node only falls from vdd, so an open plate only goes further below vdd and its switch stays off, where a plate preset to vpc would still reach below vss after deep PDF firings.
+These ports differ from the plan in eight places. The preamp brings out its mirror's diode node (ref), which is the driven level that pout is reset to during injection and the reference of the latch, so the reset level does not drift with the residue history. The cells take a park level (pk) that holds the cascode's source between firings. cisar_park makes one for each cell type (vpku and vpkd) and takes only vbp, whose branch it copies for its currents. cisar_calcap has vdd, pset and pre, because a bit at 0 presets its floating bottom plate to pset (vcm in cisar_dac) while its node is precharged, so the plate cannot fall below vss and turn its switch on. The capacitor array has a vss port for its dummy units. The precharge is split into pre_puc and pre_fine, because test mode precharges PUC alone. The top is split into cisar_core, the analog part with the strobe delay, and cisar_seq, so that the whole-converter benches can run the same analog part with the sequencer's gate netlist in d_cosim. The plan's cisar_steer is built in two polarities, because the PU cell switches with PMOS and the PD cell with NMOS. cisar_steer_up drives gt and gd active low and adds rst_b for the PU cell's PMOS reset, and cisar_steer_dn drives gt and gd active high. Either one is sized for one cell, and the DAC instantiates it with m equal to its group's size (1, 1, 2 or 4), so that every cell's gates see the edges of a one-cell group. The PDF node has its own trim capacitor, cisar_calcap_dn, whose bits switch their bottom plates to vdd with PMOS. That node only falls from vdd, so an open plate only goes further below vdd and its switch stays off, where a plate preset to vpc would still reach below vss after deep PDF firings.
 
 ## Conversion sequence
 
-One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (162 for a test-mode readback). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 3 ns to 65 ns into the cycle at tt, 4 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
+One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (79 in test mode). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 3 ns to 65 ns into the cycle at tt, 4 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
 
 | cycles | phase | action |
 |---|---|---|
@@ -140,31 +138,14 @@ One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the s
 
 The code is 32 + 64 k + F, less the share of the reset search's shift F_R that is lost when the TG closes again for the signal sample (RESET_LOSS, 5/32 of F_R), plus half a step for each closing decision. The sum spans -81 to 1105. It is held in 11 bits modulo 2048 and clamped to 0 to 1023.
 
-In test mode (test_en high at the start pulse) the converter reads test_code back through its own searches, in two passes of 81 cycles, and done rises in cycle 162 (20.25 us). Each pass first drops vs by a fixed amount of about 1000 LSB and then runs the searches of a normal conversion, from the coarse search to the closing decision (cycles 45 to 80 of the pass, cycles 42 to 77 of a conversion). The second pass fires the code upward before its searches with the sets that the search uses. Its coarse part is forced onto the first coarse cycles as PUC firings, and its fine part is fired on PUF in cycles 41 to 44. A fine part above 32 is taken as one more coarse step, and 64 less the fine part is then fired on PUF in the first pass instead. The code is the first pass's search result less the second one's. Both passes start from the same drop, and the n-th PUC firing of either pass happens at the same PUC level, so no capacitor ratio enters the result, only the steps of the search itself.
-
-| cycles of a pass | action |
-|---|---|
-| 0 to 12 | AZ and TG on, PUF and PDF precharged (PUC precharged to vpc in cycle 0 of the first pass, from idle) |
-| 1 to 13 | PUC cleared to vss while AZ settles |
-| 15 to 36 | hold load: 22 PUC firings while AZ holds vs |
-| 37 | AZ off |
-| 38 to 39 | TG off, PUC cleared to vss with vs floating, which drops vs |
-| 41 to 44 | fine part of the code on PUF, in the second pass (fine part up to 32) or the first (64 less a fine part above 32) |
-| 45 to 60 | coarse search, with the pre-shift's four full PUF firings in cycles 45 to 48 (in the second pass the first coarse cycles fire unconditionally) |
-| 61 to 80 | centring, fine search, closing decision |
-
-The drop is the charge of the hold load, which PUC keeps while AZ holds vs and which the clear then takes off vs. A held firing leaves about 0.73 of a search step on PUC, so the 22 firings dropped vs by 1022 LSB at tt and 1050 LSB at ss_cold in DAC-only runs with the older cells (`doc/design_notes.md`, test-mode readback in two passes). The readback is exact while the drop lies between 961 LSB, where the second pass of code 1023 still reads within the fine search's range, and 1087 LSB, the top of the first pass's range. Through the whole converter the first pass of code 530 reads 1024 at tt, 1040 at ss_cold and 974 at ff_hot (`signoff sim` of `testmode` on ef51a29, schematic), so the drop at ff_hot lies only 13 LSB above the bottom of that range. Below 1024 LSB, though, a code with more coarse steps than the first pass searched is read partly through the PUC/PUF ratio, and code 1000 reads 1004 at ff_hot (`doc/design_notes.md`, test-mode pass without its own pre-shift). PUC is cleared to vss rather than precharged to vpc, because the search must end below the PU cells' headroom of 0.92 V at 1.62 V. From vss the hold load peaks at 0.76 V and a search of 16 firings ends near the same level.
-
-The first clear is held for 13 cycles because PUC keeps whatever charge vs gives it when the clear opens. The clear pulls vs down through PUC's capacitor, by more in the second pass (PUC starts from the end of a search) than in the first (PUC starts from vpc), and the AZ loop takes about 2 cycles per e-fold to recover. Released after 3 cycles, the two passes left PUC 18 mV apart after the hold load and read 24 to 25 LSB low at tt. With them a pass takes 81 cycles, 3 more than a conversion.
-
-The pre-shift is fired together with the first four coarse firings rather than in cycles of its own, which saves 4 cycles per pass. Those four coarse decisions are taken with vs about 700 LSB or more below the trip point in either pass, so they fire PUC as they would after a separate pre-shift, and both passes carry the same concurrent PUF and PUC firings, so the difference of the passes keeps no share of them. The fine part of the code keeps cycles of its own, because its charge must match that of the fine search's steps, which fire on PUF alone.
+In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC fires k_load times with vs and pix floating as in a search, and both close again. After the reset search, PUC is precharged again, the fine part is fired (PDF by test_code[5:0], or for a fine part above 32 one more coarse step and PUF by 64 minus the fine part), and the normal pre-shift and searches follow.
 
 ## Benches
 
 | bench | deck | what it measures |
 |---|---|---|
 | conversion | `benches/adc_bench.py` | the DAC full scale from a DAC-only run (`benches/fullscale.sp`), then one pixel level through the whole sequence (`benches/adc.sp`): err_lsb, t_conv_us |
-| testmode | `benches/adc_bench.py` | test-mode readback of one code through the same deck, with a window of 21 us |
+| testmode | `benches/adc_bench.py` | test-mode readback of one code through the same deck |
 | supply | `benches/adc_bench.py` | i_avg_ua: the analog part's current over one conversion plus the sequencer's own (i_seq_ua) as transistors (`benches/seq_smoke.sp`) replaying that conversion's decisions |
 | solver | `benches/adc_bench.py` | charge per firing of PUF and PDF at the sign-off solver setting against a tight reference (`benches/solver.sp`) |
 | offset | `benches/offset.sp` | preamp offset after AZ, one mismatch sample per run |
@@ -185,7 +166,7 @@ The whole-converter benches are command benches. They build their decks from the
 
 Every bench in which a cell fires uses one solver setting: trapezoidal integration with reltol 1e-4 and chgtol 1e-15 (signoff's `[spice] options` in `signoff/cisar.toml`) and a step limit of 2 ns in the deck. The bench solver holds it within 0.1 % of gear integration with chgtol 1e-17 and a 0.1 ns step, and `make reference` converts 320 mV at tt once at the setting and once at a tighter one (chgtol 1e-16, 0.5 ns) from the same header and netlist.
 
-The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker. In test mode the tracker leaves 0.69 to 0.76 of a search step on PUC for each held firing, which spans the drops that the DAC-only runs show, and every readback must return its code exactly.
+The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
 ### Planted faults
 
@@ -199,7 +180,7 @@ The fault on the model, the layout fault and the logic fault are not built yet (
 
 ## CPU time
 
-Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. In CI f8a6927, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,566 to 54,011 accepted time points and 1,026 to 1,159 s, and the test-mode deck 52,871 to 58,473 points and 996 to 1,214 s. A two-pass test-mode readback (162 cycles) took 1,486 to 1,872 s of CPU and 108,024 to 109,635 accepted time points in the `signoff sim` runs of ef51a29 at tt, ss_cold and ff_hot, with six to twelve ngspice runs sharing the 8 cores, and the 170-cycle pass of 8e7fa1c took 2,045 s and 114,318 points at tt for code 530. The supply bench's transistor run of the sequencer took over 30 minutes of CPU in each of its three runs, and these runs started last, so they set the end of the sign-off. The whole `.ci/run` took 99 minutes. A run alone on one thread was not timed.
+Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. In CI f8a6927, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,566 to 54,011 accepted time points and 1,026 to 1,159 s, and the test-mode deck 52,871 to 58,473 points and 996 to 1,214 s. The supply bench's transistor run of the sequencer took over 30 minutes of CPU in each of its three runs, and these runs started last, so they set the end of the sign-off. The whole `.ci/run` took 99 minutes. A run alone on one thread was not timed.
 
 The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
 

@@ -104,33 +104,7 @@ At the default charge tolerance the sequencer as transistors ends 76 LSB low in 
 
 ## Test-mode readback at ss_cold
 
-With the sequencer in d_cosim, test code 530 read 1023 at ss_cold, so the coarse search never saw vs above the trip point. The cause was not found. That readback has since been replaced by the two-pass readback of the next note.
-
-## Test-mode readback in two passes
-
-The first readback fired the code's coarse part on PUC with vs floating, closed AZ again, and precharged PUC after the reset search. Closing AZ brought vs back to the trip point and pulled the floating PUC node down with it, so the precharge took off only about 69 % of the loaded steps. In CI cc26280 (`testmode`, schematic) codes 45, 530 and 1000 read 22, 368 and 722 at tt, 26, 400 and 758 at ss_cold and 8, 340 and 672 at ff_hot.
-
-The readback now runs two passes from the same drop of vs and reports the difference of their searches (README, conversion sequence). The bench holds the pixel at its reset level, so the drop has to come from the DAC. A first version fired PUC 20 times while AZ held vs, then precharged PUC to vpc with vs floating. It dropped vs by 894.7 LSB at tt and 923.2 LSB at ss_cold, which is 0.70 and 0.72 of a search step per held firing. PUC, though, reached 1.00 V in the hold load, and the 16 PUC firings that a search of that drop needs took it to 1.09 V, over the PU cells' headroom of 0.92 V at 1.62 V. A precharge with vs far below the trip point leaves PUC at vpc there, so when the search brings vs back, PUC ends the coupled share of the drop above the level that a normal conversion reaches. Clearing PUC to vss, before the hold load and again for the drop, fixes both. With 22 held firings the drop is 1021.9 LSB at tt and 1050.1 LSB at ss_cold, PUC peaks at 0.755 V and 0.750 V in the hold load, and the 16 search firings after the drop end at 0.756 V and 0.731 V. The two-pass readback is exact in search steps for a drop between 961 and 1087 LSB.
-
-These figures come from DAC-only decks run by hand on the header and netlist of `signoff sim` of the droop bench at each corner (schematic). The decks hold the comparator on vs as `benches/dac_bench.inc` does, replace its controls with the hold load, the clear and 16 PUC firings with vs floating, and take the drop as 1024 times the fall of vs at the clear over the rise of vs in the 16 firings.
-
-The clear is a cisar_tswitch from PUC to vss, so PUC carries one more switch's drain junction and 1 fF of wire. The trim search has not been run again with it, so the trim table's PUC codes were chosen without that load.
-
-The first version of this sequence cleared PUC in cycles 2 and 3 of each pass and started the hold load in cycle 5. Through the whole converter (`signoff sim` of `testmode` at tt, schematic) codes 45, 530 and 1000 read 20, 506 and 976, all 24 to 25 LSB low. The comparator decisions of the 45 run give 998 for the first pass and 978 for the second, where 953 was due. A run by hand of the same deck that saved the analog nodes showed why. The clear pulls vs down through PUC's capacitor while AZ holds it, by 37 mV in the first pass (PUC from vpc) and by 122 mV in the second (PUC from 0.75 V, where the first pass's search left it). The AZ loop recovers by a factor of about 0.6 per cycle, so when the clear opened in cycle 4, vs in the two passes was still 15 mV apart. PUC keeps the charge that vs gives it at that moment, and it ended the hold load at 0.755 V in the first pass and 0.773 V in the second. Those 18 mV are 25 LSB of drop. The clear now stays closed from cycle 1 to 13, so the passes differ by about 0.6^11 of those 15 mV when it opens, and the pass grew from 78 to 85 cycles.
-
-With that change the same bench at tt reads 44 for code 45 and 530 for 530. Their first passes read 984 (after the 19 PUF cells that code 45 fires in that pass) and 1004, so the drop through the whole converter is about 1003 LSB at tt, 19 LSB less than the DAC-only deck gave and inside the range of 961 to 1087 LSB.
-
-## Test-mode pass without its own pre-shift
-
-After the merge with the present circuit (the PDF trim capacitor cisar_calcap_dn, the preset cisar_calcap, the tracking park and the local strobe buffers), the 85-cycle pass read code 530 exactly (`signoff sim` of `testmode` at tt on 8e7fa1c, schematic). Its first pass read 1024, with all 16 coarse firings and a fine search that ended at the trip point, so the drop through the whole converter is now about 1024 LSB at tt, 21 LSB more than with the older cells and 63 LSB below the top of the exact range. That run took 2,045 s of CPU and 114,318 accepted time points, with up to twelve ngspice runs sharing the 8 cores.
-
-The pass was then shortened to 81 cycles by firing the pre-shift together with the first four coarse firings (README, conversion sequence). Firing the code's fine part in those cycles as well was not tried, because the fine part must fire on PUF alone to match the fine search's steps. The same bench at tt with the sequencer and deck of ef51a29 again read 530, with first and second passes of 1024 and 494, and took 1,872 s and 109,278 points under the same load. Every firing of the 85-cycle pass is kept, and only the four cycles of the separate pre-shift are gone.
-
-At ss_cold and ff_hot the same bench on ef51a29 reads 529 and 530 for code 530 (schematic). The first passes read 1040 and 974, so the drop spans 974 LSB at ff_hot to 1040 LSB at ss_cold. The ff_hot drop lies 13 LSB above the 961 LSB below which the second pass of a code of 993 or more would end outside the fine search's range. The ss_cold error comes from the second pass, which read 511 where 510 was due. Its fine search began and ended with the residue at the trip point, and each pass rounds its residue to a whole step, so the difference of two passes can be 1 LSB off. The two runs took 1,606 s (ss_cold, 109,193 points) and 1,486 s (ff_hot, 108,024 points).
-
-At tt the bench on ef51a29 reads 44 for code 45 and 1000 for 1000. The second pass of 45 reads 960 (15 searched coarse steps), which puts the drop at 1024 LSB again, and the first pass reads 1004 after the 19 PUF cells of 64 less the fine part, where 1005 was due. The fine searches of both passes ended with the residue at the trip point, as in the 530 run, so the 1 LSB is the rounding of one pass. The code 1000 passes read 1000 (after 24 PUF cells) and 0 (16 forced coarse steps and a fine search that ended at the trip point). The runs took 1,784 s (45, 109,635 points) and 1,729 s (1000, 108,729 points).
-
-Code 1000 reads 998 at ss_cold and 1004 at ff_hot (same bench and commit). At ff_hot the first pass fired only 15 coarse steps and read 950 after the 24 PUF cells, which puts the drop at 974 LSB again. The second pass forces 16 coarse steps, so its 16th step has no counterpart among the first pass's search steps and is read by the fine search, which read 54 where 50 was due. Whenever the drop is below 1024 LSB, a code with as many coarse steps as the first pass does not search brings the PUC/PUF ratio at the top of the PUC range back into the result. The fix needs a drop of at least 1024 LSB at every corner and at most 1087 LSB at ss_cold (1040 now), a spread of 63 LSB where tt, ss_cold and ff_hot now span 66. It is not made yet. The runs took 2,264 s (ss_cold, 108,175 points) and 2,251 s (ff_hot, 108,916 points).
+With the sequencer in d_cosim, test code 530 read 1023 at ss_cold, so the coarse search never saw vs above the trip point. The cause is not found yet.
 
 ## Whole-converter solver settings
 
