@@ -216,11 +216,12 @@ on the pending list (``signoff/pending``).
    * - T7
      - Test-mode readback loses about 30 % of the loaded coarse steps (S3).
      - high
-     - Two passes, each from a fixed drop made by clearing PUC through a
-       test-only T-switch (clr_puc). The second pass fires the programmed
-       code upward before its search, and the code is the difference of
-       the two passes.
-     - Row ``test_readback`` at every corner, sequencer testbench.
+     - Not fixed in the present circuit. A two-pass readback (each pass
+       from a fixed drop made by clearing PUC through a test-only T-switch,
+       the second firing the code upward first) read within 2 LSB in the
+       runs made, but it doubles every test-mode run and is held back until
+       the whole-converter runs are faster (design notes).
+     - Row ``test_readback``, on the pending list.
    * - T8
      - The parked PU cascodes leak about 1.7 nA into PUC at ff_hot, 44 LSB of
        vs droop in 8 us.

@@ -24,33 +24,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The rows marked *sim* come from `signoff sim` of their bench at each corner after the PU cell was changed and the trim searched again (commit 0265495, the PU cell of `doc/design_notes.md`, charge left at the end of a PU firing). Every other row is from one run, *CI f8a6927*: `signoff run -j 8` through `.ci/run` on a clean clone of commit f8a6927, which took 99 minutes on 8 cores and ended SIGNOFF OPEN. The whole-converter rows (conversion, supply, test mode, noise) therefore still show the previous PU cell and trim table.
+Every figure below is from the schematic (no block is drawn yet) and from one run, *CI CICOMMIT*: `signoff run -j 8` through `.ci/run` on a clean clone of commit CICOMMIT, which took CIMIN minutes on 8 cores and ended CIVERDICT. Runs of single benches by hand are named where they are used.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_typical (err_lsb, 320 mV) | 3 LSB | 2.20 (code 515, ideal 512.8) | | | met |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.97 / 2.20 / 0.58 | 6.45 / 5.54 / 6.62 | 2.73 / 1.43 / 4.12 | open at ss_cold and ff_hot 630 mV |
-| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 | | | met (the row is at tt) |
-| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: second-review case S3 |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
-| sequencer_current (i_seq_ua at 10 / 320 / 630 mV, supply bench) | 5 uA | 3.70 (seq_smoke deck alone, CI f8a6927) | | | met |
-| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met |
-| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.031 / 0.076 | | | met |
-| fs_drift (drift_pct) | 1.5 % | 3.89 | 4.24 | 5.62 | open, *sim* |
-| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 2.86 / 0.27 | 3.86 / 0.10 | 5.51 / 0.37 | open for PDF/PUF, *sim* |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.87 / 0.83 / 0.289 / 0.977 | open for PUC, PUF and PDF, *sim* |
-| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 72/74/82 | 63/67/122 | 82/79/17 | met at tt, *sim* |
-| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 625.3 / 0.999 / 64.03 | 626.3 / 1.002 / 64.16 | 625.3 / 1.000 / 63.79 | met, *sim* |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.71 / 1.88 | 0.69 / 1.84 | 0.69 / 2.23 | open, *sim* |
-| cell_first_pu / first_pd (%) | 0.2 | 0.44 / 0.17 | 0.29 / 0.12 | 0.23 / 0.38 | open, *sim* |
-| cell_temp_pu / cell_temp_pd (%) | 0.75 | 3.70 / 0.49 | 4.35 / 0.94 | 4.74 / 0.85 | open, *sim* |
-| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met, *sim* |
-| bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
-
-The trim table was searched again with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the present PU cell and written by `trim/gen_codes.py`. The droop of each floating node follows the code of its trim capacitor, and the same cells read 0.2605 mV on PUF with the previous codes (44, 41 and 20 at ff), so droop_puf moved with the table (design notes, floating trim plates at ff_hot). In CI f8a6927 the conversion bench's DAC-only run gives a full scale of 639.0 mV at tt (gain from pix to vs 0.540), 708.4 mV at ss_cold and 695.1 mV at ff_hot. The full scale at ss_cold and ff_hot lies far from 640 mV because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The tt mid-scale error of 2.2 LSB is mostly a bend from the floating pix and the comparator's input capacitance (`doc/design_notes.md`, mid-scale error of the conversion). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand). The ss_cold conversions of CI f8a6927 read about 6 LSB low, which matches the PDF/PUF change of 9.3 % at -40 C that the previous PU cell gave (drift_pdf_ratio, an estimate); the present cell gives 3.9 %. Crossed corners of the comparator, the sampling switch, the T-switch and the bias were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`signoff sim` of `cell_timing`, i_bias_park_ua). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+| main_typical (err_lsb, 320 mV) | 3 LSB | 0.65 (code 513, ideal 512.4) | | | met |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 | 2.32 / 3.31 / 4.30 | 1.23 / 3.38 / 1.52 | open at ss_cold and ff_hot 320 mV |
+ROWS
 
 ## Setting up
 

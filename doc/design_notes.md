@@ -531,6 +531,12 @@ The supply bench's transistor run of the sequencer took about 35 minutes of CPU 
 
 The code and done cycle (78) are unchanged and the current moves by 0.5 %, against a 5 uA budget and a 20 uA row.
 
+## Two-pass test-mode readback held back
+
+The exact readback of T7 was built and run: each pass clears PUC to vss through a test-only T-switch (clr_puc) while AZ settles, fires PUC 22 times with AZ holding vs, opens AZ and the TG and clears PUC again with vs floating, which gives a fixed drop of about 1,000 LSB. The second pass fires the programmed code upward before its search, and the code is the first pass's result less the second's. Each pass takes 81 cycles (the pre-shift fires with the first four coarse cycles), 162 in all, and the sequencer testbench passed 126 checks on the RTL and the gate netlist with 8 flip-flops on clk. In `signoff sim` of `testmode` (schematic, one code and corner per run, with the earlier cells and park) 45, 530 and 1000 read 44, 530 and 1000 at tt, 530 read 529 at ss_cold and 530 at ff_hot, and 1000 read 1004 at ff_hot, where the drop (974 LSB) was under the 1,024 LSB that keeps the second pass's coarse steps paired with the first's. With the present cells, park and trim table, 1000 read 998 at ss_cold and 1000 at ff_hot.
+
+Each two-pass run took 1,486 to 2,264 s of CPU with six to twelve runs on the machine, and over 45 minutes each when the sign-off ran nine at once beside the conversions, against about 20 minutes for the single-pass run. The sign-off's end follows the supply bench, which starts only when the test-mode runs free their cores, so with the two-pass readback the clean-clone run took past 110 minutes on 8 cores. The readback stays on its own branch until the whole-converter runs are faster, and test_readback stays open with the single-pass figures.
+
 ## Sign-off run failing outside the pending list
 
 The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
