@@ -24,13 +24,35 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run, *CI CICOMMIT*: `signoff run -j 8` through `.ci/run` on a clean clone of commit CICOMMIT, which took CIMIN minutes on 8 cores and ended CIVERDICT. Runs of single benches by hand are named where they are used.
+Every figure below is from the schematic (no block is drawn yet). Unless a row says otherwise it comes from one run, *CI cdb0454*: `signoff run -j 8` through `.ci/run` on a clean clone of commit cdb0454, which was still running after 98 minutes on 8 cores when this was written, so its figures are read from its run folders and its verdict is not given here. The trim rows and the droop row come from `signoff sim` of `trim` and `droop` on the final circuit (runs by hand), and test_readback from CI f8a6927.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 0.65 (code 513, ideal 512.4) | | | met |
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 | 2.32 / 3.31 / 4.30 | 1.23 / 3.38 / 1.52 | open at ss_cold and ff_hot 320 mV |
-ROWS
+| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 (CI f8a6927, earlier cells) | | | met (the row is at tt) |
+| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 3.98 / 4.25 (replays of CI f8a6927's decisions at chgtol 1e-14, by hand) | | | met |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: single-pass readback (CI f8a6927, earlier cells) |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
+| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met |
+| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.027 / 0.075 | | | met |
+| fs_drift (drift_pct) | 1.5 % | 3.61 | 4.54 | 4.78 | open |
+| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 2.73 / 0.17 | 4.11 / 0.03 | 5.11 / 0.06 | open for PDF/PUF |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.36 / 0.49 / 0.097 / 0.99 (run by hand) | open for PUC and PDF |
+| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 62/65/121 | 79/77/17 | met at tt |
+| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 626.1 / 0.997 / 63.94 | 625.7 / 0.999 / 64.00 | 628.4 / 1.003 / 64.35 | met |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.69 / 1.89 | 0.69 / 1.85 | 0.70 / 2.23 | open |
+| cell_first_pu / first_pd (%) | 0.2 | 0.161 / 0.031 | 0.088 / 0.197 | 0.258 / 0.106 | open for PU at ff_hot |
+| cell_temp_pu / cell_temp_pd (%) | 0.75 | 3.63 / 0.42 | 4.56 / 0.96 | 4.61 / 0.755 | open |
+| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met |
+| bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
+
+The final commit differs from cdb0454 in the test mode alone: cdb0454 also held a two-pass test-mode readback with a test-only clear switch on PUC, which is held back because it took the sign-off past its time (design notes, two-pass test-mode readback held back). The conversion, supply and noise figures above therefore come from a DAC with that switch on PUC. The droop figures are from `signoff sim` of `droop` at ff_hot on the final circuit, where PUC droops 0.49 mV against 0.24 mV in cdb0454, because the clear switch's own leak to vss offset part of the cells' drain leakage. test_readback was not run on the present cells with the single-pass readback, so its figures are the last CI's.
+
+The trim table was searched again with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the present cells and park, without the clear switch, and written by `trim/gen_codes.py`. The conversion bench's DAC-only run gives a full scale of 639.6 mV at tt, 668.3 mV at ss_cold and 672.3 mV at ff_hot. The full scale lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio, 4.1 % at -40 C and 5.1 % at 125 C), which moves the fine steps of a cold or hot conversion. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on the earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -160,7 +182,7 @@ The fault on the model, the layout fault and the logic fault are not built yet (
 
 ## CPU time
 
-Each whole-converter run takes 15 to 20 minutes of CPU, against a target of 6. In CI f8a6927, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 50,566 to 54,011 accepted time points and 1,026 to 1,159 s, and the test-mode deck 52,871 to 58,473 points and 996 to 1,214 s. The supply bench's transistor run of the sequencer took over 30 minutes of CPU in each of its three runs, and these runs started last, so they set the end of the sign-off. The whole `.ci/run` took 99 minutes. A run alone on one thread was not timed.
+Each whole-converter run takes 15 to 25 minutes of CPU, against a target of 6. In CI cdb0454, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 1,059 to 1,389 s. A two-pass test-mode run (162 cycles, held back, see the design notes) took 2,794 to 3,047 s in the same CI, against 996 to 1,214 s for the single-pass deck in CI f8a6927, and the sign-off's end follows the supply bench, which starts only when the test-mode runs free their cores. The supply bench's transistor replay of the sequencer took about 35 minutes of CPU in each run of CI f8a6927 and now takes about 17 at chgtol 1e-14. A run alone on one thread was not timed. The solver settings tried for fewer time points are in the design notes (whole-converter time points against the solver setting): a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %.
 
 The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
 
