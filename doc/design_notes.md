@@ -533,7 +533,7 @@ The code and done cycle (78) are unchanged and the current moves by 0.5 %, again
 
 ## Two-pass test-mode readback held back
 
-The exact readback of T7 was built and run: each pass clears PUC to vss through a test-only T-switch (clr_puc) while AZ settles, fires PUC 22 times with AZ holding vs, opens AZ and the TG and clears PUC again with vs floating, which gives a fixed drop of about 1,000 LSB. The second pass fires the programmed code upward before its search, and the code is the first pass's result less the second's. Each pass takes 81 cycles (the pre-shift fires with the first four coarse cycles), 162 in all, and the sequencer testbench passed 126 checks on the RTL and the gate netlist with 8 flip-flops on clk. In `signoff sim` of `testmode` (schematic, one code and corner per run, with the earlier cells and park) 45, 530 and 1000 read 44, 530 and 1000 at tt, 530 read 529 at ss_cold and 530 at ff_hot, and 1000 read 1004 at ff_hot, where the drop (974 LSB) was under the 1,024 LSB that keeps the second pass's coarse steps paired with the first's. With the present cells, park and trim table, 1000 read 998 at ss_cold and 1000 at ff_hot.
+The exact readback of T7 was built and run: each pass clears PUC to vss through a test-only T-switch (clr_puc) while AZ settles, fires PUC 22 times with AZ holding vs, opens AZ and the TG and clears PUC again with vs floating, which gives a fixed drop of about 1,000 LSB. The second pass fires the programmed code upward before its search, and the code is the first pass's result less the second's. Each pass takes 81 cycles (the pre-shift fires with the first four coarse cycles), 162 in all, and the sequencer testbench passed 126 checks on the RTL and the gate netlist with 8 flip-flops on clk. In `signoff sim` of `testmode` (schematic, one code and corner per run, with the earlier cells and park) 45, 530 and 1000 read 44, 530 and 1000 at tt, 530 read 529 at ss_cold and 530 at ff_hot, and 1000 read 1004 at ff_hot, where the drop (974 LSB) was under the 1,024 LSB that keeps the second pass's coarse steps paired with the first's. With the present cells, park and trim table (CI cdb0454 and runs by hand of the same commit), 45, 530 and 1000 read 44, 530 and 1000 at tt and 44, 530 and 998 at ss_cold, and 45 and 1000 read 44 and 1000 at ff_hot, so every run made was within 2 LSB.
 
 Each two-pass run took 1,486 to 2,264 s of CPU with six to twelve runs on the machine, and over 45 minutes each when the sign-off ran nine at once beside the conversions, against about 20 minutes for the single-pass run. The sign-off's end follows the supply bench, which starts only when the test-mode runs free their cores, so with the two-pass readback the clean-clone run of cdb0454 had not finished after 98 minutes on 8 cores, with the supply bench's runs, started at about 78 minutes, still going. The readback stays on its own branch until the whole-converter runs are faster, and test_readback stays open with the single-pass figures.
 
