@@ -28,7 +28,7 @@ Every figure below is from the schematic (no block is drawn yet). Unless a row s
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_typical (err_lsb, 320 mV) | 3 LSB | 0.65 (code 513, ideal 512.4) | | | met |
+| main_typical (err_lsb, 320 mV) | 3 LSB | 0.65 (code 513, ideal 512.4); 1.91 on the final circuit (code 513, ideal 511.1, `signoff sim` by hand) | | | met |
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 | 2.32 / 3.31 / 4.30 | 1.23 / 3.38 / 1.52 | open at ss_cold and ff_hot 320 mV |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 (CI f8a6927, earlier cells) | | | met (the row is at tt) |
