@@ -19,7 +19,7 @@ REFERENCE = {"options": ".options method=gear chgtol=1e-17 reltol=1e-3", "step":
 CONVERSION_REFERENCE = {"options": ".options method=trap chgtol=1e-16 reltol=1e-4", "step": "0.5n"}
 # The sequencer's replay fires no cell, and its code is checked against the
 # conversion's, so it runs at a charge tolerance ten times the cells' one.
-REPLAY = {"options": ".options chgtol=1e-14", "step": "2n"}
+REPLAY = {"options": ".options chgtol=1e-14"}
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.I)
 
@@ -59,7 +59,8 @@ def build(deck, header, netlist, params, reference=None, swap=None):
     lines += [f".param {name}={value}" for name, value in params.items()]
     if reference:
         lines.append(reference["options"])
-        body = [line.replace("tran 2n", "tran " + reference["step"]) for line in body]
+        if "step" in reference:
+            body = [line.replace("tran 2n", "tran " + reference["step"]) for line in body]
     return "\n".join(lines + body) + "\n"
 
 
