@@ -540,3 +540,28 @@ Each two-pass run took 1,486 to 2,264 s of CPU with six to twelve runs on the ma
 ## Sign-off run failing outside the pending list
 
 The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
+
+## Whole-converter time points by clock phase
+
+A tt conversion at 320 mV (`signoff sim` of `conversion` at 0adff7a, schematic) took 52,591 accepted and 17,881 rejected time points and 233,734 iterations, 2,068 s of analysis with eight to ten other runs on the 8-core machine. Runs by hand of the same deck, stopped early and writing the time vector, show where the points fall, counted from the bench clock's rising edge:
+
+| window in the cycle | idle cycle (clock only) | firing cycle (reset search) |
+|---|---|---|
+| 0 to 1 ns (clk, the sequencer's clk input, the strobe delay's buffer) | 71 | 70 |
+| 1 to 2 ns (latch decision, cmp, sel) | 13 | 154 |
+| 3 to 5 ns (clk_dly, injection strobe, cells firing) | 56 | 218 |
+| 62.5 to 63.5 ns (clk falls, latch reset) | 72 | 115 |
+| 66.5 to 68 ns (clk_dly falls, strobe ends, cell reset) | 45 | 173 |
+| rest of the cycle (2 ns step limit) | 113 | 150 |
+| whole cycle | 370 | 880 |
+
+Every transition of a kit gate costs 20 to 60 points at reltol 1e-4, and the clock path alone makes four clusters of them per cycle (the bench inverter, the sequencer's input inverter, the strobe delay's buffer and inverters). About 36 of the 80 cycles fire a set. The cost per transition did not depend on the edge rate: with 20 fF on the sequencer's clk and clk_dly inputs (its clock tree) and 5 fF on cmp, an idle cycle took 404 points instead of 373. Two more solver settings were tried on the bench `solver` (tt, runs by hand with the same reference, 33.933 mV PUF and 33.917 mV PDF per firing):
+
+| setting | PUF | PDF | points, idle cycles |
+|---|---|---|---|
+| reltol 3e-4 | +0.057 % | +0.24 % | not run |
+| reltol 1e-3 | -0.49 % | +4.9 % | 191 per cycle against 373 |
+| bypass=1 | -0.41 % | -0.27 % | no fewer points or iterations, no faster |
+| bypass=1, vntol 1e-8, abstol 1e-14 | -0.21 % | -0.58 % | no fewer points or iterations, no faster |
+
+The PDF charge sets the tolerance: it needs reltol 1e-4, and at that tolerance the points follow the number of gate transitions in each cycle, which the sequence and the bench's input and output cells fix. The whole-converter run therefore stays at about 50,000 points and about 970 MOS instances (675 of them in cisar_dac: 296 in the twelve steering groups, 200 in the cells, 119 in the trim switches), and the target of 6 minutes for one run is missed.
