@@ -157,11 +157,13 @@ on the pending list (``signoff/pending``).
        eight delay gates. The supply bench's sequencer replay runs at
        chgtol 1e-14, checked by its code. The 6-minute target is not met:
        a coarser charge tolerance halves the time points but moves the PDF
-       charge by 0.4 % or more, and trtol or itl4 left the points as they
-       were.
-     - CPU times in the README, from the CI run; the settings tried in the
-       design notes (whole-converter time points against the solver
-       setting).
+       charge by 0.4 % or more, reltol 3e-4 moves it by 0.24 %, device
+       bypass by 0.3 to 0.6 % with no fewer points, and trtol or itl4 left
+       the points as they were. At reltol 1e-4 every gate transition costs
+       20 to 60 points, so a run stays at about 50,000 points.
+     - CPU times in the README, from the CI run; the settings tried and the
+       points by clock phase in the design notes (whole-converter time
+       points against the solver setting, and by clock phase).
    * - T2
      - The charge per firing followed the step limit, because the default
        charge tolerance is larger than a firing. The sequencer hid a solver
