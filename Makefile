@@ -25,6 +25,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >/dev/null
 	@test -s $@
 
+# draw the DAC core and write its LVS netlists
+.PHONY: layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := cisar_capdac
+
+layout: build/layout/cisar_dac.done $(DRAWN:%=build/lvs/%.spice)
+
+build/layout/cisar_dac.done: layout/cisar_dac.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cisar_dac.tcl > build/layout/magic.log 2>&1
+	@grep ': drc ' build/layout/magic.log
+	@touch $@
+
+build/lvs/%.spice: layout/lvs_netlist.py xschem $(wildcard spice/*.spice)
+	python3 layout/lvs_netlist.py $* $@
+
 # synthesise the sequencer to kit cells
 seq: build/seq/cisar_seq.spice
 
