@@ -29,14 +29,14 @@ build/xschem/%.spice: xschem/%.sch
 .PHONY: layout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := cisar_capdac
+DRAWN := cisar_capdac cisar_cell_up
 
 layout: build/layout/cisar_dac.done $(DRAWN:%=build/lvs/%.spice)
 
 build/layout/cisar_dac.done: layout/cisar_dac.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cisar_dac.tcl > build/layout/magic.log 2>&1
-	@grep ': drc ' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cisar_dac.tcl > build/magic_layout.log 2>&1
+	@grep ': drc ' build/magic_layout.log
 	@touch $@
 
 build/lvs/%.spice: layout/lvs_netlist.py xschem $(wildcard spice/*.spice)

@@ -37,12 +37,168 @@ proc via3 {x y} {
 # The top plate is reached through a strip of mimcc down its middle. Metal4
 # over the rest of capm would add about 1 fF per unit of extracted
 # top-to-bottom capacitance that capm screens in silicon.
-proc mim_unit {x y size} {
+proc mim_plate {x y size} {
     set mid [expr {$x + $size / 2.0}]
+    set half [expr {min(0.525, $size / 2.0 - 0.4)}]
     rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $size + 0.2}] [expr {$y + $size + 0.2}]
-    rect mimcc [expr {$mid - 0.525}] [expr {$y + 0.4}] [expr {$mid + 0.525}] [expr {$y + $size - 0.4}]
-    rect m4 [expr {$mid - 0.625}] [expr {$y + 0.3}] [expr {$mid + 0.625}] [expr {$y + $size - 0.3}]
+    rect mimcc [expr {$mid - $half}] [expr {$y + 0.4}] [expr {$mid + $half}] [expr {$y + $size - 0.4}]
+    rect m4 [expr {$mid - $half - 0.1}] [expr {$y + 0.3}] [expr {$mid + $half + 0.1}] [expr {$y + $size - 0.3}]
+}
+
+# via1 with its metal landings, centred on x y
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# contact from a diffusion or poly to metal1, centred on x y
+proc contact {cut x y} {
+    rect $cut [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.185}] [expr {$x + 0.115}] [expr {$y + 0.185}]
+}
+
+# metal1 wire of 0.23 um, from x y1 to y2 or from x1 to x2 at y
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+}
+proc hwire {layer y x1 x2} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - 0.16}] [expr {max($x1, $x2)}] [expr {$y + 0.16}]
+}
+
+# transistors in one diffusion, gate lengths in gates, bottom at y
+# Ends are 0.36 um and shared regions 0.43 um, so that every contact keeps
+# 0.13 um from its gates. Gate contacts sit 0.35 um past the diffusion on
+# the side given by dir (1 above, -1 below). Returns the x of each
+# source or drain contact followed by the x of each gate.
+proc row {x y w diff cut channels gates dir} {
+    set cy [expr {$y + $w / 2.0}]
+    set gy [expr {$dir > 0 ? $y + $w + 0.35 : $y - 0.35}]
+    set ends {}
+    set mids {}
+    set at $x
+    set region 0.36
+    foreach l $gates channel $channels {
+        lappend ends [expr {$at + $region - 0.215}]
+        set at [expr {$at + $region}]
+        rect $channel $at $y [expr {$at + $l}] [expr {$y + $w}]
+        if {$dir > 0} {
+            rect poly $at [expr {$y - 0.13}] [expr {$at + $l}] $y
+            rect poly $at [expr {$y + $w}] [expr {$at + $l}] $gy
+        } else {
+            rect poly $at $gy [expr {$at + $l}] $y
+            rect poly $at [expr {$y + $w}] [expr {$at + $l}] [expr {$y + $w + 0.13}]
+        }
+        set gx [expr {$at + $l / 2.0}]
+        set half [expr {max($l / 2.0, 0.165)}]
+        rect poly [expr {$gx - $half}] [expr {$gy - 0.165}] [expr {$gx + $half}] [expr {$gy + 0.165}]
+        contact pc $gx $gy
+        lappend mids $gx
+        set at [expr {$at + $l}]
+        set region 0.43
+    }
+    lappend ends [expr {$at + 0.145}]
+    set at [expr {$at + 0.36}]
+    set first [lindex $ends 0]
+    rect $diff $x $y [expr {$x + 0.36}] [expr {$y + $w}]
+    foreach gx $mids l $gates {
+        set right [expr {$gx + $l / 2.0}]
+        rect $diff $right $y [expr {$right + ($gx == [lindex $mids end] ? 0.36 : 0.43)}] [expr {$y + $w}]
+    }
+    foreach ex $ends { contact $cut $ex $cy }
+    return [concat $ends $mids]
+}
+
+# charge-injection pull-up cell
+# Three transistor rows: the output path (out, vb, t, gt, ic, gd, td, vb,
+# dmy) with the reset switch beside it, the park transmission gate's pmos
+# half (t, rst_b, pk, rst_b, td) and below them its nmos half, aligned so
+# that t, pk and td are straight metal1 lines. Four metal2 tracks between
+# the rows carry t, td, ic and vdd, and C_ic sits at the right, its top on ic.
+proc cell_up {} {
+    load cisar_cell_up -quiet
+    set yn -4.0
+    set cy 0.21
+    set cyn [expr {$yn + 0.21}]
+    set track [dict create t -0.7 td -1.4 ic -2.1 vdd -2.8]
+
+    # output path: out vb t gt ic gd td vb dmy
+    set path [row 0 0 0.42 pdiff pdc {pfet pfet pfet pfet} {1.0 0.15 0.15 1.0} 1]
+    lassign $path out t ic td dmy vb1 gt gd vb2
+
+    # park switch pmos half: t rst_b pk rst_b td
+    set park [row 4.91 0 0.42 pdiff pdc {pfet pfet} {0.15 0.15} 1]
+    lassign $park pt ppk ptd prb1 prb2
+
+    # reset switch: vdd rst_b ic
+    set reset [row 7.36 0 0.42 pdiff pdc {pfethvt} {0.5} 1]
+    lassign $reset rvdd ric rrb
+
+    # park switch nmos half: t rst pk rst td
+    set parkn [row 4.91 $yn 0.42 ndiff ndc {nfetlvt nfetlvt} {0.15 0.15} -1]
+    lassign $parkn nt npk ntd nr1 nr2
+
+    # well and taps
+    rect nwell -0.25 -0.25 9.8 0.7
+    rect nsubdiff 9.1 0 9.5 0.42
+    contact nsc 9.3 $cy
+    rect psubdiff 7.0 $yn 7.4 [expr {$yn + 0.42}]
+    contact psc 7.2 $cyn
+    pin vss m1 7.085 [expr {$cyn - 0.175}] 7.315 [expr {$cyn + 0.175}]
+
+    # t, pk and td straight down to the nmos half
+    foreach x [list $pt $ppk $ptd] { vwire m1 $x $cy $cyn }
+    pin pk m1 [expr {$ppk - 0.115}] [expr {$cyn + 0.2}] [expr {$ppk + 0.115}] [expr {$cy - 0.2}]
+
+    # output path contacts down to their tracks
+    foreach {x name} [list $t t $ic ic $td td $ric ic $rvdd vdd 9.3 vdd] {
+        set ty [dict get $track $name]
+        vwire m1 $x $cy $ty
+        via1 $x $ty
+    }
+    via1 $pt [dict get $track t]
+    via1 $ptd [dict get $track td]
+    hwire m2 [dict get $track t] $t $pt
+    hwire m2 [dict get $track td] $td $ptd
+    hwire m2 [dict get $track ic] $ic 8.8
+    hwire m2 [dict get $track vdd] $rvdd 11.4
+    pin vdd m2 9.6 -2.96 10.2 -2.64
+
+    # out and dmy pins
+    vwire m1 $out $cy -0.5
+    pin out m1 [expr {$out - 0.115}] -0.5 [expr {$out + 0.115}] 0.0
+    vwire m1 $dmy $cy -0.5
+    pin dmy m1 [expr {$dmy - 0.115}] -0.5 [expr {$dmy + 0.115}] 0.0
+
+    # gates: vb joined in metal2 above the row, gt and gd as pins
+    set gy 0.77
+    foreach x [list $vb1 $vb2] { vwire m1 $x $gy 1.5 ; via1 $x 1.5 }
+    hwire m2 1.5 $vb1 $vb2
+    pin vb m2 [expr {$vb1 - 0.16}] 1.34 [expr {$vb1 + 0.16}] 1.66
+    foreach x [list $gt $gd] name {gt gd} {
+        vwire m1 $x $gy 2.0
+        pin $name m1 [expr {$x - 0.115}] 1.7 [expr {$x + 0.115}] 2.0
+    }
+    hwire m1 $gy $prb1 $rrb
+    pin rst_b m1 $prb1 [expr {$gy - 0.16}] [expr {$prb1 + 0.3}] [expr {$gy + 0.16}]
+    set gyn [expr {$yn - 0.35}]
+    hwire m1 $gyn $nr1 $nr2
+    pin rst m1 $nr1 [expr {$gyn - 0.16}] $nr2 [expr {$gyn + 0.16}]
+
+    # C_ic: bottom on vdd through a tab below, top on ic through a via stack
+    mim_plate 10.5 -3.5 1.85
+    rect m3 11.2 -5.4 11.6 -3.6
+    vwire m2 11.4 [dict get $track vdd] -5.1
+    via2 11.4 -5.1
+    via2 8.8 [dict get $track ic]
+    rect m3 8.6 -2.3 9.0 -1.0
+    via3 8.8 -1.2
+    rect m4 8.5 -1.5 11.825 -0.9
+    rect m4 11.025 -2.0 11.825 -1.5
+    save cisar_cell_up
 }
 
 # capacitor array
@@ -71,7 +227,7 @@ proc capdac {} {
             if {$row > 0 && $row < 4 && $col > 0 && $col < 7} continue
             set x [expr {$col * $px}]
             set y [expr {$row * $py}]
-            mim_unit $x $y $unit
+            mim_plate $x $y $unit
             # tie the bottom plate up to the top plate below the unit
             rect m3 [expr {$x + 1.8}] [expr {$y - 1.5}] [expr {$x + 3.0}] $y
             via3 [expr {$x + 2.4}] [expr {$y - 0.9}]
@@ -92,7 +248,7 @@ proc capdac {} {
         for {set col 1} {$col < 7} {incr col} {
             set x [expr {$col * $px}]
             set y [expr {$row * $py}]
-            mim_unit $x $y $unit
+            mim_plate $x $y $unit
             set name [dict get $net [lindex $line [expr {$col - 1}]]]
             set ty [expr {$y - 0.75 - 0.8 * [dict get $track $name]}]
             rect m3 [expr {$x + 0.5}] [expr {$ty - 0.25}] [expr {$x + 1.1}] $y
@@ -153,4 +309,6 @@ proc finish {cell} {
 
 capdac
 finish cisar_capdac
+cell_up
+finish cisar_cell_up
 quit -noprompt
