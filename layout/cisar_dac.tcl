@@ -72,16 +72,16 @@ proc hwire {layer y x1 x2} {
 # transistors in one diffusion, gate lengths in gates, bottom at y
 # Ends are 0.36 um and shared regions 0.43 um, so that every contact keeps
 # 0.13 um from its gates. Gate contacts sit 0.35 um past the diffusion on
-# the side given by dir (1 above, -1 below). Returns the x of each
-# source or drain contact followed by the x of each gate.
-proc row {x y w diff cut channels gates dir} {
+# the side given by each gate's entry in dirs (1 above, -1 below). Returns
+# the x of each source or drain contact followed by the x of each gate.
+proc row {x y w diff cut channels gates dirs} {
     set cy [expr {$y + $w / 2.0}]
-    set gy [expr {$dir > 0 ? $y + $w + 0.35 : $y - 0.35}]
     set ends {}
     set mids {}
     set at $x
     set region 0.36
-    foreach l $gates channel $channels {
+    foreach l $gates channel $channels dir $dirs {
+        set gy [expr {$dir > 0 ? $y + $w + 0.35 : $y - 0.35}]
         lappend ends [expr {$at + $region - 0.215}]
         set at [expr {$at + $region}]
         rect $channel $at $y [expr {$at + $l}] [expr {$y + $w}]
@@ -113,91 +113,99 @@ proc row {x y w diff cut channels gates dir} {
 }
 
 # charge-injection pull-up cell
-# Three transistor rows: the output path (out, vb, t, gt, ic, gd, td, vb,
-# dmy) with the reset switch beside it, the park transmission gate's pmos
-# half (t, rst_b, pk, rst_b, td) and below them its nmos half, aligned so
-# that t, pk and td are straight metal1 lines. Four metal2 tracks between
-# the rows carry t, td, ic and vdd, and C_ic sits at the right, its top on ic.
+# The output path (out, vb, t, gt, ic, gd, td, vb, dmy) is one diffusion with
+# the gate contacts of gt and gd below it, so that ic leaves straight up
+# through the reset switch to C_ic above them. The park transmission gate
+# (t, rst_b or rst, pk, td) stands at the right, its pmos half over its nmos
+# half, so that t, pk and td are straight metal1 lines.
 proc cell_up {} {
     load cisar_cell_up -quiet
     set yn -4.0
     set cy 0.21
     set cyn [expr {$yn + 0.21}]
-    set track [dict create t -0.7 td -1.4 ic -2.1 vdd -2.8]
 
-    # output path: out vb t gt ic gd td vb dmy
-    set path [row 0 0 0.42 pdiff pdc {pfet pfet pfet pfet} {1.0 0.15 0.15 1.0} 1]
+    # output path
+    set path [row 0 0 0.42 pdiff pdc {pfet pfet pfet pfet} {1.0 0.15 0.15 1.0} {1 -1 -1 1}]
     lassign $path out t ic td dmy vb1 gt gd vb2
 
-    # park switch pmos half: t rst_b pk rst_b td
-    set park [row 4.91 0 0.42 pdiff pdc {pfet pfet} {0.15 0.15} 1]
+    # reset switch above the ic contact: ic rst_b vdd
+    set reset [row [expr {$ic - 0.145}] 1.4 0.42 pdiff pdc {pfethvt} {0.5} {1}]
+    lassign $reset ric rvdd rrb
+
+    # park switch, pmos and nmos halves: t, rst_b or rst, pk, td
+    set park [row 4.91 0 0.42 pdiff pdc {pfet pfet} {0.15 0.15} {1 1}]
     lassign $park pt ppk ptd prb1 prb2
-
-    # reset switch: vdd rst_b ic
-    set reset [row 7.36 0 0.42 pdiff pdc {pfethvt} {0.5} 1]
-    lassign $reset rvdd ric rrb
-
-    # park switch nmos half: t rst pk rst td
-    set parkn [row 4.91 $yn 0.42 ndiff ndc {nfetlvt nfetlvt} {0.15 0.15} -1]
+    set parkn [row 4.91 $yn 0.42 ndiff ndc {nfetlvt nfetlvt} {0.15 0.15} {-1 -1}]
     lassign $parkn nt npk ntd nr1 nr2
 
     # well and taps
-    rect nwell -0.25 -0.25 9.8 0.7
-    rect nsubdiff 9.1 0 9.5 0.42
-    contact nsc 9.3 $cy
+    rect nwell -0.25 -0.25 6.61 2.07
+    rect nsubdiff 3.6 1.4 4.0 1.82
+    contact nsc 3.8 1.61
     rect psubdiff 7.0 $yn 7.4 [expr {$yn + 0.42}]
     contact psc 7.2 $cyn
-    pin vss m1 7.085 [expr {$cyn - 0.175}] 7.315 [expr {$cyn + 0.175}]
+    pin vss m1 7.085 [expr {$cyn - 0.185}] 7.315 [expr {$cyn + 0.185}]
+
+    # ic: output path, reset switch and the top of C_ic
+    vwire m1 $ic $cy 2.25
+    via1 $ic 2.25
+    set xs [expr {$ic - 0.255}]
+    hwire m2 2.25 $xs $ic
+    via2 $xs 2.25
+    via3 $xs 2.25
+    rect m4 [expr {$xs - 0.25}] 1.95 [expr {$ic + 0.25}] 4.5
+
+    # C_ic, bottom plate on vdd with the reset switch's source and the tap
+    mim_plate [expr {$ic - 0.925}] 4.0 1.85
+    hwire m1 1.61 $rvdd 3.8
+    vwire m1 3.8 1.61 3.0
+    via1 3.8 3.0
+    via2 3.8 3.0
+    rect m3 3.55 3.0 4.05 4.1
+    rect m3 3.0 3.8 4.05 4.1
+    pin vdd m1 3.685 2.2 3.915 2.6
 
     # t, pk and td straight down to the nmos half
     foreach x [list $pt $ppk $ptd] { vwire m1 $x $cy $cyn }
     pin pk m1 [expr {$ppk - 0.115}] [expr {$cyn + 0.2}] [expr {$ppk + 0.115}] [expr {$cy - 0.2}]
 
-    # output path contacts down to their tracks
-    foreach {x name} [list $t t $ic ic $td td $ric ic $rvdd vdd 9.3 vdd] {
-        set ty [dict get $track $name]
-        vwire m1 $x $cy $ty
-        via1 $x $ty
+    # t and td of the output path across to the park switch
+    via1 $t $cy
+    vwire m2 $t $cy -1.0
+    via1 $t -1.0
+    hwire m1 -1.0 $t $pt
+    via1 $td $cy
+    vwire m2 $td $cy -1.7
+    hwire m2 -1.7 $td $ptd
+    via1 $ptd -1.7
+
+    # out, dmy, gt and gd pins
+    foreach x [list $out $dmy] name {out dmy} {
+        vwire m1 $x $cy -0.5
+        pin $name m1 [expr {$x - 0.115}] -0.5 [expr {$x + 0.115}] 0.0
     }
-    via1 $pt [dict get $track t]
-    via1 $ptd [dict get $track td]
-    hwire m2 [dict get $track t] $t $pt
-    hwire m2 [dict get $track td] $td $ptd
-    hwire m2 [dict get $track ic] $ic 8.8
-    hwire m2 [dict get $track vdd] $rvdd 11.4
-    pin vdd m2 9.6 -2.96 10.2 -2.64
-
-    # out and dmy pins
-    vwire m1 $out $cy -0.5
-    pin out m1 [expr {$out - 0.115}] -0.5 [expr {$out + 0.115}] 0.0
-    vwire m1 $dmy $cy -0.5
-    pin dmy m1 [expr {$dmy - 0.115}] -0.5 [expr {$dmy + 0.115}] 0.0
-
-    # gates: vb joined in metal2 above the row, gt and gd as pins
-    set gy 0.77
-    foreach x [list $vb1 $vb2] { vwire m1 $x $gy 1.5 ; via1 $x 1.5 }
-    hwire m2 1.5 $vb1 $vb2
-    pin vb m2 [expr {$vb1 - 0.16}] 1.34 [expr {$vb1 + 0.16}] 1.66
     foreach x [list $gt $gd] name {gt gd} {
-        vwire m1 $x $gy 2.0
-        pin $name m1 [expr {$x - 0.115}] 1.7 [expr {$x + 0.115}] 2.0
+        vwire m1 $x -0.35 -0.6
+        pin $name m1 [expr {$x - 0.115}] -0.6 [expr {$x + 0.115}] -0.35
     }
-    hwire m1 $gy $prb1 $rrb
-    pin rst_b m1 $prb1 [expr {$gy - 0.16}] [expr {$prb1 + 0.3}] [expr {$gy + 0.16}]
+
+    # vb joined in metal2 over the output path
+    set gy 0.77
+    via1 $vb1 $gy
+    via1 $vb2 $gy
+    hwire m2 $gy $vb1 $vb2
+    pin vb m2 [expr {$vb1 - 0.16}] [expr {$gy - 0.16}] [expr {$vb1 + 0.16}] [expr {$gy + 0.16}]
+
+    # rst_b to the park switch and the reset switch, rst below the nmos half
+    hwire m1 $gy $prb1 $prb2
+    via1 $prb1 $gy
+    vwire m2 $prb1 $gy 2.17
+    hwire m2 2.17 $prb1 $rrb
+    via1 $rrb 2.17
+    pin rst_b m1 $prb1 [expr {$gy - 0.16}] $prb2 [expr {$gy + 0.16}]
     set gyn [expr {$yn - 0.35}]
     hwire m1 $gyn $nr1 $nr2
     pin rst m1 $nr1 [expr {$gyn - 0.16}] $nr2 [expr {$gyn + 0.16}]
-
-    # C_ic: bottom on vdd through a tab below, top on ic through a via stack
-    mim_plate 10.5 -3.5 1.85
-    rect m3 11.2 -5.4 11.6 -3.6
-    vwire m2 11.4 [dict get $track vdd] -5.1
-    via2 11.4 -5.1
-    via2 8.8 [dict get $track ic]
-    rect m3 8.6 -2.3 9.0 -1.0
-    via3 8.8 -1.2
-    rect m4 8.5 -1.5 11.825 -0.9
-    rect m4 11.025 -2.0 11.825 -1.5
     save cisar_cell_up
 }
 
@@ -303,7 +311,10 @@ proc finish {cell} {
     drc check
     set count [drc listall count total]
     puts "$cell: drc $count"
-    foreach {why boxes} [drc listall why] { puts "  $why ([llength $boxes])" }
+    foreach {why boxes} [drc listall why] {
+        puts "  $why ([llength $boxes])"
+        foreach b [lrange $boxes 0 3] { puts "    at [lmap v $b {expr {$v / 200.0}}] um" }
+    }
     gds write $cell.gds
 }
 
