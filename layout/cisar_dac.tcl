@@ -209,6 +209,124 @@ proc cell_up {} {
     save cisar_cell_up
 }
 
+# steering and reset gates of one pull-up select group
+# Each gate is a pmos strip over an nmos strip with the same inputs at the
+# same x. Inputs run on metal2 tracks between the strips and reach each gate
+# column in metal1; outputs rise to metal3 at their contacts and drop onto
+# their track, or join pmos to nmos straight down where they line up.
+proc steer_up {} {
+    load cisar_steer_up -quiet
+    set tracks {inj inj_b inj_d sel sel_b rst}
+    set gates {
+        {0.42 {inj inj_b} {inj_b vdd inj_d} {inj_b vss inj_d}}
+        {0.42 {sel} {vdd sel_b} {vss sel_b}}
+        {0.55 {inj inj_d sel} {gt vdd gt vdd} {gt na0 nb0 vss}}
+        {0.55 {inj inj_d sel_b} {gd vdd gd vdd} {gd na1 nb1 vss}}
+        {0.55 {inj inj_d} {vdd no rst} {vss rst vss}}
+        {0.55 {rst} {vdd rst_b} {vss rst_b}}
+    }
+    set series {na0 nb0 na1 nb1 no}
+    set ntop -5.95
+    set vdd_y 1.15
+    set vss_y -7.1
+    foreach name $tracks k {0 1 2 3 4 5} { dict set ty $name [expr {-1.0 - 0.8 * $k}] }
+    set x 0
+    set taps {}
+
+    foreach gate $gates {
+        lassign $gate w inputs pnets nnets
+        set n [llength $inputs]
+        set yn [expr {$ntop - $w}]
+        set ptypes [lrepeat $n pfet]
+        set ntypes [lrepeat $n nfet]
+        set lengths [lrepeat $n 0.15]
+        set pxs [row $x 0 $w pdiff pdc $ptypes $lengths [lrepeat $n -1]]
+        set nxs [row $x $yn $w ndiff ndc $ntypes $lengths [lrepeat $n 1]]
+        set cxs [lrange $pxs 0 $n]
+        set gxs [lrange $pxs [expr {$n + 1}] end]
+
+        # gate columns, each onto its input track
+        foreach gx $gxs name $inputs {
+            vwire m1 $gx -0.35 [expr {$ntop + 0.35}]
+            via1 $gx [dict get $ty $name]
+            dict lappend taps $name $gx
+        }
+
+        # contacts: rails, and outputs up to metal3
+        set cpy [expr {$w / 2.0}]
+        set cny [expr {$yn + $w / 2.0}]
+        set pfirst [dict create]
+        foreach cx $cxs pn $pnets nn $nnets {
+            if {$pn eq "vdd"} {
+                vwire m1 $cx $cpy $vdd_y
+            } elseif {$pn ni $series} {
+                via1 $cx $cpy
+                via2 $cx $cpy
+                if {[dict exists $pfirst $pn]} {
+                    hwire m2 $cpy [dict get $pfirst $pn] $cx
+                } else {
+                    dict set pfirst $pn $cx
+                }
+            }
+            if {$nn eq "vss"} {
+                vwire m1 $cx $cny $vss_y
+            } elseif {$nn ni $series} {
+                via1 $cx $cny
+                via2 $cx $cny
+            }
+        }
+
+        # outputs: pmos and nmos contacts of a net joined in metal3, and
+        # dropped onto the net's track from the pmos side
+        foreach name [lsort -unique [concat $pnets $nnets]] {
+            if {$name in [concat $series vdd vss]} continue
+            set px [expr {[dict exists $pfirst $name] ? [dict get $pfirst $name] : ""}]
+            set nx [lindex $cxs [lsearch $nnets $name]]
+            if {$px eq ""} continue
+            if {$px == $nx} {
+                rect m3 [expr {$px - 0.15}] $cny [expr {$px + 0.15}] $cpy
+            } else {
+                set yj [dict get $ty $name]
+                rect m3 [expr {$px - 0.15}] $yj [expr {$px + 0.15}] $cpy
+                rect m3 [expr {$nx - 0.15}] $cny [expr {$nx + 0.15}] $yj
+                rect m3 [expr {min($px, $nx) - 0.25}] [expr {$yj - 0.25}] [expr {max($px, $nx) + 0.25}] [expr {$yj + 0.25}]
+            }
+            if {[dict exists $ty $name]} {
+                via2 $px [dict get $ty $name]
+                dict lappend taps $name $px
+            } else {
+                pin $name m3 [expr {$px - 0.15}] [expr {$cny + 0.5}] [expr {$px + 0.15}] [expr {$cpy - 0.5}]
+            }
+        }
+        set x [expr {[lindex $cxs end] + 0.145 + 0.6}]
+    }
+
+    # input tracks
+    foreach name $tracks {
+        set xs [lsort -real [dict get $taps $name]]
+        hwire m2 [dict get $ty $name] [lindex $xs 0] [lindex $xs end]
+    }
+    foreach name {inj sel rst} {
+        set x0 [lindex [lsort -real [dict get $taps $name]] 0]
+        pin $name m2 $x0 [expr {[dict get $ty $name] - 0.16}] [expr {$x0 + 0.3}] [expr {[dict get $ty $name] + 0.16}]
+    }
+
+    # wells, taps and rails
+    rect nwell -0.25 -0.25 [expr {$x + 0.6}] 0.8
+    rect nsubdiff $x 0.05 [expr {$x + 0.42}] 0.5
+    contact nsc [expr {$x + 0.21}] 0.275
+    vwire m1 [expr {$x + 0.21}] 0.275 $vdd_y
+    set yn [expr {$ntop - 0.55}]
+    rect psubdiff $x $yn [expr {$x + 0.42}] [expr {$yn + 0.45}]
+    contact psc [expr {$x + 0.21}] [expr {$yn + 0.225}]
+    vwire m1 [expr {$x + 0.21}] [expr {$yn + 0.225}] $vss_y
+    hwire m1 $vdd_y -0.1 [expr {$x + 0.4}]
+    hwire m1 $vss_y -0.1 [expr {$x + 0.4}]
+    pin vdd m1 -0.1 [expr {$vdd_y - 0.16}] 0.3 [expr {$vdd_y + 0.16}]
+    pin vss m1 -0.1 [expr {$vss_y - 0.16}] 0.3 [expr {$vss_y + 0.16}]
+    save cisar_steer_up
+}
+
 # capacitor array
 # Eight columns by five rows of 50 fF units, every top plate on vs. The inner
 # six by three units hold C_S (S), PUC (C), PUF (F) and PDF (D), point
@@ -322,4 +440,6 @@ capdac
 finish cisar_capdac
 cell_up
 finish cisar_cell_up
+steer_up
+finish cisar_steer_up
 quit -noprompt
