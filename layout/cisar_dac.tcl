@@ -112,58 +112,76 @@ proc row {x y w diff cut channels gates dirs} {
     return [concat $ends $mids]
 }
 
-# charge-injection pull-up cell
+# charge-injection cell, up (pmos) or dn (nmos)
 # The output path (out, vb, t, gt, ic, gd, td, vb, dmy) is one diffusion with
 # the gate contacts of gt and gd below it, so that ic leaves straight up
-# through the reset switch to C_ic above them. The park transmission gate
-# (t, rst_b or rst, pk, td) stands at the right, its pmos half over its nmos
-# half, so that t, pk and td are straight metal1 lines.
-proc cell_up {} {
-    load cisar_cell_up -quiet
+# through the reset switch to C_ic above them. The park switch (t, rst, pk,
+# td) stands at the right, in the up cell a transmission gate with its pmos
+# half over its nmos half, so that t, pk and td are straight metal1 lines.
+proc charge_cell {kind} {
+    set up [expr {$kind eq "up"}]
+    set name cisar_cell_$kind
+    load $name -quiet
     set yn -4.0
     set cy 0.21
     set cyn [expr {$yn + 0.21}]
+    if {$up} {
+        lassign {pdiff pdc pfet pfethvt 0.5 nsubdiff nsc vdd rst_b 1.85} diff cut fet reset_fet reset_l tap tapcut rail reset_gate cic
+        set park_fet nfetlvt
+    } else {
+        lassign {ndiff ndc nfet nfet 0.15 psubdiff psc vss rst 2.0} diff cut fet reset_fet reset_l tap tapcut rail reset_gate cic
+        set park_fet nfet
+    }
 
     # output path
-    set path [row 0 0 0.42 pdiff pdc {pfet pfet pfet pfet} {1.0 0.15 0.15 1.0} {1 -1 -1 1}]
+    set path [row 0 0 0.42 $diff $cut [lrepeat 4 $fet] {1.0 0.15 0.15 1.0} {1 -1 -1 1}]
     lassign $path out t ic td dmy vb1 gt gd vb2
 
-    # reset switch above the ic contact: ic rst_b vdd
-    set reset [row [expr {$ic - 0.145}] 1.4 0.42 pdiff pdc {pfethvt} {0.5} {1}]
-    lassign $reset ric rvdd rrb
+    # reset switch above the ic contact: ic, reset gate, rail
+    set reset [row [expr {$ic - 0.145}] 1.4 0.42 $diff $cut [list $reset_fet] [list $reset_l] {1}]
+    lassign $reset ric rrail rrb
 
-    # park switch, pmos and nmos halves: t, rst_b or rst, pk, td
-    set park [row 4.91 0 0.42 pdiff pdc {pfet pfet} {0.15 0.15} {1 1}]
-    lassign $park pt ppk ptd prb1 prb2
-    set parkn [row 4.91 $yn 0.42 ndiff ndc {nfetlvt nfetlvt} {0.15 0.15} {-1 -1}]
+    # park switch: t, rst, pk, rst, td, with the pmos half of the up cell
+    if {$up} {
+        set park [row 4.91 0 0.42 pdiff pdc {pfet pfet} {0.15 0.15} {1 1}]
+        lassign $park pt ppk ptd prb1 prb2
+    }
+    set parkn [row 4.91 $yn 0.42 ndiff ndc [list $park_fet $park_fet] {0.15 0.15} {-1 -1}]
     lassign $parkn nt npk ntd nr1 nr2
+    if {!$up} { lassign [list $nt $npk $ntd] pt ppk ptd }
 
     # well and taps
-    rect nwell -0.25 -0.25 6.61 2.07
-    rect nsubdiff 3.6 1.4 4.0 1.82
-    contact nsc 3.8 1.61
-    rect psubdiff 7.0 $yn 7.4 [expr {$yn + 0.42}]
-    contact psc 7.2 $cyn
-    pin vss m1 7.085 [expr {$cyn - 0.185}] 7.315 [expr {$cyn + 0.185}]
+    if {$up} {
+        rect nwell -0.25 -0.25 6.61 2.07
+        rect psubdiff 7.0 $yn 7.4 [expr {$yn + 0.42}]
+        contact psc 7.2 $cyn
+        pin vss m1 7.085 [expr {$cyn - 0.185}] 7.315 [expr {$cyn + 0.185}]
+    } else {
+        # vdd only passes through this cell
+        pin vdd m1 7.0 [expr {$cyn - 0.185}] 7.4 [expr {$cyn + 0.185}]
+    }
+    rect $tap 3.6 1.4 4.0 1.82
+    contact $tapcut 3.8 1.61
 
     # ic: output path, reset switch and the top of C_ic
-    vwire m1 $ic $cy 2.25
-    via1 $ic 2.25
+    vwire m1 $ic $cy 1.61
+    via1 $ic 1.61
     set xs [expr {$ic - 0.255}]
-    hwire m2 2.25 $xs $ic
-    via2 $xs 2.25
-    via3 $xs 2.25
-    rect m4 [expr {$xs - 0.25}] 1.95 [expr {$ic + 0.25}] 4.5
+    hwire m2 1.61 $xs $ic
+    via2 $xs 1.61
+    via3 $xs 1.61
+    rect m4 [expr {$xs - 0.3}] 1.31 [expr {$xs + 0.3}] 4.5
+    rect m4 [expr {$xs - 0.3}] 3.0 [expr {$ic + 0.3}] 4.5
 
-    # C_ic, bottom plate on vdd with the reset switch's source and the tap
-    mim_plate [expr {$ic - 0.925}] 4.0 1.85
-    hwire m1 1.61 $rvdd 3.8
+    # C_ic, bottom plate on the rail with the reset switch's source and the tap
+    mim_plate [expr {$ic - 0.925}] 4.0 $cic
+    hwire m1 1.61 $rrail 3.8
     vwire m1 3.8 1.61 3.0
     via1 3.8 3.0
     via2 3.8 3.0
     rect m3 3.55 3.0 4.05 4.1
     rect m3 3.0 3.8 4.05 4.1
-    pin vdd m1 3.685 2.2 3.915 2.6
+    pin $rail m1 3.685 2.2 3.915 2.6
 
     # t, pk and td straight down to the nmos half
     foreach x [list $pt $ppk $ptd] { vwire m1 $x $cy $cyn }
@@ -180,13 +198,13 @@ proc cell_up {} {
     via1 $ptd -1.7
 
     # out, dmy, gt and gd pins
-    foreach x [list $out $dmy] name {out dmy} {
+    foreach x [list $out $dmy] pinname {out dmy} {
         vwire m1 $x $cy -0.5
-        pin $name m1 [expr {$x - 0.115}] -0.5 [expr {$x + 0.115}] 0.0
+        pin $pinname m1 [expr {$x - 0.115}] -0.5 [expr {$x + 0.115}] 0.0
     }
-    foreach x [list $gt $gd] name {gt gd} {
+    foreach x [list $gt $gd] pinname {gt gd} {
         vwire m1 $x -0.35 -0.6
-        pin $name m1 [expr {$x - 0.115}] -0.6 [expr {$x + 0.115}] -0.35
+        pin $pinname m1 [expr {$x - 0.115}] -0.6 [expr {$x + 0.115}] -0.35
     }
 
     # vb joined in metal2 over the output path
@@ -196,17 +214,25 @@ proc cell_up {} {
     hwire m2 $gy $vb1 $vb2
     pin vb m2 [expr {$vb1 - 0.16}] [expr {$gy - 0.16}] [expr {$vb1 + 0.16}] [expr {$gy + 0.16}]
 
-    # rst_b to the park switch and the reset switch, rst below the nmos half
-    hwire m1 $gy $prb1 $prb2
-    via1 $prb1 $gy
-    vwire m2 $prb1 $gy 2.17
-    hwire m2 2.17 $prb1 $rrb
-    via1 $rrb 2.17
-    pin rst_b m1 $prb1 [expr {$gy - 0.16}] $prb2 [expr {$gy + 0.16}]
+    # park gates below the nmos half, and the reset switch's gate
     set gyn [expr {$yn - 0.35}]
     hwire m1 $gyn $nr1 $nr2
     pin rst m1 $nr1 [expr {$gyn - 0.16}] $nr2 [expr {$gyn + 0.16}]
-    save cisar_cell_up
+    if {$up} {
+        hwire m1 $gy $prb1 $prb2
+        via1 $prb1 $gy
+        vwire m2 $prb1 $gy 2.17
+        hwire m2 2.17 $prb1 $rrb
+        pin rst_b m1 $prb1 [expr {$gy - 0.16}] $prb2 [expr {$gy + 0.16}]
+    } else {
+        set xr [expr {$nr2 + 0.9}]
+        hwire m1 $gyn $nr2 $xr
+        via1 $xr $gyn
+        vwire m2 $xr $gyn 2.17
+        hwire m2 2.17 $xr $rrb
+    }
+    via1 $rrb 2.17
+    save $name
 }
 
 # steering and reset gates of one pull-up select group
@@ -438,8 +464,10 @@ proc finish {cell} {
 
 capdac
 finish cisar_capdac
-cell_up
+charge_cell up
 finish cisar_cell_up
+charge_cell dn
+finish cisar_cell_dn
 steer_up
 finish cisar_steer_up
 quit -noprompt
