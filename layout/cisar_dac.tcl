@@ -235,27 +235,44 @@ proc charge_cell {kind} {
     save $name
 }
 
-# steering and reset gates of one pull-up select group
+# steering and reset gates of one select group, up or dn
 # Each gate is a pmos strip over an nmos strip with the same inputs at the
 # same x. Inputs run on metal2 tracks between the strips and reach each gate
 # column in metal1; outputs rise to metal3 at their contacts and drop onto
 # their track, or join pmos to nmos straight down where they line up.
-proc steer_up {} {
-    load cisar_steer_up -quiet
-    set tracks {inj inj_b inj_d sel sel_b rst}
-    set gates {
-        {0.42 {inj inj_b} {inj_b vdd inj_d} {inj_b vss inj_d}}
-        {0.42 {sel} {vdd sel_b} {vss sel_b}}
-        {0.55 {inj inj_d sel} {gt vdd gt vdd} {gt na0 nb0 vss}}
-        {0.55 {inj inj_d sel_b} {gd vdd gd vdd} {gd na1 nb1 vss}}
-        {0.55 {inj inj_d} {vdd no rst} {vss rst vss}}
-        {0.55 {rst} {vdd rst_b} {vss rst_b}}
+proc steer {kind} {
+    set cell cisar_steer_$kind
+    load $cell -quiet
+    if {$kind eq "up"} {
+        set tracks {inj inj_b inj_d sel sel_b rst}
+        set gates {
+            {0.42 {inj inj_b} {inj_b vdd inj_d} {inj_b vss inj_d}}
+            {0.42 {sel} {vdd sel_b} {vss sel_b}}
+            {0.55 {inj inj_d sel} {gt vdd gt vdd} {gt na0 nb0 vss}}
+            {0.55 {inj inj_d sel_b} {gd vdd gd vdd} {gd na1 nb1 vss}}
+            {0.55 {inj inj_d} {vdd no rst} {vss rst vss}}
+            {0.55 {rst} {vdd rst_b} {vss rst_b}}
+        }
+    } else {
+        set tracks {inj inj_b inj_d sel sel_b gt_b gd_b}
+        set gates {
+            {0.42 {inj inj_b} {inj_b vdd inj_d} {inj_b vss inj_d}}
+            {0.42 {sel} {vdd sel_b} {vss sel_b}}
+            {0.42 {inj inj_d sel} {gt_b vdd gt_b vdd} {gt_b na0 nb0 vss}}
+            {0.42 {inj inj_d sel_b} {gd_b vdd gd_b vdd} {gd_b na1 nb1 vss}}
+            {0.84 {gt_b} {vdd gt} {vss gt}}
+            {0.84 {gd_b} {vdd gd} {vss gd}}
+            {0.84 {inj inj_d} {vdd no rst} {vss rst vss}}
+        }
     }
     set series {na0 nb0 na1 nb1 no}
-    set ntop -5.95
-    set vdd_y 1.15
-    set vss_y -7.1
-    foreach name $tracks k {0 1 2 3 4 5} { dict set ty $name [expr {-1.0 - 0.8 * $k}] }
+    set count [llength $tracks]
+    set ntop [expr {-1.15 - 0.8 * $count}]
+    set wmax [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 0}]]
+    set vdd_y [expr {$wmax + 0.6}]
+    set vss_y [expr {$ntop - $wmax - 0.6}]
+    set k 0
+    foreach track $tracks { dict set ty $track [expr {-1.0 - 0.8 * $k}] ; incr k }
     set x 0
     set taps {}
 
@@ -312,7 +329,7 @@ proc steer_up {} {
             if {$px == $nx} {
                 rect m3 [expr {$px - 0.15}] $cny [expr {$px + 0.15}] $cpy
             } else {
-                set yj [dict get $ty $name]
+                set yj [expr {[dict exists $ty $name] ? [dict get $ty $name] : $cny}]
                 rect m3 [expr {$px - 0.15}] $yj [expr {$px + 0.15}] $cpy
                 rect m3 [expr {$nx - 0.15}] $cny [expr {$nx + 0.15}] $yj
                 rect m3 [expr {min($px, $nx) - 0.25}] [expr {$yj - 0.25}] [expr {max($px, $nx) + 0.25}] [expr {$yj + 0.25}]
@@ -332,17 +349,17 @@ proc steer_up {} {
         set xs [lsort -real [dict get $taps $name]]
         hwire m2 [dict get $ty $name] [lindex $xs 0] [lindex $xs end]
     }
-    foreach name {inj sel rst} {
+    foreach name [lsearch -all -inline -regexp $tracks {^(inj|sel|rst)$}] {
         set x0 [lindex [lsort -real [dict get $taps $name]] 0]
         pin $name m2 $x0 [expr {[dict get $ty $name] - 0.16}] [expr {$x0 + 0.3}] [expr {[dict get $ty $name] + 0.16}]
     }
 
     # wells, taps and rails
-    rect nwell -0.25 -0.25 [expr {$x + 0.6}] 0.8
+    rect nwell -0.25 -0.25 [expr {$x + 0.6}] [expr {$wmax + 0.25}]
     rect nsubdiff $x 0.05 [expr {$x + 0.42}] 0.5
     contact nsc [expr {$x + 0.21}] 0.275
     vwire m1 [expr {$x + 0.21}] 0.275 $vdd_y
-    set yn [expr {$ntop - 0.55}]
+    set yn [expr {$ntop - 0.45}]
     rect psubdiff $x $yn [expr {$x + 0.42}] [expr {$yn + 0.45}]
     contact psc [expr {$x + 0.21}] [expr {$yn + 0.225}]
     vwire m1 [expr {$x + 0.21}] [expr {$yn + 0.225}] $vss_y
@@ -350,7 +367,7 @@ proc steer_up {} {
     hwire m1 $vss_y -0.1 [expr {$x + 0.4}]
     pin vdd m1 -0.1 [expr {$vdd_y - 0.16}] 0.3 [expr {$vdd_y + 0.16}]
     pin vss m1 -0.1 [expr {$vss_y - 0.16}] 0.3 [expr {$vss_y + 0.16}]
-    save cisar_steer_up
+    save $cell
 }
 
 # capacitor array
@@ -468,6 +485,8 @@ charge_cell up
 finish cisar_cell_up
 charge_cell dn
 finish cisar_cell_dn
-steer_up
+steer up
 finish cisar_steer_up
+steer dn
+finish cisar_steer_dn
 quit -noprompt
