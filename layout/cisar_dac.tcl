@@ -370,6 +370,66 @@ proc steer {kind} {
     save $cell
 }
 
+# T-switch for a floating node
+# The series pair a-x-b and the mid switch x-mid are each a pmos strip over
+# an nmos strip with their contacts in line, so every source and drain is a
+# straight metal1 line. Gate contacts face outwards; en and en_b cross over
+# in metal2 and metal3.
+proc tswitch {} {
+    load cisar_tswitch -quiet
+    set yn -2.0
+    set cy 0.21
+    set cyn [expr {$yn + 0.21}]
+    lassign [row 0 0 0.42 pdiff pdc {pfet pfet} {0.15 0.5} {1 1}] pa px pb pg1 pg2
+    lassign [row 0 $yn 0.42 ndiff ndc {nfet nfet} {0.15 0.5} {-1 -1}] na nx nb ng1 ng2
+    lassign [row 2.4 0 0.42 pdiff pdc {pfet} {0.15} {1}] qx qmid qg
+    lassign [row 2.4 $yn 0.42 ndiff ndc {nfet} {0.15} {-1}] mx mmid mg
+
+    # sources and drains
+    foreach x [list $pa $px $pb $qx $qmid] { vwire m1 $x $cy $cyn }
+    via1 $px -0.8
+    via1 $qx -0.8
+    hwire m2 -0.8 $px $qx
+    foreach x [list $pa $pb $qmid] name {a b mid} {
+        pin $name m1 [expr {$x - 0.115}] -1.3 [expr {$x + 0.115}] -0.5
+    }
+
+    # en_b: series pmos gates and the mid nmos gate
+    set gy 0.77
+    set gyn [expr {$yn - 0.35}]
+    hwire m1 $gy $pg1 $pg2
+    vwire m1 $pg1 $gy 1.4
+    via1 $pg1 1.4
+    hwire m2 1.4 $pg1 4.4
+    vwire m2 4.4 1.4 $gyn
+    hwire m2 $gyn $mg 4.4
+    via1 $mg $gyn
+    pin en_b m2 4.24 -0.5 4.56 0.0
+
+    # en: series nmos gates and the mid pmos gate
+    hwire m1 $gyn $ng1 $ng2
+    via1 $ng1 $gyn
+    vwire m2 $ng1 $gyn -3.0
+    hwire m2 -3.0 -0.8 $ng1
+    via2 -0.8 -3.0
+    rect m3 -0.95 -3.0 -0.65 2.0
+    rect m3 -0.95 1.7 [expr {$qg + 0.15}] 2.0
+    rect m3 [expr {$qg - 0.15}] $gy [expr {$qg + 0.15}] 2.0
+    via1 $qg $gy
+    via2 $qg $gy
+    pin en m3 -0.95 -1.0 -0.65 -0.5
+
+    # well and taps
+    rect nwell -0.25 -0.25 4.2 0.67
+    rect nsubdiff 3.6 0 4.02 0.42
+    contact nsc 3.81 $cy
+    pin vdd m1 3.695 [expr {$cy - 0.185}] 3.925 [expr {$cy + 0.185}]
+    rect psubdiff 3.6 $yn 4.02 [expr {$yn + 0.42}]
+    contact psc 3.81 $cyn
+    pin vss m1 3.695 [expr {$cyn - 0.185}] 3.925 [expr {$cyn + 0.185}]
+    save cisar_tswitch
+}
+
 # capacitor array
 # Eight columns by five rows of 50 fF units, every top plate on vs. The inner
 # six by three units hold C_S (S), PUC (C), PUF (F) and PDF (D), point
@@ -489,4 +549,6 @@ steer up
 finish cisar_steer_up
 steer dn
 finish cisar_steer_dn
+tswitch
+finish cisar_tswitch
 quit -noprompt
