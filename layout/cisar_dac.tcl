@@ -70,20 +70,25 @@ proc hwire {layer y x1 x2} {
 }
 
 # transistors in one diffusion, gate lengths in gates, bottom at y
-# Ends are 0.36 um and shared regions 0.43 um, so that every contact keeps
-# 0.13 um from its gates. Gate contacts sit 0.35 um past the diffusion on
-# the side given by each gate's entry in dirs (1 above, -1 below). Returns
-# the x of each source or drain contact followed by the x of each gate.
-proc row {x y w diff cut channels gates dirs} {
+# Ends are end um (0.36 by default) and shared regions 0.43 um, so that every
+# contact keeps 0.13 um from its gates. A longer end moves its contact away
+# from the gate, to clear a gate contact beside a metal1 line. Gate contacts
+# sit 0.35 um past the diffusion on the side given by each gate's entry in
+# dirs (1 above, -1 below). Returns the x of each source or drain contact
+# followed by the x of each gate.
+proc row {x y w diff cut channels gates dirs {end 0.36}} {
     set cy [expr {$y + $w / 2.0}]
-    set ends {}
+    set ends [list [expr {$x + 0.145}]]
     set mids {}
-    set at $x
-    set region 0.36
+    set at [expr {$x + $end}]
+    set first 1
     foreach l $gates channel $channels dir $dirs {
+        if {!$first} {
+            lappend ends [expr {$at + 0.215}]
+            set at [expr {$at + 0.43}]
+        }
+        set first 0
         set gy [expr {$dir > 0 ? $y + $w + 0.35 : $y - 0.35}]
-        lappend ends [expr {$at + $region - 0.215}]
-        set at [expr {$at + $region}]
         rect $channel $at $y [expr {$at + $l}] [expr {$y + $w}]
         if {$dir > 0} {
             rect poly $at [expr {$y - 0.13}] [expr {$at + $l}] $y
@@ -98,15 +103,15 @@ proc row {x y w diff cut channels gates dirs} {
         contact pc $gx $gy
         lappend mids $gx
         set at [expr {$at + $l}]
-        set region 0.43
     }
-    lappend ends [expr {$at + 0.145}]
-    set at [expr {$at + 0.36}]
-    set first [lindex $ends 0]
-    rect $diff $x $y [expr {$x + 0.36}] [expr {$y + $w}]
+    lappend ends [expr {$at + $end - 0.145}]
+    set at [expr {$at + $end}]
+    rect $diff $x $y [expr {$x + $end}] [expr {$y + $w}]
+    set left [expr {$x + $end}]
     foreach gx $mids l $gates {
-        set right [expr {$gx + $l / 2.0}]
-        rect $diff $right $y [expr {$right + ($gx == [lindex $mids end] ? 0.36 : 0.43)}] [expr {$y + $w}]
+        set left [expr {$gx + $l / 2.0}]
+        set span [expr {$gx == [lindex $mids end] ? $end : 0.43}]
+        rect $diff $left $y [expr {$left + $span}] [expr {$y + $w}]
     }
     foreach ex $ends { contact $cut $ex $cy }
     return [concat $ends $mids]
@@ -430,6 +435,98 @@ proc tswitch {} {
     save cisar_tswitch
 }
 
+# 7-bit trim capacitor of a pull-up set
+# One column per bit: the three-device switch to vss at the bottom, the
+# preset switch and the inverter above it, and the bit's 1 um units above
+# all of them on one bottom plate, which the bit's b net reaches in metal3.
+# Columns are 6.22 um apart, so each plate keeps 1.34 um from the next
+# bit's capm (capm.11).
+proc calcap {} {
+    load cisar_calcap -quiet
+    set pitch 6.22
+    set base 8.0
+    set vss_y -0.6
+    set pset_y 2.0
+    set pre_y 6.2
+    set vdd_y 6.8
+    set rows_max 0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set x [expr {$bit * $pitch}]
+
+        # switch to vss: b cal sa cal sb cal vss
+        lassign [row $x 0 0.42 ndiff ndc {nfet nfet nfet} {1.0 1.0 1.0} {1 1 1}] sb sa1 sa2 svss g1 g2 g3
+        hwire m1 0.77 $g1 $g3
+        pin cal_$bit m1 $g1 0.61 [expr {$g1 + 0.3}] 0.93
+        vwire m1 $svss 0.21 $vss_y
+        rect psubdiff [expr {$x + 4.85}] 0 [expr {$x + 5.27}] 0.42
+        contact psc [expr {$x + 5.06}] 0.21
+        vwire m1 [expr {$x + 5.06}] 0.21 $vss_y
+
+        # preset switch: b pre q cb pset
+        lassign [row $x 3.0 0.42 ndiff ndc {nfet nfet} {0.5 0.15} {1 1}] rb rq rpset gpre gcb
+        vwire m1 $sb 0.21 3.21
+        vwire m1 $rpset 3.21 $pset_y
+        via1 $rpset $pset_y
+        vwire m1 $gpre 3.77 $pre_y
+        via1 $gpre $pre_y
+
+        # inverter cal to cb
+        set xi [expr {$x + 2.4}]
+        lassign [row $xi 3.0 0.42 ndiff ndc {nfet} {0.15} {1} 0.6] icb ivss ig
+        lassign [row $xi 5.0 0.42 pdiff pdc {pfet} {0.15} {-1} 0.6] pcb pvdd pg
+        vwire m1 $icb 3.21 5.21
+        hwire m1 3.77 $gcb $icb
+        vwire m1 $ig 0.77 4.65
+        hwire m1 3.21 $ivss $svss
+        vwire m1 $svss 3.21 0.21
+        vwire m1 $pvdd 5.21 $vdd_y
+        rect nsubdiff [expr {$x + 4.1}] 5.0 [expr {$x + 4.52}] 5.42
+        contact nsc [expr {$x + 4.31}] 5.21
+        vwire m1 [expr {$x + 4.31}] 5.21 $vdd_y
+
+        # units on the bit's plate, three across
+        set units [expr {1 << $bit}]
+        set cols [expr {min($units, 3)}]
+        set rows [expr {($units + 2) / 3}]
+        set rows_max [expr {max($rows_max, $rows)}]
+        for {set u 0} {$u < $units} {incr u} {
+            set ux [expr {$x + ($u % 3) * 1.84}]
+            set uy [expr {$base + ($u / 3) * 1.84}]
+            rect mimcap $ux $uy [expr {$ux + 1.0}] [expr {$uy + 1.0}]
+            rect mimcc [expr {$ux + 0.34}] [expr {$uy + 0.34}] [expr {$ux + 0.66}] [expr {$uy + 0.66}]
+        }
+        rect m3 [expr {$x - 0.2}] [expr {$base - 0.2}] [expr {$x + ($cols - 1) * 1.84 + 1.2}] [expr {$base + ($rows - 1) * 1.84 + 1.2}]
+
+        # b up to the plate in metal3
+        via1 $sb 1.3
+        via2 $sb 1.3
+        rect m3 [expr {$sb - 0.15}] 1.3 [expr {$sb + 0.15}] $base
+    }
+
+    # tops joined in metal4 along each row of units
+    set right [expr {6 * $pitch + 4.68}]
+    for {set r 0} {$r < $rows_max} {incr r} {
+        set uy [expr {$base + $r * 1.84 + 0.5}]
+        rect m4 -0.3 [expr {$uy - 0.2}] $right [expr {$uy + 0.2}]
+    }
+    rect m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + ($rows_max - 1) * 1.84 + 0.7}]
+    pin top m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + 1.0}]
+
+    # buses and rails
+    set left -0.3
+    set end [expr {6 * $pitch + 5.5}]
+    hwire m1 $vss_y $left $end
+    hwire m2 $pset_y $left $end
+    hwire m2 $pre_y $left $end
+    hwire m1 $vdd_y $left $end
+    rect nwell 2.15 4.75 [expr {6 * $pitch + 4.77}] 5.67
+    pin vss m1 $left [expr {$vss_y - 0.16}] 0.2 [expr {$vss_y + 0.16}]
+    pin pset m2 $left [expr {$pset_y - 0.16}] 0.2 [expr {$pset_y + 0.16}]
+    pin pre m2 $left [expr {$pre_y - 0.16}] 0.2 [expr {$pre_y + 0.16}]
+    pin vdd m1 $left [expr {$vdd_y - 0.16}] 0.2 [expr {$vdd_y + 0.16}]
+    save cisar_calcap
+}
+
 # capacitor array
 # Eight columns by five rows of 50 fF units, every top plate on vs. The inner
 # six by three units hold C_S (S), PUC (C), PUF (F) and PDF (D), point
@@ -551,4 +648,6 @@ steer dn
 finish cisar_steer_dn
 tswitch
 finish cisar_tswitch
+calcap
+finish cisar_calcap
 quit -noprompt
