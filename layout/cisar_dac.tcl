@@ -435,6 +435,32 @@ proc tswitch {} {
     save cisar_tswitch
 }
 
+# units of one trim bit on their plate, three across; returns the rows
+proc trim_units {x base bit} {
+    set units [expr {1 << $bit}]
+    set cols [expr {min($units, 3)}]
+    set rows [expr {($units + 2) / 3}]
+    for {set u 0} {$u < $units} {incr u} {
+        set ux [expr {$x + ($u % 3) * 1.84}]
+        set uy [expr {$base + ($u / 3) * 1.84}]
+        rect mimcap $ux $uy [expr {$ux + 1.0}] [expr {$uy + 1.0}]
+        rect mimcc [expr {$ux + 0.34}] [expr {$uy + 0.34}] [expr {$ux + 0.66}] [expr {$uy + 0.66}]
+    }
+    rect m3 [expr {$x - 0.2}] [expr {$base - 0.2}] [expr {$x + ($cols - 1) * 1.84 + 1.2}] [expr {$base + ($rows - 1) * 1.84 + 1.2}]
+    return $rows
+}
+
+# trim unit tops joined in metal4 along each row, and the top pin
+proc trim_tops {pitch base rows} {
+    set right [expr {6 * $pitch + 4.68}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set uy [expr {$base + $r * 1.84 + 0.5}]
+        rect m4 -0.3 [expr {$uy - 0.2}] $right [expr {$uy + 0.2}]
+    }
+    rect m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + ($rows - 1) * 1.84 + 0.7}]
+    pin top m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + 1.0}]
+}
+
 # 7-bit trim capacitor of a pull-up set
 # One column per bit: the three-device switch to vss at the bottom, the
 # preset switch and the inverter above it, and the bit's 1 um units above
@@ -485,17 +511,7 @@ proc calcap {} {
         vwire m1 [expr {$x + 4.31}] 5.21 $vdd_y
 
         # units on the bit's plate, three across
-        set units [expr {1 << $bit}]
-        set cols [expr {min($units, 3)}]
-        set rows [expr {($units + 2) / 3}]
-        set rows_max [expr {max($rows_max, $rows)}]
-        for {set u 0} {$u < $units} {incr u} {
-            set ux [expr {$x + ($u % 3) * 1.84}]
-            set uy [expr {$base + ($u / 3) * 1.84}]
-            rect mimcap $ux $uy [expr {$ux + 1.0}] [expr {$uy + 1.0}]
-            rect mimcc [expr {$ux + 0.34}] [expr {$uy + 0.34}] [expr {$ux + 0.66}] [expr {$uy + 0.66}]
-        }
-        rect m3 [expr {$x - 0.2}] [expr {$base - 0.2}] [expr {$x + ($cols - 1) * 1.84 + 1.2}] [expr {$base + ($rows - 1) * 1.84 + 1.2}]
+        set rows_max [expr {max($rows_max, [trim_units $x $base $bit])}]
 
         # b up to the plate in metal3
         via1 $sb 1.3
@@ -503,14 +519,7 @@ proc calcap {} {
         rect m3 [expr {$sb - 0.15}] 1.3 [expr {$sb + 0.15}] $base
     }
 
-    # tops joined in metal4 along each row of units
-    set right [expr {6 * $pitch + 4.68}]
-    for {set r 0} {$r < $rows_max} {incr r} {
-        set uy [expr {$base + $r * 1.84 + 0.5}]
-        rect m4 -0.3 [expr {$uy - 0.2}] $right [expr {$uy + 0.2}]
-    }
-    rect m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + ($rows_max - 1) * 1.84 + 0.7}]
-    pin top m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + 1.0}]
+    trim_tops $pitch $base $rows_max
 
     # buses and rails
     set left -0.3
@@ -525,6 +534,59 @@ proc calcap {} {
     pin pre m2 $left [expr {$pre_y - 0.16}] 0.2 [expr {$pre_y + 0.16}]
     pin vdd m1 $left [expr {$vdd_y - 0.16}] 0.2 [expr {$vdd_y + 0.16}]
     save cisar_calcap
+}
+
+# 7-bit trim capacitor of the pull-down set
+# The same columns as the pull-up trim, with one hvt pmos to vdd per bit,
+# driven by an inverter from its cal bit.
+proc calcap_dn {} {
+    load cisar_calcap_dn -quiet
+    set pitch 6.22
+    set base 5.5
+    set vss_y -0.6
+    set vdd_y 4.6
+    set rows_max 0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set x [expr {$bit * $pitch}]
+        set xi [expr {$x + 2.4}]
+
+        # switch to vdd and its inverter
+        lassign [row $x 3.0 0.42 pdiff pdc {pfethvt} {0.5} {-1}] sb svdd sg
+        lassign [row $xi 0 0.42 ndiff ndc {nfet} {0.15} {1} 0.6] ng nvss ngate
+        lassign [row $xi 3.0 0.42 pdiff pdc {pfet} {0.15} {-1} 0.6] pg pvdd pgate
+        vwire m1 $ngate 0.77 2.65
+        pin cal_$bit m1 [expr {$ngate - 0.115}] 1.2 [expr {$ngate + 0.115}] 1.6
+        vwire m1 $ng 0.21 3.21
+        hwire m1 2.65 $sg $ng
+        vwire m1 $nvss 0.21 $vss_y
+        vwire m1 $pvdd 3.21 $vdd_y
+        vwire m1 $svdd 3.21 $vdd_y
+
+        # taps
+        rect nsubdiff [expr {$x + 4.1}] 3.0 [expr {$x + 4.52}] 3.42
+        contact nsc [expr {$x + 4.31}] 3.21
+        vwire m1 [expr {$x + 4.31}] 3.21 $vdd_y
+        rect psubdiff [expr {$x + 4.1}] 0 [expr {$x + 4.52}] 0.42
+        contact psc [expr {$x + 4.31}] 0.21
+        vwire m1 [expr {$x + 4.31}] 0.21 $vss_y
+
+        # units, and b up to their plate in metal3
+        set rows_max [expr {max($rows_max, [trim_units $x $base $bit])}]
+        vwire m1 $sb 3.21 3.9
+        via1 $sb 3.9
+        via2 $sb 3.9
+        rect m3 [expr {$sb - 0.15}] 3.9 [expr {$sb + 0.15}] $base
+    }
+    trim_tops $pitch $base $rows_max
+
+    # rails
+    set end [expr {6 * $pitch + 5.5}]
+    hwire m1 $vss_y -0.3 $end
+    hwire m1 $vdd_y -0.3 $end
+    rect nwell -0.25 2.75 [expr {6 * $pitch + 4.77}] 3.67
+    pin vss m1 -0.3 [expr {$vss_y - 0.16}] 0.2 [expr {$vss_y + 0.16}]
+    pin vdd m1 -0.3 [expr {$vdd_y - 0.16}] 0.2 [expr {$vdd_y + 0.16}]
+    save cisar_calcap_dn
 }
 
 # capacitor array
@@ -650,4 +712,6 @@ tswitch
 finish cisar_tswitch
 calcap
 finish cisar_calcap
+calcap_dn
+finish cisar_calcap_dn
 quit -noprompt
