@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch
 .PHONY: layout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := cisar_capdac cisar_cell_up cisar_cell_dn cisar_steer_up cisar_steer_dn cisar_tswitch cisar_calcap cisar_calcap_dn
+DRAWN := cisar_capdac cisar_cell_up cisar_cell_dn cisar_steer_up cisar_steer_dn cisar_tswitch cisar_calcap cisar_calcap_dn cisar_park
 
 layout: build/layout/cisar_dac.done $(DRAWN:%=build/lvs/%.spice)
 

@@ -54,11 +54,12 @@ proc via1 {x y} {
 }
 
 # contact from a diffusion or poly to metal1, centred on x y
-proc contact {cut x y} {
-    rect $cut [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.115}] [expr {$y - 0.185}] [expr {$x + 0.115}] [expr {$y + 0.185}]
+proc contact {cut x y {h 0.17}} {
+    set half [expr {$h / 2.0}]
+    rect $cut [expr {$x - 0.085}] [expr {$y - $half}] [expr {$x + 0.085}] [expr {$y + $half}]
+    rect locali [expr {$x - 0.085}] [expr {$y - $half - 0.08}] [expr {$x + 0.085}] [expr {$y + $half + 0.08}]
+    rect viali [expr {$x - 0.085}] [expr {$y - $half}] [expr {$x + 0.085}] [expr {$y + $half}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - $half - 0.1}] [expr {$x + 0.115}] [expr {$y + $half + 0.1}]
 }
 
 # metal1 wire of 0.23 um, from x y1 to y2 or from x1 to x2 at y
@@ -113,7 +114,8 @@ proc row {x y w diff cut channels gates dirs {end 0.36}} {
         set span [expr {$gx == [lindex $mids end] ? $end : 0.43}]
         rect $diff $left $y [expr {$left + $span}] [expr {$y + $w}]
     }
-    foreach ex $ends { contact $cut $ex $cy }
+    set h [expr {max(0.17, $w - 0.3)}]
+    foreach ex $ends { contact $cut $ex $cy $h }
     return [concat $ends $mids]
 }
 
@@ -589,6 +591,145 @@ proc calcap_dn {} {
     save cisar_calcap_dn
 }
 
+# park levels
+# Every device group is one diffusion of m fingers, stacked top to bottom,
+# pmos in one nwell above nmos. A group's gates join in metal1 above it and
+# its sources and drains on two metal2 tracks below it; all three run left
+# to one metal3 bus per net. The three res_high_po snakes and the two
+# 22 um MIM capacitors sit below, reached the same way.
+proc park {} {
+    load cisar_park -quiet
+    set nets {vdd vss nref pref vbp rpr au gu xu vpku gd ad xd vpkd}
+    set k 0
+    foreach net $nets { dict set bus $net [expr {-2.0 - 0.8 * $k}] ; incr k }
+    set groups {
+        {pdiff pdc pfet 9 4 5 vbp rpr nref}
+        {pdiff pdc pfetlvt 2 4 1 pref vdd pref}
+        {pdiff pdc pfetlvt 9 1 8 gu au gu}
+        {pdiff pdc pfetlvt 3.3 1.15 1 gu vpku xu}
+        {pdiff pdc pfetlvt 2 4 4 pref vdd vpku}
+        {pdiff pdc pfetlvt 2 4 2 pref vdd gd}
+        {pdiff pdc pfetlvt 2 4 3 pref vdd xd}
+        {pdiff pdc pfetlvt 1 1 1 xd vdd vpkd}
+        {pdiff pdc pfet 8 8 1 xu vdd vdd}
+        {ndiff ndc nfetlvt 2 4 1 nref vss nref}
+        {ndiff ndc nfetlvt 2 4 1 nref vss pref}
+        {ndiff ndc nfetlvt 2 4 2 nref vss gu}
+        {ndiff ndc nfetlvt 9 1 8 gd ad gd}
+        {ndiff ndc nfetlvt 7.4 2 1 gd vpkd xd}
+        {ndiff ndc nfetlvt 2 4 4 nref vss vpkd}
+        {ndiff ndc nfetlvt 2 4 3 nref vss xu}
+        {ndiff ndc nfetlvt 1 1 1 xu vss vpku}
+        {ndiff ndc nfet 8 8 1 xd vss vss}
+    }
+    set y 0
+    set right 0
+    set ptop 0
+    set pbottom 0
+    foreach group $groups {
+        lassign $group diff cut channel w l m gate source drain
+        set pmos [expr {$diff eq "pdiff"}]
+        if {!$pmos && $pbottom == 0} {
+            set pbottom [expr {$y + 3.4 - 0.3}]
+            set y [expr {$y - 1.0}]
+        }
+        set y [expr {$y - $w}]
+        set xs [row 0 $y $w $diff $cut [lrepeat $m $channel] [lrepeat $m $l] [lrepeat $m 1]]
+        set cxs [lrange $xs 0 $m]
+        set gxs [lrange $xs [expr {$m + 1}] end]
+        set cy [expr {$y + $w / 2.0}]
+        set gy [expr {$y + $w + 0.35}]
+        set sy [expr {$y - 0.9}]
+        set dy [expr {$y - 1.7}]
+        set ty [expr {$y - 2.5}]
+        set end [expr {[lindex $cxs end] + 0.145}]
+        set right [expr {max($right, $end + 1.5)}]
+
+        # gates
+        hwire m1 $gy [dict get $bus $gate] [lindex $gxs end]
+        via1 [dict get $bus $gate] $gy
+        via2 [dict get $bus $gate] $gy
+
+        # sources and drains on their tracks
+        set i 0
+        foreach cx $cxs {
+            set net [expr {$i % 2 ? $drain : $source}]
+            set track [expr {$i % 2 ? $dy : $sy}]
+            vwire m1 $cx $cy $track
+            via1 $cx $track
+            incr i
+        }
+        hwire m2 $sy [dict get $bus $source] [lindex $cxs end-[expr {$m % 2}]]
+        hwire m2 $dy [dict get $bus $drain] [lindex $cxs end-[expr {1 - $m % 2}]]
+        via2 [dict get $bus $source] $sy
+        via2 [dict get $bus $drain] $dy
+
+        # body tap beside the group, on its own track
+        set tx [expr {$end + 0.6}]
+        if {$pmos} {
+            rect nsubdiff $tx $y [expr {$tx + 0.42}] [expr {$y + 0.42}]
+            contact nsc [expr {$tx + 0.21}] [expr {$y + 0.21}]
+            set body vdd
+        } else {
+            rect psubdiff $tx $y [expr {$tx + 0.42}] [expr {$y + 0.42}]
+            contact psc [expr {$tx + 0.21}] [expr {$y + 0.21}]
+            set body vss
+        }
+        vwire m1 [expr {$tx + 0.21}] [expr {$y + 0.21}] $ty
+        via1 [expr {$tx + 0.21}] $ty
+        hwire m2 $ty [dict get $bus $body] [expr {$tx + 0.21}]
+        via2 [dict get $bus $body] $ty
+        set y [expr {$y - 3.4}]
+    }
+    rect nwell -0.4 $pbottom [expr {$right + 0.5}] 1.0
+
+    # resistors and capacitors below the groups
+    set ybase [expr {$y - 120.0}]
+    set x 0
+    set level 1.0
+    foreach {name l a b} {rpr 62.0 rpr vdd ru 113.0 au vdd rd 93.1 vss ad} {
+        box [format %.3fum $x] [format %.3fum $ybase] [format %.3fum $x] [format %.3fum $ybase]
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r$name w 0.35 l $l nx 40 snake 1 guard 0 m 1
+        foreach tx [list [expr {$x + 0.175}] [expr {$x + 32.545}]] net [list $a $b] {
+            rect locali [expr {$tx - 0.175}] $ybase [expr {$tx + 0.175}] [expr {$ybase + 2.16}]
+            rect viali [expr {$tx - 0.085}] [expr {$ybase + 0.3}] [expr {$tx + 0.085}] [expr {$ybase + 1.86}]
+            rect m1 [expr {$tx - 0.145}] [expr {$ybase + 0.25}] [expr {$tx + 0.145}] [expr {$ybase + 1.91}]
+            set ty [expr {$ybase - $level}]
+            set level [expr {$level + 0.8}]
+            vwire m1 $tx [expr {$ybase + 0.5}] $ty
+            via1 $tx $ty
+            hwire m2 $ty [dict get $bus $net] $tx
+            via2 [dict get $bus $net] $ty
+        }
+        set x [expr {$x + 36.0}]
+    }
+    set ymim [expr {$ybase - 30.0}]
+    foreach net {vpku vpkd} x0 {0 30} ty {23.6 25.0} {
+        mim_plate $x0 $ymim 22.0
+        set mid [expr {$x0 + 11.0}]
+        set ty [expr {$ymim + $ty}]
+        rect m4 [expr {$mid - 0.625}] [expr {$ymim + 21.7}] [expr {$mid + 0.625}] [expr {$ty + 0.4}]
+        hwire m4 $ty [dict get $bus $net] [expr {$mid + 0.625}]
+        via3 [dict get $bus $net] $ty
+        rect m3 [expr {$mid - 0.3}] [expr {$ymim - 3.0}] [expr {$mid + 0.3}] [expr {$ymim - 0.2}]
+        via2 $mid [expr {$ymim - 2.6}]
+        hwire m2 [expr {$ymim - 2.6}] [dict get $bus vss] $mid
+        via2 [dict get $bus vss] [expr {$ymim - 2.6}]
+    }
+
+    # buses and pins
+    set low [expr {$ymim - 3.2}]
+    foreach net $nets {
+        set bx [dict get $bus $net]
+        rect m3 [expr {$bx - 0.15}] $low [expr {$bx + 0.15}] 1.2
+    }
+    foreach net {vdd vss vbp vpku vpkd} {
+        set bx [dict get $bus $net]
+        pin $net m3 [expr {$bx - 0.15}] 0.2 [expr {$bx + 0.15}] 1.2
+    }
+    save cisar_park
+}
+
 # capacitor array
 # Eight columns by five rows of 50 fF units, every top plate on vs. The inner
 # six by three units hold C_S (S), PUC (C), PUF (F) and PDF (D), point
@@ -714,4 +855,6 @@ calcap
 finish cisar_calcap
 calcap_dn
 finish cisar_calcap_dn
+park
+finish cisar_park
 quit -noprompt
