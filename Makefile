@@ -25,22 +25,29 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >/dev/null
 	@test -s $@
 
-# draw the DAC core and write its LVS netlists
+# draw the cells of the DAC core and write their LVS netlists
 .PHONY: layout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := cisar_capdac cisar_cell_up cisar_cell_dn cisar_steer_up cisar_steer_dn cisar_tswitch cisar_calcap cisar_calcap_dn cisar_park
 
-layout: build/layout/cisar_dac.done $(DRAWN:%=build/lvs/%.spice)
+layout: build/layout/cells.done $(DRAWN:%=build/lvs/%.spice)
 
-build/layout/cisar_dac.done: layout/cisar_dac.tcl
+build/layout/cells.done: layout/cisar_dac.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cisar_dac.tcl > build/magic_layout.log 2>&1
 	@grep ': drc ' build/magic_layout.log
+	@! grep -q ': drc [1-9]' build/magic_layout.log
 	@touch $@
 
 build/lvs/%.spice: layout/lvs_netlist.py xschem $(wildcard spice/*.spice)
 	python3 layout/lvs_netlist.py $* $@
+
+# picture of the drawn cells for the docs
+.PHONY: layout-image
+
+layout-image: layout
+	$(PYTHON_EXE) layout/render.py
 
 # synthesise the sequencer to kit cells
 seq: build/seq/cisar_seq.spice
@@ -91,11 +98,12 @@ reference: views
 
 # measurement tests, then the whole sign-off
 # Each whole-converter run holds about 0.6 GB, so all cores can run at once.
-test: views
+test: views layout
 	python3 -m pytest -q tests
 	$(MAKE) seq-check
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
+	signoff run -j $$(nproc) signoff/dac_layout.toml
 	signoff run -j $$(nproc) signoff/cisar.toml
 
 clean:

@@ -4,7 +4,6 @@
 file delete -force build/layout
 file mkdir build/layout
 cd build/layout
-snap internal
 
 # paint one rectangle, corners in um
 proc rect {layer x1 y1 x2 y2} {
