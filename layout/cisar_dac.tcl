@@ -452,14 +452,19 @@ proc trim_units {x base bit} {
 }
 
 # trim unit tops joined in metal4 along each row, and the top pin
+# A row of units starts at the first bit that reaches it, and the rows meet
+# in a spine at the right of the widest bit, to keep metal4 off the plates
+# and devices that hold no unit of that row.
 proc trim_tops {pitch base rows} {
     set right [expr {6 * $pitch + 4.68}]
     for {set r 0} {$r < $rows} {incr r} {
+        set first 0
+        while {(((1 << $first) + 2) / 3) <= $r} { incr first }
         set uy [expr {$base + $r * 1.84 + 0.5}]
-        rect m4 -0.3 [expr {$uy - 0.2}] $right [expr {$uy + 0.2}]
+        rect m4 [expr {$first * $pitch + 0.2}] [expr {$uy - 0.2}] [expr {$right + 0.9}] [expr {$uy + 0.2}]
     }
-    rect m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + ($rows - 1) * 1.84 + 0.7}]
-    pin top m4 -0.9 [expr {$base + 0.3}] -0.3 [expr {$base + 1.0}]
+    rect m4 [expr {$right + 0.3}] [expr {$base + 0.3}] [expr {$right + 0.9}] [expr {$base + ($rows - 1) * 1.84 + 0.7}]
+    pin top m4 [expr {$right + 0.3}] [expr {$base + 0.3}] [expr {$right + 0.9}] [expr {$base + 1.0}]
 }
 
 # 7-bit trim capacitor of a pull-up set
