@@ -540,3 +540,24 @@ Each two-pass run took 1,486 to 2,264 s of CPU with six to twelve runs on the ma
 ## Sign-off run failing outside the pending list
 
 The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
+
+## DAC cells drawn
+
+`layout/cisar_dac.tcl` draws the nine cells below cisar_dac in Magic, and `signoff run signoff/dac_layout.toml` passes Magic's and KLayout's DRC and netgen's LVS on every one of them (`make layout`, then the run, on commit fb4a5fc). The LVS netlists are the xschem netlists without their estimated wire loads, written by `layout/lvs_netlist.py`. The top level of cisar_dac is not drawn: the eight cells and steering copies of each set, C_inj, the trim capacitors, the precharge switches, the park block, the array, the hold capacitor and the strobe inverters are not yet placed or wired, so cisar_dac itself has no layout, DRC or LVS yet.
+
+| cell | area (um2) | notes |
+|---|---|---|
+| cisar_capdac | 2704 | 8 by 5 units, inner 6 by 3 point-symmetric (C_S, PUC, PUF, PDF), dummy ring on vss |
+| cisar_cell_up, cisar_cell_dn | 82, 76 | C_ic over the reset switch, park switch beside the output path |
+| cisar_steer_up, cisar_steer_dn | 113, 145 | one strip pair per gate, inputs on metal2 tracks between them |
+| cisar_tswitch | 29 | |
+| cisar_calcap, cisar_calcap_dn | 2125, 2016 | one column per bit, 1 um units, one plate per bit |
+| cisar_park | 34221 | res_high_po snakes from the kit's generator (one device each in the extraction) |
+
+The array's schematic had its C_S and DAC units the other way round (top plates on pix, puc, puf and pdf). The architecture puts every top plate on vs, so that the bottom plates shield vs from the substrate, and the schematic now does too. The kit's MIM model is symmetric, so no simulation changes.
+
+Magic counts metal4 over a capm as capacitance from the top to the bottom plate, although the capm screens it. A 50 fF unit read 2.05 fF more with metal4 over all of it and 1.01 fF more with a 1.25 um strip of metal4 over a strip of contacts, so every unit is contacted through a strip.
+
+In the first placement of cisar_cell_up, C_ic sat beside the cell and ic ran 6.6 um in metal2, which gave ic 2.9 fF of wiring against the schematic's 0.3 fF estimate. C_ic now sits over the reset switch, straight above the ic contact, and ic carries 1.42 fF (up cell) and 1.48 fF (dn cell) in the extraction. That is still about 1.1 fF more than the estimate on a C_ic of about 9.5 fF, so the cell's charge per firing rises by about a tenth at the same bias.
+
+In the extracted array (`signoff extract`), vs carries 39.9 fF besides its units, of which 13.8 fF couple to pix and 13.5 fF to puc, mostly the metal4 counted over the capm. puf and pdf first ran on neighbouring tracks over the whole array and coupled 3.95 fF. Each track now starts at its first tap and the two fine tracks keep to opposite sides of their channel, which brought the coupling to 0.52 fF. pix and puc still run side by side and couple 15.3 fF. The trim plates' top carried 47.7 fF of wiring with metal4 rows over the whole trim cell, and 38.8 fF once each row stops at the first bit that reaches it.
