@@ -561,3 +561,20 @@ Magic counts metal4 over a capm as capacitance from the top to the bottom plate,
 In the first placement of cisar_cell_up, C_ic sat beside the cell and ic ran 6.6 um in metal2, which gave ic 2.9 fF of wiring against the schematic's 0.3 fF estimate. C_ic now sits over the reset switch, straight above the ic contact, and ic carries 1.42 fF (up cell) and 1.48 fF (dn cell) in the extraction. That is still about 1.1 fF more than the estimate on a C_ic of about 9.5 fF, so the cell's charge per firing rises by about a tenth at the same bias.
 
 In the extracted array (`signoff extract`), vs carries 39.9 fF besides its units, of which 13.8 fF couple to pix and 13.5 fF to puc, mostly the metal4 counted over the capm. puf and pdf first ran on neighbouring tracks over the whole array and coupled 3.95 fF. Each track now starts at its first tap and the two fine tracks keep to opposite sides of their channel, which brought the coupling to 0.52 fF. pix and puc still run side by side and couple 15.3 fF. The trim plates' top carried 47.7 fF of wiring with metal4 rows over the whole trim cell, and 38.8 fF once each row stops at the first bit that reaches it.
+
+## Trim range against the extracted cells
+
+The trim table was searched on the schematic, whose DAC nodes carry a few femtofarads of estimated wiring. With every drawn cell extracted and the DAC level still wired by `spice/cisar_dac.spice` (runs by hand of `signoff sim` on a copy of `signoff/cisar.toml` that gives the nine cells their layout keys, commits 3d32e4f and fb4a5fc), the table no longer fits. At tt, `fsdrift` read a full scale of 508.3 mV at 27 C against 641.1 mV on the schematic, with PDF/PUF at 1.039 and PUC/PUF at 59.6, and stopped at its 20-minute limit after the -40 C point (531.3 mV, 4.5 % above 27 C, against 1.1 % on the schematic). With only the array extracted it read 598.7 mV and drifted 3.56 % (schematic 3.62 %), so the array alone moves the full scale but not the drift.
+
+The trim search on the extracted cells takes about 10 minutes per point, and its first four points (all codes 64, then each set 16 codes higher) were run at tt and ff_hot:
+
+| corner | codes puc/puf/pdf | LSB (uV) | PDF/PUF | PUC/PUF |
+|---|---|---|---|---|
+| tt | 64/64/64 | 511.9 | 1.084 | 59.32 |
+| tt | 64/80/64 | 512.0 | 1.152 | 63.05 |
+| tt | 64/64/80 | 511.8 | 1.020 | 59.36 |
+| tt | 80/64/64 | 482.1 | 1.083 | 56.03 |
+| ff_hot | 64/64/64 | 506.5 | 0.801 | 59.62 |
+| ff_hot | 80/64/64 | 479.8 | 0.800 | 56.60 |
+
+The search's first Newton step from these points goes to 11/34/56 at tt, below the middle half of the range that the trim_puc_tt row asks for, and to 2/27/0 at ff_hot, where the PDF code stops at the end of its range. The extra capacitance of the drawn DAC nodes (about 39 fF on each trim top, up to 40 fF on vs and 1.1 fF per cell on ic) takes up most of the trim range, so C_inj of each set must be sized again once the top level is drawn and extracted, before fs_drift on the extracted DAC means anything.
