@@ -566,7 +566,7 @@ In the extracted array (`signoff extract`), vs carries 39.9 fF besides its units
 
 The trim table was searched on the schematic, whose DAC nodes carry a few femtofarads of estimated wiring. With every drawn cell extracted and the DAC level still wired by `spice/cisar_dac.spice` (runs by hand of `signoff sim` on a copy of `signoff/cisar.toml` that gives the nine cells their layout keys, commits 3d32e4f and fb4a5fc), the table no longer fits. At tt, `fsdrift` read a full scale of 508.3 mV at 27 C against 641.1 mV on the schematic, with PDF/PUF at 1.039 and PUC/PUF at 59.6, and stopped at its 20-minute limit after the -40 C point (531.3 mV, 4.5 % above 27 C, against 1.1 % on the schematic). With only the array extracted it read 598.7 mV and drifted 3.56 % (schematic 3.62 %), so the array alone moves the full scale but not the drift.
 
-The trim search on the extracted cells takes about 10 minutes per point, and its first four points (all codes 64, then each set 16 codes higher) were run at tt and ff_hot:
+The trim search on the extracted cells takes about 10 minutes per point, and its first five points (all codes 64, each set 16 codes higher, then the first Newton step) were run at tt and ff_hot:
 
 | corner | codes puc/puf/pdf | LSB (uV) | PDF/PUF | PUC/PUF |
 |---|---|---|---|---|
@@ -576,5 +576,7 @@ The trim search on the extracted cells takes about 10 minutes per point, and its
 | tt | 80/64/64 | 482.1 | 1.083 | 56.03 |
 | ff_hot | 64/64/64 | 506.5 | 0.801 | 59.62 |
 | ff_hot | 80/64/64 | 479.8 | 0.800 | 56.60 |
+| tt | 11/34/56 | 657.5 | 0.990 | 65.61 |
+| ff_hot | 2/27/0 | 658.0 | 0.899 | 64.92 |
 
-The search's first Newton step from these points goes to 11/34/56 at tt, below the middle half of the range that the trim_puc_tt row asks for, and to 2/27/0 at ff_hot, where the PDF code stops at the end of its range. The extra capacitance of the drawn DAC nodes (about 39 fF on each trim top, up to 40 fF on vs and 1.1 fF per cell on ic) takes up most of the trim range, so C_inj of each set must be sized again once the top level is drawn and extracted, before fs_drift on the extracted DAC means anything.
+The search's next steps were 25/40/59 at tt, below the middle half of the range that the trim_puc_tt row asks for, and 17/38/0 at ff_hot, where the PDF code already sits at the end of its range with PDF/PUF at 0.899, so the PDF trim can no longer reach 1.0 at ff. The runs were stopped there for time. The extra capacitance of the drawn DAC nodes (about 39 fF on each trim top, up to 40 fF on vs and 1.1 fF per cell on ic) takes up most of the trim range, so C_inj of each set must be sized again once the top level is drawn and extracted, before fs_drift on the extracted DAC means anything.
