@@ -543,7 +543,7 @@ The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 
 
 ## DAC cells drawn
 
-`layout/cisar_dac.tcl` draws the nine cells below cisar_dac in Magic, and `signoff run signoff/dac_layout.toml` passes Magic's and KLayout's DRC and netgen's LVS on every one of them (`make layout`, then the run, on commit fb4a5fc). The LVS netlists are the xschem netlists without their estimated wire loads, written by `layout/lvs_netlist.py`. The top level of cisar_dac is not drawn: the eight cells and steering copies of each set, C_inj, the trim capacitors, the precharge switches, the park block, the array, the hold capacitor and the strobe inverters are not yet placed or wired, so cisar_dac itself has no layout, DRC or LVS yet.
+`layout/cisar_dac.tcl` draws the nine cells below cisar_dac in Magic, and `signoff run signoff/dac_layout.toml` passes Magic's and KLayout's DRC and netgen's LVS on every one of them (`make layout`, then the run, on commit c69ce3d). The LVS netlists are the xschem netlists without their estimated wire loads, written by `layout/lvs_netlist.py`. The top level of cisar_dac is not drawn: the eight cells and steering copies of each set, C_inj, the trim capacitors, the precharge switches, the park block, the array, the hold capacitor and the strobe inverters are not yet placed or wired, so cisar_dac itself has no layout, DRC or LVS yet.
 
 | cell | area (um2) | notes |
 |---|---|---|
@@ -551,7 +551,7 @@ The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 
 | cisar_cell_up, cisar_cell_dn | 82, 76 | C_ic over the reset switch, park switch beside the output path |
 | cisar_steer_up, cisar_steer_dn | 113, 145 | one strip pair per gate, inputs on metal2 tracks between them |
 | cisar_tswitch | 29 | |
-| cisar_calcap, cisar_calcap_dn | 2125, 2016 | one column per bit, 1 um units, one plate per bit |
+| cisar_calcap, cisar_calcap_dn | 2100, 1992 | one column per bit, 1 um units, one plate per bit |
 | cisar_park | 34221 | res_high_po snakes from the kit's generator (one device each in the extraction) |
 
 The array's schematic had its C_S and DAC units the other way round (top plates on pix, puc, puf and pdf). The architecture puts every top plate on vs, so that the bottom plates shield vs from the substrate, and the schematic now does too. The kit's MIM model is symmetric, so no simulation changes.
