@@ -103,8 +103,8 @@ test: views layout
 	$(MAKE) seq-check
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
-	signoff run -j $$(nproc) signoff/dac_layout.toml
 	signoff run -j $$(nproc) signoff/cisar.toml
+	signoff run -j $$(nproc) signoff/dac_layout.toml
 
 clean:
 	rm -rf build
