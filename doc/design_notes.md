@@ -565,3 +565,43 @@ Every transition of a kit gate costs 20 to 60 points at reltol 1e-4, and the clo
 | bypass=1, vntol 1e-8, abstol 1e-14 | -0.21 % | -0.58 % | no fewer points or iterations, no faster |
 
 The PDF charge sets the tolerance: it needs reltol 1e-4, and at that tolerance the points follow the number of gate transitions in each cycle, which the sequence and the bench's input and output cells fix. The whole-converter run therefore stays at about 50,000 points and about 970 MOS instances (675 of them in cisar_dac: 296 in the twelve steering groups, 200 in the cells, 119 in the trim switches), and the target of 6 minutes for one run is missed.
+
+## DAC cells drawn
+
+`layout/cisar_dac.tcl` draws the nine cells below cisar_dac in Magic, and `signoff run signoff/dac_layout.toml` passes Magic's and KLayout's DRC and netgen's LVS on every one of them (`make layout`, then the run, on commit c69ce3d). The LVS netlists are the xschem netlists without their estimated wire loads, written by `layout/lvs_netlist.py`. The top level of cisar_dac is not drawn: the eight cells and steering copies of each set, C_inj, the trim capacitors, the precharge switches, the park block, the array, the hold capacitor and the strobe inverters are not yet placed or wired, so cisar_dac itself has no layout, DRC or LVS yet.
+
+| cell | area (um2) | notes |
+|---|---|---|
+| cisar_capdac | 2704 | 8 by 5 units, inner 6 by 3 point-symmetric (C_S, PUC, PUF, PDF), dummy ring on vss |
+| cisar_cell_up, cisar_cell_dn | 82, 76 | C_ic over the reset switch, park switch beside the output path |
+| cisar_steer_up, cisar_steer_dn | 113, 145 | one strip pair per gate, inputs on metal2 tracks between them |
+| cisar_tswitch | 29 | |
+| cisar_calcap, cisar_calcap_dn | 2100, 1992 | one column per bit, 1 um units, one plate per bit |
+| cisar_park | 34221 | res_high_po snakes from the kit's generator (one device each in the extraction) |
+
+The array's schematic had its C_S and DAC units the other way round (top plates on pix, puc, puf and pdf). The architecture puts every top plate on vs, so that the bottom plates shield vs from the substrate, and the schematic now does too. The kit's MIM model is symmetric, so no simulation changes.
+
+Magic counts metal4 over a capm as capacitance from the top to the bottom plate, although the capm screens it. A 50 fF unit read 2.05 fF more with metal4 over all of it and 1.01 fF more with a 1.25 um strip of metal4 over a strip of contacts, so every unit is contacted through a strip.
+
+In the first placement of cisar_cell_up, C_ic sat beside the cell and ic ran 6.6 um in metal2, which gave ic 2.9 fF of wiring against the schematic's 0.3 fF estimate. C_ic now sits over the reset switch, straight above the ic contact, and ic carries 1.42 fF (up cell) and 1.48 fF (dn cell) in the extraction. That is still about 1.1 fF more than the estimate on a C_ic of about 9.5 fF, so the cell's charge per firing rises by about a tenth at the same bias.
+
+In the extracted array (`signoff extract`), vs carries 39.9 fF besides its units, of which 13.8 fF couple to pix and 13.5 fF to puc, mostly the metal4 counted over the capm. puf and pdf first ran on neighbouring tracks over the whole array and coupled 3.95 fF. Each track now starts at its first tap and the two fine tracks keep to opposite sides of their channel, which brought the coupling to 0.52 fF. pix and puc still run side by side and couple 15.3 fF. The trim plates' top carried 47.7 fF of wiring with metal4 rows over the whole trim cell, and 38.8 fF once each row stops at the first bit that reaches it.
+
+## Trim range against the extracted cells
+
+The trim table was searched on the schematic, whose DAC nodes carry a few femtofarads of estimated wiring. With every drawn cell extracted and the DAC level still wired by `spice/cisar_dac.spice` (runs by hand of `signoff sim` on a copy of `signoff/cisar.toml` that gives the nine cells their layout keys, commits 3d32e4f and fb4a5fc), the table no longer fits. At tt, `fsdrift` read a full scale of 508.3 mV at 27 C against 641.1 mV on the schematic, with PDF/PUF at 1.039 and PUC/PUF at 59.6, and stopped at its 20-minute limit after the -40 C point (531.3 mV, 4.5 % above 27 C, against 1.1 % on the schematic). With only the array extracted it read 598.7 mV and drifted 3.56 % (schematic 3.62 %), so the array alone moves the full scale but not the drift.
+
+The trim search on the extracted cells takes about 10 minutes per point, and its first five points (all codes 64, each set 16 codes higher, then the first Newton step) were run at tt and ff_hot:
+
+| corner | codes puc/puf/pdf | LSB (uV) | PDF/PUF | PUC/PUF |
+|---|---|---|---|---|
+| tt | 64/64/64 | 511.9 | 1.084 | 59.32 |
+| tt | 64/80/64 | 512.0 | 1.152 | 63.05 |
+| tt | 64/64/80 | 511.8 | 1.020 | 59.36 |
+| tt | 80/64/64 | 482.1 | 1.083 | 56.03 |
+| ff_hot | 64/64/64 | 506.5 | 0.801 | 59.62 |
+| ff_hot | 80/64/64 | 479.8 | 0.800 | 56.60 |
+| tt | 11/34/56 | 657.5 | 0.990 | 65.61 |
+| ff_hot | 2/27/0 | 658.0 | 0.899 | 64.92 |
+
+The search's next steps were 25/40/59 at tt, below the middle half of the range that the trim_puc_tt row asks for, and 17/38/0 at ff_hot, where the PDF code already sits at the end of its range with PDF/PUF at 0.899, so the PDF trim can no longer reach 1.0 at ff. The runs were stopped there for time. The extra capacitance of the drawn DAC nodes (about 39 fF on each trim top, up to 40 fF on vs and 1.1 fF per cell on ic) takes up most of the trim range, so C_inj of each set must be sized again once the top level is drawn and extracted, before fs_drift on the extracted DAC means anything.
