@@ -98,13 +98,18 @@ reference: views
 
 # measurement tests, then the whole sign-off
 # Each whole-converter run holds about 0.6 GB, so all cores can run at once.
+# The drawn cells' short run goes beside the long one and prints its report as
+# one block when it ends, so the main verdict stays last.
 test: views layout
 	python3 -m pytest -q tests
 	$(MAKE) seq-check
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
-	signoff run -j $$(nproc) signoff/cisar.toml
-	signoff run -j $$(nproc) signoff/dac_layout.toml
+	@mkdir -p build && rm -f build/dac_layout.rc
+	( signoff run -j 2 signoff/dac_layout.toml > build/dac_layout.log 2>&1; echo $$? > build/dac_layout.rc; \
+	  cat build/dac_layout.log ) & \
+	signoff run -j $$(nproc) signoff/cisar.toml; status=$$?; wait; \
+	test $$status -eq 0 && test "$$(cat build/dac_layout.rc)" -eq 0
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ It is a charge-injection SAR after the capacitor array-assisted charge-injection
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). `make test` runs `signoff run` on `signoff/cisar.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet, with the reason.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). `make test` runs `signoff run` on `signoff/cisar.toml`, and beside it on `signoff/dac_layout.toml` (the drawn DAC cells), whose report is printed as one block when it ends. Each run's last line is its verdict, the main one comes last, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists what is not met or not built yet, with the reason.
 
 ## Results
 
@@ -191,7 +191,7 @@ The fault on the model, the layout fault and the logic fault are not built yet (
 
 ## CPU time
 
-Each whole-converter run takes 15 to 25 minutes of CPU, against a target of 6. In CI cdb0454, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 1,059 to 1,389 s. A two-pass test-mode run (162 cycles, held back, see the design notes) took 2,794 to 3,047 s in the same CI, against 996 to 1,214 s for the single-pass deck in CI f8a6927, and the sign-off's end follows the supply bench, which starts only when the test-mode runs free their cores. The supply bench's transistor replay of the sequencer took about 35 minutes of CPU in each run of CI f8a6927 and now takes about 17 at chgtol 1e-14. A run alone on one thread was not timed. The solver settings tried for fewer time points are in the design notes (whole-converter time points against the solver setting): a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %.
+Each whole-converter run takes 15 to 25 minutes of CPU, against a target of 6. In CI cdb0454, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 1,059 to 1,389 s. A two-pass test-mode run (162 cycles, held back, see the design notes) took 2,794 to 3,047 s in the same CI, against 996 to 1,214 s for the single-pass deck in CI f8a6927, and the sign-off's end follows the supply bench, which starts only when the test-mode runs free their cores. The supply bench's transistor replay of the sequencer took about 35 minutes of CPU in each run of CI f8a6927 and now takes about 17 at chgtol 1e-14. On the present machine (8 cores at 2.0 GHz), the tt conversion at 320 mV took 2,297 s of analysis on one thread beside four to six other runs (52,591 accepted and 17,881 rejected time points, 233,734 iterations), against 1,059 to 1,389 s in CI cdb0454, so this machine is about half as fast per core. The time points by clock phase and the settings tried against them are in the design notes (whole-converter time points by clock phase). The solver settings tried for fewer time points are in the design notes (whole-converter time points against the solver setting): a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %.
 
 The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
 
