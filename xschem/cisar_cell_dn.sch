@@ -38,7 +38,8 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l12 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l13 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M2 L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M2 L=1.0 W=0.42 nf=1 mult=1 ad="'W * 0.29 / 2'" pd="'W + 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drain on out shared with the mirrored neighbour cell: half the diffusion and no isolation edge between them, against junction leakage at ff and 125 C} 940 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l15 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l17 sig_type=std_logic lab=t}

@@ -41,7 +41,7 @@ Every figure below is from the schematic (no block is drawn yet). Unless a row s
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.027 / 0.075 | | | met |
 | fs_drift (drift_pct) | 1.5 % | 3.61 | 4.54 | 4.78 | open |
 | drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 2.73 / 0.17 | 4.11 / 0.03 | 5.11 / 0.06 | open for PDF/PUF |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.36 / 0.49 / 0.097 / 0.99 (run by hand) | open for PUC and PDF |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.50 / 0.52 / 0.101 / 0.388 (run by hand, PD cells sharing their drains) | open for PUC and PDF |
 | trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 62/65/121 | 79/77/17 | met at tt |
 | trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 626.1 / 0.997 / 63.94 | 625.7 / 0.999 / 64.00 | 628.4 / 1.003 / 64.35 | met |
 | cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.69 / 1.89 | 0.69 / 1.85 | 0.70 / 2.23 | open |

@@ -540,3 +540,59 @@ Each two-pass run took 1,486 to 2,264 s of CPU with six to twelve runs on the ma
 ## Sign-off run failing outside the pending list
 
 The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
+
+## Cascode drains on the floating nodes
+
+The eight cascode drains on each DAC node set most of its droop at ff_hot. A DC deck of one 0.42/1 um device at ff, 1.98 V and 125 C (drain at 1.98 V, gate 0.15 V below its source, the kit's models and ngspice's gmin of 1e-12 S) splits the drain current of an NMOS with the symbol's junction terms as follows:
+
+| part | current (pA) |
+|---|---|
+| gmin across the drain junction | 2.0 |
+| drain area, 0.42 by 0.29 um | 2.5 |
+| isolation edge of the drain, 1.0 um (pd less W, permod 1) | 4.5 |
+| channel | 0.02 |
+
+The junction current does not depend on the reverse bias, so a lower park level or output level removes only the gmin part. The kit gives no gate-edge sidewall current (jswgs is 0), so the isolation edge is what counts. At the same point nfet_01v8_lvt reads 7.3 pA without gmin, nfet_g5v0d10v5 3.5 pA, pfet_01v8 7.3 pA (drain 1.58 V below its well) and pfet_g5v0d10v5 0.17 pA. The PMOS drain current is almost all edge, while the NMOS drain current is half area and half edge.
+
+A drain shared with the neighbouring cell (two cells mirrored, so their cascodes sit either side of one drain diffusion on the node) gives each cell half the area and only the two short edges, 0.29 um. In the cell that is ad = W · 0.29 / 2 and pd = W + 0.29, and the NMOS drain then reads 2.6 pA without gmin. Every cell of a set drives the same node, so any pairing works, and the eight cells of a set form four mirrored pairs in the layout of cisar_dac. No narrower cascode is possible, because 0.42 um is the kit's minimum width, so 2.6 pA is the least that an nfet_01v8 drain on the node can leak here.
+
+Hand-run copies of the `droop` deck that `signoff sim` wrote at ff_hot on 0adff7a (schematic, trim codes 79, 77 and 17 at ff, signed change over the 8 us) gave:
+
+| change | vs (LSB) | PUC (mV) | PUF (mV) | PDF (mV) |
+|---|---|---|---|---|
+| none (`signoff sim`) | 0.36 | +0.492 | +0.097 | -0.991 |
+| PD cascode drain shared (also `signoff sim` after the change) | 0.50 | +0.520 | +0.101 | -0.388 |
+| PD and PU cascode drains shared | 0.72 | -0.286 | -0.493 | -0.424 |
+| PD cascode a stack with an lvt top device, its drain shared (next note) | 0.50 | +0.518 | +0.101 | -0.425 |
+| none, gmin 1e-15 | 0.01 | +0.223 | -0.060 | -0.712 |
+| PD cascode drain shared, gmin 1e-15 | 0.13 | +0.251 | -0.057 | -0.108 |
+
+cisar_cell_dn now has the shared drain. PUC moves from 0.49 to 0.52 mV and vs from 0.36 to 0.50 LSB with it, through the array that couples the floating nodes. The trim search at ff_hot after the change (`signoff sim` of `trim`) chooses cal_puc, cal_puf and cal_pdf of 79, 77 and 17, the codes of `trim/codes.spice`, with an LSB of 628.37 uV, a PDF/PUF ratio of 1.0046 and a PUC/PUF ratio of 64.355. It was not run at tt and ss_cold, because the change only removes about 0.1 fF of junction from each PDF cell and leaves the ff codes as they were. `cell_charge` with the change reads a pd_flat of 1.906 % at tt, 1.852 % at ss_cold and 2.197 % at ff_hot and a PD charge of 3.054, 4.184 and 2.046 fC, against 1.892 % and 3.054 fC at tt before (`signoff sim`), so the charge is unchanged within the bench's scatter.
+
+PDF still droops 0.39 mV against 0.26 mV. Eight drains of 2.6 pA and eight gmin terms of 2 pA put about 37 pA on the node, and only the balance with the PDF T-switch brings the figure as low as it is. gmin alone is 16 pA on each node, close to the whole 20 pA budget. With gmin at 1e-15 the shared drain meets all four droop rows in the same deck, so ngspice's default gmin decides droop_pdf and droop_puc here. It is not a leak of the circuit, but the solver setting is common to the benches, so it is left as it is.
+
+The PU cell keeps its own drain. Sharing it moves PUC from +0.49 to -0.29 mV, which meets droop_puc, but PUF then droops -0.49 mV against 0.27 mV, because the open trim plates of PUF pull it down by about as much as the PU drains pushed it up. The PU drains are therefore not the only leak on PUC and PUF, and both nodes meet their rows only where the drains and the open plates of cisar_calcap cancel. A PU cascode drain small enough for PUC leaves PUF to the plates, so the plate leak must fall first.
+
+## Charge slope from the cascode's DIBL
+
+The slope of the charge over the node's range is the cascode's drain-induced barrier lowering at the end of a firing. In a hand-run copy of `cell_charge` at tt (schematic), t ends a PD firing 4.4 mV higher with out at 1.80 V than at 1.18 V, and ends a PU firing 1.8 mV apart between out at 0.06 V and 0.95 V. Each shift times C_ic plus C_t (about 11 fF) gives the whole change of the charge, 0.059 fC (1.9 %) for the PD cell and 0.020 fC (0.69 %) for the PU cell. A DC deck at tt, with each device run as a follower at 2 nA per 0.42/1 um of W/L and its drain stepped by 0.7 V, shows the same shift at the cells' sizes (5.1 mV for nfet_01v8 and 1.3 mV for pfet_01v8 at 0.42/1 um). The shift does not fall steadily with length in the kit's bins: at W 0.42 um the NMOS reads 5.0, 5.1, 8.4, 4.5 and 2.1 mV at L 0.5, 1, 2, 4 and 8 um, which is why the longer cascodes of the earlier note were worse. The PMOS reads 0.4 to 0.6 mV at W 1.0 um and L 1.2 to 2 um.
+
+A stacked PD cascode shields the lower device, which sets the end level, only if the upper device needs about 0.1 V less gate drive, so that the lower one stays saturated in weak inversion. An nfet_01v8_lvt upper device does that with the lower device unchanged (0.42/1 um, gate vb), and the middle node m is parked at pk with t, because a floating m is recharged from out for microseconds after each firing (late charge from the injection cells). Copies of `cell_charge` run by hand (tt unless stated, schematic, with the shared drain above on the upper device) gave:
+
+| PD cascode | q_pd_fc | pd_flat_pct |
+|---|---|---|
+| single 0.42/1 um (present cell) | 3.054 | 1.89 |
+| nfet_01v8 0.42/1 um above the same, m parked | 2.074 | 2.08 |
+| lvt 0.42/1 um above, m parked | 2.600 | 0.56 |
+| lvt 0.84/1 um above, m parked | 2.448 | 0.89 |
+| lvt 1.0/0.5 um above, m parked | 2.518 | 0.56 |
+| lvt 0.55/0.5 um above, m parked | 2.623 | 0.47 |
+| lvt 0.42/0.35 um above, m parked | 2.664 | 0.47 |
+| lvt 0.42/0.5 um above, m parked | 2.658 | 0.46 |
+| the same at ss_cold | 3.806 | 0.49 |
+| the same at ff_hot | 1.649 | 0.69 |
+| lvt 0.42/0.5 um above, m floating | 2.927 | 0.13 |
+
+The same 0.42/0.5 um stack with chgtol 1e-16 and a 0.05 ns step limit read 2.659 fC and 0.454 % at tt. The end level of t now moves by only 0.2 mV over the range, and what is left is the charge that m keeps between its park level and its end level. The end level of m follows out through the upper device's own DIBL (6.3 mV over the range with the 0.42/1 um device), and the change of the charge gives m an effective 1.8 fF. A shorter upper device helps, which points at its gate as much of that, until its own DIBL grows. The stack was not taken into the cell. It misses 0.4 % at every corner, takes 13 % of the PD charge at tt and 19 % at ff_hot (1.65 fC, under the 2.5 fC plan), adds a parked node whose level must track temperature as t does (cell_temp_pd was not run), and raised the PDF droop at ff_hot from 0.388 to 0.425 mV. An upper device gate biased about 0.3 V above vb would keep m at one level over the range and remove its term, but the cell has no such bias line.
+
+For the PU cell a wider and longer single cascode helps less than the DC figures promise. Copies of `cell_charge` at tt read a pu_flat of 0.46 % and 2.46 fC for 1.0/1.2 um, 0.45 % and 1.81 fC for 1.0/2 um and 0.58 % and 2.53 fC for 1.26/1 um, against 0.69 % and 2.89 fC for 0.42/1 um. None meets 0.4 %, each moves the end level away from the vbp replica that the park level tracks, so cell_temp_pu would move, and a wider cascode leaks more through its channel when parked. The PU cell was not changed. An lvt upper device is not an option there, because pfet_01v8_lvt needs about 0.37 V less gate drive than pfet_01v8, which would leave it conducting at the park level.
