@@ -21,19 +21,23 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=gd}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vb}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=pk}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Ccic model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
+T {2.0 um sets about 3 fC at tt} 140 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mrst L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum switch, least charge injected onto i_cap} 340 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l4 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum switch, least channel charge left on i_cap and t} 540 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=gt}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M1d L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum, as M1} 740 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l12 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l13 sig_type=std_logic lab=ic}
@@ -45,16 +49,19 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l17 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2d L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M2, so both paths end a firing at one level; its drain is on dmy, a driven node} 1140 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l20 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l21 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=Mpk L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum, settles t at pk within the reset} 1340 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l23 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l24 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l25 sig_type=std_logic lab=pk}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mpkd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum, as Mpk} 1540 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l27 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l29 sig_type=std_logic lab=pk}

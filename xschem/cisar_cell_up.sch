@@ -33,11 +33,13 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l4 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum switch, least channel charge left on i_cap and t} 540 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=gt}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=ic}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M1d L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum, as M1} 740 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l12 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=ic}
@@ -49,16 +51,19 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M2d L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as M2, so both paths end a firing at one level; its drain is on dmy, a driven node} 1140 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l20 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l21 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=Mpk L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum, settles t at pk within the reset} 1340 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l23 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l24 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l25 sig_type=std_logic lab=pk}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mpkd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum, as Mpk} 1540 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l27 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l29 sig_type=std_logic lab=pk}
@@ -103,6 +108,7 @@ C {devices/lab_pin.sym} 3980 0 0 0 {name=l54 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l55 sig_type=std_logic lab=pk}
 C {devices/lab_pin.sym} 4020 0 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mpkdp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as Mpkp, for td} 4140 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4220 -30 0 0 {name=l57 sig_type=std_logic lab=td}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l58 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 4220 30 0 0 {name=l59 sig_type=std_logic lab=pk}
