@@ -569,7 +569,9 @@ Hand-run copies of the `droop` deck that `signoff sim` wrote at ff_hot on 0adff7
 
 cisar_cell_dn now has the shared drain. PUC moves from 0.49 to 0.52 mV and vs from 0.36 to 0.50 LSB with it, through the array that couples the floating nodes. The trim search at ff_hot after the change (`signoff sim` of `trim`) chooses cal_puc, cal_puf and cal_pdf of 79, 77 and 17, the codes of `trim/codes.spice`, with an LSB of 628.37 uV, a PDF/PUF ratio of 1.0046 and a PUC/PUF ratio of 64.355. It was not run at tt and ss_cold, because the change only removes about 0.1 fF of junction from each PDF cell and leaves the ff codes as they were. `cell_charge` with the change reads a pd_flat of 1.906 % at tt, 1.852 % at ss_cold and 2.197 % at ff_hot and a PD charge of 3.054, 4.184 and 2.046 fC, against 1.892 % and 3.054 fC at tt before (`signoff sim`), so the charge is unchanged within the bench's scatter.
 
-PDF still droops 0.39 mV against 0.26 mV. Eight drains of 2.6 pA and eight gmin terms of 2 pA put about 37 pA on the node, and only the balance with the PDF T-switch brings the figure as low as it is. gmin alone is 16 pA on each node, close to the whole 20 pA budget. With gmin at 1e-15 the shared drain meets all four droop rows in the same deck, so ngspice's default gmin decides droop_pdf and droop_puc here. It is not a leak of the circuit, but the solver setting is common to the benches, so it is left as it is.
+`cell_temp` after the change reads a PD change of 0.425 % at tt, 0.950 % at ss_cold and 0.772 % at ff_hot (0.42, 0.96 and 0.755 % before), and `cell_timing` at ff_hot reads first_pd_pct 0.027 and first_pu_pct 0.266 (0.106 and 0.258 before), each `signoff sim` on the schematic and within the scatter that earlier notes give for these benches.
+
+PDF still droops 0.39 mV against 0.26 mV. Eight drains of 2.6 pA and eight gmin terms of 2 pA put about 37 pA on the node, and only the balance with the PDF T-switch brings the figure as low as it is. gmin alone is 16 pA on each node, close to the whole 20 pA budget. With gmin at 1e-15 the shared drain meets all four droop rows in the same deck, so ngspice's default gmin decides droop_pdf and droop_puc here. It is not a leak of the circuit, but the solver setting is common to the benches, so it is left as it is. A thick-oxide cascode leaks less: nfet_g5v0d10v5 in place of M2, 0.42/1 um with the shared drain, brings PDF to 0.223 mV in the same deck at gmin 1e-12. With the present vbn, which comes from a replica of the thin-oxide device, it ends a firing about 0.17 V lower, so the PD charge falls to 0.92 fC and pd_flat rises to 2.74 % (hand-run `cell_charge`, tt). It needs its own replica in cisar_bias and a park level that tracks it, so it was not taken.
 
 The PU cell keeps its own drain. Sharing it moves PUC from +0.49 to -0.29 mV, which meets droop_puc, but PUF then droops -0.49 mV against 0.27 mV, because the open trim plates of PUF pull it down by about as much as the PU drains pushed it up. The PU drains are therefore not the only leak on PUC and PUF, and both nodes meet their rows only where the drains and the open plates of cisar_calcap cancel. A PU cascode drain small enough for PUC leaves PUF to the plates, so the plate leak must fall first.
 
