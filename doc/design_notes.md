@@ -597,4 +597,6 @@ A stacked PD cascode shields the lower device, which sets the end level, only if
 
 The same 0.42/0.5 um stack with chgtol 1e-16 and a 0.05 ns step limit read 2.659 fC and 0.454 % at tt. The end level of t now moves by only 0.2 mV over the range, and what is left is the charge that m keeps between its park level and its end level. The end level of m follows out through the upper device's own DIBL (6.3 mV over the range with the 0.42/1 um device), and the change of the charge gives m an effective 1.8 fF. A shorter upper device helps, which points at its gate as much of that, until its own DIBL grows. The stack was not taken into the cell. It misses 0.4 % at every corner, takes 13 % of the PD charge at tt and 19 % at ff_hot (1.65 fC, under the 2.5 fC plan), adds a parked node whose level must track temperature as t does (cell_temp_pd was not run), and raised the PDF droop at ff_hot from 0.388 to 0.425 mV. An upper device gate biased about 0.3 V above vb would keep m at one level over the range and remove its term, but the cell has no such bias line.
 
+An upper device gated by gt instead of vb is off between firings and needs no bias line. In copies of `cell_charge` at tt with the lower device unchanged, an nfet_g5v0d10v5 of 0.42/0.5 um read 3.016 fC and 1.27 % with m parked at pk, and 3.020 fC and 0.32 % with m floating, and an nfet_01v8 of 0.42/0.5 um read 3.191 fC and 0.42 % with m parked. A parked m then charges from pk up to vdd less the upper device's V_GS at each firing, so its term follows vdd and temperature (about 1.7 fF times that level), and a floating m drifts between firings through its junctions and the lower device and returns the drift to out at the next firing, which the first firing after an idle period would show. Neither was taken.
+
 For the PU cell a wider and longer single cascode helps less than the DC figures promise. Copies of `cell_charge` at tt read a pu_flat of 0.46 % and 2.46 fC for 1.0/1.2 um, 0.45 % and 1.81 fC for 1.0/2 um and 0.58 % and 2.53 fC for 1.26/1 um, against 0.69 % and 2.89 fC for 0.42/1 um. None meets 0.4 %, each moves the end level away from the vbp replica that the park level tracks, so cell_temp_pu would move, and a wider cascode leaks more through its channel when parked. The PU cell was not changed. An lvt upper device is not an option there, because pfet_01v8_lvt needs about 0.37 V less gate drive than pfet_01v8, which would leave it conducting at the park level.
