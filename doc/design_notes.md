@@ -552,18 +552,18 @@ The eight cascode drains on each DAC node set most of its droop at ff_hot. A DC 
 | isolation edge of the drain, 1.0 um (pd less W, permod 1) | 4.5 |
 | channel | 0.02 |
 
-The junction current does not depend on the reverse bias, so a lower park level or output level removes only the gmin part. The kit gives no gate-edge sidewall current (jswgs is 0), so the isolation edge is what counts. At the same point nfet_01v8_lvt reads 7.3 pA without gmin, nfet_g5v0d10v5 3.5 pA, pfet_01v8 7.3 pA (drain 1.58 V below its well) and pfet_g5v0d10v5 0.17 pA. The PMOS drain current is almost all edge, while the NMOS drain current is half area and half edge.
+The junction current does not depend on the reverse bias, so a lower park level or output level removes only the gmin part. The kit's models give no junction current along the gate edge (a drain with pd equal to W reads none), so the isolation edge is what counts. At the same point nfet_01v8_lvt reads 7.3 pA without gmin, nfet_g5v0d10v5 3.5 pA, pfet_01v8 7.3 pA (drain 1.58 V below its well) and pfet_g5v0d10v5 0.17 pA. The PMOS drain current is almost all edge, while the NMOS drain current is half area and half edge.
 
 A drain shared with the neighbouring cell (two cells mirrored, so their cascodes sit either side of one drain diffusion on the node) gives each cell half the area and only the two short edges, 0.29 um. In the cell that is ad = W · 0.29 / 2 and pd = W + 0.29, and the NMOS drain then reads 2.6 pA without gmin. Every cell of a set drives the same node, so any pairing works, and the eight cells of a set form four mirrored pairs in the layout of cisar_dac. No narrower cascode is possible, because 0.42 um is the kit's minimum width, so 2.6 pA is the least that an nfet_01v8 drain on the node can leak here.
 
-Hand-run copies of the `droop` deck that `signoff sim` wrote at ff_hot on 0adff7a (schematic, trim codes 79, 77 and 17 at ff, signed change over the 8 us) gave:
+Hand-run copies of the `droop` deck that `signoff sim` wrote at ff_hot on 0adff7a (schematic, trim codes 79, 77 and 17 at ff, signed change over the 8 us, and gmin=1e-15 added to the options in the last two rows) gave:
 
 | change | vs (LSB) | PUC (mV) | PUF (mV) | PDF (mV) |
 |---|---|---|---|---|
 | none (`signoff sim`) | 0.36 | +0.492 | +0.097 | -0.991 |
 | PD cascode drain shared (also `signoff sim` after the change) | 0.50 | +0.520 | +0.101 | -0.388 |
 | PD and PU cascode drains shared | 0.72 | -0.286 | -0.493 | -0.424 |
-| PD cascode a stack with an lvt top device, its drain shared (next note) | 0.50 | +0.518 | +0.101 | -0.425 |
+| PD cascode a stack with a 0.42/1 um lvt upper device, its drain shared (next note) | 0.50 | +0.518 | +0.101 | -0.425 |
 | none, gmin 1e-15 | 0.01 | +0.223 | -0.060 | -0.712 |
 | PD cascode drain shared, gmin 1e-15 | 0.13 | +0.251 | -0.057 | -0.108 |
 
@@ -595,8 +595,8 @@ A stacked PD cascode shields the lower device, which sets the end level, only if
 | the same at ff_hot | 1.649 | 0.69 |
 | lvt 0.42/0.5 um above, m floating | 2.927 | 0.13 |
 
-The same 0.42/0.5 um stack with chgtol 1e-16 and a 0.05 ns step limit read 2.659 fC and 0.454 % at tt. The end level of t now moves by only 0.2 mV over the range, and what is left is the charge that m keeps between its park level and its end level. The end level of m follows out through the upper device's own DIBL (6.3 mV over the range with the 0.42/1 um device), and the change of the charge gives m an effective 1.8 fF. A shorter upper device helps, which points at its gate as much of that, until its own DIBL grows. The stack was not taken into the cell. It misses 0.4 % at every corner, takes 13 % of the PD charge at tt and 19 % at ff_hot (1.65 fC, under the 2.5 fC plan), adds a parked node whose level must track temperature as t does (cell_temp_pd was not run), and raised the PDF droop at ff_hot from 0.388 to 0.425 mV. An upper device gate biased about 0.3 V above vb would keep m at one level over the range and remove its term, but the cell has no such bias line.
+The same 0.42/0.5 um stack with chgtol 1e-16 and a 0.05 ns step limit read 2.659 fC and 0.454 % at tt. The end level of t now moves by only 0.2 mV over the range, and what is left is the charge that m keeps between its park level and its end level. The end level of m follows out through the upper device's own DIBL (6.3 mV over the range with the 0.42/1 um device), and the change of the charge gives m an effective 1.8 fF. A shorter upper device helps, which points at its gate as much of that, until its own DIBL grows. The stack was not taken into the cell. It misses 0.4 % at every corner, takes 13 % of the PD charge at tt and 19 % at ff_hot (1.65 fC against 2.05 fC), adds a parked node whose level must track temperature as t does (cell_temp_pd was not run), and raised the PDF droop at ff_hot from 0.388 to 0.425 mV. An upper device gate biased about 0.3 V above vb would keep m at one level over the range and remove its term, but the cell has no such bias line.
 
-An upper device gated by gt instead of vb is off between firings and needs no bias line. In copies of `cell_charge` at tt with the lower device unchanged, an nfet_g5v0d10v5 of 0.42/0.5 um read 3.016 fC and 1.27 % with m parked at pk, and 3.020 fC and 0.32 % with m floating, and an nfet_01v8 of 0.42/0.5 um read 3.191 fC and 0.42 % with m parked. A parked m then charges from pk up to vdd less the upper device's V_GS at each firing, so its term follows vdd and temperature (about 1.7 fF times that level), and a floating m drifts between firings through its junctions and the lower device and returns the drift to out at the next firing, which the first firing after an idle period would show. Neither was taken.
+An upper device gated by gt instead of vb is off between firings and needs no bias line. In copies of `cell_charge` at tt with the lower device unchanged, an nfet_g5v0d10v5 of 0.42/0.5 um read 3.016 fC and 1.27 % with m parked at pk, and 3.020 fC and 0.32 % with m floating, and an nfet_01v8 of 0.42/0.5 um read 3.191 fC and 0.42 % with m parked. A parked m then charges from pk up to vdd less the upper device's V_GS at each firing, so its term (about 1.7 fF, an estimate, times that swing) follows vdd and temperature, and a floating m drifts between firings through its junctions and the lower device and returns the drift to out at the next firing, which the first firing after an idle period would show. Neither was taken.
 
 For the PU cell a wider and longer single cascode helps less than the DC figures promise. Copies of `cell_charge` at tt read a pu_flat of 0.46 % and 2.46 fC for 1.0/1.2 um, 0.45 % and 1.81 fC for 1.0/2 um and 0.58 % and 2.53 fC for 1.26/1 um, against 0.69 % and 2.89 fC for 0.42/1 um. None meets 0.4 %, each moves the end level away from the vbp replica that the park level tracks, so cell_temp_pu would move, and a wider cascode leaks more through its channel when parked. The PU cell was not changed. An lvt upper device is not an option there, because pfet_01v8_lvt needs about 0.37 V less gate drive than pfet_01v8, which would leave it conducting at the park level.
