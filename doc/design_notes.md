@@ -554,7 +554,7 @@ The eight cascode drains on each DAC node set most of its droop at ff_hot. A DC 
 
 The junction current does not depend on the reverse bias, so a lower park level or output level removes only the gmin part. The kit's models give no junction current along the gate edge (a drain with pd equal to W reads none), so the isolation edge is what counts. At the same point nfet_01v8_lvt reads 7.3 pA without gmin, nfet_g5v0d10v5 3.5 pA, pfet_01v8 7.3 pA (drain 1.58 V below its well) and pfet_g5v0d10v5 0.17 pA. The PMOS drain current is almost all edge, while the NMOS drain current is half area and half edge.
 
-A drain shared with the neighbouring cell (two cells mirrored, so their cascodes sit either side of one drain diffusion on the node) gives each cell half the area and only the two short edges, 0.29 um. In the cell that is ad = W · 0.29 / 2 and pd = W + 0.29, and the NMOS drain then reads 2.6 pA without gmin. Every cell of a set drives the same node, so any pairing works, and the eight cells of a set form four mirrored pairs in the layout of cisar_dac. No narrower cascode is possible, because 0.42 um is the kit's minimum width, so 2.6 pA is the least that an nfet_01v8 drain on the node can leak here.
+A drain shared with the neighbouring cell (two cells mirrored, so their cascodes sit either side of one drain diffusion on the node) gives each cell half the area and only the two short edges, 0.29 um. In the cell that is ad = W · 0.29 / 2 and pd = W + 0.29, and the NMOS drain then reads 2.6 pA without gmin. Every cell of a set drives the same node, so any pairing works, and the layout of cisar_dac must place the eight PD cells of PDF as four mirrored pairs for these terms to hold. No narrower cascode is possible, because 0.42 um is the kit's minimum width, so 2.6 pA is the least that an nfet_01v8 drain on the node can leak here.
 
 Hand-run copies of the `droop` deck that `signoff sim` wrote at ff_hot on 0adff7a (schematic, trim codes 79, 77 and 17 at ff, signed change over the 8 us, and gmin=1e-15 added to the options in the last two rows) gave:
 
