@@ -567,7 +567,7 @@ Hand-run copies of the `droop` deck that `signoff sim` wrote at ff_hot on 0adff7
 | none, gmin 1e-15 | 0.01 | +0.223 | -0.060 | -0.712 |
 | PD cascode drain shared, gmin 1e-15 | 0.13 | +0.251 | -0.057 | -0.108 |
 
-cisar_cell_dn now has the shared drain. PUC moves from 0.49 to 0.52 mV and vs from 0.36 to 0.50 LSB with it, through the array that couples the floating nodes. The trim search at ff_hot after the change (`signoff sim` of `trim`) chooses cal_puc, cal_puf and cal_pdf of 79, 77 and 17, the codes of `trim/codes.spice`, with an LSB of 628.37 uV, a PDF/PUF ratio of 1.0046 and a PUC/PUF ratio of 64.355. At tt it chooses 70, 71 and 81, again the table's codes, with an LSB of 626.1 uV, a PDF/PUF ratio of 0.9977 and a PUC/PUF ratio of 63.913. The change removes only about 0.1 fF of junction from each PDF cell. `cell_charge` with the change reads a pd_flat of 1.906 % at tt, 1.852 % at ss_cold and 2.197 % at ff_hot and a PD charge of 3.054, 4.184 and 2.046 fC, against 1.892 % and 3.054 fC at tt before (`signoff sim`), so the charge is unchanged within the bench's scatter.
+cisar_cell_dn now has the shared drain. PUC moves from 0.49 to 0.52 mV and vs from 0.36 to 0.50 LSB with it, through the array that couples the floating nodes. The trim search at ff_hot after the change (`signoff sim` of `trim`) chooses cal_puc, cal_puf and cal_pdf of 79, 77 and 17, the codes of `trim/codes.spice`, with an LSB of 628.37 uV, a PDF/PUF ratio of 1.0046 and a PUC/PUF ratio of 64.355. At tt it chooses 70, 71 and 81 (LSB 626.1 uV, PDF/PUF 0.9977, PUC/PUF 63.913) and at ss_cold 62, 65 and 121 (625.67 uV, 0.9999, 64.00), again the table's codes. The change removes only about 0.1 fF of junction from each PDF cell. `cell_charge` with the change reads a pd_flat of 1.906 % at tt, 1.852 % at ss_cold and 2.197 % at ff_hot and a PD charge of 3.054, 4.184 and 2.046 fC, against 1.892 % and 3.054 fC at tt before (`signoff sim`), so the charge is unchanged within the bench's scatter.
 
 `cell_temp` after the change reads a PD change of 0.425 % at tt, 0.950 % at ss_cold and 0.772 % at ff_hot (0.42, 0.96 and 0.755 % before), and `cell_timing` at ff_hot reads first_pd_pct 0.027 and first_pu_pct 0.266 (0.106 and 0.258 before), each `signoff sim` on the schematic and within the scatter that earlier notes give for these benches.
 
