@@ -10,19 +10,19 @@ T {Each level is a res_high_po drop at 250 nA from I_REF against the V_GS differ
 T {which holds a near-fixed margin from the cells' end level over temperature and leaves the parked cascodes about 0.5 V off at ff and 125 C} -300 -160 0 0 0.2 0.2 {}
 T {Each line is a flipped voltage follower: Mfu and Mfd run at a fixed current, and the shunts Mxu and Mxd take the charge that the cells return at each park,} -300 -140 0 0 0.2 0.2 {}
 T {so a run of firings does not move the level. Cxu and Cxd make the shunt gate the dominant pole, because the 1 pF on each line would otherwise sit near it} -300 -130 0 0 0.2 0.2 {}
-T {Currents come from a copy of the vbp branch of cisar_bias (Mpr with Rpr), mirrored by lvt devices} -300 -110 0 0 0.2 0.2 {}
+T {Currents come from a quarter-scale copy of the vbp branch of cisar_bias (Mpr with Rpr), mirrored by lvt devices, so they do not follow the replica's density} -300 -110 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vpku}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=vpkd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mpr L=4 W=9 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mpr L=1 W=0.42 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=rpr}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l2 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {copy of Mrp, 125 nA} 140 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=Rpr L=2480 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {quarter of Mrp, 125 nA at its density} 140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=Rpr L=3588 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 sig_type=std_logic lab=rpr}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=vss}
@@ -54,8 +54,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mru L=1 W=9 nf=1 mult=8 ad="
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l23 sig_type=std_logic lab=au}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l24 sig_type=std_logic lab=gu}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l25 sig_type=std_logic lab=gu}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=vdd}
-T {about 1/40 of the follower density} 1340 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=au}
+T {about 1/40 of the follower density, own well} 1340 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Msu L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l27 sig_type=std_logic lab=gu}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l28 sig_type=std_logic lab=vss}
@@ -66,8 +66,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mfu L=1.15 W=3.3 nf=1 mult=1
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l31 sig_type=std_logic lab=vpku}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l32 sig_type=std_logic lab=xu}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l33 sig_type=std_logic lab=gu}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {flipped follower, 375 nA, L sets the level's slope} 1740 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l34 sig_type=std_logic lab=vpku}
+T {flipped follower, 375 nA, own well, L sets the slope} 1740 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mcu L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l36 sig_type=std_logic lab=vpku}
