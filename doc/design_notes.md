@@ -540,3 +540,49 @@ Each two-pass run took 1,486 to 2,264 s of CPU with six to twelve runs on the ma
 ## Sign-off run failing outside the pending list
 
 The sign-off of f8a6927 ended SIGNOFF OPEN on a clean clone here (99 minutes on 8 cores), but SIGNOFF FAIL on a second machine after 105 minutes, and the lines that name the failing item were not in the part of the log that was kept. The closest time-out was seq_smoke's: its one run took 34.4 minutes against a 40-minute limit, started late and shared the machine with the supply bench's three transistor runs of the same sequencer, so a machine slower by a sixth would time it out, and a time-out fails the row. The sequencer_current row now reads i_seq_ua from the supply bench, whose replay runs the same sequencer netlist with the same loads (`benches/seq_smoke.sp`) over the conversion at each of the three pixel levels, and seq_smoke is no longer a sign-off bench. The supply bench's limit went from 90 to 150 minutes (51 minutes here) and the trim search's from 40 to 60 (19 minutes here), so every bench now has at least twice its time here.
+
+## PU cascode replica of the cell's own geometry
+
+The PU charge bowed up with temperature for three reasons, each read from hand-run copies of `cell_temp` that also print vbp, vpku, i_cap at the end of the fourth firing and the park mirror's nodes (schematic). The sensitivities at tt are -10.8 aC per mV of the end level of i_cap and +1.8 aC per mV of vpku, so the cell behaves as about 9 fF of Ccic and 1.8 fF on t.
+
+The vbp replica Mrp (20 devices of 9/4 um) did not match M2 (0.42/1 um). Their V_SG differed by 84 mV at tt and 27 C, and that difference moved with process, so the swing of i_cap was flat from 27 to -40 C at tt, rose 4.7 mV at ss_cold and fell 3.4 mV at ff_hot.
+
+The park's current sink Msu lost its headroom at ss. Its drain gu sat at 0.08 V at ss and -40 C, because Mru and Mfu had their wells at vdd and their body effect added about 0.15 V to each V_SG. The current through Rru then fell by about 15 % at ss and more when cold, and vpku fell 1.13 mV/K at ss_cold against 0.78 mV/K at tt and 0.57 mV/K at ff_hot.
+
+The resistor's own curvature remains. res_high_po has tc2 = 1.22e-6 /K2 beside tc1 = 5.14e-4 /K (tnom 30 C), so I_REF times Rp rises 6.2 % from 27 to 125 C and falls only 2.9 % from 27 to -40 C. The weak-inversion terms of the replica and of M2 take out less than half of that curvature. The bias's 0.5 uA also moves by -1.0 % at -40 C and +1.4 % at 125 C (tt), through the drain of Mnc, and that moves the swing by about 5 mV.
+
+Each attempt below is a hand-run copy of `cell_temp`, the PU change at -40 C and at 125 C against 27 C in %, with q_pu at 27 C and tt. Rows 7 and 8 are `signoff sim` of `cell_temp` on the committed schematic.
+
+| attempt | change | q_pu tt (fC) | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | the bias and park before this round (CI cdb0454 figures) | 2.887 | +1.11 / +3.63 | +4.56 / +0.93 | -0.23 / +4.61 |
+| 1 | Mrp 72 devices of 0.42/1 um, Rp 855 um; Mpr a quarter of Mrp (18 devices) and Rpr four times Rp, so the park's current stays I_REF/8 | 2.851 | +0.33 / +2.62 | +1.94 / +1.54 | +0.26 / +2.73 |
+| 2 | 1 with Mru and Mfu in their own wells (bulk at source) | 2.842 | +0.05 / +2.71 | +1.38 / +2.00 | +0.03 / +1.59 |
+| 3 | 2 with Mrp 96 devices, Rp 877 um | 2.792 | +1.06 / +1.94 | +2.39 / +1.12 | +1.06 / +0.87 |
+| 4 | 2 with Mrp 120 devices, Rp 894 um | 2.754 | +1.82 / +1.37 | +3.19 / +0.44 | +1.87 / +0.37 |
+| 5 | 3 with Rp 897 um and the park's NMOS mirrors 4/8 um in place of 2/4 um | 2.884 | +0.85 / +2.19 | +2.13 / +1.35 | +0.84 / +1.12 |
+| 6 | 3 with Mrp and Mpr hvt devices, Rp 550 um | 2.019 | -5.09 / +16.19 | -3.11 / +14.15 | -5.26 / +14.71 |
+| 7 | 3 with Rp 897 um (commit 8e58ce8) | 2.886 | +0.89 / +2.09 | +2.15 / +1.30 | +0.90 / +1.05 |
+
+Attempt 1 keeps the park's currents apart from the replica. Attempt 7 of the earlier round (charge left at the end of a PU firing) changed Mrp's density while Mpr stayed a copy of the old device, so its currents, vpku and vpkd moved with it. With Mpr a quarter of Mrp of the same device, and Rpr four times Rp, Mpr carries exactly a quarter of Mrp's current, and vpku and vpkd move by less than 2 mV. The own wells of attempt 2 raise gu to 0.20 V at ss and -40 C, and the spread of the -40 C figure over process falls from 4.8 to 1.4 points. The replica's density (attempts 3 and 4) tilts the charge against temperature by about 0.9 points at each end per factor of 1.33. The longer mirrors of attempt 5 changed nothing outside the bench's spread, and the hvt replica of attempt 6 has a V_SG slope unlike M2's. Attempt 7 is kept. Against attempt 0 it takes cell_temp_pu from 3.63, 4.56 and 4.61 % to 2.09, 2.15 and 1.05 % at tt, ss_cold and ff_hot. cell_temp_pd reads 0.59, 0.94 and 0.77 % against 0.42, 0.96 and 0.755 %. The tt figure lies within the bench's spread of 0.37 to 0.57 % noted for an unchanged PD side.
+
+A hand-run copy of the tt deck at reltol 1e-5 and chgtol 1e-16 reads a PU change of +0.91 % and +2.13 % and q_pu of 2.885 fC at 27 C, against +0.89 %, +2.09 % and 2.886 fC at the sign-off setting, so these figures do not rest on the solver setting. The same run reads vpc at 0.302 V at tt and 27 C.
+
+What is left is curvature, about 2.0e-4 /K2 of the charge at tt and 2.75e-4 /K2 at ss_cold, and a tilt alone can bring that only to about 1.3 and 1.8 %. Of that curvature, about 7.8 aC/K2 comes from the swing (Rp's tc2) and -1.6 aC/K2 from vpku at tt. No kit resistor in ngspice has a negative tc2 large enough to help, and I_REF times Rru in the park would have to be about 3 V to cancel the swing's curvature through the 1.8 fF on t.
+
+## vpc at the slow process and 125 C
+
+vpc is 0.5 uA times Rpc between a replica and a flipped follower, so it follows the resistor's sheet corner and its temperature coefficient. At the locked corners the resistor corner and the temperature work against each other, but at ss, 1.62 V and 125 C they add, and vpc read 0.381 V against 0.36 V. Rpc is now 610 um (660 um before), which sets vpc about 8 % lower. `signoff sim` of `cell_charge` at ss_cold with the temperature at 125 C now reads 0.353 V (schematic, 8e58ce8). The lower level narrows the room above the 0.25 V floor at the corners with low passives. By the ratios of the crossed-corner table, ss_rclow_27 falls to about 0.25 V and ss_rclow_cold to about 0.24 V, while ff_cold_1v62_rchigh, ff_rchigh_27 and ff_rchigh_cold move inside the window and ff_rchigh_hot stays above it (estimates from that table, not runs). A level set only by I_REF times one resistor cannot meet the whole window over both sheet corners and the full temperature range, because those alone span a factor of 1.46 against the window's 1.44.
+
+## Full-scale drift with the cascode replica
+
+The trim search was run again on 8e58ce8 (`signoff sim` of `trim` at each corner, schematic). It chose cal_puc, cal_puf and cal_pdf of 70, 71 and 81 at tt, 69, 73 and 121 at ss and 64, 62 and 19 at ff. `trim/codes.spice` still holds 70, 71 and 81, 62, 65 and 121 and 79, 77 and 17. `fsdrift` was run on a table with the new codes. Under the machine's load its decks took longer than the bench's 20 minutes, so `signoff sim` stopped the tt run after its 27 and -40 C points. The figures below are those of the decks that `signoff sim` wrote, run by hand with ngspice beside signoff's `.spiceinit`. The ss_cold and ff_hot decks take the corner's header and the new codes, and the tt deck's 125 C point comes from a copy with only 27 and 125 C in its loop.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full scale at 27 C (mV) | 639.78 | 640.27 | 638.50 |
+| drift_pct | 2.03 (3.61) | 2.10 (4.54) | 1.03 (4.78) |
+| pdf_ratio_drift_pct | 1.36 (2.73) | 1.84 (4.11) | 1.24 (5.11) |
+| puc_ratio_drift_pct | 0.12 | 0.11 | 0.27 |
+
+The figures in brackets are those of the previous bias and park. The full scale lies 0.93, 2.10 and 0.97 % high at -40 C and 2.03, 1.40 and 1.04 % high at 125 C (tt, ss_cold, ff_hot). The PDF/PUF ratio falls by 0.74, 1.84 and 0.55 % at -40 C and by 1.36, 0.05 and 1.24 % at 125 C. Both follow the PU charge's bow (previous note), and the PUC/PUF ratio stays within 0.3 %. fs_drift and drift_pdf_ratio stay open.
