@@ -572,7 +572,7 @@ What is left is curvature, about 2.0e-4 /K2 of the charge at tt and 2.75e-4 /K2 
 
 ## vpc at the slow process and 125 C
 
-vpc is 0.5 uA times Rpc between a replica and a flipped follower, so it follows the resistor's sheet corner and its temperature coefficient. At the locked corners the resistor corner and the temperature work against each other, but at ss, 1.62 V and 125 C they add, and vpc read 0.381 V against 0.36 V. Rpc is now 610 um (660 um before), which sets vpc about 8 % lower. `signoff sim` of `cell_charge` at ss_cold with the temperature at 125 C now reads 0.353 V (schematic, 8e58ce8). The lower level narrows the room above the 0.25 V floor at the corners with low passives. By the ratios of the crossed-corner table, ss_rclow_27 falls to about 0.25 V and ss_rclow_cold to about 0.24 V, while ff_cold_1v62_rchigh, ff_rchigh_27 and ff_rchigh_cold move inside the window and ff_rchigh_hot stays above it (estimates from that table, not runs). A level set only by I_REF times one resistor cannot meet the whole window over both sheet corners and the full temperature range, because those alone span a factor of 1.46 against the window's 1.44.
+vpc is 0.5 uA times Rpc between a replica and a flipped follower, so it follows the resistor's sheet corner and its temperature coefficient. At the locked corners the resistor corner and the temperature work against each other, but at ss, 1.62 V and 125 C they add, and vpc read 0.381 V against 0.36 V. Rpc is now 610 um (660 um before), which sets vpc about 8 % lower. `signoff sim` of `cell_charge` at ss_cold with the temperature at 125 C now reads 0.353 V (schematic, 8e58ce8). At tt and ff_hot it reads 0.302 V and 0.284 V, vcm is unchanged at 0.888 V and 0.838 V, and pu_flat reads 0.68 % and 0.74 % (schematic, 8e58ce8). The lower level narrows the room above the 0.25 V floor at the corners with low passives. By the ratios of the crossed-corner table, ss_rclow_27 falls to about 0.25 V and ss_rclow_cold to about 0.24 V, while ff_cold_1v62_rchigh, ff_rchigh_27 and ff_rchigh_cold move inside the window and ff_rchigh_hot stays above it (estimates from that table, not runs). A level set only by I_REF times one resistor cannot meet the whole window over both sheet corners and the full temperature range, because those alone span a factor of 1.46 against the window's 1.44.
 
 ## Full-scale drift with the cascode replica
 
