@@ -14,6 +14,11 @@ cisar floating-node droop over one conversion with the switches off
 .control
 set num_threads=1
 save vs pix xdac.puc xdac.puf xdac.pdf
+* The solver's default gmin puts 1e-12 S across every junction, about 2 pA per
+* drain here, which is no leak of the circuit but close to a node's budget.
+* No cell fires in this deck, so it runs at gmin 1e-15, where the droop no
+* longer moves with gmin (doc/design_notes.md, gmin in the droop bench).
+option gmin=1e-15
 tran 1n 12.5u
 meas tran vs0 find v(vs) at=3.75u
 meas tran vs1 find v(vs) at=4.35u

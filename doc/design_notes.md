@@ -709,3 +709,16 @@ The trim search was run again on 8e58ce8 (`signoff sim` of `trim` at each corner
 | puc_ratio_drift_pct | 0.12 | 0.11 | 0.27 |
 
 The figures in brackets are those of the previous bias and park. The full scale lies 0.93, 2.10 and 0.97 % high at -40 C and 2.03, 1.40 and 1.04 % high at 125 C (tt, ss_cold, ff_hot). The PDF/PUF ratio falls by 0.74, 1.84 and 0.55 % at -40 C and by 1.36, 0.05 and 1.24 % at 125 C. Both follow the PU charge's bow (previous note), and the PUC/PUF ratio stays within 0.3 %. fs_drift and drift_pdf_ratio stay open.
+
+## gmin in the droop bench
+
+ngspice puts its gmin (1e-12 S by default) across every junction, about 2 pA for each drain at ff_hot, 16 pA on each DAC node against its 20 pA budget (note on cascode drains above). No cell fires in `benches/droop.sp`, so the cells' solver setting does not bind it, and the deck now runs at gmin 1e-15. The figures no longer move with gmin there. On the circuit with the shared PD drain and the earlier bias and trim table (`signoff sim` of `droop` at ff_hot for 1e-15, and the deck it wrote run by hand for 1e-16 and 1e-14, schematic):
+
+| gmin | vs (LSB) | PUC (mV) | PUF (mV) | PDF (mV) |
+|---|---|---|---|---|
+| 1e-12 (default, `signoff sim` before the change) | 0.50 | 0.520 | 0.101 | 0.388 |
+| 1e-14 | 0.136 | 0.254 | 0.056 | 0.111 |
+| 1e-15 | 0.133 | 0.251 | 0.057 | 0.108 |
+| 1e-16 | 0.133 | 0.252 | 0.058 | 0.108 |
+
+The whole-converter and cell benches keep the default gmin, so their figures at ff_hot still carry the extra leak.
