@@ -184,8 +184,11 @@ on the pending list (``signoff/pending``).
        kick of M1 as it opens and the swing's own curvature. A
        transmission-gate park switch and a long hvt reset switch in the PU
        cell halved the bow at ss_cold and ff_hot, and the park lines are
-       flipped voltage followers; eight further attempts are in the design
-       notes.
+       flipped voltage followers. The vbp replica is now built of the PU
+       cascode's own device and the park followers sit in their own wells,
+       which took the bow from 3.6 to 4.6 % down to 1.1 to 2.2 %; what is
+       left is the curvature of res_high_po in the swing. Every attempt is in
+       the design notes.
      - Rows ``cell_temp_pu`` and ``cell_temp_pd`` (bench ``cell_temp``,
        every corner) and ``fs_drift``, those missed on the pending list.
    * - T4
@@ -201,9 +204,11 @@ on the pending list (``signoff/pending``).
      - The cascode is one 0.42/1.0 device, whose output conductance moves the
        charge 0.5 % (PU) and 2.5 % (PD) over the node range.
      - medium
-     - Not fixed. Four stacked PU cascodes, with the middle node parked or
-       floating, and a longer or wider single device were all less flat
-       than the present one (design notes, longer cascode).
+     - Not fixed. The slope is the cascode's DIBL at the end of a firing.
+       Stacked PU cascodes and longer or wider single devices were no
+       better than 0.45 %, and a PD stack with an lvt upper device reached
+       0.46 to 0.69 % but took 13 to 19 % of the charge (design notes,
+       charge slope from the cascode's DIBL).
      - Rows ``cell_charge_pu_flat`` and ``cell_charge_pd_flat``, on the
        pending list.
    * - T6
@@ -231,8 +236,11 @@ on the pending list (``signoff/pending``).
      - The cascodes are parked about 0.5 V off. The leak was found in
        cisar_calcap instead: an off bit's floating plate fell below vss with
        PUC and turned its switch on. The off plates are now preset to vcm,
-       and the plate switches to vss are stacks of three. The PD and PU
-       cells' cascode drains still leak about 7 pA each at ff and 125 C.
+       and the plate switches to vss are stacks of three. The PD cells
+       share their cascode drains in mirrored pairs, which halves each
+       drain's junction, and the droop bench runs at gmin 1e-15, where the
+       figures no longer move with gmin. PUC still droops past its row,
+       where the PU drains and the open trim plates no longer cancel.
      - Rows ``droop_*`` at ff_hot, on the pending list.
    * - T9
      - The tt code at 320 mV moved from 519 to 389 when the conversion

@@ -24,35 +24,33 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Unless a row says otherwise it comes from one run, *CI cdb0454*: `signoff run -j 8` through `.ci/run` on a clean clone of commit cdb0454, which was still running after 98 minutes on 8 cores when this was written, so its figures are read from its run folders and its verdict is not given here. The trim rows and the droop row come from `signoff sim` of `trim` and `droop` on the final circuit (runs by hand), and test_readback from CI f8a6927.
+Every figure below is from the schematic. The DAC's cells are drawn (section Layout), but no bench simulates them yet. Two sources are used. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains and the trim table below), run one bench and corner at a time outside CI. The other rows come from *CI cdb0454*, `signoff run -j 8` through `.ci/run` on a clean clone of commit cdb0454, read from its run folders, on the circuit before those changes. Those rows' benches do not include the changed blocks in a way that moves their figures (the comparator, the sampling switch, the supply and sequencer currents), or their figures are older than the final circuit, as the state column says.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_typical (err_lsb, 320 mV) | 3 LSB | 0.65 (code 513, ideal 512.4); 1.91 on the final circuit (code 513, ideal 511.1, `signoff sim` by hand) | | | met |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 | 2.32 / 3.31 / 4.30 | 1.23 / 3.38 / 1.52 | open at ss_cold and ff_hot 320 mV |
-| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met |
+| main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 (cdb0454); 0.84 at 320 mV, final | SS320 at 320 mV, final (2.32 / 3.31 / 4.30 in cdb0454) | FF320 at 320 mV, final (1.23 / 3.38 / 1.52 in cdb0454) | STATECONV |
+| conversion_rate (t_conv_us) | 10 us | 9.75, final | 9.75 (cdb0454) | 9.75 (cdb0454) | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 (CI f8a6927, earlier cells) | | | met (the row is at tt) |
 | sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 3.98 / 4.25 (replays of CI f8a6927's decisions at chgtol 1e-14, by hand) | | | met |
 | test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: single-pass readback (CI f8a6927, earlier cells) |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met |
-| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met |
-| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.027 / 0.075 | | | met |
-| fs_drift (drift_pct) | 1.5 % | 3.61 | 4.54 | 4.78 | open |
-| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 2.73 / 0.17 | 4.11 / 0.03 | 5.11 / 0.06 | open for PDF/PUF |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 0.50 / 0.52 / 0.101 / 0.388 (run by hand, PD cells sharing their drains) | open for PUC and PDF |
-| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 62/65/121 | 79/77/17 | met at tt |
-| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 626.1 / 0.997 / 63.94 | 625.7 / 0.999 / 64.00 | 628.4 / 1.003 / 64.35 | met |
-| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.69 / 1.89 | 0.69 / 1.85 | 0.70 / 2.23 | open |
-| cell_first_pu / first_pd (%) | 0.2 | 0.161 / 0.031 | 0.088 / 0.197 | 0.258 / 0.106 | open for PU at ff_hot |
-| cell_temp_pu / cell_temp_pd (%) | 0.75 | 3.63 / 0.42 | 4.56 / 0.96 | 4.61 / 0.755 | open |
-| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.327 | 0.813 / 0.348 | 0.838 / 0.307 | met |
-| bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.381 | | open |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met (cdb0454) |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met (cdb0454) |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (cdb0454) |
+| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (cdb0454) |
+| solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
+| fs_drift (drift_pct) | 1.5 % | 2.03, final | 2.10, final | FSFF, final | open (and not yet run on the extracted DAC) |
+| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.39 / 0.10, final | 1.88 / 0.09, final | RATIOFF, final | open for PDF/PUF |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | DROOPFF, final, gmin 1e-15 | open for PUC |
+| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 69/73/121 | 64/63/19 | met at tt |
+| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.8 / 1.000 / 63.88 | 625.3 / 1.000 / 63.97 | 623.5 / 1.002 / 63.88 | met, final |
+| cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.71 / 1.83 | 0.67 / 1.85 | 0.74 / 2.27 | open, final |
+| cell_first_pu / first_pd (%) | 0.2 | 0.364 / 0.042 | 0.255 / 0.068 | 0.519 / 0.093 | open for PU, final |
+| cell_temp_pu / cell_temp_pd (%) | 0.75 | 2.09 / 0.59 | 2.15 / 0.94 | 1.05 / 0.77 | open (`signoff sim` before the shared PD drain, 8e58ce8) |
+| bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
+| bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The final commit differs from cdb0454 in the test mode alone: cdb0454 also held a two-pass test-mode readback with a test-only clear switch on PUC, which is held back because it took the sign-off past its time (design notes, two-pass test-mode readback held back). The conversion, supply and noise figures above therefore come from a DAC with that switch on PUC. The droop figures are from `signoff sim` of `droop` at ff_hot on the final circuit, where PUC droops 0.49 mV against 0.24 mV in cdb0454, because the clear switch's own leak to vss offset part of the cells' drain leakage. test_readback was not run on the present cells with the single-pass readback, so its figures are the last CI's.
-
-The trim table was searched again with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the present cells and park, without the clear switch, and written by `trim/gen_codes.py`. The conversion bench's DAC-only run gives a full scale of 639.6 mV at tt, 668.3 mV at ss_cold and 672.3 mV at ff_hot. The full scale lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio, 4.1 % at -40 C and 5.1 % at 125 C), which moves the fine steps of a cold or hot conversion. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on the earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.17 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final, the ff_hot run with cal_puf at 62, one code below the table). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
