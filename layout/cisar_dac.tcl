@@ -597,7 +597,9 @@ proc calcap_dn {} {
 
 # park levels
 # Every device group is one diffusion of m fingers, stacked top to bottom,
-# pmos in one nwell above nmos. A group's gates join in metal1 above it and
+# pmos above nmos. The pmos on vdd share one nwell. Mru and Mfu sit below
+# them, each in an nwell of its own tied to its source (au, vpku), because
+# their bodies follow their sources. A group's gates join in metal1 above it and
 # its sources and drains on two metal2 tracks below it; all three run left
 # to one metal3 bus per net. The three res_high_po snakes and the two
 # 22 um MIM capacitors sit below, reached the same way.
@@ -607,15 +609,15 @@ proc park {} {
     set k 0
     foreach net $nets { dict set bus $net [expr {-2.0 - 0.8 * $k}] ; incr k }
     set groups {
-        {pdiff pdc pfet 9 4 5 vbp rpr nref}
+        {pdiff pdc pfet 0.42 1 24 vbp rpr nref}
         {pdiff pdc pfetlvt 2 4 1 pref vdd pref}
-        {pdiff pdc pfetlvt 9 1 8 gu au gu}
-        {pdiff pdc pfetlvt 3.3 1.15 1 gu vpku xu}
         {pdiff pdc pfetlvt 2 4 4 pref vdd vpku}
         {pdiff pdc pfetlvt 2 4 2 pref vdd gd}
         {pdiff pdc pfetlvt 2 4 3 pref vdd xd}
         {pdiff pdc pfetlvt 1 1 1 xd vdd vpkd}
         {pdiff pdc pfet 8 8 1 xu vdd vdd}
+        {pdiff pdc pfetlvt 9 1 8 gu au gu au}
+        {pdiff pdc pfetlvt 3.3 1.15 1 gu vpku xu vpku}
         {ndiff ndc nfetlvt 2 4 1 nref vss nref}
         {ndiff ndc nfetlvt 2 4 1 nref vss pref}
         {ndiff ndc nfetlvt 2 4 2 nref vss gu}
@@ -628,13 +630,14 @@ proc park {} {
     }
     set y 0
     set right 0
-    set ptop 0
     set pbottom 0
+    set nmos_started 0
     foreach group $groups {
-        lassign $group diff cut channel w l m gate source drain
+        lassign $group diff cut channel w l m gate source drain body
         set pmos [expr {$diff eq "pdiff"}]
-        if {!$pmos && $pbottom == 0} {
-            set pbottom [expr {$y + 3.4 - 0.3}]
+        if {$body eq ""} { set body [expr {$pmos ? "vdd" : "vss"}] }
+        if {!$pmos && !$nmos_started} {
+            set nmos_started 1
             set y [expr {$y - 1.0}]
         }
         set y [expr {$y - $w}]
@@ -673,11 +676,16 @@ proc park {} {
         if {$pmos} {
             rect nsubdiff $tx $y [expr {$tx + 0.42}] [expr {$y + 0.42}]
             contact nsc [expr {$tx + 0.21}] [expr {$y + 0.21}]
-            set body vdd
         } else {
             rect psubdiff $tx $y [expr {$tx + 0.42}] [expr {$y + 0.42}]
             contact psc [expr {$tx + 0.21}] [expr {$y + 0.21}]
-            set body vss
+        }
+
+        # own nwell for a body off vdd, 2.1 um from the next well
+        if {$pmos && $body ne "vdd"} {
+            rect nwell -0.4 [expr {$y - 0.3}] [expr {$end + 2.0}] [expr {$y + $w + 1.0}]
+        } elseif {$pmos} {
+            set pbottom [expr {$y - 0.3}]
         }
         vwire m1 [expr {$tx + 0.21}] [expr {$y + 0.21}] $ty
         via1 [expr {$tx + 0.21}] $ty
@@ -691,7 +699,7 @@ proc park {} {
     set ybase [expr {$y - 120.0}]
     set x 0
     set level 1.0
-    foreach {name l a b} {rpr 62.0 rpr vdd ru 113.0 au vdd rd 93.1 vss ad} {
+    foreach {name l a b} {rpr 89.7 rpr vdd ru 113.0 au vdd rd 93.1 vss ad} {
         box [format %.3fum $x] [format %.3fum $ybase] [format %.3fum $x] [format %.3fum $ybase]
         magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r$name w 0.35 l $l nx 40 snake 1 guard 0 m 1
         foreach tx [list [expr {$x + 0.175}] [expr {$x + 32.545}]] net [list $a $b] {
