@@ -577,7 +577,9 @@ The PDF charge sets the tolerance: it needs reltol 1e-4, and at that tolerance t
 | cisar_steer_up, cisar_steer_dn | 113, 145 | one strip pair per gate, inputs on metal2 tracks between them |
 | cisar_tswitch | 29 | |
 | cisar_calcap, cisar_calcap_dn | 2100, 1992 | one column per bit, 1 um units, one plate per bit |
-| cisar_park | 34221 | res_high_po snakes from the kit's generator (one device each in the extraction) |
+| cisar_park | 33209 | res_high_po snakes from the kit's generator (one device each in the extraction), Mru and Mfu in n-wells of their own |
+
+cisar_park was drawn again after its schematic changed. Mpr is now 24 units of 0.42/1 um in one diffusion, Rpr a 3588 um snake, and Mru and Mfu have their bodies on their sources. Those two sit below the other PMOS, each in an n-well of its own tied to au or vpku and 2.1 um from the next well. Before this, LVS failed on the park alone, with two lvt bodies on vdd and au unmatched. With the new drawing, `signoff run signoff/dac_layout.toml --only drc,lvs,pex` passes DRC and LVS on all nine cells (commit 8d95300), and the park shrank from 34221 to 33209 um2. The extracted Rpr reads 3588.9 um, because the snake's bends add 0.9 um, as they do in Rru and Rrd. The whole `signoff run -j 2 signoff/dac_layout.toml` on that commit ends SIGNOFF OPEN. Its `cell_timing` run at tt (extracted cells and park, cisar_bias from its schematic) reads a first PD firing 0.161 % off (0.137 % with the earlier park), a first PU firing 0.597 % off, and 7.19 uA for the bias and the park. These firing figures are at the project's solver setting only and were not run again at a tighter one.
 
 The array's schematic had its C_S and DAC units the other way round (top plates on pix, puc, puf and pdf). The architecture puts every top plate on vs, so that the bottom plates shield vs from the substrate, and the schematic now does too. The kit's MIM model is symmetric, so no simulation changes.
 
