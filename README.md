@@ -29,7 +29,7 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 (cdb0454); 0.84 at 320 mV, final | SS320 at 320 mV, final (2.32 / 3.31 / 4.30 in cdb0454) | FF320 at 320 mV, final (1.23 / 3.38 / 1.52 in cdb0454) | STATECONV |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 (cdb0454); 0.84 at 320 mV, final | 1.24 at 320 mV, final (2.32 / 3.31 / 4.30 in cdb0454) | 2.08 at 320 mV, final (cal_puf 62) (1.23 / 3.38 / 1.52 in cdb0454) | open: 10 and 630 mV not run again at ss_cold and ff_hot |
 | conversion_rate (t_conv_us) | 10 us | 9.75, final | 9.75 (cdb0454) | 9.75 (cdb0454) | met |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 (CI f8a6927, earlier cells) | | | met (the row is at tt) |
 | sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 3.98 / 4.25 (replays of CI f8a6927's decisions at chgtol 1e-14, by hand) | | | met |
@@ -39,14 +39,14 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (cdb0454) |
 | tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (cdb0454) |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
-| fs_drift (drift_pct) | 1.5 % | 2.03, final | 2.10, final | FSFF, final | open (and not yet run on the extracted DAC) |
-| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.39 / 0.10, final | 1.88 / 0.09, final | RATIOFF, final | open for PDF/PUF |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | DROOPFF, final, gmin 1e-15 | open for PUC |
+| fs_drift (drift_pct) | 1.5 % | 2.03, final | 2.10, final | 1.04, final | open (and not yet run on the extracted DAC) |
+| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.39 / 0.10, final | 1.88 / 0.09, final | 1.31 / 0.24, final | open for PDF/PUF |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 1.67 / 1.12 / 0.47 / 0.20, final, gmin 1e-15 | open for PUC and PUF |
 | trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 69/73/121 | 64/63/19 | met at tt |
 | trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.8 / 1.000 / 63.88 | 625.3 / 1.000 / 63.97 | 623.5 / 1.002 / 63.88 | met, final |
 | cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.71 / 1.83 | 0.67 / 1.85 | 0.74 / 2.27 | open, final |
 | cell_first_pu / first_pd (%) | 0.2 | 0.364 / 0.042 | 0.255 / 0.068 | 0.519 / 0.093 | open for PU, final |
-| cell_temp_pu / cell_temp_pd (%) | 0.75 | 2.09 / 0.59 | 2.15 / 0.94 | 1.05 / 0.77 | open (`signoff sim` before the shared PD drain, 8e58ce8) |
+| cell_temp_pu / cell_temp_pd (%) | 0.75 | 2.12 / 0.47 | 2.15 / 0.93 | 1.04 / 0.83 | open, final |
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
