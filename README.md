@@ -80,7 +80,7 @@ make test     # measurement tests, sequencer testbench, then signoff run
 
 ## Layout
 
-The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's magicrc. `make layout` writes each cell's .mag and GDS to `build/layout/` and stops if Magic's DRC finds an error. `signoff run signoff/dac_layout.toml` then checks every drawn cell against its schematic (DRC, LVS and capacitance extraction). The top level of cisar_dac is not drawn yet, so `signoff/cisar.toml` still simulates every cell from its schematic with its estimated wire loads, and fs_drift on the extracted DAC is not run yet. On the extracted cells the DAC nodes carry much more wiring than the estimates, so C_inj and the trim must be sized again once the top level is drawn (`doc/design_notes.md`, trim range against the extracted cells).
+The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's magicrc. `make layout` writes each cell's .mag and GDS to `build/layout/` and stops if Magic's DRC finds an error. `signoff run signoff/dac_layout.toml` then checks every drawn cell against its schematic (DRC, LVS and capacitance extraction), runs `cell_timing` at tt on the extracted cells and park, and plants one layout fault. The top level of cisar_dac is not drawn yet, so `signoff/cisar.toml` still simulates every cell from its schematic with its estimated wire loads, and fs_drift on the extracted DAC is not run yet. On the extracted cells the DAC nodes carry much more wiring than the estimates, so C_inj and the trim must be sized again once the top level is drawn (`doc/design_notes.md`, trim range against the extracted cells).
 
 ![drawn cells of cisar_dac](doc/cisar_dac_layout.png)
 
@@ -184,8 +184,9 @@ The sign-off plants each fault below in a copy of the project and expects the na
 | fault | patch | row that must fail |
 |---|---|---|
 | tgate_standard_vt | `tests/faults/tgate_standard_vt.patch`: MN and MP of cisar_tgate drawn with the standard-Vt symbols | tgate_on_resistance (8.4 MOhm at ss_cold against 40 kOhm, `signoff sim` of tgate on the patched schematic) |
+| capdac_unit_swapped (`signoff/dac_layout.toml`) | `tests/faults/capdac_unit_swapped.patch`: the first unit of the array's top row drawn as a PUC unit in place of a C_S unit | LVS of cisar_capdac (C_S 164.7 um2 of MIM against 188.2 um2 in the schematic, `signoff run --only lvs` on the patched copy) |
 
-The fault on the model, the layout fault and the logic fault are not built yet (`signoff/pending`).
+The fault on the model and the logic fault are not built yet (`signoff/pending`).
 
 ## CPU time
 
