@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic. The DAC's cells are drawn (section Layout), but no bench simulates them yet. Two sources are used. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains and the trim table below), run one bench and corner at a time outside CI. The other rows come from *CI cdb0454*, `signoff run -j 8` through `.ci/run` on a clean clone of commit cdb0454, read from its run folders, on the circuit before those changes. Those rows' benches do not include the changed blocks in a way that moves their figures (the comparator, the sampling switch, the supply and sequencer currents), or their figures are older than the final circuit, as the state column says.
+Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains and the trim table below), run one bench and corner at a time outside CI. The other figures were not run again on the final circuit and name their run. *CI cdb0454* is `signoff run -j 8` through `.ci/run` on a clean clone of commit cdb0454, read from its run folders, on the bias, park and trim table before those changes. The comparator and sampling-switch rows do not simulate the changed blocks, the noise bench takes only the preamp's tail current from cisar_bias, whose branch did not change, and the supply and test-mode figures are older still, as their rows say.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
