@@ -29,8 +29,8 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.65 / 0.31 (cdb0454); 0.84 at 320 mV, final | 1.24 at 320 mV, final (2.32 / 3.31 / 4.30 in cdb0454) | 2.08 at 320 mV, final (cal_puf 62) (1.23 / 3.38 / 1.52 in cdb0454) | open: 10 and 630 mV not run again at ss_cold and ff_hot |
-| conversion_rate (t_conv_us) | 10 us | 9.75, final | 9.75 (cdb0454) | 9.75 (cdb0454) | met |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.81 | 2.13 / 2.08 / 0.04 | met, final |
+| conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 (CI f8a6927, earlier cells) | | | met (the row is at tt) |
 | sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 3.98 / 4.25 (replays of CI f8a6927's decisions at chgtol 1e-14, by hand) | | | met |
 | test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: single-pass readback (CI f8a6927, earlier cells) |
@@ -50,7 +50,7 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final, the ff_hot run with cal_puf at 62, one code below the table). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.81 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 

@@ -731,12 +731,12 @@ The PU cascode replica with the scaled park reference and the shared PD cascode 
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion, 320 mV (err_lsb) | 0.84 | 1.24 | 2.08 (cal_puf 62) |
-| full scale of the DAC-only run (mV) | 639.8 | 653.7 | 645.1 (cal_puf 62) |
+| conversion at 10 / 320 / 630 mV (err_lsb) | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.81 | 2.13 / 2.08 / 0.04 |
+| full scale of the DAC-only run (mV) | 639.8 | 653.7 | 645.1 |
 | fsdrift: drift_pct / PDF/PUF / PUC/PUF (%) | 2.03 / 1.39 / 0.10 | 2.10 / 1.88 / 0.09 | 1.04 / 1.31 / 0.24 |
 | cell_temp: PU / PD (%) | 2.12 / 0.47 | 2.15 / 0.93 | 1.04 / 0.83 |
 | cell_timing: first PU / first PD / late PU (%) | 0.364 / 0.042 / 0.005 | 0.255 / 0.068 / 0.001 | 0.519 / 0.093 / 0.003 |
 | cell_charge: PU / PD flatness (%), vcm / vpc (V) | 0.71 / 1.83, 0.888 / 0.302 | 0.67 / 1.85, 0.813 / 0.322 (vpc 0.353 at 125 C) | 0.74 / 2.27, 0.838 / 0.284 |
 | solver: PUF / PDF (%) | 0.029 / 0.076 | | |
 
-The conversion at 320 mV now meets 3 LSB at every corner, where CI cdb0454 read 3.31 LSB at ss_cold and 3.38 LSB at ff_hot, because the full scale moves less with temperature. Two rows lost ground. The first PU firing after idle is 0.364 % off at tt and 0.255 % at ss_cold, against 0.161 % and 0.088 % before. The park followers now sit in their own wells and vpku lies a few mV lower, but the cause of the change was not found. At ff_hot, with gmin 1e-15 in the droop bench, PUC droops 1.12 mV and PUF 0.47 mV (0.38 and 0.27 mV allowed), where PDF now meets its row at 0.20 mV. The PU drains of the parked cascodes used to offset the pull of the open trim plates of cisar_calcap on PUC and PUF, and with the replica's lower park level at ff and 125 C they offset less. With cal_puf at 62 PUF droops 0.26 mV and at 63 0.47 mV, so the open plates set the figure, and their leak must fall before the PU drains are lowered further.
+The conversion now meets 3 LSB at every corner and level, where CI cdb0454 read 3.31 and 4.30 LSB at ss_cold and 3.38 LSB at ff_hot, because the full scale moves less with temperature. The largest error, 2.81 LSB at ss_cold and 630 mV, leaves little room, and it follows the PDF/PUF ratio's fall of 1.88 % at -40 C. Two rows lost ground. The first PU firing after idle is 0.364 % off at tt and 0.255 % at ss_cold, against 0.161 % and 0.088 % before. The park followers now sit in their own wells and vpku lies a few mV lower, but the cause of the change was not found. At ff_hot, with gmin 1e-15 in the droop bench, PUC droops 1.12 mV and PUF 0.47 mV (0.38 and 0.27 mV allowed), where PDF now meets its row at 0.20 mV. The PU drains of the parked cascodes used to offset the pull of the open trim plates of cisar_calcap on PUC and PUF, and with the replica's lower park level at ff and 125 C they offset less. With cal_puf at 62 PUF droops 0.26 mV and at 63 0.47 mV, so the open plates set the figure, and their leak must fall before the PU drains are lowered further.
