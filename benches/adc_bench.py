@@ -18,8 +18,10 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 REFERENCE = {"options": ".options method=gear chgtol=1e-17 reltol=1e-3", "step": "0.1n"}
 CONVERSION_REFERENCE = {"options": ".options method=trap chgtol=1e-16 reltol=1e-4", "step": "0.5n"}
 # The sequencer's replay fires no cell, and its code is checked against the
-# conversion's, so it runs at a charge tolerance ten times the cells' one.
-REPLAY = {"options": ".options chgtol=1e-14"}
+# conversion's. It runs at reltol 1e-4 and chgtol 1e-14: at reltol 3e-4 its
+# counter took two states in one edge, and at chgtol 3e-14 its current rose by
+# 4 % (doc/design_notes.md, solver setting with a looser relative tolerance).
+REPLAY = {"options": ".options reltol=1e-4 chgtol=1e-14"}
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.I)
 

@@ -96,6 +96,49 @@ def evaluate(codes, header, netlist, workdir, index):
     return figures
 
 
+# Sensitivities d ln(figure) / d code (rows lsb_in_uv, pdf_ratio, puc_ratio;
+# columns puf, pdf, puc), from the steps of 16 codes that the full searches at
+# tt took on this DAC (schematic, 27 C); ss and ff came within 12 % of them.
+NOMINAL = ((0.0, 0.0, -0.00404),
+           (0.00376, -0.00369, 0.0),
+           (0.00379, 0.00005, -0.00375))
+SETS = ('puf', 'pdf', 'puc')
+MAX_RUNS = 10
+# Half a code's worth of any figure: one code moves each by 0.33 to 0.44 %.
+ROUNDING = 0.0025
+
+
+def table_codes(header, root=None):
+    """The codes of the stored table for the corner that the header selects."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+    except OSError as error:
+        fail('cannot read the header %s: %s' % (header, error))
+    match = re.search(r'^\.param trim_corner\s*=\s*(\d+)\s*$', text, re.M)
+    if not match:
+        fail('no trim_corner in %s' % header)
+    corner = int(match.group(1))
+    if corner not in (0, 1, 2):
+        fail('trim_corner %d in %s is not 0, 1 or 2' % (corner, header))
+    path = os.path.join(root or ROOT, 'trim', 'codes.spice')
+    try:
+        with open(path) as handle:
+            table = handle.read()
+    except OSError as error:
+        fail('cannot read the trim table %s: %s' % (path, error))
+    codes = {}
+    for name in SETS:
+        match = re.search(r'^\.param cal_%s_code = \{trim_corner == 0 \? (\d+) : '
+                          r'trim_corner == 1 \? (\d+) : (\d+)\}$' % name, table, re.M)
+        if not match:
+            fail('no line for cal_%s_code in %s' % (name, path))
+        codes[name] = int(match.group(corner + 1))
+        if not 0 <= codes[name] <= 127:
+            fail('cal_%s_code %d in %s is out of range' % (name, codes[name], path))
+    return codes
+
+
 def main():
     header = os.environ.get('SIGNOFF_HEADER')
     netlist = os.environ.get('SIGNOFF_NETLIST')
@@ -103,33 +146,48 @@ def main():
     if not (header and netlist and workdir):
         fail('SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set')
 
-    # sensitivities of log(figure) to each code, from one step of 16 codes each
-    names = ('puf', 'pdf', 'puc')
     targets = tuple(TARGETS)
-    base = {'puc': 64, 'puf': 64, 'pdf': 64}
-    history = [(dict(base), evaluate(base, header, netlist, workdir, 0))]
-    logs = lambda figures: numpy.log([figures[t] for t in targets])
-    jacobian = numpy.zeros((3, 3))
-    for column, name in enumerate(names):
-        codes = dict(base)
-        codes[name] += 16
-        history.append((codes, evaluate(codes, header, netlist, workdir, column + 1)))
-        jacobian[:, column] = (logs(history[-1][1]) - logs(history[0][1])) / 16
-
-    # Newton steps from the latest point with the same sensitivities
     goal = numpy.log([TARGETS[t] for t in targets])
-    codes, figures = history[0]
-    for index in (4, 5, 6):
-        step = numpy.linalg.solve(jacobian, goal - logs(figures))
-        codes = {n: int(max(0, min(127, round(codes[n] + step[k])))) for k, n in enumerate(names)}
-        if any(codes == c for c, _ in history):
-            break
-        figures = evaluate(codes, header, netlist, workdir, index)
-        history.append((codes, figures))
+    logs = lambda figures: numpy.log([figures[t] for t in targets])
 
-    # best point by the worst relative error of the three sets
     def error(item):
         return max(abs(item[1][name] / target - 1) for name, target in TARGETS.items())
+
+    # Newton steps from the stored table's codes for this process, with the
+    # nominal sensitivities. Where a step does not improve on the best point,
+    # the sensitivities are measured there (a step of 16 codes in each set)
+    # and the steps go on with them.
+    history = []
+
+    def run(codes):
+        history.append((dict(codes), evaluate(codes, header, netlist, workdir, len(history))))
+        return history[-1]
+
+    run(table_codes(header))
+    jacobian = numpy.array(NOMINAL)
+    measured = False
+    while len(history) < MAX_RUNS:
+        best_codes, best = min(history, key=error)
+        before = error((best_codes, best))
+        step = numpy.linalg.solve(jacobian, goal - logs(best))
+        codes = {n: int(max(0, min(127, round(best_codes[n] + step[k])))) for k, n in enumerate(SETS)}
+        if not any(codes == c for c, _ in history):
+            after = error(run(codes))
+            if after < before / 2 or before > after <= ROUNDING:
+                continue
+        # No new point, or too little progress: within half a code of every
+        # target that is rounding; further off, the sensitivities are measured.
+        if min(map(error, history)) <= ROUNDING or measured or len(history) + 3 > MAX_RUNS:
+            break
+        best_codes, best = min(history, key=error)
+        for column, name in enumerate(SETS):
+            probe = dict(best_codes)
+            probe[name] += 16 if probe[name] <= 111 else -16
+            _, figures = run(probe)
+            jacobian[:, column] = (logs(figures) - logs(best)) / (probe[name] - best_codes[name])
+        measured = True
+
+    # best point by the worst relative error of the three sets
     best_codes, best = min(history, key=error)
     for name in ('puc', 'puf', 'pdf'):
         print('cal_%s = %d' % (name, best_codes[name]))

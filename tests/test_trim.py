@@ -156,46 +156,139 @@ def coarse_sets_lsb(answer, gains):
     return evaluate
 
 
-def run_search(monkeypatch, capsys, answer, gains, model=synthetic):
-    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+def header_file(tmp_path, corner=0):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.param vdd=1.8\n.param trim_corner={corner}\n")
+    return header
+
+
+def run_search(monkeypatch, capsys, answer, gains, model=synthetic, header="h", runs=None):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     monkeypatch.setenv("SIGNOFF_DIR", "d")
-    monkeypatch.setattr(trim_search, "evaluate", model(answer, gains))
+    evaluate = model(answer, gains)
+
+    def logged(codes, *args):
+        if runs is not None:
+            runs.append(dict(codes))
+        return evaluate(codes, *args)
+    monkeypatch.setattr(trim_search, "evaluate", logged)
     trim_search.main()
     out = capsys.readouterr().out
     print(out)
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
-def test_search_finds_the_known_codes(monkeypatch, capsys):
+def test_search_finds_the_known_codes(tmp_path, monkeypatch, capsys):
     answer = {"puc": 81, "puf": 40, "pdf": 70}
-    found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035})
+    found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035},
+                       header=header_file(tmp_path))
     assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (81, 40, 70)
     assert found["lsb_in_uv"] == pytest.approx(625.0)
 
 
-def test_search_follows_the_sign_of_the_sensitivity(monkeypatch, capsys):
+def test_search_follows_the_sign_of_the_sensitivity(tmp_path, monkeypatch, capsys):
     # a DAC whose figures rise with the code must be trimmed the other way
     answer = {"puc": 50, "puf": 90, "pdf": 35}
-    found = run_search(monkeypatch, capsys, answer, {"puc": 0.004, "puf": 0.003, "pdf": 0.0035})
+    found = run_search(monkeypatch, capsys, answer, {"puc": 0.004, "puf": 0.003, "pdf": 0.0035},
+                       header=header_file(tmp_path))
     assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (50, 90, 35)
 
 
-def test_search_keeps_the_worst_set_in_view(monkeypatch, capsys):
+def test_search_keeps_the_worst_set_in_view(tmp_path, monkeypatch, capsys):
     # answers far apart, so a search that watched one set alone would stop early
     answer = {"puc": 120, "puf": 64, "pdf": 10}
-    found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035})
+    found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035},
+                       header=header_file(tmp_path))
     assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (120, 64, 10)
 
 
-def test_search_when_the_coarse_step_sets_the_lsb(monkeypatch, capsys):
+def test_search_when_the_coarse_step_sets_the_lsb(tmp_path, monkeypatch, capsys):
     # the LSB is the full scale of 16 coarse steps, so cal_puc moves it most
     answer = {"puc": 70, "puf": 45, "pdf": 88}
     found = run_search(monkeypatch, capsys, answer, {"puc": -0.004, "puf": -0.003, "pdf": -0.0035},
-                       model=coarse_sets_lsb)
+                       model=coarse_sets_lsb, header=header_file(tmp_path))
     assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (70, 45, 88)
     assert found["lsb_in_uv"] == pytest.approx(625.0)
     assert found["puc_ratio"] == pytest.approx(64.0)
+
+
+def dac_like(answer, gains):
+    """Figures with the structure of the DAC: the LSB follows puc, the PDF ratio
+    pdf against puf, the coarse ratio puc against puf (the nominal sensitivities)."""
+    def evaluate(codes, header, netlist, workdir, index):
+        off = {name: codes[name] - answer[name] for name in answer}
+        return {
+            "gain_a": 0.54,
+            "first_puf_pct": 99.5,
+            "lsb_in_uv": 625.0 * math.exp(-0.0042 * off["puc"]),
+            "pdf_ratio": math.exp(0.0039 * off["puf"] - 0.0038 * off["pdf"]),
+            "puc_ratio": 64.0 * math.exp(0.0039 * off["puf"] - 0.0039 * off["puc"]),
+        }
+    return evaluate
+
+
+def table_root(tmp_path):
+    (tmp_path / "trim").mkdir()
+    (tmp_path / "trim" / "codes.spice").write_text(gen_codes.render(gen_codes.parse(
+        ["tt.puc=10", "tt.puf=20", "tt.pdf=30", "ss.puc=40", "ss.puf=50", "ss.pdf=60",
+         "ff.puc=70", "ff.puf=80", "ff.pdf=90"]), "a test"))
+    return tmp_path
+
+
+@pytest.mark.parametrize("corner, first", [(1, {"puc": 40, "puf": 50, "pdf": 60}),
+                                           (2, {"puc": 70, "puf": 80, "pdf": 90}),
+                                           (0, {"puc": 10, "puf": 20, "pdf": 30})])
+def test_search_starts_at_the_table_codes_of_the_corner(tmp_path, monkeypatch, capsys, corner, first):
+    monkeypatch.setattr(trim_search, "ROOT", str(table_root(tmp_path)))
+    runs = []
+    answer = {"puc": 45, "puf": 47, "pdf": 66}
+    found = run_search(monkeypatch, capsys, answer, None, model=dac_like,
+                       header=header_file(tmp_path, corner), runs=runs)
+    assert runs[0] == first
+    assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (45, 47, 66)
+
+
+def test_search_at_the_optimum_takes_one_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim_search, "ROOT", str(table_root(tmp_path)))
+    runs = []
+    found = run_search(monkeypatch, capsys, {"puc": 40, "puf": 50, "pdf": 60}, None, model=dac_like,
+                       header=header_file(tmp_path, 1), runs=runs)
+    assert runs == [{"puc": 40, "puf": 50, "pdf": 60}]
+    assert found["lsb_in_uv"] == pytest.approx(625.0)
+
+
+def test_search_near_the_optimum_takes_few_runs(tmp_path, monkeypatch, capsys):
+    # the nominal sensitivities are right, so no step of 16 codes is taken
+    monkeypatch.setattr(trim_search, "ROOT", str(table_root(tmp_path)))
+    runs = []
+    found = run_search(monkeypatch, capsys, {"puc": 43, "puf": 48, "pdf": 61}, None, model=dac_like,
+                       header=header_file(tmp_path, 1), runs=runs)
+    assert (found["cal_puc"], found["cal_puf"], found["cal_pdf"]) == (43, 48, 61)
+    assert len(runs) <= 3
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vdd=1.8\n", "* tt\n.param trim_corner=3\n",
+                                  "* tt\n.param trim_corner=x\n"])
+def test_header_without_a_corner_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(SystemExit):
+        trim_search.table_codes(str(header))
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        trim_search.table_codes(str(tmp_path / "none.spice"))
+
+
+@pytest.mark.parametrize("table", ["", ".param cal_puc_code = {trim_corner == 0 ? 1 : trim_corner == 1 ? 2 : 3}\n",
+                                   ".param cal_puc_code = 64\n.param cal_puf_code = 64\n.param cal_pdf_code = 64\n"])
+def test_missing_or_garbled_table_fails(tmp_path, table):
+    (tmp_path / "trim").mkdir()
+    (tmp_path / "trim" / "codes.spice").write_text(table)
+    with pytest.raises(SystemExit):
+        trim_search.table_codes(str(header_file(tmp_path)), root=str(tmp_path))
 
 
 # trim table

@@ -740,3 +740,24 @@ The PU cascode replica with the scaled park reference and the shared PD cascode 
 | solver: PUF / PDF (%) | 0.029 / 0.076 | | |
 
 The conversion now meets 3 LSB at every corner and level, where CI cdb0454 read 3.31 and 4.30 LSB at ss_cold and 3.38 LSB at ff_hot, because the full scale moves less with temperature. The largest error, 2.81 LSB at ss_cold and 630 mV, leaves little room, and it follows the PDF/PUF ratio's fall of 1.88 % at -40 C. Two rows lost ground. The first PU firing after idle is 0.364 % off at tt and 0.255 % at ss_cold, against 0.161 % and 0.088 % before. The park followers now sit in their own wells and vpku lies a few mV lower, but the cause of the change was not found. At ff_hot, with gmin 1e-15 in the droop bench, PUC droops 1.12 mV and PUF 0.47 mV (0.38 and 0.27 mV allowed), where PDF now meets its row at 0.20 mV. The PU drains of the parked cascodes used to offset the pull of the open trim plates of cisar_calcap on PUC and PUF, and with the replica's lower park level at ff and 125 C they offset less. With cal_puf at 62 PUF droops 0.26 mV and at 63 0.47 mV, so the open plates set the figure, and their leak must fall before the PU drains are lowered further.
+
+## Trim search from the stored table
+
+The sign-off of 47e8239 did not finish within CI's 120 minutes. Each trim search began at code 64 in every set, measured the 3 by 3 sensitivities with a step of 16 codes in each set and then took up to three Newton steps: six or seven runs of the DAC deck, 44 to 51 minutes per corner on this machine (`signoff sim` of `trim` on the final circuit, eight runs sharing the machine), the largest cost in CI after the whole-converter runs.
+
+The search now starts at the codes that `trim/codes.spice` holds for the corner's process and steps with nominal sensitivities, those of the full searches at tt on the final circuit (d ln(figure)/d code: LSB -0.00404 per puc code; PDF/PUF +0.00376 per puf code and -0.00369 per pdf code; PUC/PUF +0.00379 per puf code and -0.00375 per puc code; the ss and ff searches measured them within 12 %). A step that halves the worst error is kept. Where a step brings no such gain and the best point is still more than half a code from a target, the sensitivities are measured there with the old steps of 16 codes, and the search goes on with them, so a table far from the circuit's codes is still found (tests in `tests/test_trim.py`, among them a DAC whose figures rise with the code, against which the nominal sensitivities point the wrong way). On the final circuit the search took one run at tt and ss_cold and two at ff_hot, and chose the table's codes with the same figures as the full searches (70/71/81, 69/73/121 and 64/63/19; `signoff sim` of `trim` on the final circuit, schematic). Its second run at ff_hot, at 63/63/20, read an LSB of 631.45 uV against 623.53 uV at 64/63/19: one puc code moved the LSB by 1.3 %, not the nominal 0.4 %, because 63 against 64 switches every bit of the binary trim capacitor, so the search kept 64/63/19.
+
+## Solver setting with a looser relative tolerance
+
+ngspice's truncation-error tolerance for a charge is reltol times the larger of the charge and chgtol, so below chgtol the floor is reltol times chgtol, and most charges of the cells' and kit gates' devices lie below 1 fC. Runs by hand of the bench `solver` (tt, schematic, reference 33.8635 mV PUF and 33.9417 mV PDF per firing) and of the tt conversion deck stopped 1 us after the start (the first 3 us: OP, idle, the clock's first cycles and the start of the reset sample), all at a 2 ns step limit and with six to eight runs sharing the machine, show that the floor sets both the time points and the charge:
+
+| setting | floor (C) | PUF | PDF | points / iterations, first 3 us |
+|---|---|---|---|---|
+| reltol 1e-4, chgtol 1e-15 (the setting before) | 1e-19 | -0.029 % | +0.076 % | 5,515 / 22,587 |
+| reltol 2e-4, chgtol 5e-16 | 1e-19 | -0.032 % | +0.074 % | 5,281 / 21,193 |
+| reltol 3e-4, chgtol 3.3e-16 (chosen) | 1e-19 | -0.008 % | +0.019 % | 5,098 / 20,340 |
+| reltol 1e-3, chgtol 1e-16 | 1e-19 | -0.41 % | +0.60 % | 4,598 / 18,283 |
+| reltol 1e-3, chgtol 1e-17 | 1e-20 | +0.007 % | -0.18 % | 6,159 / 23,285 |
+| reltol 1e-4, chgtol 1e-15, 4 ns step limit | 1e-19 | +0.028 % | +0.112 % | 4,920 / 21,398 |
+
+At the same floor, a relative tolerance of 3e-4 takes 8 % fewer points and 10 % fewer iterations, and the charge stays within the solver rows' 0.1 %; at 1e-3 it does not. The tt deck took 164 s against 177 s for the setting before, side by side on the same machine. Over whole conversions (the same decks run by hand at both settings, schematic) the codes did not move: ss_cold at 630 mV read 984 at both (2.60 against 2.81 LSB, the DAC-only full scale 653.9 against 653.7 mV), and tt at 320 mV on the earlier circuit of `make reference` read 513 at both; the new setting took 49,681 and 47,856 accepted points and 220,896 and 209,322 iterations against 52,711 and 234,244 for the tt run at the setting before. trtol (1 and 50), itl4 (4 and 40) and the DAC bridges' edge (30 and 300 ps) left the points of the first 3 us unchanged, abstol 1e-11 and vntol 1e-5 changed them by under 1 %, and a 4 ns step limit moved the PDF charge past 0.1 %. signoff's `[spice] options` now hold trapezoidal integration with reltol 3e-4 and chgtol 3.3e-16 for every bench. The sequencer's replay in the supply bench keeps its own charge tolerance: at chgtol 3e-14 its current rose by 4 % (4.113 against 3.952 uA at 320 mV), and at reltol 3e-4 with chgtol 1e-14 its counter took two states in one edge and read 1017 against 513.
