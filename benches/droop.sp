@@ -17,10 +17,8 @@ save vs pix xdac.puc xdac.puf xdac.pdf
 * The solver's default gmin puts 1e-12 S across every junction, about 2 pA per
 * drain here, which is no leak of the circuit but close to a node's budget.
 * No cell fires in this deck, so it runs at gmin 1e-15, where the droop no
-* longer moves with gmin (doc/design_notes.md, gmin in the droop bench), and
-* at reltol 1e-4 and chgtol 1e-15, the tolerances of that study, because its
-* figures are fractions of a millivolt on floating nodes.
-option gmin=1e-15 reltol=1e-4 chgtol=1e-15
+* longer moves with gmin (doc/design_notes.md, gmin in the droop bench).
+option gmin=1e-15
 tran 1n 12.5u
 meas tran vs0 find v(vs) at=3.75u
 meas tran vs1 find v(vs) at=4.35u

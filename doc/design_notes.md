@@ -755,9 +755,11 @@ ngspice's truncation-error tolerance for a charge is reltol times the larger of 
 |---|---|---|---|---|
 | reltol 1e-4, chgtol 1e-15 (the setting before) | 1e-19 | -0.029 % | +0.076 % | 5,515 / 22,587 |
 | reltol 2e-4, chgtol 5e-16 | 1e-19 | -0.032 % | +0.074 % | 5,281 / 21,193 |
-| reltol 3e-4, chgtol 3.3e-16 (chosen) | 1e-19 | -0.008 % | +0.019 % | 5,098 / 20,340 |
+| reltol 3e-4, chgtol 3.3e-16 (tried) | 1e-19 | -0.008 % | +0.019 % | 5,098 / 20,340 |
 | reltol 1e-3, chgtol 1e-16 | 1e-19 | -0.41 % | +0.60 % | 4,598 / 18,283 |
 | reltol 1e-3, chgtol 1e-17 | 1e-20 | +0.007 % | -0.18 % | 6,159 / 23,285 |
 | reltol 1e-4, chgtol 1e-15, 4 ns step limit | 1e-19 | +0.028 % | +0.112 % | 4,920 / 21,398 |
 
-At the same floor, a relative tolerance of 3e-4 takes 8 % fewer points and 10 % fewer iterations, and the charge stays within the solver rows' 0.1 %; at 1e-3 it does not. The tt deck took 164 s against 177 s for the setting before, side by side on the same machine. Over whole conversions (the same decks run by hand at both settings, schematic) the codes did not move: ss_cold at 630 mV read 984 at both (2.60 against 2.81 LSB, the DAC-only full scale 653.9 against 653.7 mV), and tt at 320 mV on the earlier circuit of `make reference` read 513 at both; the new setting took 49,681 and 47,856 accepted points and 220,896 and 209,322 iterations against 52,711 and 234,244 for the tt run at the setting before. trtol (1 and 50), itl4 (4 and 40) and the DAC bridges' edge (30 and 300 ps) left the points of the first 3 us unchanged, abstol 1e-11 and vntol 1e-5 changed them by under 1 %, and a 4 ns step limit moved the PDF charge past 0.1 %. signoff's `[spice] options` now hold trapezoidal integration with reltol 3e-4 and chgtol 3.3e-16 for every bench. The sequencer's replay in the supply bench keeps its own charge tolerance: at chgtol 3e-14 its current rose by 4 % (4.113 against 3.952 uA at 320 mV), and at reltol 3e-4 with chgtol 1e-14 its counter took two states in one edge and read 1017 against 513.
+At the same floor, a relative tolerance of 3e-4 takes 8 % fewer points and 10 % fewer iterations, and the charge of a set stays within the solver rows' 0.1 % (`signoff sim` of `solver` at that setting: 0.0075 % and 0.019 %). The tt deck took 164 s against 177 s for the setting before, side by side on the same machine. Over whole conversions (the same decks run by hand at both settings, schematic) the codes did not move: ss_cold at 630 mV read 984 at both (2.60 against 2.81 LSB, the DAC-only full scale 653.9 against 653.7 mV), and tt at 320 mV on the earlier circuit of `make reference` read 513 at both; the looser setting took 49,681 and 47,856 accepted points and 220,896 and 209,322 iterations against 52,711 and 234,244 for the tt run at the setting before. `cmp_step` (all decisions right at the three corners), `cell_timing` (first PU 0.394, 0.249 and 0.508 %, first PD 0.004, 0.037 and 0.087 %) and two samples of `offset` (within 3 uV) also held.
+
+The setting was not taken. In a clean-clone run of the sign-off at reltol 3e-4 (eb7b56e), the drawn-cell configuration's first PD firing after idle read 0.237 % on its schematic item against its 0.2 %, where the main configuration's `cell_timing` read 0.004 % for the same figure at the same setting and corner, and the setting before had met it in CI. The first firing after idle is the most fragile figure of the cells (the numerical spread of about 0.1 % noted under park lines as flipped voltage followers), and a faster setting that moves a met row across its limit needs that figure settled first. trtol (1 and 50), itl4 (4 and 40) and the DAC bridges' edge (30 and 300 ps) left the points of the first 3 us unchanged, abstol 1e-11 and vntol 1e-5 changed them by under 1 %, and a 4 ns step limit moved the PDF charge past 0.1 %. For the sequencer's replay in the supply bench, chgtol 3e-14 raised its current by 4 % (4.113 against 3.952 uA at 320 mV), and reltol 3e-4 with chgtol 1e-14 let its counter take two states in one edge (1017 against 513), so the replay states its reltol of 1e-4 itself.
