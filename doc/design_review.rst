@@ -160,7 +160,12 @@ on the pending list (``signoff/pending``).
        charge by 0.4 % or more, reltol 3e-4 moves it by 0.24 %, device
        bypass by 0.3 to 0.6 % with no fewer points, and trtol or itl4 left
        the points as they were. At reltol 1e-4 every gate transition costs
-       20 to 60 points, so a run stays at about 50,000 points.
+       20 to 60 points, so a run stays at about 50,000 points. reltol 3e-4
+       with chgtol 3.3e-16 (the same truncation floor) kept the charge and
+       took 8 to 10 % fewer points, but moved the drawn cells' first PD
+       firing past its row, so it was not taken. The trim search starts at
+       the stored table's codes and takes one or two runs per corner in
+       place of six or seven.
      - CPU times in the README, from the CI run; the settings tried and the
        points by clock phase in the design notes (whole-converter time
        points against the solver setting, and by clock phase).

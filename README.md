@@ -24,20 +24,20 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains and the trim table below), run one bench and corner at a time outside CI. The other figures were not run again on the final circuit and name their run. *CI cdb0454* is `signoff run -j 8` through `.ci/run` on a clean clone of commit cdb0454, read from its run folders, on the bias, park and trim table before those changes. The comparator and sampling-switch rows do not simulate the changed blocks, the noise bench takes only the preamp's tail current from cisar_bias, whose branch did not change, and the supply and test-mode figures are older still, as their rows say.
+Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains and the trim table below), run one bench and corner at a time outside CI. *Run 07ec30c* is `.ci/run` with an empty HOME on a clean clone of commit 07ec30c on this machine, read from its report: it simulates the same circuit, and every figure marked final read the same there to the digits shown. It ended SIGNOFF OPEN for both configurations.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met |
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.81 | 2.13 / 2.08 / 0.04 | met, final |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.36 / 15.97 / 16.58 (CI f8a6927, earlier cells) | | | met (the row is at tt) |
-| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 3.98 / 4.25 (replays of CI f8a6927's decisions at chgtol 1e-14, by hand) | | | met |
-| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 104 / 208 | 20 / 112 / 221 | 21 / 124 / 244 | open: single-pass readback (CI f8a6927, earlier cells) |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 341 | met (cdb0454) |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met (cdb0454) |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (cdb0454) |
-| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (cdb0454) |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.41 / 16.05 / 16.64 (run 07ec30c) | | | met (the row is at tt) |
+| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 4.00 / 4.23 (run 07ec30c) | | | met |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 110 / 216 | 17 / 110 / 224 | 15 / 108 / 216 | open: single-pass readback (run 07ec30c) |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 343 | met (run 07ec30c) |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met (run 07ec30c) |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (run 07ec30c) |
+| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run 07ec30c) |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
 | fs_drift (drift_pct) | 1.5 % | 2.03, final | 2.10, final | 1.04, final | open (and not yet run on the extracted DAC) |
 | drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.39 / 0.10, final | 1.88 / 0.09, final | 1.31 / 0.24, final | open for PDF/PUF |
@@ -50,7 +50,7 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.81 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.81 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -166,7 +166,7 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 | cell_temp | `benches/cell_temp.sp` | charge per firing of a PU and a PD cell at -40, 27 and 125 C, as a change from 27 C |
 | cell_timing | `benches/cell_timing.sp` | first firing after an idle period and late charge of a set of 8 cells, and the supply current of the bias and the park over the run (i_bias_park_ua, with the 1 uA reference) |
 | droop | `benches/droop.sp` | droop of each floating node over 8 us at ff_hot |
-| trim | `benches/trim_search.py` | trim search at 27 C for the corner's process |
+| trim | `benches/trim_search.py` | trim search at 27 C for the corner's process, from the stored table's codes |
 | fsdrift | `benches/fsdrift.sp` | DAC full scale and the PDF/PUF and PUC/PUF ratios at 27, -40 and 125 C with the 27 C trim |
 
 `benches/seq_smoke.sp` runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, done_cycle, the cycle in which done rose (78 for a normal conversion), and code, read 20 ns after done. Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards, for a run by hand. The supply bench replays the decisions of its own conversion run this way and fails unless the sequencer's code matches the run's.
@@ -190,8 +190,10 @@ The fault on the model and the logic fault are not built yet (`signoff/pending`)
 
 ## CPU time
 
-Each whole-converter run takes 15 to 25 minutes of CPU, against a target of 6. In CI cdb0454, with eight runs at once on 8 cores, the conversion deck (`adc.sp`) took 1,059 to 1,389 s. A two-pass test-mode run (162 cycles, held back, see the design notes) took 2,794 to 3,047 s in the same CI, against 996 to 1,214 s for the single-pass deck in CI f8a6927, and the sign-off's end follows the supply bench, which starts only when the test-mode runs free their cores. The supply bench's transistor replay of the sequencer took about 35 minutes of CPU in each run of CI f8a6927 and now takes about 17 at chgtol 1e-14. On the present machine (8 cores at 2.0 GHz), the tt conversion at 320 mV took 2,297 s of analysis on one thread beside four to six other runs (52,591 accepted and 17,881 rejected time points, 233,734 iterations), against 1,059 to 1,389 s in CI cdb0454, so this machine is about half as fast per core. The time points by clock phase and the settings tried against them are in the design notes (whole-converter time points by clock phase). The solver settings tried for fewer time points are in the design notes (whole-converter time points against the solver setting): a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %.
+Each whole-converter run takes about half an hour of CPU on this machine (8 cores at 2.0 GHz) with eight runs at once, against a target of 6 minutes. In the clean-clone run of 07ec30c here (`.ci/run` with an empty HOME, schematic), the conversion deck (`adc.sp`) took 1,789 to 1,879 s of analysis (50,576 to 53,898 accepted time points), and each conversion run, with its DAC-only run, 2,190 to 2,310 s. In CI cdb0454 the same deck took 1,059 to 1,389 s, so CI machines have differed by nearly a factor of two. A two-pass test-mode run (162 cycles, held back, see the design notes) took 2,794 to 3,047 s in that CI, against 996 to 1,214 s for the single-pass deck in CI f8a6927. The supply bench's transistor replay of the sequencer took about 35 minutes of CPU in each run of CI f8a6927 and now takes about 22 (1,320 s here, by hand) at chgtol 1e-14.
 
-The time points sit in the few ns after each clock edge, where every kit cell that switches costs about 30 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter).
+The sign-off of 47e8239 did not finish within CI's 120 minutes, on a machine about as fast as this one (its drawn-cell bench took 481 s there and 461 s here under the same load). The trim search then took six or seven runs of the DAC deck at each corner, 44 to 51 minutes; it now starts at the stored table's codes and took one run at tt and ss_cold and two at ff_hot (design notes, trim search from the stored table), about 110 CPU minutes less. The clean-clone run of 07ec30c here (`.ci/run` with an empty HOME, SIGNOFF OPEN for both configurations) took 8,034 s, 134 minutes, of which 7,991 s went to the spec check of `signoff/cisar.toml`: its runs add up to about 1,000 CPU minutes, and the supply runs, which start after the test-mode runs, end it. CI's 120 minutes therefore hold only on a machine at least an eighth faster than this one, as CI cdb0454's and 0adff7a's were, and the 6-minute target for one run is missed.
 
-The whole-converter benches come first in `signoff/cisar.toml`. The conversion and test-mode runs each have a 90-minute limit and the supply runs, which add the sequencer's transistor replay to a conversion, 150 minutes (`minutes` in `signoff/top.toml`). The replay runs at chgtol 1e-14, where its code, done cycle and current agree with the cells' setting (`doc/design_notes.md`, sequencer replay). Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, past CI's 120 minutes (an estimate from the CPU total, not a run).
+The time points sit in the few ns after each clock edge, where every kit cell that switches costs 20 to 60 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter). The points by clock phase and the solver settings tried against them are in the design notes (whole-converter time points against the solver setting, by clock phase, and solver setting with a looser relative tolerance): a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %, and reltol 3e-4 at the same truncation floor keeps the charge and takes 8 to 10 % fewer points, but moved the drawn cells' first PD firing past its row, so it was not taken.
+
+The conversion and test-mode runs each have a 90-minute limit and the supply runs, which add the sequencer's transistor replay to a conversion, 150 minutes (`minutes` in `signoff/top.toml`), doubled by `patience = 2`. signoff starts the runs in the order of the rows, so the conversions start first and the supply runs after the test-mode runs. Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, far past CI's 120 minutes (an estimate from the CPU total, not a run).

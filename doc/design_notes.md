@@ -762,4 +762,4 @@ ngspice's truncation-error tolerance for a charge is reltol times the larger of 
 
 At the same floor, a relative tolerance of 3e-4 takes 8 % fewer points and 10 % fewer iterations, and the charge of a set stays within the solver rows' 0.1 % (`signoff sim` of `solver` at that setting: 0.0075 % and 0.019 %). The tt deck took 164 s against 177 s for the setting before, side by side on the same machine. Over whole conversions (the same decks run by hand at both settings, schematic) the codes did not move: ss_cold at 630 mV read 984 at both (2.60 against 2.81 LSB, the DAC-only full scale 653.9 against 653.7 mV), and tt at 320 mV on the earlier circuit of `make reference` read 513 at both; the looser setting took 49,681 and 47,856 accepted points and 220,896 and 209,322 iterations against 52,711 and 234,244 for the tt run at the setting before. `cmp_step` (all decisions right at the three corners), `cell_timing` (first PU 0.394, 0.249 and 0.508 %, first PD 0.004, 0.037 and 0.087 %) and two samples of `offset` (within 3 uV) also held.
 
-The setting was not taken. In a clean-clone run of the sign-off at reltol 3e-4 (eb7b56e), the drawn-cell configuration's first PD firing after idle read 0.237 % on its schematic item against its 0.2 %, where the main configuration's `cell_timing` read 0.004 % for the same figure at the same setting and corner, and the setting before had met it in CI. The first firing after idle is the most fragile figure of the cells (the numerical spread of about 0.1 % noted under park lines as flipped voltage followers), and a faster setting that moves a met row across its limit needs that figure settled first. trtol (1 and 50), itl4 (4 and 40) and the DAC bridges' edge (30 and 300 ps) left the points of the first 3 us unchanged, abstol 1e-11 and vntol 1e-5 changed them by under 1 %, and a 4 ns step limit moved the PDF charge past 0.1 %. For the sequencer's replay in the supply bench, chgtol 3e-14 raised its current by 4 % (4.113 against 3.952 uA at 320 mV), and reltol 3e-4 with chgtol 1e-14 let its counter take two states in one edge (1017 against 513), so the replay states its reltol of 1e-4 itself.
+The setting was not taken. In a clean-clone run of `.ci/run` at reltol 3e-4 (eb7b56e, stopped once the drawn-cell configuration had ended), that configuration's first PD firing after idle read 0.237 % on its schematic item against its 0.2 %, where the main configuration's `cell_timing` read 0.004 % for the same figure at the same setting and corner, and the setting before had met it in CI. The first firing after idle is the most fragile figure of the cells (the numerical spread of about 0.1 % noted under park lines as flipped voltage followers), and a faster setting that moves a met row across its limit needs that figure settled first. trtol (1 and 50), itl4 (4 and 40) and the DAC bridges' edge (30 and 300 ps) left the points of the first 3 us unchanged, abstol 1e-11 and vntol 1e-5 changed them by under 1 %, and a 4 ns step limit moved the PDF charge past 0.1 %. For the sequencer's replay in the supply bench, chgtol 3e-14 raised its current by 4 % (4.113 against 3.952 uA at 320 mV), and reltol 3e-4 with chgtol 1e-14 let its counter take two states in one edge (1017 against 513), so the replay states its reltol of 1e-4 itself.
