@@ -154,9 +154,10 @@ def main():
         return max(abs(item[1][name] / target - 1) for name, target in TARGETS.items())
 
     # Newton steps from the stored table's codes for this process, with the
-    # nominal sensitivities. Where a step does not improve on the best point,
-    # the sensitivities are measured there (a step of 16 codes in each set)
-    # and the steps go on with them.
+    # nominal sensitivities. A step that halves the worst error, or brings it
+    # within half a code, is kept. Otherwise, while the best point is more than
+    # half a code from a target, the sensitivities are measured there once (a
+    # step of 16 codes in each set) and the steps go on with them.
     history = []
 
     def run(codes):
