@@ -196,4 +196,4 @@ The sign-off of 47e8239 did not finish within CI's 120 minutes, on a machine abo
 
 The time points sit in the few ns after each clock edge, where every kit cell that switches costs 20 to 60 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter). The points by clock phase and the solver settings tried against them are in the design notes (whole-converter time points against the solver setting, by clock phase, and solver setting with a looser relative tolerance): a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %, and reltol 3e-4 at the same truncation floor keeps the charge and takes 8 to 10 % fewer points, but moved the drawn cells' first PD firing past its row, so it was not taken.
 
-The conversion and test-mode runs each have a 90-minute limit and the supply runs, which add the sequencer's transistor replay to a conversion, 150 minutes (`minutes` in `signoff/top.toml`), doubled by `patience = 2`. signoff starts the runs in the order of the rows, so the conversions start first and the supply runs after the test-mode runs. Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, far past CI's 120 minutes (an estimate from the CPU total, not a run).
+The conversion and test-mode runs each have a 90-minute limit and the supply runs, which add the sequencer's transistor replay to a conversion, 150 minutes (`minutes` in `signoff/top.toml`), doubled by `patience = 2`. signoff starts the runs in the order of the locked rows, whatever the order of the included files, so the conversions start first and the supply runs, the longest at about 53 minutes each, only after the test-mode runs (at 80 minutes in run 07ec30c). A schedule model with that run's job times gives 132 minutes in this order against 122 with the supply runs first and 117 with the longest runs first. Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, far past CI's 120 minutes (an estimate from the CPU total, not a run).
