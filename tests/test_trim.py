@@ -162,7 +162,7 @@ def header_file(tmp_path, corner=0):
     return header
 
 
-def run_search(monkeypatch, capsys, answer, gains, model=synthetic, header="h", runs=None):
+def run_search(monkeypatch, capsys, answer, gains, header, model=synthetic, runs=None):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     monkeypatch.setenv("SIGNOFF_DIR", "d")
