@@ -869,4 +869,6 @@ calcap_dn
 finish cisar_calcap_dn
 park
 finish cisar_park
+source ../../layout/cisar_dac_top.tcl
+finish cisar_dac
 quit -noprompt
