@@ -29,11 +29,11 @@ build/xschem/%.spice: xschem/%.sch
 .PHONY: layout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := cisar_capdac cisar_cell_up cisar_cell_dn cisar_steer_up cisar_steer_dn cisar_tswitch cisar_calcap cisar_calcap_dn cisar_park
+DRAWN := cisar_capdac cisar_cell_up cisar_cell_dn cisar_steer_up cisar_steer_dn cisar_tswitch cisar_calcap cisar_calcap_dn cisar_park cisar_dac
 
 layout: build/layout/cells.done $(DRAWN:%=build/lvs/%.spice)
 
-build/layout/cells.done: layout/cisar_dac.tcl
+build/layout/cells.done: layout/cisar_dac.tcl layout/cisar_dac_top.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cisar_dac.tcl > build/magic_layout.log 2>&1
 	@grep ': drc ' build/magic_layout.log

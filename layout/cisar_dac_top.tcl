@@ -61,7 +61,7 @@ proc slice {kind} {
     load $name -quiet
     place cisar_cell_$kind 0 0
     if {$up} {
-        set sx 3.9
+        set sx 4.3
         set sy -12.2
         set rises [dict create gt 3.665 gd 6.295 rst 10.085 rst_b 11.555]
         set cpy 0.275
@@ -82,29 +82,40 @@ proc slice {kind} {
     via3 0.145 $out_y
 
     # cell outputs down to their tracks
-    set drops [dict create gt 0.9 vb 2.75 gd 3.55 pk 4.4 rst 5.635]
+    set rst_x [expr {$up ? 6.4 : 6.825}]
+    set drops [dict create gt 0.9 vb 2.75 gd 3.55 pk 5.635 rst $rst_x]
     hwire m1 -0.475 0.9 1.865
     via13 0.9 -0.475
     hwire m1 -0.475 2.445 3.55
     via13 3.55 -0.475
     via2 2.75 0.77
-    via1 5.635 -2.8
-    hwire m2 -2.8 4.4 5.635
-    via2 4.4 -2.8
-    via13 5.635 -4.35
+    via13 5.635 -2.8
     rect m1 5.23 -4.54 6.04 -4.16
+    if {$up} {
+        hwire m1 -4.35 5.925 6.4
+        via13 6.4 -4.35
+    } else {
+        via2 6.825 -4.35
+    }
     dict for {net x} $drops {
         set from [dict get {gt -0.475 vb 0.77 gd -0.475 pk -2.8 rst -4.35} $net]
         vwire3 $x $from $track($net)
         via2 $x $track($net)
     }
     if {$up} {
-        hwire m1 0.77 5.925 6.5
-        via13 6.5 0.77
-        vwire3 6.5 0.77 $track(rst_b)
-        via2 6.5 $track(rst_b)
-        dict set drops rst_b 6.5
+        hwire m1 0.77 5.925 7.1
+        via13 7.1 0.77
+        vwire3 7.1 0.77 $track(rst_b)
+        via2 7.1 $track(rst_b)
+        dict set drops rst_b 7.1
     }
+
+    # dmy down to the tap rail, past the gd via in metal2
+    via1 4.165 0.21
+    hwire m2 0.21 4.165 4.4
+    via2 4.4 0.21
+    vwire3 4.4 0.21 $tap_rail
+    via13 4.4 $tap_rail
 
     # steering outputs up to the same tracks
     dict for {net offset} $rises {
@@ -156,18 +167,18 @@ proc to_spine {net layer y x} {
 
 # one set of eight cells with its precharge, C_inj, trim and strobe
 # Cells stand in mirrored pairs that share their output diffusion, which
-# halves the output junction on the floating node, and the pairs are 35 um
+# halves the output junction on the floating node, and the pairs are 35.5 um
 # apart so that the steering copies of neighbouring pairs keep their n-wells
 # 1.27 um apart.
 proc set_row {name kind y0 bias park pre inj_size groups} {
     global track tap_rail top_rail out_y spine
     set up [expr {$kind eq "up"}]
     lassign [slice_info $kind] sy bottom_rail inj_y sel_y sx
-    set pitch 35.0
-    set x0 17.2
+    set pitch 35.5
+    set x0 17.6
     load cisar_dac
-    set left [expr {$x0 - 16.9}]
-    set right [expr {$x0 + 3 * $pitch + 16.9}]
+    set left [expr {$x0 - 17.3}]
+    set right [expr {$x0 + 3 * $pitch + 17.3}]
 
     # slices, cell 2k mirrored left of cell 2k+1
     for {set k 0} {$k < 4} {incr k} {
@@ -179,7 +190,7 @@ proc set_row {name kind y0 bias park pre inj_size groups} {
     # group tracks: each select group joined across its slices
     # groups lists the cells of each group, left to right
     set nets [expr {$up ? {gt gd rst rst_b} : {gt gd rst}}]
-    set drop [dict create gt 0.9 gd 3.55 rst 5.635 rst_b 6.5]
+    set drop [dict create gt 0.9 gd 3.55 rst [expr {$up ? 6.4 : 6.825}] rst_b 7.1]
     set rise [dict create gt 3.665 gd 6.295 rst 10.085 rst_b 11.555]
     if {!$up} { set rise [dict create gt 9.505 gd 10.975 rst 13.025] }
     set g 0
@@ -368,10 +379,10 @@ foreach net {vdd vss vbn vbp vpc vcm pre_fine pre_fine_b} {
 }
 
 # array at the right, mirrored so that its node columns face the sets
-set ax 205.0
+set ax 207.0
 set ay 30.0
 place cisar_capdac $ax $ay h
-set right [expr {17.2 + 3 * 35.0 + 16.9 + 2.0}]
+set right [expr {17.6 + 3 * 35.5 + 17.3 + 2.0}]
 
 # node lines to the array's columns
 rect m4 [expr {$ax - 62.3}] [expr {$pdf_y - 0.3}] [expr {$ax - 61.7}] [expr {$ay + 16.85}]
