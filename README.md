@@ -80,7 +80,7 @@ make test     # measurement tests, sequencer testbench, then signoff run
 
 ## Layout
 
-The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's magicrc. `make layout` writes each cell's .mag and GDS to `build/layout/` and stops if Magic's DRC finds an error. `signoff run signoff/dac_layout.toml` then checks every drawn cell against its schematic (DRC, LVS and capacitance extraction), runs `cell_timing` at tt on the extracted cells and park, and plants one layout fault. The top level of cisar_dac is not drawn yet, so `signoff/cisar.toml` still simulates every cell from its schematic with its estimated wire loads, and fs_drift on the extracted DAC is not run yet. On the extracted cells the DAC nodes carry much more wiring than the estimates, so C_inj and the trim must be sized again once the top level is drawn (`doc/design_notes.md`, trim range against the extracted cells).
+The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's magicrc. `make layout` writes each cell's .mag and GDS to `build/layout/` and stops if Magic's DRC finds an error. `signoff run signoff/dac_layout.toml` then checks every drawn cell against its schematic (DRC, LVS and capacitance extraction), runs `cell_timing` at tt on the extracted cells and park, and plants one layout fault. The top level of cisar_dac is drawn too (`layout/cisar_dac_top.tcl`) and passes DRC and LVS, but `signoff/cisar.toml` still simulates every cell from its schematic with its estimated wire loads, and fs_drift on the extracted DAC is not run yet. On the extracted cells the DAC nodes carry much more wiring than the estimates, so C_inj and the trim must be sized again once the top level is drawn (`doc/design_notes.md`, trim range against the extracted cells).
 
 ![drawn cells of cisar_dac](doc/cisar_dac_layout.png)
 

@@ -568,7 +568,7 @@ The PDF charge sets the tolerance: it needs reltol 1e-4, and at that tolerance t
 
 ## DAC cells drawn
 
-`layout/cisar_dac.tcl` draws the nine cells below cisar_dac in Magic, and `signoff run signoff/dac_layout.toml` passes Magic's and KLayout's DRC and netgen's LVS on every one of them (`make layout`, then the run, on commit c69ce3d). The LVS netlists are the xschem netlists without their estimated wire loads, written by `layout/lvs_netlist.py`. The top level of cisar_dac is not drawn: the eight cells and steering copies of each set, C_inj, the trim capacitors, the precharge switches, the park block, the array, the hold capacitor and the strobe inverters are not yet placed or wired, so cisar_dac itself has no layout, DRC or LVS yet.
+`layout/cisar_dac.tcl` draws the nine cells below cisar_dac in Magic, and `signoff run signoff/dac_layout.toml` passes Magic's and KLayout's DRC and netgen's LVS on every one of them (`make layout`, then the run, on commit c69ce3d). The LVS netlists are the xschem netlists without their estimated wire loads, written by `layout/lvs_netlist.py`. The top level that places and wires them is described in the next section.
 
 | cell | area (um2) | notes |
 |---|---|---|
@@ -588,6 +588,28 @@ Magic counts metal4 over a capm as capacitance from the top to the bottom plate,
 In the first placement of cisar_cell_up, C_ic sat beside the cell and ic ran 6.6 um in metal2, which gave ic 2.9 fF of wiring against the schematic's 0.3 fF estimate. C_ic now sits over the reset switch, straight above the ic contact, and ic carries 1.42 fF (up cell) and 1.48 fF (dn cell) in the extraction. That is still about 1.1 fF more than the estimate on a C_ic of about 9.5 fF, so the cell's charge per firing rises by about a tenth at the same bias.
 
 In the extracted array (`signoff extract`), vs carries 39.9 fF besides its units, of which 13.8 fF couple to pix and 13.5 fF to puc, mostly the metal4 counted over the capm. puf and pdf first ran on neighbouring tracks over the whole array and coupled 3.95 fF. Each track now starts at its first tap and the two fine tracks keep to opposite sides of their channel, which brought the coupling to 0.52 fF. pix and puc still run side by side and couple 15.3 fF. The trim plates' top carried 47.7 fF of wiring with metal4 rows over the whole trim cell, and 38.8 fF once each row stops at the first bit that reaches it.
+
+## DAC top level drawn
+
+`layout/cisar_dac_top.tcl`, sourced at the end of `layout/cisar_dac.tcl`, draws cisar_dac from the nine drawn cells, the kit's sky130_fd_sc_hd__inv_2 and tapvpwrvgnd_1, and MIM plates drawn in place for C_inj and the hold capacitor. `signoff run signoff/dac_layout.toml --only drc,lvs -j 2` passes on all ten cells (commit d2acac5, DRC 11 s, LVS 16 s, 17 s in all on two cores), and `--only pex,faults` passes too (pex 10 s, the planted array fault 27 s). The sign-off reads an area of 122570 um2 for cisar_dac, of which the park takes 33209 um2.
+
+The three sets stand in rows 50 um apart, PDF at the bottom, PUF above it and PUC at the top. Each row holds four mirrored pairs of cells, 35.5 um apart. The two cells of a pair share one output diffusion, so every PU and PD cell has half a drain area and no long drain edge on its node, as the note on cascode drains asks for PDF. Each cell has its own steering copy below it, and an m=2 or m=4 group is drawn as that many copies whose outputs are joined. The cells and the steering copies meet in a channel of metal2 tracks (gt, gd, rst, rst_b, vb and pk, top to bottom), with every vertical in metal3. Every slice is the same cell (cisar_dac_slice_up or cisar_dac_slice_dn) in one of two mirror images, so every cell sees the same wire on out, gt, gd and its park and bias lines, and only the group tracks differ in length. The select lines and the strobe line of each set run in a second channel below the steering copies, and the three sets have the same strobe wiring.
+
+The node of each set leaves every pair upwards between the two C_ic plates and runs in metal4 along the top of its row, above the cells and away from the switching lines in the channels below them. At the left end it meets C_inj, the T-switch and the trim capacitor, whose top pin faces the row. At the right end it runs to the capacitor array, which is mirrored so that its node columns face the rows, and the hold capacitor (four 11.1 um plates) stands below the array. The shared nets (vdd, vss, vbn, vbp, vpc, vcm, vpku, vpkd, pre_fine and pre_fine_b) are metal3 columns between the rows and the trim capacitors, and those of the park continue its own pin columns from below. Each set's strobe inverter pair stands at the left end of its select channel.
+
+| node | extracted capacitance (fF) |
+|---|---|
+| puc | 112.6 |
+| puf | 73.0 |
+| pdf | 74.2 |
+| vs | 39.9 |
+| pix | 65.0 |
+
+These are the sums of the capacitors on each node in the netlist that the sign-off's pex wrote on d2acac5 (extracted layout, wiring and coupling, without the MIM devices). They include the trim tops and the array's tracks. C_inj and the trim range have not been sized again for them, and fs_drift has not been run on the extracted DAC.
+
+The first drawing had six DRC errors in Magic. The rst vias beside the park gate contacts left metal1 notches (filled), the vias to the bottom plates of C_inj and of the hold capacitor sat within 0.1 um of capm (moved out beside the plate), a via3 landed on a dummy capm of the array (replaced by the array's own dummy tie) and C_inj's vss strap ran 0.08 um from the T-switch's vpc strap (moved down). The first LVS found 24 nets of one device each. The dmy pins of the cells were left open, so vdd lacked 8 nfet and vss 16 pfet terminals. dmy now drops in metal3 to the tap rail below each cell after a short metal2 jog past the gd via, which moved rst and rst_b to the right and widened the pair pitch from 35 to 35.5 um.
+
+`layout/lvs_netlist.py` writes an instance of a drawn cell with m=N as N instances, because the layout draws N copies. The ports are labelled on the metal of the cells they reach (cal bits on the trim capacitors' pins, sel and strobe lines on their channel tracks, vs on the array's column), since the level above is not drawn yet.
 
 ## Trim range against the extracted cells
 
