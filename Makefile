@@ -43,7 +43,7 @@ build/layout/cells.done: layout/cisar_dac.tcl layout/cisar_dac_top.tcl
 build/lvs/%.spice: layout/lvs_netlist.py xschem $(wildcard spice/*.spice)
 	python3 layout/lvs_netlist.py $* $@
 
-# picture of the drawn cells for the docs
+# picture of the drawn DAC for the docs
 .PHONY: layout-image
 
 layout-image: layout
@@ -85,7 +85,7 @@ build/cosim/cisar_seq.vvp: build/seq/cisar_seq.spice rtl/tb/cisar_seq_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s cisar_seq_cosim -o $@ $(SC_MODELS) build/seq/cisar_seq.v rtl/tb/cisar_seq_cosim.sv
 
 # one conversion at tt at the sign-off setting, then again at a tighter one
-# (chgtol 1e-16, 0.5 ns step limit) from the same header and netlist
+# (chgtol 1e-16, 0.5 ns step limit, trtol 1) from the same header and netlist
 .PHONY: reference
 
 REFERENCE_RUN := build/signoff/cisar.sim.conversion/spec/conversion/tt_signal_mv_320.0

@@ -13,6 +13,13 @@ import code_error
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device
+# is in it (here the sequencer's d_cosim and its bridges), which takes about
+# 1.5 times the time points of trtol 7. The solver setting was chosen at
+# trtol 7 on decks without such devices (doc/design_notes.md, truncation
+# tolerance with the sequencer in d_cosim), so the sign-off runs keep it.
+# The reference settings leave ngspice's 1, which is tighter.
+XTRTOL = "set xtrtol=7\n"
 # reference settings (doc/design_notes.md): the solver study's for the charge
 # of a set, and a tighter one than sign-off's for a whole conversion
 REFERENCE = {"options": ".options method=gear chgtol=1e-17 reltol=1e-3", "step": "0.1n"}
@@ -66,11 +73,14 @@ def build(deck, header, netlist, params, reference=None, swap=None):
     return "\n".join(lines + body) + "\n"
 
 
-def simulate(name, text, workdir):
-    """Run one deck in the run folder; its log, or an exit on any ngspice error."""
+def simulate(name, text, workdir, reference=False):
+    """Run one deck in the run folder; its log, or an exit on any ngspice error.
+
+    A reference run keeps ngspice's own trtol for decks with XSPICE devices.
+    """
     path = Path(workdir) / f"{name}.sp"
     path.write_text(text)
-    (Path(workdir) / ".spiceinit").write_text(SPICEINIT)
+    (Path(workdir) / ".spiceinit").write_text(SPICEINIT + ("" if reference else XTRTOL))
     print(f"adc_bench: running {path.name}", file=sys.stderr, flush=True)
     run = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=workdir)
     log = run.stdout + run.stderr
@@ -130,8 +140,8 @@ def main(argv=None):
         # conversion: DAC full scale from a DAC-only run, then the code
         if args.mode == "conversion":
             setting = CONVERSION_REFERENCE if args.reference else None
-            scale = simulate("fullscale", build("fullscale.sp", header, netlist, {}, setting), workdir)
-            run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}, setting), workdir)
+            scale = simulate("fullscale", build("fullscale.sp", header, netlist, {}, setting), workdir, args.reference)
+            run = simulate("adc", build("adc.sp", header, netlist, {"test_on": 0}, setting), workdir, args.reference)
             figures = code_error.conversion(run, scale)
             figures["t_conv_us"] = code_error.need(run, "t_conv_us")
             figures["i_core_ua"] = code_error.need(run, "i_core_ua")

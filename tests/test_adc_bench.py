@@ -49,6 +49,38 @@ def test_reference_setting_is_tight(header):
     assert tight.index(".options method=gear") > tight.index(f".include {header}")
 
 
+# truncation tolerance with XSPICE devices
+
+XSPICE_DECK = """xspice trtol check
+v1 a 0 pulse(0 1.8 1n 1n 1n 5n 10n)
+abridge [a] [d] to_digital
+.model to_digital adc_bridge(in_low=0.9 in_high=0.9)
+ainvert d dn invert
+.model invert d_inverter
+aout [dn] [b] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1.8)
+rload b 0 1k
+.tran 0.1n 20n
+.print tran v(b)
+.end
+"""
+
+
+def test_signoff_run_keeps_trtol_7_with_xspice_devices(tmp_path):
+    adc_bench.simulate("xspice", XSPICE_DECK, tmp_path)
+    log = (tmp_path / "xspice.sp.log").read_text()
+    print([line for line in log.splitlines() if "trtol" in line])
+    assert "Override trtol to 7 for xspice" in log
+    assert "Reducing trtol to 1" not in log
+
+
+def test_reference_run_keeps_ngspice_trtol_1(tmp_path):
+    adc_bench.simulate("xspice", XSPICE_DECK, tmp_path, reference=True)
+    log = (tmp_path / "xspice.sp.log").read_text()
+    assert "Reducing trtol to 1 for xspice" in log
+    assert "Override trtol" not in log
+
+
 # failing runs
 
 def test_garbled_deck_fails(tmp_path):

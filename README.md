@@ -82,7 +82,7 @@ make test     # measurement tests, sequencer testbench, then signoff run
 
 The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's magicrc. `make layout` writes each cell's .mag and GDS to `build/layout/` and stops if Magic's DRC finds an error. `signoff run signoff/dac_layout.toml` then checks every drawn cell against its schematic (DRC, LVS and capacitance extraction), runs `cell_timing` at tt on the extracted cells and park, and plants one layout fault. The top level of cisar_dac is drawn too (`layout/cisar_dac_top.tcl`) and passes DRC and LVS, but `signoff/cisar.toml` still simulates every cell from its schematic with its estimated wire loads, and fs_drift on the extracted DAC is not run yet. On the extracted cells the DAC nodes carry much more wiring than the estimates, so C_inj and the trim must be sized again once the top level is drawn (`doc/design_notes.md`, trim range against the extracted cells).
 
-![drawn cells of cisar_dac](doc/cisar_dac_layout.png)
+![cisar_dac as drawn, cell rows above the park](doc/cisar_dac_layout.png)
 
 ## Pins
 
@@ -173,7 +173,7 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 
 The whole-converter benches are command benches. They build their decks from the corner's header and netlist that signoff provides, run the sequencer's gate netlist in d_cosim behind kit inverters on a supply of their own (`benches/adc_cosim.inc`), and start the bench clock four cycles before the start pulse. The full scale comes from a DAC-only run at the same corner with the comparator as the load, never from a fit of the codes. The measurement scripts (`benches/adc_bench.py`, `benches/code_error.py`) and the trim search have their own tests in `tests/`, run by `make test`.
 
-Every bench in which a cell fires uses one solver setting: trapezoidal integration with reltol 1e-4 and chgtol 1e-15 (signoff's `[spice] options` in `signoff/cisar.toml`) and a step limit of 2 ns in the deck. The bench solver holds it within 0.1 % of gear integration with chgtol 1e-17 and a 0.1 ns step, and `make reference` converts 320 mV at tt once at the setting and once at a tighter one (chgtol 1e-16, 0.5 ns) from the same header and netlist.
+Every bench in which a cell fires uses one solver setting: trapezoidal integration with reltol 1e-4 and chgtol 1e-15 (signoff's `[spice] options` in `signoff/cisar.toml`) and a step limit of 2 ns in the deck, at ngspice's default trtol of 7. ngspice lowers trtol to 1 in any deck with an XSPICE device, so the whole-converter decks set xtrtol to 7 to keep the same setting (`doc/design_notes.md`, truncation tolerance with the sequencer in d_cosim). The bench solver holds the setting within 0.1 % of gear integration with chgtol 1e-17 and a 0.1 ns step, and `make reference` converts 320 mV at tt once at the setting and once at a tighter one (chgtol 1e-16, 0.5 ns, trtol 1) from the same header and netlist.
 
 The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
