@@ -810,5 +810,6 @@ Whole runs with xtrtol 7 (`signoff sim`, schematic, five to seven runs on the ma
 | conversion, ss_cold, 630 mV | 984 (2.81 LSB) | 984 (2.81 LSB) | 29,738 | 957 s |
 | conversion, ff_hot, 10 mV | 18 (2.13 LSB) | 18 (2.13 LSB) | 28,407 | 894 s |
 | testmode, tt, 530 | 422 | 420 | 30,588 | 1,007 s |
+| supply, tt, 320 mV | 513, 16.058 uA (sequencer 4.001 uA) | 513, 16.05 uA (4.00 uA) | 28,866 | 907 s, and the replay deck 26 minutes of wall time |
 
 The DAC-only full-scale run of each conversion holds no XSPICE device and did not change. The two bench changes in the table above save another 5 to 6 % of the points each and were not taken: the trim and test-code inputs stay behind kit inverters as the imager drives them, and the strobe delay keeps its input buffer.
