@@ -71,6 +71,16 @@ seq-check: build/seq/cisar_seq.spice
 	$(IVERILOG) -o build/seq/tb_gates.vvp rtl/tb/cisar_seq_tb.sv build/seq/cisar_seq.v $(SC_MODELS)
 	vvp -n build/seq/tb_gates.vvp
 
+# reset test of the sequencer RTL
+.PHONY: seq-reset flow
+
+seq-reset:
+	python3 benches/seq_reset.py
+
+# place and route the sequencer through the stock ORFS flow and time it
+flow:
+	python3 flow/seq_flow.py
+
 # compile the sequencer gate netlist for d_cosim
 # The gate netlist has no timescale of its own and takes the kit's 1ns/1ps
 # from the models listed ahead of it. Flip-flops and latches get 0.3 ns, near
