@@ -73,6 +73,9 @@ def worst_slack(lines, kind):
             if group is None:
                 raise BadRun(f"an endpoint before any group: {text[:80]}")
             slack = float(match[5])
+            # A violation below the last printed digit reads 0.000 and counts as one digit
+            if slack == 0 and match[6] == "VIOLATED":
+                slack = -0.001
             if (slack < 0) != (match[6] == "VIOLATED"):
                 raise BadRun(f"slack {slack} marked {match[6]}: {text[:80]}")
             slacks.append(slack)

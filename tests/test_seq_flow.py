@@ -56,6 +56,12 @@ def test_worst_slack_in_either_order():
     assert seq_flow.worst_slack(setup_section(2.0, 0.7), "setup") == pytest.approx(0.7)
 
 
+def test_violation_below_the_printed_digits_counts():
+    lines = setup_section(1.0)
+    lines.append("sel_puf[3] (output)                     1.700    1.700    0.000 (VIOLATED)")
+    assert seq_flow.worst_slack(lines, "setup") == pytest.approx(-0.001)
+
+
 # bad reports
 
 def test_missing_section_fails():
