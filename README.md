@@ -50,7 +50,7 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.81 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and the logic rows for the sequencer's model bench, reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.81 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and logic_bench for the sequencer's bench around it. The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -177,6 +177,22 @@ Every bench in which a cell fires uses one solver setting: trapezoidal integrati
 
 The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
+### Sequencer reset test and flow
+
+`make seq-reset` runs the reset testbench (`rtl/tb/cisar_seq_reset_tb.sv`) on the RTL in Icarus, and `make flow` runs `flow/seq_flow.py`. That script takes the RTL through the stock OpenROAD-flow-scripts flow for sky130hd (`$FLOW_HOME`, with `flow/config.mk` and `flow/cisar_seq.sdc`) into `build/flow/`, and then times the routed layout at the kit's ss_n40C_1v60 and ff_100C_1v95 libraries with a 5 % derate, one OpenROAD session for each. signoff runs them as the benches `seq_reset` and `seq_flow` (`signoff sim signoff/cisar.toml seq_flow --corner tt`). The constraints and the reasons for them are in the design notes (sequencer reset and timing).
+
+| figure | row | value | from |
+|---|---|---|---|
+| unknown_outputs | logic_reset (max 0) | 0, met | `seq_reset`, RTL |
+| route_violations | logic_routing (max 0) | 0, met | `seq_flow`, routed layout |
+| setup_slack_slow_ns | logic_setup_slow (min 0) | -1.844, open | `seq_flow`, routed layout |
+| hold_slack_slow_ns | logic_hold_slow (min 0) | 0.202, met | `seq_flow`, routed layout |
+| setup_slack_fast_ns | logic_setup_fast (min 0) | -0.671, open | `seq_flow`, routed layout |
+| hold_slack_fast_ns | logic_hold_fast (min 0) | 0.197, met | `seq_flow`, routed layout |
+| free_clock_flops | at most 12 | 8 (phase and count) | `seq_flow`, routed layout |
+
+The flow figures are from the reports of one `signoff sim` run of `seq_flow` on this machine (2 cores, 418 s in all, of which detailed routing took 216 s), read again after the reader was fixed to count a 0.000 ns violation (design notes). Both setup misses are the same-cycle paths from cmp to the injection strobes.
+
 ### Planted faults
 
 The sign-off plants each fault below in a copy of the project and expects the named row to fail there.
@@ -184,9 +200,10 @@ The sign-off plants each fault below in a copy of the project and expects the na
 | fault | patch | row that must fail |
 |---|---|---|
 | tgate_standard_vt | `tests/faults/tgate_standard_vt.patch`: MN and MP of cisar_tgate drawn with the standard-Vt symbols | tgate_on_resistance (8.4 MOhm at ss_cold against 40 kOhm, `signoff sim` of tgate on the patched schematic) |
+| sum_clamp_unreset | `tests/faults/sum_clamp_unreset.patch`: sum[10:9], the clamp bits of the code, without their reset | logic_reset (60 unknown output bits, the fault's run in signoff's faults check from a configuration that holds the limits and `signoff/seq.toml` alone) |
 | capdac_unit_swapped (`signoff/dac_layout.toml`) | `tests/faults/capdac_unit_swapped.patch`: the first unit of the array's top row drawn as a PUC unit in place of a C_S unit | LVS of cisar_capdac (C_S 164.7 um2 of MIM against 188.2 um2 in the schematic, `signoff run --only lvs` on the patched copy) |
 
-The fault on the model and the logic fault are not built yet (`signoff/pending`).
+The fault on the model is not built yet (`signoff/pending`).
 
 ## CPU time
 

@@ -812,3 +812,61 @@ Whole runs with xtrtol 7 (`signoff sim`, schematic, five to seven runs on the ma
 | testmode, tt, 530 | 422 | 420 | 30,588 | 1,007 s |
 
 The DAC-only full-scale run of each conversion holds no XSPICE device and did not change. The two bench changes in the table above save another 5 to 6 % of the points each and were not taken: the trim and test-code inputs stay behind kit inverters as the imager drives them, and the strobe delay keeps its input buffer.
+
+## Sequencer reset and timing
+
+Every register that an output reads is reset by rst_n, except sum[8:0] and stopped. The code reads only sum[10:9] until a conversion has written the rest, because the clamp bits reset to 11 and the code then reads 0, and stopped is read only in the coarse phase. The release of rst_n needs no synchroniser: while the sequencer idles with start low, every register's next state equals its reset value, so a release close to a clock edge cannot leave a register in another state. start must therefore be low for one cycle around the release.
+
+The reset testbench (`rtl/tb/cisar_seq_reset_tb.sv`, run by `benches/seq_reset.py`) applies rst_n to the RTL in 22 cases. Three start from power-up: reset held from time 0, a 40 ns pulse after two cycles with every register unknown and the clock running, and a reset with the clock stopped. Nineteen fall inside normal and test-mode conversions, in every phase, some while the strobes are high. cmp is unknown until the latch's first decision, as at power-up. After each release the 49 output bits are sampled three times in each of four cycles, and every bit that is x or z in any sample is counted once. The bench `seq_reset` prints the sum over the cases as unknown_outputs.
+
+| case group | cases | unknown_outputs (RTL) |
+|---|---|---|
+| power-up | 3 | 0 |
+| normal conversion | 14 | 0 |
+| test-mode conversion | 5 | 0 |
+
+The planted fault `sum_clamp_unreset` removes the reset of sum[10:9]. The code then stays unknown after the three power-up cases and after resets in cycles 2, 13 and 15 of a conversion, before the first write of the sum, and the bench reads 60.
+
+### Constraints
+
+The flow (`flow/config.mk`, `flow/cisar_seq.sdc`) runs the stock ORFS flow for sky130hd with CORNERS = slow fast. The slow corner is the kit's ss_n40C_1v60 library (ss_cold) and the fast corner its ff_100C_1v95 library (ff_hot), the two corners at which the strobe delay is known. `flow/seq_flow.py` then times the routed layout with the flow's extracted parasitics in one OpenROAD session for each corner, with a 5 % derate on every cell and net.
+
+| item | constraint |
+|---|---|
+| clk | 125 ns |
+| clk_dly | 125 ns, source latency 4.2 ns at the slow corner and 2.2 ns at the fast one |
+| latch_clk | generated clock on the port, from clk through the clock gate |
+| uncertainty | 0.2 ns setup, 0.05 ns hold |
+| start, test_en, test_code | 0.5 to 40 ns after clk |
+| cmp | 0.2 to 1.0 ns after latch_clk at the pin |
+| rst_n | at most 10 ns to every register, no removal check |
+| tg, az, pre_*, tx, sel_* | settled 0.3 ns before clk_dly rises |
+| inj_puc, inj_puf, inj_pdf, prst | gating input settled before clk_dly rises |
+| code, done | 0 to 40 ns before the next clk edge |
+
+The step direction follows cmp into the injection strobes within the cycle in which the latch decides, so every path from clk or latch_clk to clk_dly has a setup multicycle of 0. The strobes and the levels must settle before clk_dly rises after the same clock edge, not one period later. In the RTL the decision reaches the inj_puf, inj_pdf and inj_puc strobes, and the sel lines follow the phase count alone. OpenSTA infers no gating check where clk_dly passes through a kit NOR to an output port, so the gating input of each strobe is checked at the port against the rising edge of clk_dly, which is conservative by the gate's own delay, and the clock's own path through the gate is no data path. The flow loads both corners in one session and repairs against the slow strobe delay. The fast corner's 2.2 ns is applied only when that corner is timed alone (SEQ_CORNER).
+
+### Results
+
+Every figure below is from the routed layout of one `signoff sim` run of `seq_flow` (slow and fast corners each timed alone), except unknown_outputs, which is from the RTL (`signoff sim` of `seq_reset`).
+
+| figure | value |
+|---|---|
+| unknown_outputs | 0 |
+| route_violations | 0 |
+| setup_slack_slow_ns | -1.844 (inj_puf) |
+| hold_slack_slow_ns | 0.202 |
+| setup_slack_fast_ns | -0.671 (inj_puc) |
+| hold_slack_fast_ns | 0.197 |
+| free_clock_flops | 8 of 26 registers |
+
+The flow took 413 s on 2 cores, 216 s of it in detailed routing and 91 s in global routing with its timing repair.
+
+Both setup misses are the same-cycle paths from the comparator to the strobes. At the slow corner latch_clk reaches its pin about 3.3 ns after clk does (input buffer, clock tree, clock gate and output buffer), cmp is budgeted 1.0 ns after that, and three to four gates and the output buffer follow, while clk_dly rises 4.2 ns after clk with no tree in its path. The sel lines and prst also missed in the first run. The repair can't close this by sizing, because the clock tree's insertion delay alone takes most of the strobe delay. The fix is not made yet. It needs either a strobe delay taken from latch_clk rather than clk in the analog core, or a gating term that holds only cmp, with the phase terms of fire_up, fire_down and fire_coarse registered one cycle ahead behind a clock gate. The second changes the RTL, which must then pass `make seq-check` again.
+
+### Failures met
+
+- In the first run the flow buffered the ports with clkdlybuf4s15_1, a delay cell of 0.5 to 0.7 ns at the slow corner, and put 41 delay cells on the design. The slow setup slack was -3.037 ns and the fast one -1.009 ns. The delay cells are now on the flow's don't-use list, which gave -1.844 and -0.671 ns, with hold slack still above 0.19 ns.
+- With both ends of the strobe delay (2.2 to 4.2 ns) applied at every corner, the slow corner was timed against the fast corner's 2.2 ns, and the selects missed by 3.8 ns before any repair. The strobe delay tracks the process, so each corner is now timed with its own value.
+- OpenSTA inferred no clock gating check on the kit NOR that gates clk_dly with each strobe's decision, and the strobe paths were unconstrained. They are now checked at the output pins.
+- The flow reader first stopped on a setup slack printed as 0.000 and marked VIOLATED (a select at the fast corner). Such a slack now counts as -0.001 ns.
