@@ -191,7 +191,7 @@ The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs 
 | hold_slack_fast_ns | logic_hold_fast (min 0) | 0.197, met | `seq_flow`, routed layout |
 | free_clock_flops | at most 12 | 8 (phase and count) | `seq_flow`, routed layout |
 
-The flow figures are from the reports of one `signoff sim` run of `seq_flow` on this machine (2 cores, 418 s in all, of which detailed routing took 216 s), read again after the reader was fixed to count a 0.000 ns violation (design notes). Both setup misses are the same-cycle paths from cmp to the injection strobes.
+The flow figures are from the reports of one `signoff sim` run of `seq_flow` on this machine (2 cores, 418 s in all, of which detailed routing took 216 s), read again after the reader was fixed to count a 0.000 ns violation (design notes). The worst setup paths run from cmp to the injection strobes within one cycle, and the sel lines (both corners) and prst (slow) miss the same clk_dly deadline from the phase registers.
 
 ### Planted faults
 

@@ -862,7 +862,7 @@ Every figure below is from the routed layout of one `signoff sim` run of `seq_fl
 
 The flow took 413 s on 2 cores, 216 s of it in detailed routing and 91 s in global routing with its timing repair.
 
-Both setup misses are the same-cycle paths from the comparator to the strobes. At the slow corner latch_clk reaches its pin about 3.3 ns after clk does (input buffer, clock tree, clock gate and output buffer), cmp is budgeted 1.0 ns after that, and three to four gates and the output buffer follow, while clk_dly rises 4.2 ns after clk with no tree in its path. The sel lines and prst also missed in the first run. The repair can't close this by sizing, because the clock tree's insertion delay alone takes most of the strobe delay. The fix is not made yet. It needs either a strobe delay taken from latch_clk rather than clk in the analog core, or a gating term that holds only cmp, with the phase terms of fire_up, fire_down and fire_coarse registered one cycle ahead behind a clock gate. The second changes the RTL, which must then pass `make seq-check` again.
+Both setup misses are the same-cycle paths from the comparator to the strobes. At the slow corner latch_clk reaches its pin about 3.3 ns after clk does (input buffer, clock tree, clock gate and output buffer), cmp is budgeted 1.0 ns after that, and three to four gates and the output buffer follow, while clk_dly rises 4.2 ns after clk with no tree in its path. The sel lines miss at both corners and prst at the slow one, on paths from the phase registers to the same deadline. The repair can't close this by sizing, because the clock tree's insertion delay alone takes most of the strobe delay. The fix is not made yet. It needs either a strobe delay taken from latch_clk rather than clk in the analog core, or a gating term that holds only cmp, with the phase terms of fire_up, fire_down and fire_coarse registered one cycle ahead behind a clock gate. The second changes the RTL, which must then pass `make seq-check` again.
 
 ### Failures met
 
