@@ -92,7 +92,7 @@ The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's mag
 | col | analog in | column line, reset level 1.1 V, signal 0 to 0.64 V below it |
 | iref | analog | the bench reference, 1 uA drawn out of the pin |
 | clk | in | 8 MHz clock |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low; start must be low in the clock cycle around its release |
 | start | in | one-cycle pulse that starts a conversion, ignored while one runs |
 | test_en, test_code[9:0] | in | production test mode and its code, sampled at start |
 | cal_puc[6:0], cal_puf[6:0], cal_pdf[6:0] | in | trim bits, static |
