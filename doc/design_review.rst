@@ -155,27 +155,30 @@ on the pending list (``signoff/pending``).
        whole-converter run (the supply bench alone adds its transistor run),
        the full scale from a DAC-only run, an RC strobe delay in place of
        eight delay gates. The supply bench's sequencer replay runs at
-       chgtol 1e-14, checked by its code. The 6-minute target is not met:
-       a coarser charge tolerance halves the time points but moves the PDF
-       charge by 0.4 % or more, reltol 3e-4 moves it by 0.24 %, device
-       bypass by 0.3 to 0.6 % with no fewer points, and trtol or itl4 left
-       the points as they were. At reltol 1e-4 every gate transition costs
-       20 to 60 points, so a run stays at about 50,000 points. reltol 3e-4
-       with chgtol 3.3e-16 (the same truncation floor) kept the charge and
-       took 8 to 10 % fewer points, but moved the drawn cells' first PD
-       firing past its row, so it was not taken. The trim search starts at
-       the stored table's codes and takes one or two runs per corner in
-       place of six or seven.
+       chgtol 1e-14, checked by its code. ngspice had lowered trtol to 1 in
+       every deck with the d_cosim sequencer; with xtrtol 7, the setting of
+       the solver study, a run takes about 29,000 points in place of
+       52,000 and half the time, with the same codes. The 6-minute target
+       is still not met: a coarser charge tolerance halves the time points
+       but moves the PDF charge by 0.4 % or more, reltol 3e-4 moves it by
+       0.24 %, device bypass by 0.3 to 0.6 % with no fewer points, and itl4
+       left the points as they were. reltol 3e-4 with chgtol 3.3e-16 (the
+       same truncation floor) kept the charge and took 8 to 10 % fewer
+       points, but moved the drawn cells' first PD firing past its row, so
+       it was not taken. The trim search starts at the stored table's codes
+       and takes one or two runs per corner in place of six or seven.
      - CPU times in the README, from the CI run; the settings tried and the
        points by clock phase in the design notes (whole-converter time
-       points against the solver setting, and by clock phase).
+       points against the solver setting, by clock phase, and truncation
+       tolerance with the sequencer in d_cosim).
    * - T2
      - The charge per firing followed the step limit, because the default
        charge tolerance is larger than a firing. The sequencer hid a solver
        artefact behind eight delay cells.
      - high
      - One solver setting from a convergence study (trapezoidal, reltol
-       1e-4, chgtol 1e-15, 2 ns step limit). The delay cells are out of the
+       1e-4, chgtol 1e-15, 2 ns step limit, trtol 7, which the decks with
+       XSPICE devices keep through xtrtol). The delay cells are out of the
        RTL.
      - Rows ``solver_puf`` and ``solver_pdf`` (bench ``solver``, tt),
        ``make reference``.
