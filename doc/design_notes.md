@@ -812,7 +812,7 @@ Whole runs with xtrtol 7 (`signoff sim`, schematic, five to seven runs on the ma
 | testmode, tt, 530 | 422 | 420 | 30,588 | 1,007 s |
 | supply, tt, 320 mV | 513, 16.058 uA (sequencer 4.001 uA) | 513, 16.05 uA (4.00 uA) | 28,866 | 907 s, and the replay deck 26 minutes of wall time |
 
-The DAC-only full-scale run of each conversion holds no XSPICE device and did not change. The two bench changes in the table above save another 5 to 6 % of the points each and were not taken: the trim and test-code inputs stay behind kit inverters as the imager drives them, and the strobe delay keeps its input buffer.
+The DAC-only full-scale run of each conversion holds no XSPICE device and did not change. `make reference` on the same commit (trtol 1, chgtol 1e-16, 0.5 ns step limit, 102,085 accepted points, 2,518 s) also reads 513 at tt and 320 mV, against an ideal 512.21 from a full scale of 639.7 mV (0.79 LSB), so the sign-off setting's code agrees with the reference exactly. The two bench changes in the table above save another 5 to 6 % of the points each and were not taken: the trim and test-code inputs stay behind kit inverters as the imager drives them, and the strobe delay keeps its input buffer.
 
 ## Sequencer reset and timing
 
