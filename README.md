@@ -173,7 +173,7 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 
 The whole-converter benches are command benches. They build their decks from the corner's header and netlist that signoff provides, run the sequencer's gate netlist in d_cosim behind kit inverters on a supply of their own (`benches/adc_cosim.inc`), and start the bench clock four cycles before the start pulse. The full scale comes from a DAC-only run at the same corner with the comparator as the load, never from a fit of the codes. The measurement scripts (`benches/adc_bench.py`, `benches/code_error.py`) and the trim search have their own tests in `tests/`, run by `make test`.
 
-Every bench in which a cell fires uses one solver setting: trapezoidal integration with reltol 1e-4 and chgtol 1e-15 (signoff's `[spice] options` in `signoff/cisar.toml`) and a step limit of 2 ns in the deck, at ngspice's default trtol of 7. ngspice lowers trtol to 1 in any deck with an XSPICE device, so the whole-converter decks set xtrtol to 7 to keep the same setting (`doc/design_notes.md`, truncation tolerance with the sequencer in d_cosim). The bench solver holds the setting within 0.1 % of gear integration with chgtol 1e-17 and a 0.1 ns step, and `make reference` converts 320 mV at tt once at the setting and once at a tighter one (chgtol 1e-16, 0.5 ns, trtol 1) from the same header and netlist.
+Every bench in which a cell fires uses one solver setting: trapezoidal integration with reltol 1e-4 and chgtol 1e-15 (signoff's `[spice] options` in `signoff/cisar.toml`) and a step limit of 2 ns in the deck, at ngspice's default trtol of 7. ngspice lowers trtol to 1 in any deck with an XSPICE device, so the whole-converter decks set xtrtol to 7 to keep the same setting (`doc/design_notes.md`, truncation tolerance with the sequencer in d_cosim). The bench solver holds the setting within 0.1 % of gear integration with chgtol 1e-17 and a 0.1 ns step, and `make reference` converts 320 mV at tt once at the setting and once at a tighter one (chgtol 1e-16, 0.5 ns, trtol 1) from the same header and netlist. On the final circuit both read 513 (schematic, `make reference` at commit b29dc9c).
 
 The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
 
