@@ -871,3 +871,15 @@ Both setup misses are the same-cycle paths from the comparator to the strobes. A
 - With both ends of the strobe delay (2.2 to 4.2 ns) applied at every corner, the slow corner was timed against the fast corner's 2.2 ns, and the selects missed by 3.8 ns before any repair. The strobe delay tracks the process, so each corner is now timed with its own value.
 - OpenSTA inferred no clock gating check on the kit NOR that gates clk_dly with each strobe's decision, and the strobe paths were unconstrained. They are now checked at the output pins.
 - The flow reader first stopped on a setup slack printed as 0.000 and marked VIOLATED (a select at the fast corner). Such a slack now counts as -0.001 ns.
+
+## Trim on the extracted DAC, first runs
+
+The drawn cisar_dac was simulated from its extraction (capacitance only) in the DAC-only benches through a scratch configuration that gives cisar_dac its layout key, with every run one `signoff sim` of `trim`, `fullscale` or `fsdrift` on a copy of this tree whose C_inj plates were sized again for the node wiring (PUC 2 um, PUF 10.8 um, PDF 11.3 um). The copy is not taken, because C_inj and the trim table are shared with the schematic benches (the schematic's tt full scale with those plates reads 1053.7 mV), and because the trim does not fit on the extracted DAC:
+
+| corner | best codes puc/puf/pdf | LSB (uV) | PDF/PUF | PUC/PUF | view |
+|---|---|---|---|---|---|
+| tt | 0/66/75 | 623.8 | 1.011 | 64.88 | extracted |
+| ss_cold | 35/83/127 | 580.0 | 1.043 | 61.37 | extracted |
+| ff_hot | 0/25/0 | 497.2 | 0.906 | 49.62 | extracted |
+
+With the schematic's plates and trim table the extracted DAC read an LSB of 402.2 uV at tt against 624.8 uV on the schematic. The node wiring (112.6, 73.0 and 74.2 fF) explains about 15 % of that, so each PU firing of the drawn DAC delivers about a fifth less charge than the schematic's, an estimate from the LSB and not a measured charge. At PUC code 0 the LSB reads 497, 624 and 719 uV at ff_hot, tt and ss_cold, against PUC codes within 6 of each other on the schematic, so the loss depends strongly on the process. `fsdrift` at tt on the extracted DAC with the tt codes above reads a full-scale drift of 7.23 % (638.75 mV at 27 C, 684.90 mV at -40 C, 615.98 mV at 125 C), against 2.03 % on the schematic. The cause of the lost PU charge has not been found; the extracted steering copies, the strobe lines and the park and bias lines of the drawn cells are the places to look. An extracted run of the DAC-only deck took 715 s against 311 s on the schematic for 13 % more points, because the flat netlist adds 3,754 capacitors.
