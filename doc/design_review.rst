@@ -234,8 +234,8 @@ on the pending list (``signoff/pending``).
      - Not fixed in the present circuit. A two-pass readback (each pass
        from a fixed drop made by clearing PUC through a test-only T-switch,
        the second firing the code upward first) read within 2 LSB in the
-       runs made, but it doubles every test-mode run and is held back until
-       the whole-converter runs are faster (design notes).
+       runs made, but it doubles every test-mode run, and its clear switch
+       is not in the drawn DAC, so it is held back (design notes).
      - Row ``test_readback``, on the pending list.
    * - T8
      - The parked PU cascodes leak about 1.7 nA into PUC at ff_hot, 44 LSB of

@@ -24,20 +24,20 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains and the trim table below), run one bench and corner at a time outside CI. *Run 07ec30c* is `.ci/run` with an empty HOME on a clean clone of commit 07ec30c on this machine, read from its report: it simulates the same circuit, and every figure marked final read the same there to the digits shown. It ended SIGNOFF OPEN for both configurations.
+Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains and the trim table below), run one bench and corner at a time outside CI. *Run 93a30dc* is `.ci/run` with an empty HOME on a clean clone of commit 93a30dc on this machine, read from its report: it simulates the same circuit, and every figure marked final read the same there to the digits shown. It runs the whole-converter decks at trtol 7 (section Benches), and their figures read as in the earlier clean-clone run of 07ec30c at trtol 1, except test_readback for 530 at tt (108 against 110 LSB). It ended SIGNOFF OPEN for both configurations.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met |
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.81 | 2.13 / 2.08 / 0.04 | met, final |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.41 / 16.05 / 16.64 (run 07ec30c) | | | met (the row is at tt) |
-| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 4.00 / 4.23 (run 07ec30c) | | | met |
-| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 110 / 216 | 17 / 110 / 224 | 15 / 108 / 216 | open: single-pass readback (run 07ec30c) |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 343 | met (run 07ec30c) |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met (run 07ec30c) |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (run 07ec30c) |
-| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run 07ec30c) |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.41 / 16.05 / 16.64 (run 93a30dc) | | | met (the row is at tt) |
+| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 4.00 / 4.23 (run 93a30dc) | | | met |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 108 / 216 | 17 / 110 / 224 | 15 / 108 / 216 | open: single-pass readback (run 93a30dc) |
+| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 343 | met (run 93a30dc) |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met (run 93a30dc) |
+| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (run 93a30dc) |
+| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run 93a30dc) |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
 | fs_drift (drift_pct) | 1.5 % | 2.03, final | 2.10, final | 1.04, final | open (and not yet run on the extracted DAC) |
 | drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.39 / 0.10, final | 1.88 / 0.09, final | 1.31 / 0.24, final | open for PDF/PUF |
@@ -207,10 +207,12 @@ The fault on the model is not built yet (`signoff/pending`).
 
 ## CPU time
 
-Each whole-converter run takes about half an hour of CPU on this machine (8 cores at 2.0 GHz) with eight runs at once, against a target of 6 minutes. In the clean-clone run of 07ec30c here (`.ci/run` with an empty HOME, schematic), the conversion deck (`adc.sp`) took 1,789 to 1,879 s of analysis (50,576 to 53,898 accepted time points), and each conversion run, with its DAC-only run, 2,190 to 2,310 s. In CI cdb0454 the same deck took 1,059 to 1,389 s, so CI machines have differed by nearly a factor of two. A two-pass test-mode run (162 cycles, held back, see the design notes) took 2,794 to 3,047 s in that CI, against 996 to 1,214 s for the single-pass deck in CI f8a6927. The supply bench's transistor replay of the sequencer took about 35 minutes of CPU in each run of CI f8a6927 and now takes about 22 (1,320 s here, by hand) at chgtol 1e-14.
+A whole-converter run takes 14 to 22 minutes of CPU on this machine (8 cores at 2.0 GHz) with eight runs at once, against a target of 6 minutes. In the clean-clone run of 93a30dc here (`.ci/run` with an empty HOME, schematic), the conversion deck (`adc.sp`) took 838 to 1,327 s of analysis and 28,179 to 29,738 accepted time points, the test-mode deck 835 to 958 s, and each conversion run with its DAC-only run about 26 minutes of wall time while eight ran at once. The supply bench's conversion took 986 to 1,014 s and its transistor replay of the sequencer about 26 minutes in each of its three runs, which makes the supply runs the longest of the sign-off at about 42 minutes each.
 
-The sign-off of 47e8239 did not finish within CI's 120 minutes, on a machine about as fast as this one (its drawn-cell bench took 481 s there and 461 s here under the same load). The trim search then took six or seven runs of the DAC deck at each corner, 44 to 51 minutes; it now starts at the stored table's codes and took one run at tt and ss_cold and two at ff_hot (design notes, trim search from the stored table), about 110 CPU minutes less. The clean-clone run of 07ec30c here (`.ci/run` with an empty HOME, SIGNOFF OPEN for both configurations) took 8,034 s, 134 minutes, of which 7,991 s went to the spec check of `signoff/cisar.toml`: its runs add up to about 1,000 CPU minutes, and the supply runs, which start after the test-mode runs, end it. CI's 120 minutes therefore hold only on a machine at least an eighth faster than this one, as CI cdb0454's and 0adff7a's were, and the 6-minute target for one run is missed.
+Before commit b29dc9c these decks ran at trtol 1, because ngspice lowers trtol for the whole circuit once a deck holds an XSPICE device, and the sequencer in d_cosim is one. They now set xtrtol to 7, the value at which the solver setting was chosen, and take about 29,000 points in place of 52,000 with the same codes at every corner, level and test code that the earlier run read (design notes, truncation tolerance with the sequencer in d_cosim). The clean-clone run of 07ec30c at trtol 1 took 8,034 s, and CI did not finish the sign-offs of 47e8239 and 0de1433 within its 120 minutes on a machine about as fast as this one.
 
-The time points sit in the few ns after each clock edge, where every kit cell that switches costs 20 to 60 points at the tight charge tolerance. The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points (`doc/design_notes.md`, time points of the whole converter). The points by clock phase and the solver settings tried against them are in the design notes (whole-converter time points against the solver setting, by clock phase, and solver setting with a looser relative tolerance): a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %, and reltol 3e-4 at the same truncation floor keeps the charge and takes 8 to 10 % fewer points, but moved the drawn cells' first PD firing past its row, so it was not taken.
+The clean-clone run of 93a30dc took 5,865 s (98 minutes) and ended SIGNOFF OPEN for both configurations. Other simulations (the first trim runs on the extracted DAC, one or two ngspice runs at a time) shared the machine for its first 30 minutes. signoff starts the runs in the order of the locked rows, so the conversions and test-mode runs go first and the supply runs start at about 53 minutes and end the sign-off. The sequencer's flow (`seq_flow`) takes about 7 minutes beside them. On a machine with 2 cores the sign-off would take about four times as long as on 8, far past CI's 120 minutes (an estimate from the CPU total, not a run).
 
-The conversion and test-mode runs each have a 90-minute limit and the supply runs, which add the sequencer's transistor replay to a conversion, 150 minutes (`minutes` in `signoff/top.toml`), doubled by `patience = 2`. signoff starts the runs in the order of the locked rows, whatever the order of the included files, so the conversions start first and the supply runs, the longest at about 53 minutes each, only after the test-mode runs (at 80 minutes in run 07ec30c). A schedule model with that run's job times gives 132 minutes in this order against 122 with the supply runs first and 117 with the longest runs first. Each run holds about 0.6 GB, so `make test` runs one job per core. On a machine with 2 cores the sign-off would take about four times as long as on 8, far past CI's 120 minutes (an estimate from the CPU total, not a run).
+The time points sit in the few ns after each clock edge, where the kit cells that switch set the points at the tight charge tolerance (an idle clock cycle takes about 210 points, of which 63 come from the 2 ns step limit). The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates, and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points, and trtol 7 a whole tt run from 52,591 to 28,866 (`doc/design_notes.md`). The settings tried against the points are in the design notes: a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %, and reltol 3e-4 at the same truncation floor keeps the charge and takes 8 to 10 % fewer points but moved the drawn cells' first PD firing past its row, so it was not taken. The static inputs from ideal sources and the strobe delay without its input buffer would each save another 5 to 6 % of the points and were not taken either.
+
+The conversion and test-mode runs each have a 90-minute limit and the supply runs 150 minutes (`minutes` in `signoff/top.toml`), doubled by `patience = 2`. Each run holds about 0.6 GB, so `make test` runs one job per core.
