@@ -883,3 +883,17 @@ The drawn cisar_dac was simulated from its extraction (capacitance only) in the 
 | ff_hot | 0/25/0 | 497.2 | 0.906 | 49.62 | extracted |
 
 With the schematic's plates and trim table the extracted DAC read an LSB of 402.2 uV at tt against 624.8 uV on the schematic. The node wiring (112.6, 73.0 and 74.2 fF) explains about 15 % of that, so each PU firing of the drawn DAC delivers about a fifth less charge than the schematic's, an estimate from the LSB and not a measured charge. At PUC code 0 the LSB reads 497, 624 and 719 uV at ff_hot, tt and ss_cold, against PUC codes within 6 of each other on the schematic, so the loss depends strongly on the process. `fsdrift` at tt on the extracted DAC with the tt codes above reads a full-scale drift of 7.23 % (638.75 mV at 27 C, 684.90 mV at -40 C, 615.98 mV at 125 C), against 2.03 % on the schematic. The cause of the lost PU charge has not been found; the extracted steering copies, the strobe lines and the park and bias lines of the drawn cells are the places to look. An extracted run of the DAC-only deck took 715 s against 311 s on the schematic for 13 % more points, because the flat netlist adds 3,754 capacitors.
+
+## Charge lost in the drawn cells
+
+The drawn cells themselves deliver less charge than their schematics. In the `cell_timing` run of `signoff run signoff/dac_layout.toml` at tt (extracted cells, steering copies and park, cisar_bias from its schematic), a set of eight PU cells delivers 20.33 fC and a set of PD cells 22.11 fC per firing, against 23.02 and 24.04 fC on the schematic in the main configuration's `cell_timing` (run 93a30dc). Runs by hand of the deck that signoff wrote for the drawn cells, each with one group of the extracted capacitors of cisar_cell_up and cisar_cell_dn left out, find the loss in the coupling capacitors between the cells' own signal nets:
+
+| extracted capacitors of the two cells | PU set (fC) | PD set (fC) |
+|---|---|---|
+| all, as drawn | 20.33 | 22.11 |
+| all but the couplings to gt, gd, rst and rst_b | 20.64 | 22.34 |
+| all but the couplings to pk | 21.94 | 23.50 |
+| only those to vdd and vss | 23.37 | 24.46 |
+| none | 23.34 | 23.80 |
+
+The couplings at the cascode's source (t) and at the dummy branch's source (td) decide it: pk to t and to td about 0.33 to 0.42 fF each, t to td 0.24 fF in the PD cell, and ic to t and td, against the 0.2 fF that the schematic estimates for each of t and td to ground. Node t keeps more of the firing's charge with that capacitance, and the couplings to pk and td let the park line and the dummy branch share it. The gate lines' couplings take only about 1.5 %. A set of PU cells therefore loses about 13 % and a set of PD cells about 10 % in the drawn cells alone, before the top level's node wiring, which is most of the fifth that the first trim runs on the extracted DAC lost. The cells must be drawn again with t and td kept small and apart from pk and from each other, or the estimated loads of the schematic must carry these couplings so that the trim and C_inj are sized for them, before the trim is searched on the extracted DAC.
