@@ -896,4 +896,4 @@ The drawn cells themselves deliver less charge than their schematics. In the `ce
 | only those to vdd and vss | 23.37 | 24.46 |
 | none | 23.34 | 23.80 |
 
-The couplings at the cascode's source (t) and at the dummy branch's source (td) decide it: pk to t and to td about 0.33 to 0.42 fF each, t to td 0.24 fF in the PD cell, and ic to t and td, against the 0.2 fF that the schematic estimates for each of t and td to ground. Node t keeps more of the firing's charge with that capacitance, and the couplings to pk and td let the park line and the dummy branch share it. The gate lines' couplings take only about 1.5 %. A set of PU cells therefore loses about 13 % and a set of PD cells about 10 % in the drawn cells alone, before the top level's node wiring, which is most of the fifth that the first trim runs on the extracted DAC lost. The cells must be drawn again with t and td kept small and apart from pk and from each other, or the estimated loads of the schematic must carry these couplings so that the trim and C_inj are sized for them, before the trim is searched on the extracted DAC.
+The couplings at the cascode's source (t) and at the dummy branch's source (td) decide it: pk to t and to td about 0.33 to 0.42 fF each, t to td 0.24 fF in the PD cell, and ic to t and td, against the 0.2 fF that the schematic estimates for each of t and td to ground. The likely reading, not yet checked by a run, is that node t keeps more of the firing's charge with that capacitance and that the couplings to pk and td let the park line and the dummy branch share it. The gate lines' couplings take only about 1.5 %. A set of PU cells therefore loses about 13 % and a set of PD cells about 10 % in the drawn cells alone, before the top level's node wiring, which is most of the fifth that the first trim runs on the extracted DAC lost. The cells must be drawn again with t and td kept small and apart from pk and from each other, or the estimated loads of the schematic must carry these couplings so that the trim and C_inj are sized for them, before the trim is searched on the extracted DAC.
