@@ -207,7 +207,7 @@ The fault on the model is not built yet (`signoff/pending`).
 
 ## CPU time
 
-A whole-converter run takes 14 to 22 minutes of CPU on this machine (8 cores at 2.0 GHz) with eight runs at once, against a target of 6 minutes. In the clean-clone run of 93a30dc here (`.ci/run` with an empty HOME, schematic), the conversion deck (`adc.sp`) took 838 to 1,327 s of analysis and 28,179 to 29,738 accepted time points, the test-mode deck 835 to 958 s, and each conversion run with its DAC-only run about 26 minutes of wall time while eight ran at once. The supply bench's conversion took 986 to 1,014 s and its transistor replay of the sequencer about 26 minutes in each of its three runs, which makes the supply runs the longest of the sign-off at about 42 minutes each.
+A whole-converter run takes 14 to 22 minutes of CPU on this machine (8 cores at 2.0 GHz) with eight runs at once, against a target of 6 minutes. In the clean-clone run of 93a30dc here (`.ci/run` with an empty HOME, schematic), the conversion deck (`adc.sp`) took 838 to 1,327 s of analysis and 28,179 to 29,738 accepted time points, the test-mode deck 835 to 958 s, and each conversion run with its DAC-only run about 26 minutes of wall time while eight ran at once. The supply bench's conversion took 986 to 1,014 s and its transistor replay of the sequencer about 26 minutes in each of its three runs, which makes the supply runs the longest of the sign-off at about 42 minutes each. The tt conversion deck of that run at 320 mV, run again by hand alone on one thread of the otherwise idle machine, took 1,039 s of analysis for 28,866 accepted and 9,260 rejected time points and 142,538 iterations, 36 ms per accepted point, so one run takes about 17 minutes against the target of 6.
 
 Before commit b29dc9c these decks ran at trtol 1, because ngspice lowers trtol for the whole circuit once a deck holds an XSPICE device, and the sequencer in d_cosim is one. They now set xtrtol to 7, the value at which the solver setting was chosen, and take about 29,000 points in place of 52,000 with the same codes at every corner, level and test code that the earlier run read (design notes, truncation tolerance with the sequencer in d_cosim). The clean-clone run of 07ec30c at trtol 1 took 8,034 s, and CI did not finish the sign-offs of 47e8239 and 0de1433 within its 120 minutes on a machine about as fast as this one.
 
