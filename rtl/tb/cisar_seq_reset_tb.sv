@@ -87,6 +87,23 @@ module cisar_seq_reset_tb;
         repeat (2) @(posedge clk);
     endtask
 
+    // Registers as at power-up
+    task automatic unknown_registers();
+        force dut.phase = 4'bx;
+        force dut.left = 4'bx;
+        force dut.levels = 'x;
+        force dut.sum = 'x;
+        force dut.stopped = 1'bx;
+    endtask
+
+    task automatic release_registers();
+        release dut.phase;
+        release dut.left;
+        release dut.levels;
+        release dut.sum;
+        release dut.stopped;
+    endtask
+
     initial begin
         // Reset from power-up with the clock running
         rst_n = 1'b0; start = 1'b0; test_en = 1'b0; test_code = 10'bx; cmp = 1'bx;
@@ -95,18 +112,10 @@ module cisar_seq_reset_tb;
         sample_after_release("power-up, reset held from time 0");
 
         // Reset from power-up after unreset cycles
-        force dut.phase = 4'bx;
-        force dut.left = 4'bx;
-        force dut.levels = 'x;
-        force dut.sum = 'x;
-        force dut.stopped = 1'bx;
+        unknown_registers();
         cmp = 1'bx;
         #(2 * PERIOD);
-        release dut.phase;
-        release dut.left;
-        release dut.levels;
-        release dut.sum;
-        release dut.stopped;
+        release_registers();
         #(PERIOD + 3.0);
         rst_n = 1'b0;
         #40.0;
@@ -116,18 +125,10 @@ module cisar_seq_reset_tb;
         // Reset from power-up with the clock stopped
         @(negedge clk);
         running = 1'b0;
-        force dut.phase = 4'bx;
-        force dut.left = 4'bx;
-        force dut.levels = 'x;
-        force dut.sum = 'x;
-        force dut.stopped = 1'bx;
+        unknown_registers();
         cmp = 1'bx;
         #(PERIOD);
-        release dut.phase;
-        release dut.left;
-        release dut.levels;
-        release dut.sum;
-        release dut.stopped;
+        release_registers();
         rst_n = 1'b0;
         #(PERIOD);
         rst_n = 1'b1;
