@@ -874,7 +874,7 @@ Both setup misses are the same-cycle paths from the comparator to the strobes. A
 
 ## Trim on the extracted DAC, first runs
 
-The drawn cisar_dac was simulated from its extraction (capacitance only) in the DAC-only benches through a scratch configuration that gives cisar_dac its layout key, with every run one `signoff sim` of `trim`, `fullscale` or `fsdrift` on a copy of this tree whose C_inj plates were sized again for the node wiring (PUC 2 um, PUF 10.8 um, PDF 11.3 um). The copy is not taken, because C_inj and the trim table are shared with the schematic benches (the schematic's tt full scale with those plates reads 1053.7 mV), and because the trim does not fit on the extracted DAC:
+The drawn cisar_dac was simulated from its extraction (capacitance only) in the DAC-only benches through a scratch configuration that gives cisar_dac its layout key, with every run one `signoff sim` of `trim`, `fullscale` or `fsdrift` (runs trim_tt_a, trim_ss_a, trim_ff_a, fsdrift_tt_a, fullscale_ext_tt and fullscale_sch_tt_new, kept on the branch extdac) on a copy of this tree whose C_inj plates were sized again for the node wiring (PUC 2 um, PUF 10.8 um, PDF 11.3 um). The copy is not taken, because C_inj and the trim table are shared with the schematic benches (the schematic's tt full scale with those plates reads 1053.7 mV), and because the trim does not fit on the extracted DAC:
 
 | corner | best codes puc/puf/pdf | LSB (uV) | PDF/PUF | PUC/PUF | view |
 |---|---|---|---|---|---|
@@ -886,7 +886,7 @@ With the schematic's plates and trim table the extracted DAC read an LSB of 402.
 
 ## Charge lost in the drawn cells
 
-The drawn cells themselves deliver less charge than their schematics. In the `cell_timing` run of `signoff run signoff/dac_layout.toml` at tt (extracted cells, steering copies and park, cisar_bias from its schematic), a set of eight PU cells delivers 20.33 fC and a set of PD cells 22.11 fC per firing, against 23.02 and 24.04 fC on the schematic in the main configuration's `cell_timing` (run 93a30dc). Runs by hand of the deck that signoff wrote for the drawn cells, each with one group of the extracted capacitors of cisar_cell_up and cisar_cell_dn left out, find the loss in the coupling capacitors between the cells' own signal nets:
+The drawn cells themselves deliver less charge than their schematics. In the `cell_timing` run of `signoff run signoff/dac_layout.toml` at tt in run 93a30dc (extracted cells, steering copies and park, cisar_bias from its schematic), a set of eight PU cells delivers 20.33 fC and a set of PD cells 22.11 fC per firing, against 23.02 and 24.04 fC on the schematic in the main configuration's `cell_timing` (run 93a30dc). Runs by hand of the deck that signoff wrote for the drawn cells at commit 82a5ed0 (extracted), each with one group of the extracted capacitors of cisar_cell_up and cisar_cell_dn left out, find the loss in the coupling capacitors between the cells' own signal nets:
 
 | extracted capacitors of the two cells | PU set (fC) | PD set (fC) |
 |---|---|---|
