@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design, by reading and hand arithmetic. The
 first review (R1 to R12) was folded into the plan. The second (S1 to S4) came
 after, and its fixes are in the blocks as built. The first circuit was then
-reviewed from its netlists, benches and CI figures (T1 to T9). Each row names the test or run
+reviewed from its netlists, benches and CI figures (T1 to T10). Each row names the test or run
 that covers it. A test marked *not built yet* belongs to later work and stands
 on the pending list (``signoff/pending``).
 
@@ -259,3 +259,10 @@ on the pending list (``signoff/pending``).
        at 2 us. No wake-up time is stated.
      - Two runs by hand of the conversion deck (tt, schematic), in the
        design notes (first conversion after reset).
+   * - T10
+     - Offset sigma exceeds 0.5 mV at ff_hot and at tt, 1.98 V, 125 C;
+       only tt had been run.
+     - high
+     - Not fixed. Latch sizing slowed the decision (design notes, preamp
+       offset at 125 C).
+     - Row ``offset`` at three corners, on the pending list.

@@ -334,6 +334,8 @@ The cells were run at the two process and temperature crossings later, on the fl
 
 Both cell types fire at both crossings, the late charge stays far under its 0.2 % limit, and the flatness and first-firing figures miss by about as much as at the locked corners (pending list). The PD charge at ss_hot (4.2 fC) lies above the plan's 2.5 to 3.5 fC, which the trim at 27 C does not see, so it adds to the full-scale drift rather than to a trim code at its end.
 
+The offset row's 30 samples were also run at tt with 1.98 V and 125 C (`signoff sim signoff/cisar.toml offset --corner tt --at temp=125 --at vdd=1.98 --samples 30`, schematic). Sigma is 0.613 mV with a mean of -3.20 mV, over the 0.5 mV limit as at ff_hot (0.691 mV, mean -4.76 mV), so the case is kept with the offset row in `signoff/pending` (preamp offset at 125 C, below).
+
 ## Park levels that track the end of a firing
 
 Every firing first carries the cascode's source t from its park level to the level at which the firing ends, and the charge that t keeps (about 1.2 fF times that difference) never reaches the node. In the first circuit the PU cells parked at a PMOS V_SG below vdd, which rose 0.31 V from -40 to 125 C at tt while the end level stayed within 13 mV, and the PD cells parked at vcm, 0.56 V above their end level. `cell_temp` at tt (the first circuit, with the bench's park ports set back to vpk and vcm) read a PU charge change of -3.5 % at -40 C and +15.3 % at 125 C, and a PD change of +0.7 % and -0.3 %. `fsdrift` read a full-scale drift of 15.9 % at tt and 24.8 % at ff_hot, with the PDF/PUF ratio moving by +6.8 % and -21.2 % at tt.
@@ -897,3 +899,28 @@ The drawn cells themselves deliver less charge than their schematics. In the `ce
 | none | 23.34 | 23.80 |
 
 The couplings at the cascode's source (t) and at the dummy branch's source (td) decide it: pk to t and to td about 0.33 to 0.42 fF each, t to td 0.24 fF in the PD cell, and ic to t and td, against the 0.2 fF that the schematic estimates for each of t and td to ground. The likely reading, not yet checked by a run, is that node t keeps more of the firing's charge with that capacitance and that the couplings to pk and td let the park line and the dummy branch share it. The gate lines' couplings take only about 1.5 %. A set of PU cells therefore loses about 13 % and a set of PD cells about 10 % in the drawn cells alone, before the top level's node wiring, which is most of the fifth that the first trim runs on the extracted DAC lost. The cells must be drawn again with t and td kept small and apart from pk and from each other, or the estimated loads of the schematic must carry these couplings so that the trim and C_inj are sized for them, before the trim is searched on the extracted DAC.
+
+## Preamp offset at 125 C
+
+The offset row holds its 30 mismatch samples at tt, ss_cold and ff_hot. It misses at ff_hot (sigma 0.691 mV) and at tt with 1.98 V and 125 C (0.613 mV), against 0.373 mV at tt and 0.288 mV at ss_cold (`signoff sim` of `offset`, 30 samples, schematic; the crossing with `--at temp=125 --at vdd=1.98`). Before this row named its corners, signoff ran its samples at tt alone, so the miss was never seen.
+
+The auto-zero stores the preamp's own offset, and what is left is the latch's, referred to vs through the preamp's integration gain. pout is held at pref until clk_dly falls, about 70 ns into the cycle, and integrates for the 55 ns left before the latch decides, a gain of about 14 at ff_hot (pout against pref at the latch clock edge, 14.1 mV per mV at vs, from runs by hand of the offset deck without mismatch). gm falls with temperature, so the gain does too. In runs by hand of copies of the offset deck at ff_hot with mismatch in the latch alone (seeds 1 to 16, 12 search steps), the latch gives 0.610 mV of the sigma, and the preamp and the switches about 0.07 mV each (seeds 1 to 8). The latch's kick also matters: at the clock edge it pulls pout down by about 90 mV while pref, a diode node, recovers, so the latch trips with pout 51 mV above pref before the kick.
+
+The comparator was not changed. Sizing the latch and the pout load was tried, each figure the latch-only sigma of the same 16 seeds at ff_hot:
+
+| change to the latch or its load | sigma (mV) | note |
+|---|---|---|
+| none | 0.610 | |
+| MN1/MN2 2/1 um, MR3/MR4 0.84/0.3 um | 0.469 | |
+| the same with MP1/MP2 2/1 um | 0.474 | |
+| MN and MP 4/0.5 um, MR3/MR4 0.84/0.3 um (set A) | 0.401 | decision at ss_cold 4.5 ns against 2.4 ns |
+| set A, MN 8/0.5 um | 0.383 | |
+| set A, MCK 0.42/0.15 um | 0.379 | |
+| set A, pout MIM 3.0 um square | 0.377 | noise 368 uV at ff_hot, tau 163 ns |
+| set A, input pair 4/1.5 um | 0.386 | mean -8.7 mV |
+| set A, input pair 12/1 um, pout MIM 2.4 um square | 0.517 | mean -19.9 mV, tau held at 216 ns |
+| set A, 3.9 um square MIM on pref | 0.465 | |
+
+The decision time is the time from latch_clk to the falling latch output at 0.6 V with 0.2 mV at vs, at ss_cold without mismatch. Set A doubles it, past the strobe delay, so none of these was taken. What is left after the latch's own devices is its input pair, whose threshold and whose kick onto pout are both referred through the same gm times integration time. A smaller load on pout raises the gain and the kick alike. Below about 0.38 mV the offset therefore needs a larger gm at the same time (more tail current, against the supply row) or a longer integration (the strobe and prst timing). Neither is made yet, and the row stands in `signoff/pending`.
+
+The offset deck now searches 11 steps (about 25 uV at vs) at a 0.2 ns step limit and stops at the latch's decision, so that the 90 samples fit the sign-off time. On seeds 1 to 4 at ff_hot, step limits of 0.05, 0.1 and 0.2 ns read the same offsets within one search step, and 11 steps at 0.1 ns read within 12 uV of the 15-step search. On seeds 5 to 12 of the 30-sample ff_hot run, 0.1 and 0.2 ns agree within 0.6 uV. It reports no offset when the search ends at an edge of its window.
