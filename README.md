@@ -28,22 +28,22 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.81 | 2.13 / 2.08 / 0.04 | met, final |
+| main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met on the schematic; fails with the drawn DAC (dac_layout in signoff/pending) |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.81 | 2.13 / 2.08 / 0.04 | met on the schematic (final); fails with the drawn DAC (dac_layout in signoff/pending) |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.41 / 16.05 / 16.64 (run 93a30dc) | | | met (the row is at tt) |
-| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 4.00 / 4.23 (run 93a30dc) | | | met |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.41 / 16.05 / 16.64 (run 93a30dc) | | | met on the schematic DAC; fails with the drawn DAC (dac_layout in signoff/pending); kit cells without junction areas, so the figures read low (the row is at tt) |
+| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 4.00 / 4.23 (run 93a30dc) | | | open: kit cells without junction areas, so the figures read low |
 | test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 108 / 216 | 17 / 110 / 224 | 15 / 108 / 216 | open: single-pass readback (run 93a30dc) |
 | noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 343 | met (run 93a30dc) |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373 | | | met (run 93a30dc) |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373, final | 0.288, final | 0.691, final | met at tt and ss_cold; fails at ff_hot (signoff/pending) |
 | preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (run 93a30dc) |
 | tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run 93a30dc) |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
 | fs_drift (drift_pct) | 1.5 % | 2.03, final | 2.10, final | 1.04, final | open (and not yet run on the extracted DAC) |
 | drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.39 / 0.10, final | 1.88 / 0.09, final | 1.31 / 0.24, final | open for PDF/PUF |
 | droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 1.67 / 1.12 / 0.47 / 0.20, final, gmin 1e-15 | open for PUC and PUF |
-| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 69/73/121 | 64/63/19 | met at tt |
-| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.8 / 1.000 / 63.88 | 625.3 / 1.000 / 63.97 | 623.5 / 1.002 / 63.88 | met, final |
+| trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 69/73/121 | 64/63/19 | met on the schematic; fails with the drawn DAC (dac_layout in signoff/pending) |
+| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.8 / 1.000 / 63.88 | 625.3 / 1.000 / 63.97 | 623.5 / 1.002 / 63.88 | met on the schematic (final); fails with the drawn DAC (dac_layout in signoff/pending) |
 | cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.71 / 1.83 | 0.67 / 1.85 | 0.74 / 2.27 | open, final |
 | cell_first_pu / first_pd (%) | 0.2 | 0.364 / 0.042 | 0.255 / 0.068 | 0.519 / 0.093 | open for PU, final |
 | cell_temp_pu / cell_temp_pd (%) | 0.75 | 2.12 / 0.47 | 2.15 / 0.93 | 1.04 / 0.83 | open, final |
@@ -80,7 +80,7 @@ make test     # measurement tests, sequencer testbench, then signoff run
 
 ## Layout
 
-The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's magicrc. `make layout` writes each cell's .mag and GDS to `build/layout/` and stops if Magic's DRC finds an error. `signoff run signoff/dac_layout.toml` then checks every drawn cell against its schematic (DRC, LVS and capacitance extraction), runs `cell_timing` at tt on the extracted cells and park, and plants one layout fault. The top level of cisar_dac is drawn too (`layout/cisar_dac_top.tcl`) and passes DRC and LVS, but `signoff/cisar.toml` still simulates every cell from its schematic with its estimated wire loads, and fs_drift on the extracted DAC is not run yet. On the extracted cells the DAC nodes carry much more wiring than the estimates, so C_inj and the trim must be sized again once the top level is drawn (`doc/design_notes.md`, trim range against the extracted cells).
+The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's magicrc. `make layout` writes each cell's .mag and GDS to `build/layout/` and stops if Magic's DRC finds an error. `signoff run signoff/dac_layout.toml` then checks every drawn cell against its schematic (DRC, LVS and capacitance extraction), runs `cell_timing` at tt on the extracted cells and park, and plants one layout fault. The top level of cisar_dac is drawn too (`layout/cisar_dac_top.tcl`) and passes DRC and LVS, but `signoff/cisar.toml` still simulates every cell from its schematic with its estimated wire loads, and fs_drift on the extracted DAC is not run yet. On the extracted cells the DAC nodes carry much more wiring than the estimates, so C_inj and the trim must be sized again once the top level is drawn (`doc/design_notes.md`, trim range against the extracted cells). With the drawn DAC and the present C_inj and trim table, the full scale falls far short of 0.64 V at every corner, so conversions in the upper part of the swing clip at code 1023 and codes are missing.
 
 ![cisar_dac as drawn, cell rows above the park](doc/cisar_dac_layout.png)
 
@@ -89,7 +89,7 @@ The cells of cisar_dac are drawn by one Magic Tcl script, run with the kit's mag
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| col | analog in | column line, reset level 1.1 V, signal 0 to 0.64 V below it |
+| col | analog in | column line, reset level 1.1 V, signal 0 to 0.64 V below it; driven through 20 kOhm with a 2 pF column line, as in the benches; a slower source adds settling error |
 | iref | analog | the bench reference, 1 uA drawn out of the pin |
 | clk | in | 8 MHz clock |
 | rst_n | in | asynchronous reset, active low; start must be low in the clock cycle around its release |
