@@ -902,7 +902,7 @@ The couplings at the cascode's source (t) and at the dummy branch's source (td) 
 
 ## Preamp offset at 125 C
 
-The offset row holds its 30 mismatch samples at tt, ss_cold and ff_hot. It misses at ff_hot (sigma 0.691 mV) and at tt with 1.98 V and 125 C (0.613 mV), against 0.373 mV at tt and 0.288 mV at ss_cold (`signoff sim` of `offset`, 30 samples, schematic; the crossing with `--at temp=125 --at vdd=1.98`). Before this row named its corners, signoff ran its samples at tt alone, so the miss was never seen.
+The offset row runs its 30 mismatch samples at tt, ss_cold and ff_hot. It misses at ff_hot (sigma 0.691 mV) and at tt with 1.98 V and 125 C (0.613 mV), against 0.373 mV at tt and 0.288 mV at ss_cold (`signoff sim` of `offset`, 30 samples, schematic; the crossing with `--at temp=125 --at vdd=1.98`). Before this row named its corners, signoff ran its samples at tt alone, so the miss was never seen.
 
 The auto-zero stores the preamp's own offset, and what is left is the latch's, referred to vs through the preamp's integration gain. pout is held at pref until clk_dly falls, about 70 ns into the cycle, and integrates for the 55 ns left before the latch decides, a gain of about 14 at ff_hot (pout against pref at the latch clock edge, 14.1 mV per mV at vs, from runs by hand of the offset deck without mismatch). gm falls with temperature, so the gain does too. In runs by hand of copies of the offset deck at ff_hot with mismatch in the latch alone (seeds 1 to 16, 12 search steps), the latch gives 0.610 mV of the sigma, and the preamp and the switches about 0.07 mV each (seeds 1 to 8). The latch's kick also matters: at the clock edge it pulls pout down by about 90 mV while pref, a diode node, recovers, so the latch trips with pout 51 mV above pref before the kick.
 
