@@ -260,9 +260,8 @@ on the pending list (``signoff/pending``).
      - Two runs by hand of the conversion deck (tt, schematic), in the
        design notes (first conversion after reset).
    * - T10
-     - Offset sigma exceeds 0.5 mV at ff_hot and at tt, 1.98 V, 125 C;
-       only tt had been run.
+     - Offset sigma over 0.5 mV at ff_hot and at tt, 1.98 V, 125 C; only tt
+       had been run.
      - high
-     - Not fixed. Latch sizing slowed the decision (design notes, preamp
-       offset at 125 C).
-     - Row ``offset`` at three corners, on the pending list.
+     - A third 1 uA tail unit raises the preamp's gm (0.442 mV at ff_hot).
+     - Row ``offset`` at three corners.

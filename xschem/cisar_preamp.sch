@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Preamp, 5T OTA} -300 -200 0 0 0.4 0.4 {}
+T {Preamp, 5T OTA, 3 uA tail} -300 -200 0 0 0.4 0.4 {}
 T {MTA: tail unit, 1 uA} 160 60 0 0 0.2 0.2 {}
 T {MTB: tail unit, 1 uA} 360 60 0 0 0.2 0.2 {}
-T {MIP: lvt pair for headroom at ss_cold, L=4 for 40 dB} 560 60 0 0 0.2 0.2 {}
+T {MIP: lvt pair for headroom at ss_cold, L=4 for 40 dB; W=5.7 loads vs at 1.5 uA a side as W=6 did at 1 uA, so the trimmed full scale holds} 560 60 0 0 0.2 0.2 {}
 T {MPD: mirror diode: pout reset level and latch reference, small gate so it settles within prst} 960 60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MIP L=4 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MIP L=4 W=5.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MIN L=4 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MIN L=4 W=5.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l15 sig_type=std_logic lab=tail}
@@ -55,3 +55,9 @@ C {devices/lab_pin.sym} 1600 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1800 0 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {MTC: third tail unit, 1 uA: 3 uA of gm keeps the latch offset at vs under 0.5 mV at 125 C} 1960 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MTC L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l31 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l32 sig_type=std_logic lab=ntail}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l34 sig_type=std_logic lab=vss}

@@ -29,14 +29,14 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 0.84, final (code 513, ideal 512.2, full scale 639.8 mV) | | | met on the schematic; fails with the drawn DAC (dac_layout in signoff/pending) |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.81 | 2.13 / 2.08 / 0.04 | met on the schematic (final); fails with the drawn DAC (dac_layout in signoff/pending) |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.99 / 0.84 / 0.68 | 0.66 / 1.24 / 2.84 | 2.13 / 2.08 / 0.04 | met on the schematic (final); fails with the drawn DAC (dac_layout in signoff/pending) |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 15.41 / 16.05 / 16.64 (run 93a30dc) | | | met on the schematic DAC; fails with the drawn DAC (dac_layout in signoff/pending); kit cells without junction areas, so the figures read low (the row is at tt) |
 | sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.71 / 4.00 / 4.23 (run 93a30dc) | | | open: kit cells without junction areas, so the figures read low |
 | test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 108 / 216 | 17 / 110 / 224 | 15 / 108 / 216 | open: single-pass readback (run 93a30dc) |
-| noise (vn_in_uv, estimate) | 400 uV | 257 | 212 | 343 | met (run 93a30dc) |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.373, final | 0.288, final | 0.691, final | met at tt and ss_cold; fails at ff_hot (signoff/pending) |
-| preamp_stability (pm_deg) | 60 deg min | 89.1 | 69.7 | 103.5 | met (run 93a30dc) |
+| noise (vn_in_uv, estimate) | 400 uV | 252, final | 209, final | 337, final | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.292, final | 0.251, final | 0.442, final | met (0.418 at tt, 1.98 V, 125 C: design notes, crossed corners) |
+| preamp_stability (pm_deg) | 60 deg min | 88.2, final | 85.5, final | 104.1, final | met |
 | tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run 93a30dc) |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
 | fs_drift (drift_pct) | 1.5 % | 2.03, final | 2.10, final | 1.04, final | open (and not yet run on the extracted DAC) |
@@ -50,7 +50,7 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the final circuit and written by `trim/gen_codes.py`. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.81 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and logic_bench for the sequencer's bench around it. The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the circuit before the 3 uA preamp tail and written by `trim/gen_codes.py`; the same search with the 3 uA tail and its first, 6 um input pair kept every code, and the final 5.7 um pair loads vs as the 2 uA preamp did (design notes, preamp offset at 125 C). The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.8 mV at tt, 653.7 mV at ss_cold and 645.1 mV at ff_hot (final). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.84 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and logic_bench for the sequencer's bench around it. The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 

@@ -317,7 +317,7 @@ The locked corners pair the slow process with cold and high passives, and the fa
 | ff_rchigh_cold | 4.1 | 0.0002 | 0.001 | 1 | -1.11 | 99.2 | 209 | **1.025** | **0.374** | -0.97 |
 | ff_rchigh_hot | 5.0 | 0.0010 | 0.018 | 1 | -2.34 | 102.9 | 319 | **1.110** | **0.411** | -2.08 |
 
-The comparator, the sampling switch and the T-switch meet every row at every crossing. The trip point is the comparator's offset at vs without mismatch from `cmp_step`, and the CDS cancels it. The phase margin is lowest at ff_cold_1v62 (67.3 deg), which is under the 70 deg target but above the 60 deg limit, like ss_cold. It is not set by the AZ T-switches, because doubling every T-switch width in a copy of that run moved it by 0.04 deg. It is set by the vr side of the auto-zero, where C_R is charged from pref's diode-connected load and vr drives the preamp's other input. In copies of the same run, C_R at 8 by 8 um gave 82.1 deg, at 33 by 33 um 61.0 deg, and vr held by a source 88.8 deg. C_R is unchanged, because the margin is met and C_R matches the capacitance of vs, so that the AZ switch charge and the droop stay common to both preamp inputs. The comparator benches take vcm from an ideal 0.85 V source. With that source set to the bias's extremes (0.706 V in ss_rclow_cold, 0.725 V in ss_rclow_27, 1.054 V in ff_rchigh_27 and 1.110 V in ff_rchigh_hot), `cmp_step` still decided all four cases right, and the trip point did not move by 0.01 mV, because vcm reaches only the middle nodes of the open T-switches.
+The comparator, the sampling switch and the T-switch meet every row at every crossing. The trip point is the comparator's offset at vs without mismatch from `cmp_step`, and the CDS cancels it. With the 2 uA preamp tail of that commit, the phase margin was lowest at ff_cold_1v62 (67.3 deg), under the 70 deg target but above the 60 deg limit, like ss_cold. It was not set by the AZ T-switches, because doubling every T-switch width in a copy of that run moved it by 0.04 deg. It was set by the vr side of the auto-zero, where C_R is charged from pref's diode-connected load and vr drives the preamp's other input. In copies of the same run, C_R at 8 by 8 um gave 82.1 deg, at 33 by 33 um 61.0 deg, and vr held by a source 88.8 deg. C_R is unchanged, because the margin is met and C_R matches the capacitance of vs, so that the AZ switch charge and the droop stay common to both preamp inputs. The comparator benches take vcm from an ideal 0.85 V source. With that source set to the bias's extremes (0.706 V in ss_rclow_cold, 0.725 V in ss_rclow_27, 1.054 V in ff_rchigh_27 and 1.110 V in ff_rchigh_hot), `cmp_step` still decided all four cases right, and the trip point did not move by 0.01 mV, because vcm reaches only the middle nodes of the open T-switches.
 
 The bias misses its rows at the crossings in bold. vcm and vpc are each about I_REF times a res_high_po resistor, and the V_GS terms in their replica and follower cancel. The resistor's sheet corners are +14 % and -15 %, and its temperature coefficient (+0.05 %/K) adds +5 % at 125 C and -3 % at -40 C. At the locked corners the temperature works against the resistor corner (high resistors with cold, low resistors with hot), and at the crossings it does not. The high sheet corner alone (+14 %) is more than the 7 % of room above vcm's 0.888 V, and the low one (-15 %) takes nearly all of the 16 % below it, so vcm misses in five of the seven cases whose passives are crossed against the process. In ss_rclow_hot the hot coefficient offsets the low corner. In ff_cold_1v62_rchigh vcm stays inside only because the PMOS source of its replica current has 0.13 V across it at 1.62 V and delivers about 15 % less than I_REF (the replica's resistor node at 0.890 V against 1.047 V in ff_rchigh_cold, from an operating point of the same decks). vpc misses at ss_hot and in every ff case with high passives. A level set by a resistor ratio or by vdd rather than by I_REF times one resistor would not follow the sheet corner. cisar_bias is unchanged. The ss_hot case can be shown at a locked corner, so the row bias_vpc_slow_hot reads vpc at ss_cold with the temperature at 125 C (0.383 V in `signoff sim` of `cell_charge`), and it stands in `signoff/pending`. The passive crossings cannot be shown at a locked corner, because each locked corner ties its passives to its process.
 
@@ -334,7 +334,7 @@ The cells were run at the two process and temperature crossings later, on the fl
 
 Both cell types fire at both crossings, the late charge stays far under its 0.2 % limit, and the flatness and first-firing figures miss by about as much as at the locked corners (pending list). The PD charge at ss_hot (4.2 fC) lies above the plan's 2.5 to 3.5 fC, which the trim at 27 C does not see, so it adds to the full-scale drift rather than to a trim code at its end.
 
-The offset row's 30 samples were also run at tt with 1.98 V and 125 C (`signoff sim signoff/cisar.toml offset --corner tt --at temp=125 --at vdd=1.98 --samples 30`, schematic). Sigma is 0.613 mV with a mean of -3.20 mV, over the 0.5 mV limit as at ff_hot (0.691 mV, mean -4.76 mV), so the case is kept with the offset row in `signoff/pending` (preamp offset at 125 C, below).
+The offset row's 30 samples were also run at tt with 1.98 V and 125 C (`signoff sim signoff/cisar.toml offset --corner tt --at temp=125 --at vdd=1.98 --samples 30`, schematic). With the 2 uA preamp tail, sigma was 0.613 mV, over the 0.5 mV limit as at ff_hot (0.691 mV). With the 3 uA tail it is 0.418 mV (preamp offset at 125 C, below). The 3 uA tail also moves the comparator's figures in the table above: at ss_hot the phase margin is 85.7 deg and the noise estimate 297 uV, at ff_cold_1v62 80.8 deg and 235 uV, and cmp_step decides right at both (`signoff sim` of `stability`, `noise` and `cmp_step` with `--corner ss_cold --at temp=125` and `--corner ff_hot --at temp=-40 --at vdd=1.62`, schematic).
 
 ## Park levels that track the end of a firing
 
@@ -902,11 +902,11 @@ The couplings at the cascode's source (t) and at the dummy branch's source (td) 
 
 ## Preamp offset at 125 C
 
-The offset row runs its 30 mismatch samples at tt, ss_cold and ff_hot. It misses at ff_hot (sigma 0.691 mV) and at tt with 1.98 V and 125 C (0.613 mV), against 0.373 mV at tt and 0.288 mV at ss_cold (`signoff sim` of `offset`, 30 samples, schematic; the crossing with `--at temp=125 --at vdd=1.98`). Before this row named its corners, signoff ran its samples at tt alone, so the miss was never seen.
+With a 2 uA preamp tail, the offset row missed at ff_hot (sigma 0.691 mV over its 30 mismatch samples) and at tt with 1.98 V and 125 C (0.613 mV), against 0.373 mV at tt and 0.288 mV at ss_cold (`signoff sim` of `offset`, 30 samples, schematic; the crossing with `--at temp=125 --at vdd=1.98`). Until the row named its corners, signoff ran its samples at tt alone, so the miss was not seen.
 
-The auto-zero stores the preamp's own offset, and what is left is the latch's, referred to vs through the preamp's integration gain. pout is held at pref until clk_dly falls, about 70 ns into the cycle, and integrates for the 55 ns left before the latch decides, a gain of about 14 at ff_hot (pout against pref at the latch clock edge, 14.1 mV per mV at vs, from runs by hand of the offset deck without mismatch). gm falls with temperature, so the gain does too. In runs by hand of copies of the offset deck at ff_hot with mismatch in the latch alone (seeds 1 to 16, 12 search steps), the latch gives 0.610 mV of the sigma, and the preamp and the switches about 0.07 mV each (seeds 1 to 8). The latch's kick also matters: at the clock edge it pulls pout down by about 90 mV while pref, a diode node, recovers, so the latch trips with pout 51 mV above pref before the kick.
+Cause. The auto-zero stores the preamp's own offset, and what is left is the latch's, referred to vs through the preamp's integration gain. pout is held at pref until clk_dly falls, about 70 ns into the cycle, and integrates for the 55 ns left before the latch decides, a gain of about 14 at ff_hot (pout against pref at the latch clock edge, 14.1 mV per mV at vs, from runs by hand of the offset deck without mismatch). gm falls with temperature, so the gain does too. In runs by hand of copies of the offset deck at ff_hot with mismatch in the latch alone (seeds 1 to 16, 12 search steps), the latch gave 0.610 mV of the sigma, and the preamp and the switches about 0.07 mV each (seeds 1 to 8). The latch's kick also matters: at the clock edge it pulls pout down by about 90 mV while pref, a diode node, recovers, so the latch trips with pout 51 mV above pref before the kick.
 
-The comparator was not changed. Sizing the latch and the pout load was tried, each figure the latch-only sigma of the same 16 seeds at ff_hot:
+Sizing the latch and the pout load was tried first, each figure the latch-only sigma of the same 16 seeds at ff_hot with the 2 uA tail:
 
 | change to the latch or its load | sigma (mV) | note |
 |---|---|---|
@@ -921,6 +921,23 @@ The comparator was not changed. Sizing the latch and the pout load was tried, ea
 | set A, input pair 12/1 um, pout MIM 2.4 um square | 0.517 | mean -19.9 mV, tau held at 216 ns |
 | set A, 3.9 um square MIM on pref | 0.465 | |
 
-The decision time is the time from latch_clk to the falling latch output at 0.6 V with 0.2 mV at vs, at ss_cold without mismatch. Set A doubles it, past the strobe delay, so none of these was taken. What is left after the latch's own devices is its input pair, whose threshold and whose kick onto pout are both referred through the same gm times integration time. A smaller load on pout raises the gain and the kick alike. Below about 0.38 mV the offset therefore needs a larger gm at the same time (more tail current, against the supply row) or a longer integration (the strobe and prst timing). Neither is made yet, and the row stands in `signoff/pending`.
+Here the decision time is the time from latch_clk to the falling latch output at 0.6 V with 0.2 mV at vs, at ss_cold without mismatch. Set A doubles it, past the strobe delay, so none of these was taken. What is left after the latch's own devices is its input pair, whose threshold and whose kick onto pout are both referred through the same gm times integration time, and a smaller load on pout raises the gain and the kick alike. A longer integration would move the strobe and prst timing, which also sets the cells' injection window and so their charge and trim.
 
-The offset deck now searches 11 steps (about 25 uV at vs) at a 0.2 ns step limit and stops at the latch's decision, so that the 90 samples fit the sign-off time. On seeds 1 to 4 at ff_hot, step limits of 0.05, 0.1 and 0.2 ns read the same offsets within one search step, and 11 steps at 0.1 ns read within 12 uV of the 15-step search. On seeds 5 to 12 of the 30-sample ff_hot run, 0.1 and 0.2 ns agree within 0.6 uV. It reports no offset when the search ends at an edge of its window.
+Fix. The preamp has a third tail unit (MTC, the same W=2 L=4 device as MTA and MTB), so its tail carries 3 uA, and its input pair is 5.7 um wide instead of 6 um. The pair is in weak inversion, so gm rises about in proportion to the current and the latch's offset and kick, referred to vs, fall by the same factor; the latch, the pout load and the timing are unchanged.
+
+The first cut kept the 6 um pair. Its offset was 0.290, 0.248 and 0.439 mV at tt, ss_cold and ff_hot, and 0.413 mV at tt with 1.98 V and 125 C, but the pair's gate, now at 1.5 uA a side, loaded vs more: the DAC-only run of the conversion bench at ss_cold read a full scale of 653.08 mV against 653.74 mV (gain from pix to vs 0.5363 against 0.5390), so the ideal code of a 630 mV conversion rose by one LSB while the code stayed at 984, and `conversion` at ss_cold and 630 mV read 3.81 LSB against 2.81 LSB (`signoff sim` of `conversion`, schematic). The trim search on that circuit kept every code of the table (`signoff sim` of `trim` at tt, ss_cold and ff_hot), because the change is under one trim step. The same DAC-only deck, run by hand with the pair at 5, 4.5 and 4 um, read 655.24, 656.12 and 657.04 mV, so 5.7 um puts the full scale back where the 2 uA preamp had it. With it the conversion at ss_cold and 630 mV reads 2.84 LSB (code 984, full scale 653.72 mV).
+
+The final circuit reads (`signoff sim`, 30 samples, schematic):
+
+| condition | sigma (mV) | mean (mV) | 2 uA tail, sigma (mV) |
+|---|---|---|---|
+| tt | 0.292 | -1.13 | 0.373 |
+| ss_cold | 0.251 | 0.08 | 0.288 |
+| ff_hot | 0.442 | -3.39 | 0.691 |
+| tt, 1.98 V, 125 C | 0.418 | -2.22 | 0.613 |
+
+The crossing is `--corner tt --at temp=125 --at vdd=1.98`. The first cut (6 um pair) read 0.357 mV at tt with 1.62 V and 125 C, 0.356 mV at ss_cold with 125 C and 0.372 mV at ff_hot with 1.62 V, in the same way. The other comparator rows hold at each locked corner (`signoff sim` of `stability`, `noise` and `cmp_step`, schematic): the phase margin of the AZ loop is 88.2, 85.5 and 104.1 deg at tt, ss_cold and ff_hot (89.1, 69.7 and 103.5 before), the noise estimate 252, 209 and 337 uV (257, 212 and 343 before), and cmp_step decides all four cases right at each. The AZ level of vs falls by about 45 mV at ss_cold (0.685 V against 0.731 V with the first cut, offset deck without mismatch), the mirror's V_SG at 1.5 uA a side. From latch_clk to cmp at half the supply, with 0.2 mV at vs at ss_cold without mismatch, the first cut decides in 1.64 ns against 1.53 ns with the 2 uA tail (1.42 against 1.26 ns with 1 mV), runs by hand of the offset deck. The preamp draws 1 uA more from the supply.
+
+Two other changes on top of the first cut were not taken. MN1/MN2 at 2/0.5 um gave 0.375 mV at ff_hot but 1.85 ns for the same decision. MPD/MPO at 2.25/3 um, to hold the mirror's V_SG and with it the AZ level, gave 0.525 mV at ff_hot and a phase margin of 62.5 deg at ss_cold.
+
+The offset deck searches 11 steps (about 25 uV at vs) at a 0.2 ns step limit and stops at the latch's decision, so that the 90 samples fit the sign-off time. On seeds 1 to 4 at ff_hot (2 uA tail), step limits of 0.05, 0.1 and 0.2 ns read the same offsets within one search step, and 11 steps at 0.1 ns read within 12 uV of the 15-step search. On seeds 5 to 12 of the 30-sample ff_hot run, 0.1 and 0.2 ns agree within 0.6 uV. With the first cut of the 3 uA tail, on seeds 1 to 4 at ff_hot, step limits of 0.05 and 0.1 ns and a charge tolerance of 1e-16 against the sign-off 1e-15 read the offsets of the 0.2 ns runs within 0.5 uV (runs by hand of the decks that `signoff sim` wrote). It reports no offset when the search ends at an edge of its window.
