@@ -936,7 +936,7 @@ The final circuit reads (`signoff sim`, 30 samples, schematic):
 | ff_hot | 0.442 | -3.39 | 0.691 |
 | tt, 1.98 V, 125 C | 0.418 | -2.22 | 0.613 |
 
-The crossing is `--corner tt --at temp=125 --at vdd=1.98`. The first cut (6 um pair) read 0.357 mV at tt with 1.62 V and 125 C, 0.356 mV at ss_cold with 125 C and 0.372 mV at ff_hot with 1.62 V, in the same way. The other comparator rows hold at each locked corner (`signoff sim` of `stability`, `noise` and `cmp_step`, schematic): the phase margin of the AZ loop is 88.2, 85.5 and 104.1 deg at tt, ss_cold and ff_hot (89.1, 69.7 and 103.5 before), the noise estimate 252, 209 and 337 uV (257, 212 and 343 before), and cmp_step decides all four cases right at each. The AZ level of vs falls by about 45 mV at ss_cold (0.685 V against 0.731 V with the first cut, offset deck without mismatch), the mirror's V_SG at 1.5 uA a side. From latch_clk to cmp at half the supply, with 0.2 mV at vs at ss_cold without mismatch, the first cut decides in 1.64 ns against 1.53 ns with the 2 uA tail (1.42 against 1.26 ns with 1 mV), runs by hand of the offset deck. The preamp draws 1 uA more from the supply.
+The crossing is `--corner tt --at temp=125 --at vdd=1.98`. The first cut (6 um pair) read 0.357 mV at tt with 1.62 V and 125 C, 0.356 mV at ss_cold with 125 C and 0.372 mV at ff_hot with 1.62 V, in the same way. The other comparator rows hold at each locked corner (`signoff sim` of `stability`, `noise` and `cmp_step`, schematic): the phase margin of the AZ loop is 88.2, 85.5 and 104.1 deg at tt, ss_cold and ff_hot (89.1, 69.7 and 103.5 before), the noise estimate 252, 209 and 337 uV (257, 212 and 343 before), and cmp_step decides all four cases right at each. The AZ level of vs falls by about 45 mV at ss_cold, the mirror's V_SG at 1.5 uA a side (0.685 V with the first cut against 0.731 V with the 2 uA tail, offset deck without mismatch; 0.675 to 0.688 V over the 30 samples of the final circuit). From latch_clk to cmp at half the supply, with 0.2 mV at vs at ss_cold without mismatch, the first cut decides in 1.64 ns against 1.53 ns with the 2 uA tail (1.42 against 1.26 ns with 1 mV), runs by hand of the offset deck. The preamp draws 1 uA more from the supply.
 
 Two other changes on top of the first cut were not taken. MN1/MN2 at 2/0.5 um gave 0.375 mV at ff_hot but 1.85 ns for the same decision. MPD/MPO at 2.25/3 um, to hold the mirror's V_SG and with it the AZ level, gave 0.525 mV at ff_hot and a phase margin of 62.5 deg at ss_cold.
 
