@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1600 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1800 0 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {MTC: third tail unit, 1 uA: 3 uA of gm keeps the latch offset at vs under 0.5 mV at 125 C} 1960 60 0 0 0.2 0.2 {}
+T {MTC: third tail unit, 1 uA; the gm of a 3 uA tail keeps the latch offset at vs under 0.5 mV at 125 C} 1960 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MTC L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l32 sig_type=std_logic lab=ntail}
