@@ -44,7 +44,7 @@ rtcode tcode 0 1meg
 .control
 set num_threads=1
 option klu
-save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tcode pixsrc i(vvdd) xdut.cmp
+save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done tcode pixsrc i(vvdd) xdut.cmp xdut.latch_clk xdut.clk_dly
 tran 2n $&t_stop
 
 * conversion time and analog supply current
@@ -76,6 +76,10 @@ meas tran raw_test_code find v(tcode) at=$&t_reset_read
 
 * comparator output for a replay of the sequencer
 wrdata adc_cmp.txt v(xdut.cmp)
+
+* latch clock, strobe clock and comparator output, to time each decision
+set wr_singlescale
+wrdata adc_timing.txt v(xdut.latch_clk) v(xdut.clk_dly) v(xdut.cmp)
 
 let t_begin_s = $&t_begin
 print t_begin_s t_conv_us i_core_ua v_sup

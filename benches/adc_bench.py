@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import cmp_timing
 import code_error
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -145,6 +146,10 @@ def main(argv=None):
             figures = code_error.conversion(run, scale)
             figures["t_conv_us"] = code_error.need(run, "t_conv_us")
             figures["i_core_ua"] = code_error.need(run, "i_core_ua")
+            # each decision against the strobe delay, from the start to done
+            start = code_error.need(run, "t_begin_s")
+            figures.update(cmp_timing.timing(Path(workdir) / "adc_timing.txt", code_error.need(run, "v_sup"),
+                                             start, start + figures["t_conv_us"] * 1e-6))
 
         # test mode: the programmed code read back
         elif args.mode == "testmode":

@@ -64,7 +64,7 @@ xlprefineb0 pre_fine_b vdd_in vss_in load_tswitch_en_b
 xlprefineb1 pre_fine_b vdd_in vss_in load_tswitch_en_b
 
 * latch clock gate, prst inverter and pout reset switch
-xlprst prst latch_clk vss_in vss_in vdd_in vdd_in clk_int sky130_fd_sc_hd__and2b_1
+xlprst prst latch_clk vss_in vss_in vdd_in vdd_in clk_b sky130_fd_sc_hd__nand2b_1
 xlprstinv prst vss_in vss_in vdd_in vdd_in prst_b sky130_fd_sc_hd__inv_1
 xlprstrst prst vdd_in vss_in load_tgate_en
 

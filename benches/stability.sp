@@ -29,8 +29,9 @@ xiclk clk_n 0 0 vddb vddb latch_clk sky130_fd_sc_hd__inv_1
 * gain reads directly as v(vs) over v(inn).
 xpre vdd 0 vr inn pout ntail pref cisar_preamp
 vinj inn vs dc 0 ac 1
-xlat vdd 0 pref pout clk_int cmp cisar_latch
-xclk prst latch_clk 0 0 vdd vdd clk_int sky130_fd_sc_hd__and2b_1
+xlat vdd 0 pref pout clk_b cmp cisar_latch
+xclk prst latch_clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__nand2b_1
+ckick clk_b pout 0.2f
 xaz vdd 0 pout vs az az_b vcm cisar_tswitch
 xvr vdd 0 pref vr az az_b vcm cisar_tswitch
 xcr vr 0 sky130_fd_pr__cap_mim_m3_1 W=16.6 L=16.6 MF=1 m=1

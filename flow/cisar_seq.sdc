@@ -11,8 +11,10 @@ create_clock -name clk_dly -period 125 [get_ports clk_dly]
 # repairs against the slow value.
 if {[info exists ::env(SEQ_CORNER)] && $::env(SEQ_CORNER) eq "fast"} {
     set strobe_delay 2.2
+    set cmp_delay 1.0
 } else {
     set strobe_delay 4.2
+    set cmp_delay 1.5
 }
 set_clock_latency -source $strobe_delay [get_clocks clk_dly]
 set_clock_uncertainty -setup 0.2 [all_clocks]
@@ -37,8 +39,11 @@ set_input_delay -clock clk -max 40 $controls
 set_input_delay -clock clk -min 0.5 $controls
 
 # Comparator decision
-# The StrongARM decides and its SR latch settles within 1 ns of latch_clk.
-set_input_delay -clock latch_clk -max 1.0 [get_ports cmp]
+# cmp settles after latch_clk by the latest decision of a conversion on
+# transistors (conversion bench, cmp_delay_ns, three pixel levels): 1.45 ns
+# at ss_cold and 0.91 ns at ff_hot, each rounded up to 0.1 ns and taken at
+# its library (cmp_delay above).
+set_input_delay -clock latch_clk -max $cmp_delay [get_ports cmp]
 set_input_delay -clock latch_clk -min 0.2 [get_ports cmp]
 
 # Asynchronous reset

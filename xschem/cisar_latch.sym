@@ -25,9 +25,9 @@ T {inp} -75 -14 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=inn dir=inout}
 L 4 -100 10 -80 10 {}
 T {inn} -75 6 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=clk dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=clk_b dir=inout}
 L 4 -100 30 -80 30 {}
-T {clk} -75 26 0 0 0.2 0.2 {}
+T {clk_b} -75 26 0 0 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=q dir=inout}
 L 4 -100 50 -80 50 {}
 T {q} -75 46 0 0 0.2 0.2 {}

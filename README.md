@@ -109,7 +109,7 @@ Bus bits are named `NAME_INDEX` in the SPICE netlists (`code_0` to `code_9`).
 | cisar_tgate | leaf | vdd vss in out en en_b |
 | cisar_tswitch | leaf | vdd vss a b en en_b mid (b is the floating side) |
 | cisar_preamp | leaf | vdd vss inp inn out ntail ref |
-| cisar_latch | leaf | vdd vss inp inn clk q |
+| cisar_latch | leaf | vdd vss inp inn clk_b q |
 | cisar_steer_up | leaf | vdd vss inj sel rst rst_b gt gd |
 | cisar_steer_dn | leaf | vdd vss inj sel rst gt gd |
 | cisar_cell_up | leaf | vdd vss out dmy rst rst_b gt gd vb pk |
