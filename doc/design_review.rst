@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design, by reading and hand arithmetic. The
 first review (R1 to R12) was folded into the plan. The second (S1 to S4) came
 after, and its fixes are in the blocks as built. The first circuit was then
-reviewed from its netlists, benches and CI figures (T1 to T10). Each row names the test or run
+reviewed from its netlists, benches and CI figures (T1 to T11). Each row names the test or run
 that covers it. A test marked *not built yet* belongs to later work and stands
 on the pending list (``signoff/pending``).
 
@@ -265,3 +265,9 @@ on the pending list (``signoff/pending``).
      - high
      - A third 1 uA tail unit raises the preamp's gm (0.442 mV at ff_hot).
      - Row ``offset`` at three corners.
+   * - T11
+     - cmp came up to 4.46 ns after latch_clk at ss_cold, after clk_dly;
+       the constraints assumed 1 ns.
+     - high
+     - A PMOS-input latch whose drive follows the preamp mirror: 1.45 ns.
+     - Rows ``cmp_before_strobe_slow`` and ``cmp_before_strobe_fast``.

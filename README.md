@@ -24,19 +24,20 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains, the 3 uA preamp tail and the trim table below), run one bench and corner at a time outside CI. *Run 1e71269* is `.ci/run` with an empty HOME on a clean clone of commit 1e71269 on this machine, read from its report: it simulates the same circuit, and every figure marked final read the same there to the digits shown. It runs the whole-converter decks at trtol 7 (section Benches). It ended SIGNOFF OPEN for both configurations.
+Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains, the 3 uA preamp tail, the PMOS-input latch and the trim table below), run one bench and corner at a time outside CI. *Run 1e71269* is `.ci/run` with an empty HOME on a clean clone of commit 1e71269 on this machine, read from its report: it simulates the circuit before the PMOS-input latch (design notes, comparator decision against the strobe delay), so its figures for the supply, the sequencer's current, test mode and the DAC rows are not yet taken again on the final circuit. It runs the whole-converter decks at trtol 7 (section Benches). It ended SIGNOFF OPEN for both configurations.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_typical (err_lsb, 320 mV) | 3 LSB | 0.07 (code 512, ideal 512.07, full scale 639.9 mV; run 1e71269) | | | met on the schematic; fails with the drawn DAC (dac_layout in signoff/pending) |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 0.00 / 0.07 / 0.14 | 0.66 / 1.25 / 2.84 | 1.13 / 1.27 / 1.41 | met on the schematic (run 1e71269); fails with the drawn DAC (dac_layout in signoff/pending) |
+| main_typical (err_lsb, 320 mV) | 3 LSB | 0.93 (code 513, ideal 512.07, full scale 639.9 mV), final | | | met on the schematic; fails with the drawn DAC (dac_layout in signoff/pending) |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 1.00 / 0.93 / 0.14 | 0.34 / 1.28 / 2.89 | 2.13 / 1.26 / 1.39 | met on the schematic, final; fails with the drawn DAC (dac_layout in signoff/pending) |
+| cmp_before_strobe_slow / _fast (least cmp_margin_ns over 10 / 320 / 630 mV) | 2.2 / 0.8 ns min | 1.39 (no row) | 2.40 | 0.90 | met, final; the latest cmp edge is 1.02, 1.45 and 0.91 ns after latch_clk |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
 | supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 16.49 / 17.08 / 17.74 (run 1e71269) | | | met on the schematic DAC; fails with the drawn DAC (dac_layout in signoff/pending); kit cells without junction areas, so the figures read low (the row is at tt) |
 | sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.76 / 4.01 / 4.30 (run 1e71269) | | | open: kit cells without junction areas, so the figures read low |
 | test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 110 / 220 | 17 / 110 / 226 | 13 / 108 / 218 | open: single-pass readback (run 1e71269) |
-| noise (vn_in_uv, estimate) | 400 uV | 252, final | 209, final | 337, final | met |
-| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.292, final | 0.251, final | 0.442, final | met (0.418 at tt, 1.98 V, 125 C: design notes, crossed corners) |
-| preamp_stability (pm_deg) | 60 deg min | 88.2, final | 85.5, final | 104.1, final | met |
+| noise (vn_in_uv, estimate) | 400 uV | 248, final | 206, final | 329, final | met |
+| offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.309, final | 0.327, final | 0.373, final | met (0.378 at tt, 1.98 V, 125 C, final) |
+| preamp_stability (pm_deg) | 60 deg min | 87.2, final | 84.5, final | 103.9, final | met |
 | tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run 1e71269) |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
 | fs_drift (drift_pct) | 1.5 % | 2.04 | 2.09 | 1.06 | open (run 1e71269; not yet run on the extracted DAC) |
@@ -50,7 +51,7 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the circuit before the 3 uA preamp tail and written by `trim/gen_codes.py`. The same search on the final circuit, in run 1e71269, kept every code at each corner. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.9 mV at tt, 653.7 mV at ss_cold and 645.4 mV at ff_hot (run 1e71269). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.84 LSB at ss_cold and 630 mV) lies close to the row's 3 LSB. A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and logic_bench for the sequencer's bench around it. The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the circuit before the 3 uA preamp tail and written by `trim/gen_codes.py`. The same search on the final circuit, in run 1e71269, kept every code at each corner. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.9 mV at tt, 653.7 mV at ss_cold and 645.4 mV at ff_hot (run 1e71269). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.89 LSB at ss_cold and 630 mV, final) lies close to the row's 3 LSB. The conversion errors also move by up to two LSB with the comparator's trip point, through the path of the reset search, which the conversion bench runs without mismatch (design notes, comparator decision against the strobe delay). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and logic_bench for the sequencer's bench around it. The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -185,13 +186,13 @@ The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs 
 |---|---|---|---|
 | unknown_outputs | logic_reset (max 0) | 0, met | `seq_reset`, RTL |
 | route_violations | logic_routing (max 0) | 0, met | `seq_flow`, routed layout |
-| setup_slack_slow_ns | logic_setup_slow (min 0) | -1.844, open | `seq_flow`, routed layout |
-| hold_slack_slow_ns | logic_hold_slow (min 0) | 0.202, met | `seq_flow`, routed layout |
-| setup_slack_fast_ns | logic_setup_fast (min 0) | -0.671, open | `seq_flow`, routed layout |
-| hold_slack_fast_ns | logic_hold_fast (min 0) | 0.197, met | `seq_flow`, routed layout |
+| setup_slack_slow_ns | logic_setup_slow (min 0) | -2.418, open | `seq_flow`, routed layout |
+| hold_slack_slow_ns | logic_hold_slow (min 0) | 0.193, met | `seq_flow`, routed layout |
+| setup_slack_fast_ns | logic_setup_fast (min 0) | -0.691, open | `seq_flow`, routed layout |
+| hold_slack_fast_ns | logic_hold_fast (min 0) | 0.122, met | `seq_flow`, routed layout |
 | free_clock_flops | at most 12 | 8 (phase and count) | `seq_flow`, routed layout |
 
-The flow figures are from the reports of one `signoff sim` run of `seq_flow` on this machine (2 cores, 418 s in all, of which detailed routing took 216 s), read again after the reader was fixed to count a 0.000 ns violation (design notes). The worst setup paths run from cmp to the injection strobes within one cycle, and the sel lines (both corners) and prst (slow) miss the same clk_dly deadline from the phase registers.
+The flow figures are from one `signoff sim` run of `seq_flow` on commit 2e82685 on this machine, whose constraints give cmp its latest decision in a conversion (1.5 ns after latch_clk at the slow library, 1.0 ns at the fast one). The worst setup paths run from cmp to the injection strobes within one cycle, and the sel lines (both corners) and prst (slow) miss the same clk_dly deadline from the phase registers.
 
 ### Planted faults
 

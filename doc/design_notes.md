@@ -334,7 +334,7 @@ The cells were run at the two process and temperature crossings later, on the fl
 
 Both cell types fire at both crossings, the late charge stays far under its 0.2 % limit, and the flatness and first-firing figures miss by about as much as at the locked corners (pending list). The PD charge at ss_hot (4.2 fC) lies above the plan's 2.5 to 3.5 fC, which the trim at 27 C does not see, so it adds to the full-scale drift rather than to a trim code at its end.
 
-The offset row's 30 samples were also run at tt with 1.98 V and 125 C (`signoff sim signoff/cisar.toml offset --corner tt --at temp=125 --at vdd=1.98 --samples 30`, schematic). With the 2 uA preamp tail, sigma was 0.613 mV, over the 0.5 mV limit as at ff_hot (0.691 mV). With the 3 uA tail it is 0.418 mV (preamp offset at 125 C, below). The 3 uA tail also moves the comparator's figures in the table above: at ss_hot the phase margin is 85.7 deg and the noise estimate 297 uV, at ff_cold_1v62 80.8 deg and 235 uV, and cmp_step decides right at both (`signoff sim` of `stability`, `noise` and `cmp_step` with `--corner ss_cold --at temp=125` and `--corner ff_hot --at temp=-40 --at vdd=1.62`, schematic).
+The offset row's 30 samples were also run at tt with 1.98 V and 125 C (`signoff sim signoff/cisar.toml offset --corner tt --at temp=125 --at vdd=1.98 --samples 30`, schematic). With the 2 uA preamp tail, sigma was 0.613 mV, over the 0.5 mV limit as at ff_hot (0.691 mV). With the 3 uA tail it was 0.418 mV (preamp offset at 125 C, below), and with the PMOS-input latch it is 0.378 mV (comparator decision against the strobe delay, below). The 3 uA tail also moves the comparator's figures in the table above: at ss_hot the phase margin is 85.7 deg and the noise estimate 297 uV, at ff_cold_1v62 80.8 deg and 235 uV, and cmp_step decides right at both (`signoff sim` of `stability`, `noise` and `cmp_step` with `--corner ss_cold --at temp=125` and `--corner ff_hot --at temp=-40 --at vdd=1.62`, schematic).
 
 ## Park levels that track the end of a firing
 
@@ -841,7 +841,7 @@ The flow (`flow/config.mk`, `flow/cisar_seq.sdc`) runs the stock ORFS flow for s
 | latch_clk | generated clock on the port, from clk through the clock gate |
 | uncertainty | 0.2 ns setup, 0.05 ns hold |
 | start, test_en, test_code | 0.5 to 40 ns after clk |
-| cmp | 0.2 to 1.0 ns after latch_clk at the pin |
+| cmp | 0.2 ns to its latest decision in a conversion after latch_clk at the pin: 1.5 ns at the slow corner and 1.0 ns at the fast one (design notes, comparator decision against the strobe delay) |
 | rst_n | at most 10 ns to every register, no removal check |
 | tg, az, pre_*, tx, sel_* | settled 0.3 ns before clk_dly rises |
 | inj_puc, inj_puf, inj_pdf, prst | gating input settled before clk_dly rises |
@@ -851,25 +851,25 @@ The step direction follows cmp into the injection strobes within the cycle in wh
 
 ### Results
 
-Every figure below is from the routed layout of one `signoff sim` run of `seq_flow` (slow and fast corners each timed alone), except unknown_outputs, which is from the RTL (`signoff sim` of `seq_reset`).
+Every figure below is from the routed layout of one `signoff sim` run of `seq_flow` on commit 2e82685 (slow and fast corners each timed alone), except unknown_outputs, which is from the RTL (`signoff sim` of `seq_reset`).
 
 | figure | value |
 |---|---|
 | unknown_outputs | 0 |
 | route_violations | 0 |
-| setup_slack_slow_ns | -1.844 (inj_puf) |
-| hold_slack_slow_ns | 0.202 |
-| setup_slack_fast_ns | -0.671 (inj_puc) |
-| hold_slack_fast_ns | 0.197 |
+| setup_slack_slow_ns | -2.418 (inj_puf) |
+| hold_slack_slow_ns | 0.193 |
+| setup_slack_fast_ns | -0.691 (inj_puc) |
+| hold_slack_fast_ns | 0.122 |
 | free_clock_flops | 8 of 26 registers |
 
-The flow took 413 s on 2 cores, 216 s of it in detailed routing and 91 s in global routing with its timing repair.
+An earlier run of the flow, before cmp took its measured input delay, took 413 s on 2 cores, 216 s of it in detailed routing and 91 s in global routing with its timing repair.
 
-Both setup misses are the same-cycle paths from the comparator to the strobes. At the slow corner latch_clk reaches its pin about 3.3 ns after clk does (input buffer, clock tree, clock gate and output buffer), cmp is budgeted 1.0 ns after that, and three to four gates and the output buffer follow, while clk_dly rises 4.2 ns after clk with no tree in its path. The sel lines miss at both corners and prst at the slow one, on paths from the phase registers to the same deadline. The repair can't close this by sizing, because the clock tree's insertion delay alone takes most of the strobe delay. The fix is not made yet. It needs either a strobe delay taken from latch_clk rather than clk in the analog core, or a gating term that holds only cmp, with the phase terms of fire_up, fire_down and fire_coarse registered one cycle ahead behind a clock gate. The second changes the RTL, which must then pass `make seq-check` again.
+Both setup misses are the same-cycle paths from the comparator to the strobes. At the slow corner latch_clk reaches its pin about 3.0 ns after clk does (input buffer, clock tree, clock gate and output buffer), cmp is given 1.5 ns after that, and three to four gates and the output buffer follow (1.9 ns), while clk_dly rises 4.2 ns after clk with no tree in its path. The sel lines miss at both corners and prst at the slow one, on paths from the phase registers to the same deadline. The repair can't close this by sizing, because the clock tree's insertion delay alone takes most of the strobe delay. The fix is not made yet. It needs either a strobe delay taken from latch_clk rather than clk in the analog core, or a gating term that holds only cmp, with the phase terms of fire_up, fire_down and fire_coarse registered one cycle ahead behind a clock gate. The second changes the RTL, which must then pass `make seq-check` again.
 
 ### Failures met
 
-- In the first run the flow buffered the ports with clkdlybuf4s15_1, a delay cell of 0.5 to 0.7 ns at the slow corner, and put 41 delay cells on the design. The slow setup slack was -3.037 ns and the fast one -1.009 ns. The delay cells are now on the flow's don't-use list, which gave -1.844 and -0.671 ns, with hold slack still above 0.19 ns.
+- In the first run the flow buffered the ports with clkdlybuf4s15_1, a delay cell of 0.5 to 0.7 ns at the slow corner, and put 41 delay cells on the design. The slow setup slack was -3.037 ns and the fast one -1.009 ns. The delay cells are now on the flow's don't-use list, which gave -1.844 and -0.671 ns with cmp at 1.0 ns, and hold slack above 0.19 ns.
 - With both ends of the strobe delay (2.2 to 4.2 ns) applied at every corner, the slow corner was timed against the fast corner's 2.2 ns, and the selects missed by 3.8 ns before any repair. The strobe delay tracks the process, so each corner is now timed with its own value.
 - OpenSTA inferred no clock gating check on the kit NOR that gates clk_dly with each strobe's decision, and the strobe paths were unconstrained. They are now checked at the output pins.
 - The flow reader first stopped on a setup slack printed as 0.000 and marked VIOLATED (a select at the fast corner). Such a slack now counts as -0.001 ns.
@@ -927,7 +927,7 @@ Fix. The preamp has a third tail unit (MTC, the same W=2 L=4 device as MTA and M
 
 The first cut kept the 6 um pair. Its offset was 0.290, 0.248 and 0.439 mV at tt, ss_cold and ff_hot, and 0.413 mV at tt with 1.98 V and 125 C, but the pair's gate, now at 1.5 uA a side, loaded vs more: the DAC-only run of the conversion bench at ss_cold read a full scale of 653.08 mV against 653.74 mV (gain from pix to vs 0.5363 against 0.5390), so the ideal code of a 630 mV conversion rose by one LSB while the code stayed at 984, and `conversion` at ss_cold and 630 mV read 3.81 LSB against 2.81 LSB (`signoff sim` of `conversion`, schematic). The trim search on that circuit kept every code of the table (`signoff sim` of `trim` at tt, ss_cold and ff_hot), because the change is under one trim step. The same DAC-only deck, run by hand with the pair at 5, 4.5 and 4 um, read 655.24, 656.12 and 657.04 mV, so 5.7 um puts the full scale back where the 2 uA preamp had it. With it the conversion at ss_cold and 630 mV reads 2.84 LSB (code 984, full scale 653.72 mV).
 
-The final circuit reads (`signoff sim`, 30 samples, schematic):
+With the NMOS-input latch of that time, the 3 uA tail read (`signoff sim`, 30 samples, schematic; the latch is now PMOS-input, see comparator decision against the strobe delay):
 
 | condition | sigma (mV) | mean (mV) | 2 uA tail, sigma (mV) |
 |---|---|---|---|
@@ -941,3 +941,49 @@ The crossing is `--corner tt --at temp=125 --at vdd=1.98`. The first cut (6 um p
 Two other changes on top of the first cut were not taken. MN1/MN2 at 2/0.5 um gave 0.375 mV at ff_hot but 1.85 ns for the same decision. MPD/MPO at 2.25/3 um, to hold the mirror's V_SG and with it the AZ level, gave 0.525 mV at ff_hot and a phase margin of 62.5 deg at ss_cold.
 
 The offset deck searches 11 steps (about 25 uV at vs) at a 0.2 ns step limit and stops at the latch's decision, so that the 90 samples fit the sign-off time. On seeds 1 to 4 at ff_hot (2 uA tail), step limits of 0.05, 0.1 and 0.2 ns read the same offsets within one search step, and 11 steps at 0.1 ns read within 12 uV of the 15-step search. On seeds 5 to 12 of the 30-sample ff_hot run, 0.1 and 0.2 ns agree within 0.6 uV. With the first cut of the 3 uA tail, on seeds 1 to 4 at ff_hot, step limits of 0.05 and 0.1 ns and a charge tolerance of 1e-16 against the sign-off 1e-15 read the offsets of the 0.2 ns runs within 0.5 uV (runs by hand of the decks that `signoff sim` wrote). It reports no offset when the search ends at an edge of its window.
+
+## Comparator decision against the strobe delay
+
+With the 3 uA preamp tail, the latch decided too late for the strobes at ss_cold. Over a whole conversion the latest cmp edge came 4.46 ns after latch_clk and 0.60 ns after clk_dly rose (10 mV; 4.11 and 4.20 ns at 320 and 630 mV), while the constraints gave cmp 1.0 ns (`signoff sim` of `conversion` at ss_cold, schematic, commit 52d7535 with the timing measure below added). At ff_hot it came 0.91 ns after latch_clk and 0.91 ns before clk_dly. No bench timed cmp in a conversion, and the offset deck's decision time (1.64 ns at 0.2 mV) is taken at the latch output, not at cmp, and on the pout-above-pref side.
+
+Cause. The latch's NMOS input pair sees pout and pref, which sit at vdd less the mirror's V_SG: about 0.68 V at ss_cold with 1.5 uA a side. When pout falls below pref, the pref-side device alone must discharge its x and o nodes at a V_GS of about 0.66 V, where the lvt device is barely on: runs by hand of the cmp_step deck at ss_cold took 3.1 ns for a residue of 20 mV at vs on that side and 0.86 ns on the other, and 4.3 ns for 0.2 mV. The decision time is in that discharge, not in the regeneration.
+
+Attempts on the NMOS latch, decision time from latch_clk to cmp at half the supply for 1 and 20 mV at vs either side (runs by hand of the cmp_step deck, ss_cold, no mismatch):
+
+| change | decision (ns) |
+|---|---|
+| none | 0.86 to 3.76 |
+| input pair 6/0.5 um | 0.75 to 2.82 |
+| input pair 12/0.5 um | 0.85 to 3.35 |
+| input pair 12/0.5 um, tail switch 1.68 um | 0.75 to 2.99 |
+| input pair 8/0.35 um | 0.74 to 2.71 |
+| input pair 6/0.25 um | 0.69 to 2.89 |
+| lvt cross pair | 0.83 to 3.87 |
+| input pair 6/0.25 um, lvt cross pair | 0.58 to 2.74 (0.2 mV) |
+
+None leaves the 2.1 ns that the sequencer's gates need before clk_dly at ss_cold.
+
+Fix. The latch has a PMOS input pair (lvt, 12/0.5 um), whose V_SG is that of the preamp's own lvt mirror diode less the tail switch's drop, so its drive follows the preamp at every corner: about 0.94 V at ss_cold, where the NMOS pair had 0.66 V. The cross pair is lvt (PMOS 1/0.5, NMOS 1/0.3 um), so that it regenerates at 1.62 V and -40 C, the tail switch is a 3.36/0.15 um PMOS, the reset devices pull o and x to vss, and the output inverters feed a NAND SR latch. The comparator clocks it through a nand2b_1, whose output clk_b is low while latch_clk is high and prst low. Decision times at 0.1 mV from the trip point (runs by hand of the cmp_step deck, no mismatch) and the offset sigma at ff_hot (the 30 samples of the offset run, rerun by hand with the latch replaced):
+
+| PMOS latch | ss_cold (ns) | tt (ns) | ff_hot (ns) | offset at ff_hot (mV) |
+|---|---|---|---|---|
+| pair 6/0.5, cross pair lvt 1/0.35 and 1/0.15, tail 1.68 | 1.3 (1 mV) | | 0.80 (1 mV) | 0.454 |
+| pair 12/0.5, cross pair lvt 1/0.5 and 1/0.3, tail 1.68 | 1.76 | 1.19 | 0.99 | 0.355 |
+| the same, tail 3.36 (taken) | 1.49 | 1.02 | 0.86 | 0.368 |
+| the same, cross pair 2 um wide | 1.54 | 1.08 | 0.95 | |
+| the same, tail 5 um, pair in two fingers | 1.35 | 0.92 | 0.77 | 0.439 |
+
+The first PMOS latch with standard-Vt cross devices took 3.2 ns at ss_cold for 1 mV, which is why the cross pair is lvt.
+
+Failure met: the trip point and the conversion. The new latch kicks pout up when its tail switch closes while pref, a diode node, recovers, which put the trip point 0.50 mV above the AZ level at vs at ss_cold (0.51 mV at tt, 0.66 mV at ff_hot; `cmp_step`), against 0.05, -1.16 and -3.45 mV with the NMOS latch. The reset search's first decision then went the other way, it ended a step or two lower, and the conversion at ss_cold read 1.66 / 3.27 / 4.87 LSB at 10 / 320 / 630 mV against 0.66 / 1.25 / 2.84 before (`signoff sim` of `conversion`). A capacitor from clk_b, which falls at the same edge, to pout takes part of that charge back. With 0.35 fF the trip points were -0.05, 0.05 and -0.09 mV and ss_cold read 0.66 / 1.28 / 2.89 LSB, but ff_hot read 3.13 LSB at 10 mV (code 19 against 15.87). With 0.12 and 0.2 fF both corners hold: ss_cold 0.34 / 1.28 / 2.89 LSB and ff_hot 2.13 / 1.28 / 1.42 and 2.13 / 1.26 / 1.39 LSB (`signoff sim` of `conversion`, schematic, copies of the working tree). 0.2 fF is taken, with trip points of 0.19, 0.24 and 0.23 mV at tt, ss_cold and ff_hot. The conversion error thus moves by up to two LSB with the comparator's trip point through the path of the reset search, and the row at ss_cold and 630 mV stays within 0.11 LSB of its limit. The row runs without mismatch, whose latch offset (sigma about 0.3 mV at vs) moves the trip point by as much; nothing gates the conversion over mismatch yet.
+
+The conversion bench now times every cmp edge of a conversion from the latch clock edge before it, and against the first rise of clk_dly after that edge (`benches/cmp_timing.py`, tests in `tests/test_cmp_timing.py`), and prints cmp_delay_ns and cmp_margin_ns. With 0.2 fF (copies of the working tree, the runs above):
+
+| corner | cmp_delay_ns (latest) | cmp_margin_ns (least) | row |
+|---|---|---|---|
+| ss_cold | 1.45 | 2.40 | cmp_before_strobe_slow, at least 2.1 ns |
+| ff_hot | 0.91 | 0.90 | cmp_before_strobe_fast, at least 0.8 ns |
+
+Each row's limit is the routed sequencer's delay from the cmp pin to the strobe pins at its library (1.82 ns slow, 0.54 ns fast, 5 % derate; `seq_flow` of commit 52d7535) plus the 0.2 ns setup uncertainty, rounded up. The constraints take cmp's input delay from the latest decision at each library (1.5 ns slow, 1.0 ns fast), so the flow's slack on the paths from cmp now includes the comparator's measured time.
+
+With the PMOS-input latch and 0.2 fF (`signoff sim`, schematic, commit 2e82685): the offset sigma over 30 samples is 0.309, 0.327 and 0.373 mV at tt, ss_cold and ff_hot and 0.378 mV at tt with 1.98 V and 125 C; the noise estimate 248, 206 and 329 uV; the AZ loop's phase margin 87.2, 84.5 and 103.9 deg; cmp_step decides all four cases right at each corner and at the ss_hot and ff_cold_1v62 crossings (trip points 0.12 and 0.34 mV); and the conversion at tt reads 1.00 / 0.93 / 0.14 LSB with its latest cmp edge 1.02 ns after latch_clk and 1.39 ns before clk_dly. The sequencer's routed constraints with the measured cmp delay give -2.418 ns at the slow library and -0.691 ns at the fast one on the cmp-to-strobe paths (`seq_flow`), both on the pending list.
