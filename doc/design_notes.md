@@ -981,9 +981,9 @@ The conversion bench now times every cmp edge of a conversion from the latch clo
 
 | corner | cmp_delay_ns (latest) | cmp_margin_ns (least) | row |
 |---|---|---|---|
-| ss_cold | 1.45 | 2.40 | cmp_before_strobe_slow, at least 2.1 ns |
+| ss_cold | 1.45 | 2.40 | cmp_before_strobe_slow, at least 2.2 ns |
 | ff_hot | 0.91 | 0.90 | cmp_before_strobe_fast, at least 0.8 ns |
 
-Each row's limit is the routed sequencer's delay from the cmp pin to the strobe pins at its library (1.82 ns slow, 0.54 ns fast, 5 % derate; `seq_flow` of commit 52d7535) plus the 0.2 ns setup uncertainty, rounded up. The constraints take cmp's input delay from the latest decision at each library (1.5 ns slow, 1.0 ns fast), so the flow's slack on the paths from cmp now includes the comparator's measured time.
+Each row's limit is the routed sequencer's delay from the cmp pin to the strobe pins at its library (1.91 ns slow, 0.56 ns fast, 5 % derate; `seq_flow` of commit 2e82685, 1.82 and 0.54 ns on 52d7535) plus the 0.2 ns setup uncertainty, rounded up to 0.1 ns. The constraints take cmp's input delay from the latest decision at each library (1.5 ns slow, 1.0 ns fast), so the flow's slack on the paths from cmp now includes the comparator's measured time.
 
 With the PMOS-input latch and 0.2 fF (`signoff sim`, schematic, commit 2e82685): the offset sigma over 30 samples is 0.309, 0.327 and 0.373 mV at tt, ss_cold and ff_hot and 0.378 mV at tt with 1.98 V and 125 C; the noise estimate 248, 206 and 329 uV; the AZ loop's phase margin 87.2, 84.5 and 103.9 deg; cmp_step decides all four cases right at each corner and at the ss_hot and ff_cold_1v62 crossings (trip points 0.12 and 0.34 mV); and the conversion at tt reads 1.00 / 0.93 / 0.14 LSB with its latest cmp edge 1.02 ns after latch_clk and 1.39 ns before clk_dly. The sequencer's routed constraints with the measured cmp delay give -2.418 ns at the slow library and -0.691 ns at the fast one on the cmp-to-strobe paths (`seq_flow`), both on the pending list.
