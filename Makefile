@@ -63,7 +63,7 @@ build/seq/cisar_seq.spice: rtl/cisar_seq.sv rtl/synth.ys rtl/to_spice.py
 
 SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SC_MODELS := $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
-IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -I rtl/tb
 
 seq-check: build/seq/cisar_seq.spice
 	$(IVERILOG) -o build/seq/tb_rtl.vvp rtl/tb/cisar_seq_tb.sv rtl/cisar_seq.sv $(SC_MODELS)

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 SOURCES = ["rtl/tb/cisar_seq_reset_tb.sv", "rtl/cisar_seq.sv"]
-OUTPUT_BITS = 49
+OUTPUT_BITS = 37
 
 CASE = re.compile(r"^case (.+): (\d+) unknown outputs ([01]{%d})$" % OUTPUT_BITS)
 CASES_RUN = re.compile(r"^cases run: (\d+)$")

@@ -32,8 +32,8 @@ on the pending list (``signoff/pending``).
      - high
      - Steering below the cascode. No node reset each cycle touches the
        output.
-     - Bench ``cell_charge`` at every corner, rows ``inl`` (model, *not built
-       yet*) and ``conversion``.
+     - Bench ``cell_charge`` at every corner, rows ``inl`` (model) and
+       ``conversion``.
    * - R3
      - The AZ switch on vs leaked about 0.2 nA with 1.2 V across it, and vr's
        did not, so a 630 mV signal read about 3.5 LSB low at ff and 125 C.
@@ -48,7 +48,7 @@ on the pending list (``signoff/pending``).
      - At most 12 flip-flops see every edge, the rest sit behind
        ``sky130_fd_sc_hd__dlclkp_1`` gates.
      - Row ``supply_current`` (transistors with the synthesised sequencer).
-       The flow's count of free-running flip-flops is *not built yet*.
+       Row ``free_clock_flops`` (at most 12, from the routed netlist).
    * - R5
      - The fine search did not fit its slot, and neither search had a closing
        decision after its last 1 LSB step.
@@ -56,7 +56,8 @@ on the pending list (``signoff/pending``).
      - The sequence was recounted, with 15 fine firings and a closing
        decision after both searches.
      - Sequencer testbench (``make seq-check``), rows ``conversion_rate`` and
-       ``conversion``. Row ``logic_bench`` with the model is *not built yet*.
+       ``conversion``, row ``logic_bench`` (sequencer bench around the
+       model, firings of every step and the code of every input).
    * - R6
      - The latch decided on the edge that ended the injection, with 8 to 11 %
        of the charge still moving and 30 % of the previous residue left in
@@ -97,7 +98,8 @@ on the pending list (``signoff/pending``).
      - The code wrapped at both ends of the input range.
      - high
      - 11-bit signed arithmetic clamped to 0 to 1023.
-     - Sequencer testbench at 0, 640 and 700 mV and test codes 0 and 1023.
+     - Sequencer testbench and row ``logic_bench`` at 0, 640 and 700 mV
+       and test codes 0 and 1023.
    * - R11
      - A preamp fast enough to settle at 2 uA was too noisy (445 uV in all).
      - high
@@ -270,4 +272,6 @@ on the pending list (``signoff/pending``).
        the constraints assumed 1 ns.
      - high
      - A PMOS-input latch whose drive follows the preamp mirror: 1.45 ns.
-     - Rows ``cmp_before_strobe_slow`` and ``cmp_before_strobe_fast``.
+     - Rows ``cmp_before_strobe_slow`` and ``cmp_before_strobe_fast``,
+       and ``logic_setup_slow`` and ``logic_setup_fast`` with the
+       three-stage strobe delay (7.69 ns at ss_cold).

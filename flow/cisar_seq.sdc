@@ -6,14 +6,16 @@ create_clock -name clk_dly -period 125 [get_ports clk_dly]
 
 # Strobe delay
 # clk_dly is clk behind the analog core's RC strobe delay, which tracks the
-# process: 4.2 ns at ss_cold and 2.2 ns at ff_hot. A session that times one
-# corner names it in SEQ_CORNER. The flow loads both corners at once and
-# repairs against the slow value.
+# process: 7.69 ns at ss_cold and 3.54 ns at ff_hot from clk to clk_dly at
+# half the supply (runs by hand of the delay of spice/cisar_core.spice with
+# the kit models of each corner, schematic), taken here rounded down to
+# 0.1 ns. A session that times one corner names it in SEQ_CORNER. The flow
+# loads both corners at once and repairs against the slow value.
 if {[info exists ::env(SEQ_CORNER)] && $::env(SEQ_CORNER) eq "fast"} {
-    set strobe_delay 2.2
+    set strobe_delay 3.5
     set cmp_delay 1.0
 } else {
-    set strobe_delay 4.2
+    set strobe_delay 7.6
     set cmp_delay 1.5
 }
 set_clock_latency -source $strobe_delay [get_clocks clk_dly]

@@ -32,21 +32,46 @@ xdac vdd vss vs pix inj_puc inj_puf inj_pdf
 xcmp vdd vss vs vr vcm az az_b prst latch_clk cmp ntail cisar_comparator
 
 * injection delay
-* An RC delay puts the strobes about 3 ns behind the clock edge, so the latch
-* has decided and sel has settled before any cell fires or pout is reset. It
-* replaces a chain of eight kit delay gates with the same delay at tt, whose
-* sixteen staggered transitions per edge cost about three times as many time
-* points in the whole-converter runs and drew 1.4 uA against 1.1 uA.
+* An RC delay puts the strobes about 4.7 ns behind the clock edge, so the
+* latch has decided and sel has settled before any cell fires or pout is
+* reset. It stands in for a chain of kit delay gates, whose staggered
+* transitions cost about three times as many time points in the
+* whole-converter runs. The delay must cover the sequencer's latch_clk
+* insertion delay, the comparator's decision and the gates from cmp to the
+* strobes, which the flow times against it at the slow and fast libraries.
 xdlyin clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_1
-* 64 um of 0.35 um poly with 25 um2 of MIM: 2.7 ns at tt, 4.2 ns at ss_cold, 2.2 ns at ff_hot
-xdlyr clk_buf clk_rc vss sky130_fd_pr__res_high_po_0p35 L=64 mult=1 m=1
-xdlyc clk_rc vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xdlyr0 clk_buf clk_rc vss sky130_fd_pr__res_high_po_0p35 L=64 mult=1 m=1
+xdlyc0 clk_rc vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 xdly0 clk_rc vss vss vdd vdd clk_rc_b sky130_fd_sc_hd__inv_1
-xdly1 clk_rc_b vss vss vdd vdd clk_dly sky130_fd_sc_hd__inv_1
+
+* delay extension
+* The first stage's inverter switches below half the supply, so clk_dly falls
+* later than it rises and the injection window is longer than clk high. The
+* cells' charge follows that window, and the trim table was searched with the
+* first stage alone. The two stages below add delay in both polarities, so
+* their skews cancel and the window keeps its length. Their lengths were set
+* so that the window stays within 0.06 ns of the first stage's alone at tt,
+* ss_cold and ff_hot. Small plates and long poly keep their switched charge low.
+xdlyr1 clk_rc_b clk_rc1 vss sky130_fd_pr__res_high_po_0p35 L=86 mult=1 m=1
+xdlyc1 clk_rc1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xdly1 clk_rc1 vss vss vdd vdd clk_rc1_b sky130_fd_sc_hd__inv_1
+xdlyr2 clk_rc1_b clk_rc2 vss sky130_fd_pr__res_high_po_0p35 L=42 mult=1 m=1
+xdlyc2 clk_rc2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xdly2 clk_rc2 vss vss vdd vdd clk_rc2_b sky130_fd_sc_hd__inv_1
+xdlyout clk_rc2_b vss vss vdd vdd clk_dly sky130_fd_sc_hd__inv_1
+
+* 4.68 ns at tt, 7.69 ns at ss_cold, 3.54 ns at ff_hot from clk to clk_dly at
+* half the supply, rising edges, with clk_dly falling 0.67, 1.72 and 0.41 ns
+* later than it rises (0.73, 1.76 and 0.46 ns with the first stage alone)
+
 * estimated wire loads
 cw0 clk_buf vss 1f
 cw1 clk_rc vss 1f
 cw2 clk_rc_b vss 0.5f
-cw3 clk_dly vss 2f
+cw3 clk_rc1 vss 1f
+cw4 clk_rc1_b vss 0.5f
+cw5 clk_rc2 vss 1f
+cw6 clk_rc2_b vss 0.5f
+cw7 clk_dly vss 2f
 
 .ends cisar_core

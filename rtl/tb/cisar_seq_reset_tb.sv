@@ -7,7 +7,7 @@ module cisar_seq_reset_tb;
     localparam real PERIOD = 125.0;
     localparam real CLK_DELAY = 2.7;
     localparam real CMP_DELAY = 1.0;
-    localparam int  OUTPUT_BITS = 49;
+    localparam int  OUTPUT_BITS = 37;
 
     // Drive the clocks
     // The clock can be held low to reset the sequencer without edges.

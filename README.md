@@ -24,17 +24,21 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains, the 3 uA preamp tail, the PMOS-input latch and the trim table below), run one bench and corner at a time outside CI. *Run 1e71269* is `.ci/run` with an empty HOME on a clean clone of commit 1e71269 on this machine, read from its report: it simulates the circuit before the PMOS-input latch (design notes, comparator decision against the strobe delay), so its figures for the supply, the sequencer's current, test mode and the DAC rows are not yet taken again on the final circuit. It runs the whole-converter decks at trtol 7 (section Benches). It ended SIGNOFF OPEN for both configurations.
+Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains, the 3 uA preamp tail, the PMOS-input latch, the three-stage strobe delay and the trim table below), run one bench and corner at a time outside CI. *Run 1e71269* is `.ci/run` with an empty HOME on a clean clone of commit 1e71269 on this machine, read from its report: it simulates the circuit before the PMOS-input latch (design notes, comparator decision against the strobe delay), so its figures for the supply, the sequencer's current, test mode and the DAC rows are not yet taken again on the final circuit. It runs the whole-converter decks at trtol 7 (section Benches). It ended SIGNOFF OPEN for both configurations.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | main_typical (err_lsb, 320 mV) | 3 LSB | 0.93 (code 513, ideal 512.07, full scale 639.9 mV), final | | | met on the schematic; fails with the drawn DAC (dac_layout in signoff/pending) |
-| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 1.00 / 0.93 / 0.14 | 0.34 / 1.28 / 2.89 | 2.13 / 1.26 / 1.39 | met on the schematic, final; fails with the drawn DAC (dac_layout in signoff/pending) |
-| cmp_before_strobe_slow / _fast (least cmp_margin_ns over 10 / 320 / 630 mV) | 2.2 / 0.8 ns min | 1.39 (no row) | 2.40 | 0.90 | met, final; the latest cmp edge is 1.02, 1.45 and 0.91 ns after latch_clk |
+| conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 1.00 / 0.93 / 0.86 | 0.34 / 1.28 / 2.89 | 2.13 / 1.27 / 1.41 | met on the schematic, final; fails with the drawn DAC (dac_layout in signoff/pending) |
+| cmp_before_strobe_slow / _fast (least cmp_margin_ns over 10 / 320 / 630 mV) | 2.4 / 0.9 ns min | 3.25 (no row) | 5.92 | 2.29 | met, final; the latest cmp edge is 1.01, 1.30 and 0.84 ns after latch_clk |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 16.49 / 17.08 / 17.74 (run 1e71269) | | | met on the schematic DAC; fails with the drawn DAC (dac_layout in signoff/pending); kit cells without junction areas, so the figures read low (the row is at tt) |
-| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.76 / 4.01 / 4.30 (run 1e71269) | | | open: kit cells without junction areas, so the figures read low |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 16.49 / 17.08 / 17.74 (run 1e71269); 17.64 at 320 mV, final | | | met on the schematic DAC; fails with the drawn DAC (dac_layout in signoff/pending); kit cells without junction areas, so the figures read low (the row is at tt) |
+| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.76 / 4.01 / 4.30 (run 1e71269); 4.05 at 320 mV, final | | | open: kit cells without junction areas, so the figures read low |
 | test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 110 / 220 | 17 / 110 / 226 | 13 / 108 / 218 | open: single-pass readback (run 1e71269) |
+| inl (inl_lsb, model, endpoint line) | 2 LSB | 0.46 | 0.62 | 0.56 | met, final (its decks hold no strobe delay) |
+| dnl (dnl_lsb, model, stretch) | 0.5 LSB | 0.31 | 0.34 | 0.50 | met, as inl |
+| model_agreement (diff_lsb, codes of transistors / model at 320 mV) | 2 LSB | 1 (513 / 512) | 0 (500 / 500) | 2 (509 / 507) | met with the single-stage strobe delay; at its limit at ff_hot |
+| logic_bench (seq_bench.failures) | 0 | 0 in 24,707 checks | | | met; RTL with the ideal model |
 | noise (vn_in_uv, estimate) | 400 uV | 248, final | 206, final | 329, final | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.309, final | 0.327, final | 0.373, final | met (0.378 at tt, 1.98 V, 125 C, final) |
 | preamp_stability (pm_deg) | 60 deg min | 87.2, final | 84.5, final | 103.9, final | met |
@@ -51,7 +55,7 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the circuit before the 3 uA preamp tail and written by `trim/gen_codes.py`. The same search on the final circuit, in run 1e71269, kept every code at each corner. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.9 mV at tt, 653.7 mV at ss_cold and 645.4 mV at ff_hot (run 1e71269). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.89 LSB at ss_cold and 630 mV, final) lies close to the row's 3 LSB. The conversion errors also move by up to two LSB with the comparator's trip point, through the path of the reset search, which the conversion bench runs without mismatch (design notes, comparator decision against the strobe delay). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The inl and model_agreement rows wait for the real-number model, and logic_bench for the sequencer's bench around it. The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the circuit before the 3 uA preamp tail and written by `trim/gen_codes.py`. The same search on the final circuit, in run 1e71269, kept every code at each corner. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.9 mV at tt, 653.7 mV at ss_cold and 645.4 mV at ff_hot (run 1e71269). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.89 LSB at ss_cold and 630 mV, final) lies close to the row's 3 LSB. The conversion errors also move by up to two LSB with the comparator's trip point, through the path of the reset search, which the conversion bench runs without mismatch (design notes, comparator decision against the strobe delay). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -72,6 +76,8 @@ make test     # measurement tests, sequencer testbench, then signoff run
 | levels above | `spice/cisar_dac.spice`, `spice/cisar_comparator.spice`, `spice/cisar_core.spice`, `spice/cisar_adc.spice` | hand-written subcircuits |
 | sequencer | `rtl/cisar_seq.sv` | synthesised to `sky130_fd_sc_hd` by `rtl/synth.ys`, written as SPICE by `rtl/to_spice.py` |
 | sequencer in d_cosim | `rtl/tb/cisar_seq_cosim.sv` | the gate netlist with every pin inverted, compiled for Icarus to `build/cosim/` |
+| real-number model | `model/cisar_model.sv` | the analog core as the sequencer sees it, with its parameters from block simulations (`model/model_bench.py`, `model/README.md`) |
+| sequencer bench | `rtl/tb/cisar_seq_model_tb.sv` | cisar_seq driving the model, run by `benches/seq_bench.py` |
 | trim table | `trim/codes.spice` | generated by `trim/gen_codes.py` from the trim search |
 | benches | `benches/` | ngspice decks and command benches, one per row |
 | sign-off | `signoff/` | `cisar.toml`, the locked limits, the block fragments and `pending` |
@@ -129,7 +135,7 @@ These ports differ from the plan in eight places. The preamp brings out its mirr
 
 ## Conversion sequence
 
-One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (79 in test mode). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 3 ns to 65 ns into the cycle at tt, 4 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
+One conversion takes 78 cycles of the 8 MHz clock from the edge that takes the start pulse to done (79 in test mode). In a firing cycle the latch decides at the rising edge, the selected cells inject while the delayed clock is high (from about 4.7 ns to 67 ns into the cycle at tt, 7.7 ns at ss_cold) with pout held at its reset level, and the OTA integrates the residue from balance for the rest of the cycle. The direction of a search step follows the decision of the same edge, so the steering is combinational from the latch output (a timing exception). The closing decision of each search integrates for 4 cycles.
 
 | cycles | phase | action |
 |---|---|---|
@@ -169,6 +175,9 @@ In test mode the AZ phase is 22 cycles long. Inside it AZ and the TG open, PUC f
 | droop | `benches/droop.sp` | droop of each floating node over 8 us at ff_hot |
 | trim | `benches/trim_search.py` | trim search at 27 C for the corner's process, from the stored table's codes |
 | fsdrift | `benches/fsdrift.sp` | DAC full scale and the PDF/PUF and PUC/PUF ratios at 27, -40 and 125 C with the 27 C trim |
+| model | `model/model_bench.py` | INL and DNL of the real-number model over a ramp of 32 levels an LSB, with its parameters from four block decks at the corner (`model/README.md`) |
+| agreement | `model/model_bench.py` | 320 mV through the whole-converter deck, and the same pixel levels through the model: diff_lsb |
+| seq_bench | `benches/seq_bench.py` | the sequencer RTL against the ideal model in Icarus, every code and test code, clamped signals and stray start pulses: failures |
 
 `benches/seq_smoke.sp` runs the sequencer as transistors with every strobe and level loaded by the gates that it drives in `cisar_core` (`benches/seq_loads.inc`) and tx, code and done each by a kit inverter. It prints i_seq_ua, the current of the sequencer's own supply averaged over the 10 us from the clock edge that takes the start pulse, done_cycle, the cycle in which done rose (78 for a normal conversion), and code, read 20 ns after done. Its cmp input comes from `benches/seq_cmp.inc`, which holds one PWL source (vcmp, from node cmp_src to ground) whose times count from that start edge (`td={t_start}`). The default file gives six coarse steps and every fine step downwards, for a run by hand. The supply bench replays the decisions of its own conversion run this way and fails unless the sequencer's code matches the run's.
 
@@ -176,7 +185,7 @@ The whole-converter benches are command benches. They build their decks from the
 
 Every bench in which a cell fires uses one solver setting: trapezoidal integration with reltol 1e-4 and chgtol 1e-15 (signoff's `[spice] options` in `signoff/cisar.toml`) and a step limit of 2 ns in the deck, at ngspice's default trtol of 7. ngspice lowers trtol to 1 in any deck with an XSPICE device, so the whole-converter decks set xtrtol to 7 to keep the same setting (`doc/design_notes.md`, truncation tolerance with the sequencer in d_cosim). The bench solver holds the setting within 0.1 % of gear integration with chgtol 1e-17 and a 0.1 ns step, and `make reference` converts 320 mV at tt once at the setting and once at a tighter one (chgtol 1e-16, 0.5 ns, trtol 1) from the same header and netlist. On the final circuit both read 513 (schematic, `make reference` at commit b29dc9c).
 
-The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker.
+The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs the RTL and the gate netlist against an exact residue tracker, and a bench around the real-number model (`seq_bench`, design notes, sequencer bench around the model).
 
 ### Sequencer reset test and flow
 
@@ -186,13 +195,13 @@ The sequencer has a self-checking Icarus testbench (`make seq-check`) that runs 
 |---|---|---|---|
 | unknown_outputs | logic_reset (max 0) | 0, met | `seq_reset`, RTL |
 | route_violations | logic_routing (max 0) | 0, met | `seq_flow`, routed layout |
-| setup_slack_slow_ns | logic_setup_slow (min 0) | -2.418, open | `seq_flow`, routed layout |
-| hold_slack_slow_ns | logic_hold_slow (min 0) | 0.193, met | `seq_flow`, routed layout |
-| setup_slack_fast_ns | logic_setup_fast (min 0) | -0.691, open | `seq_flow`, routed layout |
+| setup_slack_slow_ns | logic_setup_slow (min 0) | 0.749, met | `seq_flow`, routed layout |
+| hold_slack_slow_ns | logic_hold_slow (min 0) | 0.168, met | `seq_flow`, routed layout |
+| setup_slack_fast_ns | logic_setup_fast (min 0) | 0.527, met | `seq_flow`, routed layout |
 | hold_slack_fast_ns | logic_hold_fast (min 0) | 0.122, met | `seq_flow`, routed layout |
-| free_clock_flops | at most 12 | 8 (phase and count) | `seq_flow`, routed layout |
+| free_clock_flops | free_clock_flops (max 12) | 8 (phase and count), met | `seq_flow`, routed layout |
 
-The flow figures are from one `signoff sim` run of `seq_flow` on commit 2e82685 on this machine, whose constraints give cmp its latest decision in a conversion (1.5 ns after latch_clk at the slow library, 1.0 ns at the fast one). The worst setup paths run from cmp to the injection strobes within one cycle, and the sel lines (both corners) and prst (slow) miss the same clk_dly deadline from the phase registers.
+The flow figures are from one `signoff sim` run of `seq_flow` on the circuit with the three-stage strobe delay (7.69 ns at ss_cold and 3.54 ns at ff_hot, taken as 7.6 and 3.5 ns in the constraints), whose constraints give cmp its latest decision in a conversion (1.5 ns after latch_clk at the slow library, 1.0 ns at the fast one). The worst setup paths run from cmp to the injection strobes within one cycle. With the single-stage delay of commit 2e82685 they missed by 2.418 and 0.691 ns (design notes, sequencer reset and timing).
 
 ### Planted faults
 
@@ -202,9 +211,10 @@ The sign-off plants each fault below in a copy of the project and expects the na
 |---|---|---|
 | tgate_standard_vt | `tests/faults/tgate_standard_vt.patch`: MN and MP of cisar_tgate drawn with the standard-Vt symbols | tgate_on_resistance (8.4 MOhm at ss_cold against 40 kOhm, `signoff sim` of tgate on the patched schematic) |
 | sum_clamp_unreset | `tests/faults/sum_clamp_unreset.patch`: sum[10:9], the clamp bits of the code, without their reset | logic_reset (60 unknown output bits, the fault's run in signoff's faults check from a configuration that holds the limits and `signoff/seq.toml` alone) |
+| pdf_select_crossed | `tests/faults/pdf_select_crossed.patch`: the select pins of the single-cell and the four-cell PDF groups crossed in cisar_dac | inl (3.45, 3.54 and 3.49 LSB at tt, ss_cold and ff_hot, `signoff sim` of model on the patched copy) |
+| seq_clamp_high_removed | `tests/faults/seq_clamp_high_removed.patch`: the code without its clamp at 1023 | logic_bench (2 failures: 640 mV reads 0 and 700 mV reads 64, `signoff sim` of seq_bench on the patched copy) |
 | capdac_unit_swapped (`signoff/dac_layout.toml`) | `tests/faults/capdac_unit_swapped.patch`: the first unit of the array's top row drawn as a PUC unit in place of a C_S unit | LVS of cisar_capdac (C_S 164.7 um2 of MIM against 188.2 um2 in the schematic, `signoff run --only lvs` on the patched copy) |
 
-The fault on the model is not built yet (`signoff/pending`).
 
 ## CPU time
 

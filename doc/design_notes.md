@@ -820,7 +820,7 @@ The DAC-only full-scale run of each conversion holds no XSPICE device and did no
 
 Every register that an output reads is reset by rst_n, except sum[8:0] and stopped. The code reads only sum[10:9] until a conversion has written the rest, because the clamp bits reset to 11 and the code then reads 0, and stopped is read only in the coarse phase. The release of rst_n needs no synchroniser: while the sequencer idles with start low, every register's next state equals its reset value, so a release close to a clock edge cannot leave a register in another state. start must therefore be low for one cycle around the release.
 
-The reset testbench (`rtl/tb/cisar_seq_reset_tb.sv`, run by `benches/seq_reset.py`) applies rst_n to the RTL in 22 cases. Three start from power-up: reset held from time 0, a 40 ns pulse after two cycles with every register unknown and the clock running, and a reset with the clock stopped. Nineteen fall inside normal and test-mode conversions, in every phase, some while the strobes are high. cmp is unknown until the latch's first decision, as at power-up. After each release the 49 output bits are sampled three times in each of four cycles, and every bit that is x or z in any sample is counted once. The bench `seq_reset` prints the sum over the cases as unknown_outputs.
+The reset testbench (`rtl/tb/cisar_seq_reset_tb.sv`, run by `benches/seq_reset.py`) applies rst_n to the RTL in 22 cases. Three start from power-up: reset held from time 0, a 40 ns pulse after two cycles with every register unknown and the clock running, and a reset with the clock stopped. Nineteen fall inside normal and test-mode conversions, in every phase, some while the strobes are high. cmp is unknown until the latch's first decision, as at power-up. After each release the 37 output bits are sampled three times in each of four cycles, and every bit that is x or z in any sample is counted once. The bench `seq_reset` prints the sum over the cases as unknown_outputs.
 
 | case group | cases | unknown_outputs (RTL) |
 |---|---|---|
@@ -837,7 +837,7 @@ The flow (`flow/config.mk`, `flow/cisar_seq.sdc`) runs the stock ORFS flow for s
 | item | constraint |
 |---|---|
 | clk | 125 ns |
-| clk_dly | 125 ns, source latency 4.2 ns at the slow corner and 2.2 ns at the fast one |
+| clk_dly | 125 ns, source latency 7.6 ns at the slow corner and 3.5 ns at the fast one (the strobe delay of cisar_core at ss_cold and ff_hot, 7.69 and 3.54 ns, rounded down) |
 | latch_clk | generated clock on the port, from clk through the clock gate |
 | uncertainty | 0.2 ns setup, 0.05 ns hold |
 | start, test_en, test_code | 0.5 to 40 ns after clk |
@@ -851,21 +851,35 @@ The step direction follows cmp into the injection strobes within the cycle in wh
 
 ### Results
 
-Every figure below is from the routed layout of one `signoff sim` run of `seq_flow` on commit 2e82685 (slow and fast corners each timed alone), except unknown_outputs, which is from the RTL (`signoff sim` of `seq_reset`).
+Every figure below is from the routed layout of one `signoff sim` run of `seq_flow` with the three-stage strobe delay (slow and fast corners each timed alone, on the circuit with the three-stage strobe delay below), except unknown_outputs, which is from the RTL (`signoff sim` of `seq_reset`).
 
 | figure | value |
 |---|---|
 | unknown_outputs | 0 |
 | route_violations | 0 |
-| setup_slack_slow_ns | -2.418 (inj_puf) |
-| hold_slack_slow_ns | 0.193 |
-| setup_slack_fast_ns | -0.691 (inj_puc) |
+| setup_slack_slow_ns | 0.749 (inj_puc) |
+| hold_slack_slow_ns | 0.168 |
+| setup_slack_fast_ns | 0.527 (inj_puc) |
 | hold_slack_fast_ns | 0.122 |
 | free_clock_flops | 8 of 26 registers |
 
 An earlier run of the flow, before cmp took its measured input delay, took 413 s on 2 cores, 216 s of it in detailed routing and 91 s in global routing with its timing repair.
 
-Both setup misses are the same-cycle paths from the comparator to the strobes. At the slow corner latch_clk reaches its pin about 3.0 ns after clk does (input buffer, clock tree, clock gate and output buffer), cmp is given 1.5 ns after that, and three to four gates and the output buffer follow (1.9 ns), while clk_dly rises 4.2 ns after clk with no tree in its path. The sel lines miss at both corners and prst at the slow one, on paths from the phase registers to the same deadline. The repair can't close this by sizing, because the clock tree's insertion delay alone takes most of the strobe delay. The fix is not made yet. It needs either a strobe delay taken from latch_clk rather than clk in the analog core, or a gating term that holds only cmp, with the phase terms of fire_up, fire_down and fire_coarse registered one cycle ahead behind a clock gate. The second changes the RTL, which must then pass `make seq-check` again.
+With the single RC stage of commit 2e82685, whose strobe delay was 4.2 ns at ss_cold and 2.2 ns at ff_hot, both setup slacks missed, by -2.418 ns on inj_puf at the slow library and -0.691 ns on inj_puc at the fast one (`seq_flow` on 2e82685). Both were the same-cycle paths from the comparator to the strobes. At the slow corner latch_clk reaches its pin about 3.0 ns after clk does (input buffer, clock tree, clock gate and output buffer), cmp is given 1.5 ns after that, and three to four gates and the output buffer follow (1.9 ns), while clk_dly rose 4.2 ns after clk with no tree in its path. The sel lines missed at both corners and prst at the slow one, on paths from the phase registers to the same deadline. The repair can't close this by sizing, because the clock tree's insertion delay and cmp's own delay alone take more than the strobe delay, so no change of the RTL alone can close it.
+
+The fix is a longer strobe delay in cisar_core. The first RC stage is kept, and two RC stages of opposite polarity follow it (86 and 42 um of 0.35 um res_high_po, each on a 2 by 2 um MIM plate, with a kit inverter after each). The strobe delay from clk to clk_dly at half the supply is now 4.68, 7.69 and 3.54 ns at tt, ss_cold and ff_hot (rising edges, decks of the delay run by hand with the kit models of each corner and the sequencer's input inverter as the load, schematic). The routed sequencer then has 0.749 ns of setup slack at the slow library and 0.527 ns at the fast one, and the sel lines and prst pass with about 1.1 ns. The gates from cmp to the strobes take 2.13 and 0.64 ns, which sets the limits of cmp_before_strobe_slow and cmp_before_strobe_fast at 2.4 and 0.9 ns, and the conversions' least margins are 5.92 and 2.29 ns (table below). The RTL is unchanged.
+
+Failure met: the injection window. A first fix lengthened the single RC stage from 64 to 120 um of poly. The strobe delay became 4.86, 7.15 and 3.88 ns and the flow passed (0.418 ns slow, 0.870 ns fast), but the conversion at ss_cold and 630 mV read code 980 against an ideal 986.89, 6.89 LSB against 2.89 LSB before (`signoff sim` of `conversion`, schematic). The stage's inverter switches below half the supply, so clk_dly falls later than it rises by an amount that grows with the RC, 3.34 ns at ss_cold against 1.76 ns, and the injection window grew by 1.6 ns. The cells' charge follows the window's length, not its position: in the DAC-only full-scale deck at ss_cold (run by hand) a window shifted by 3 ns read 653.691 mV against 653.687 mV, and one 2 ns longer 656.962 mV, 0.50 % more, the same at the reference solver setting (chgtol 1e-16, 0.5 ns step). The two stages of opposite polarity cancel their skews. Equal 64 um stages left the window 0.45 ns longer at ss_cold, so their lengths were swept there, and with the chosen ones the window stays within 0.06 ns of the first stage's alone at every corner (clk_dly falls 0.67, 1.72 and 0.41 ns later than it rises, against 0.73, 1.76 and 0.46 ns). Small plates keep the switched charge low: equal 24 um stages on 25 um2 plates drew 2.9 uA at tt, the chosen ones 1.6 uA, against 1.2 uA for the first stage alone (decks run by hand).
+
+With the three-stage delay (`signoff sim`, schematic, the tree of these runs):
+
+| corner | conversion at 10 / 320 / 630 mV (LSB) | latest cmp after latch_clk (ns) | least cmp_margin_ns |
+|---|---|---|---|
+| tt | 1.00 / 0.93 / 0.86 | 1.01 | 3.25 |
+| ss_cold | 0.34 / 1.28 / 2.89 | 1.30 | 5.92 |
+| ff_hot | 2.13 / 1.27 / 1.41 | 0.84 | 2.29 |
+
+The tt conversion at 630 mV moved by one code (1009 against 1008). The latest decisions stay under the 1.5 and 1.0 ns that the constraints give cmp. At tt and 320 mV the supply reads 17.64 uA and the sequencer 4.05 uA (`supply`). Integration after clk_dly falls is about 3 ns shorter at ss_cold than before. The offset, noise and cmp_step decks do not hold cisar_core and were not run again.
 
 ### Failures met
 
@@ -986,4 +1000,51 @@ The conversion bench now times every cmp edge of a conversion from the latch clo
 
 Each row's limit is the routed sequencer's delay from the cmp pin to the strobe pins at its library (1.91 ns slow, 0.56 ns fast, 5 % derate; `seq_flow` of commit 2e82685, 1.82 and 0.54 ns on 52d7535) plus the 0.2 ns setup uncertainty, rounded up to 0.1 ns. The constraints take cmp's input delay from the latest decision at each library (1.5 ns slow, 1.0 ns fast), so the flow's slack on the paths from cmp now includes the comparator's measured time.
 
-With the PMOS-input latch and 0.2 fF (`signoff sim`, schematic, commit 2e82685): the offset sigma over 30 samples is 0.309, 0.327 and 0.373 mV at tt, ss_cold and ff_hot and 0.378 mV at tt with 1.98 V and 125 C; the noise estimate 248, 206 and 329 uV; the AZ loop's phase margin 87.2, 84.5 and 103.9 deg; cmp_step decides all four cases right at each corner and at the ss_hot and ff_cold_1v62 crossings (trip points 0.12 and 0.34 mV); and the conversion at tt reads 1.00 / 0.93 / 0.14 LSB with its latest cmp edge 1.02 ns after latch_clk and 1.39 ns before clk_dly. The sequencer's routed constraints with the measured cmp delay give -2.418 ns at the slow library and -0.691 ns at the fast one on the cmp-to-strobe paths (`seq_flow`), both on the pending list.
+With the PMOS-input latch and 0.2 fF (`signoff sim`, schematic, commit 2e82685): the offset sigma over 30 samples is 0.309, 0.327 and 0.373 mV at tt, ss_cold and ff_hot and 0.378 mV at tt with 1.98 V and 125 C; the noise estimate 248, 206 and 329 uV; the AZ loop's phase margin 87.2, 84.5 and 103.9 deg; cmp_step decides all four cases right at each corner and at the ss_hot and ff_cold_1v62 crossings (trip points 0.12 and 0.34 mV); and the conversion at tt reads 1.00 / 0.93 / 0.14 LSB with its latest cmp edge 1.02 ns after latch_clk and 1.39 ns before clk_dly. The sequencer's routed constraints with the measured cmp delay gave -2.418 ns at the slow library and -0.691 ns at the fast one on the cmp-to-strobe paths (`seq_flow`), which the longer strobe delay closes (sequencer reset and timing).
+
+## Sequencer bench around the model
+
+The bench `seq_bench` (`rtl/tb/cisar_seq_model_tb.sv`, run by `benches/seq_bench.py`) runs cisar_seq against cisar_model at its ideal defaults in Icarus, with no parameter file. A bench pixel holds col at 1.1 V, lowers it by the signal when tx rises and returns it at done. Every conversion is checked cycle by cycle against the conversion sequence at the ports: the latch_clk pulses, which strobe fires, in which direction and with how many cells, the levels and their complements, prst, done in cycle 78 (79 in test mode) for exactly one cycle, the code and its stability while done is high, no unknown output, and 15 quiet cycles after done. Each failed check counts one failure.
+
+| group | cases |
+|---|---|
+| after reset | 1 |
+| every code 0 to 1023, signal in the middle of the code | 1,024 |
+| ten signals in each code for codes 0 to 31, 496 to 527 and 992 to 1023 | 960 |
+| clamped signals of 0, 640, 700 and -5 mV | 4 |
+| test codes 0, 32, 33, 63, 64, 1023, 45, 530 and 1000 at residues of +0.37 and -0.37 LSB | 18 |
+| every test code 0 to 1023 | 1,024 |
+| residues from -15.27 to +15.33 LSB at 320.5 and 900.5 LSB (code within 1 LSB) | 38 |
+| start pulses during a conversion, normal and test mode | 20 |
+
+A residue is a step of col just after AZ opens while the TG is still on, which vs keeps as a comparator offset left after auto-zero would be. The reset search resolves such an offset only to the sign of its closing decision, so it moves the code edges by up to 1 LSB, and the residue cases allow that. With an offset-free comparator a test code leaves vs exactly on the trip point at both closing decisions, and the last bit is then set by the model's rounding: 688 of the 1,024 test codes read one low in a first version of the bench. Any residue off the LSB grid (±0.05, ±0.37 and 0.95 LSB were run) reads every test code exactly, so the test-mode cases carry ±0.37 LSB. A real comparator's noise decides such a case, and a readback can then be one LSB off.
+
+An output counts as unknown only if it is still x or z 1 ps after it became so. The kit's gate models raise and clear an x within one time step on the gate netlist, where sum[8:0] has no reset (a run of the bench by hand on `build/seq/cisar_seq.v`, 0 failures with that rule). The signoff bench runs the RTL.
+
+The planted fault `seq_clamp_high_removed` takes the clamp at 1023 out of the code. A sum from 1024 to 1105 then reads modulo 1024, and the bench counts 2 failures: 640 mV reads code 0 and 700 mV code 64 (`signoff sim` of `seq_bench` on a patched copy).
+
+## Real-number model
+
+The model (`model/cisar_model.sv`, described in `model/README.md`) takes its parameters at each corner from four decks that `model/model_bench.py` builds from signoff's header and netlist: the DAC with the comparator on vs (`benches/model_steps.sp`) for the gain, the 16 coarse steps, the set ratios across the trip point and each select group's step, `cell_charge.sp` for the cells' charge against their node voltage, `noise.sp` for the noise of a closing decision and the kT/C of a sample, and `offset.sp` without mismatch for the offset left after auto-zero. INL and DNL come from code transitions over a ramp of 32 levels an LSB through the sequencer RTL and the model, against the endpoint line, with the noise off.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| inl_lsb | 0.46 | 0.62 | 0.56 |
+| dnl_lsb (stretch) | 0.31 | 0.34 | 0.50 |
+| inl_fs_lsb (against the measured full scale) | 0.83 | 1.14 | 0.48 |
+| inl_lsb / dnl_lsb with the noise on | 0.60 / 0.34 | 0.66 / 0.50 | 0.64 / 0.50 |
+| full scale (mV) | 639.96 | 653.72 | 645.41 |
+| agreement: code of the transistors / of the model at 320 mV | 513 / 512 | 500 / 500 | 509 / 507 |
+
+These are from one `signoff sim` of `model` and of `agreement` at each corner on the circuit with the single-stage strobe delay (schematic for the blocks and the transistor conversion, model for the codes). The model bench took 402 to 560 s of CPU and the agreement bench 891 to 1,007 s, with three runs sharing the machine. At the whole-converter reference setting (trapezoidal, chgtol 1e-16, 0.5 ns step) the extraction at tt moved the full scale by 0.02 %, the PDF/PUF ratio by 0.13 % and the cell steps by 0.03 to 0.15 %, and read an INL of 0.43 and a DNL of 0.25 LSB.
+
+The transistors read 1.3 LSB above the ideal code at ff_hot and 320 mV and the model 0.7 LSB below it, so the agreement there is 2 LSB, at its limit. The model has no term for the kick of pout into vs through the preamp's input pair while the preamp integrates between firings, and the DAC deck holds prst high, so it cannot see that kick. That is a likely cause, not one shown by a run.
+
+Failures met:
+
+- The model first read its parameter file through a case statement on a string. Icarus 13 evaluated it with an operand width mismatch and set gain_a from every line, so the conversions ran on wrong parameters without stopping. The names are now compared in an if/else chain, the model echoes every parameter that it takes, and the driver fails unless each comes back at its own value.
+- Values echoed with `$&` carry six digits, 10 uV at vs or about 3 % of a cell step. `model_steps.sp` prints its samples with `numdgt=10`.
+- With the noise on, a ramp of 16 levels an LSB read a DNL of 0.62 at tt against 0.31 with the noise off. The spread came from the code-density estimate, not from the converter, so the rows take the static transfer and the noisy figures are printed beside them.
+- The offset left after auto-zero moves the reset search's shift, and with it the loss that the sequencer subtracts in whole LSB. Without offset_v the tt agreement read 2 LSB, with it (-0.19, -0.24 and -0.23 mV at vs at tt, ss_cold and ff_hot) 1 LSB.
+
+The planted fault `pdf_select_crossed` crosses the select pins of the single-cell and the four-cell PDF groups in cisar_dac. A whole PDF firing still fires all eight cells, so the trim and the full scale do not see it, but the 4 LSB step of each search fires one cell and the first 1 LSB step four. The model's extraction reads 4.00 cells for group 0 and 1.00 for group 3, and inl_lsb reads 3.45, 3.54 and 3.49 LSB at tt, ss_cold and ff_hot (`signoff sim` of `model` on a patched copy). One cell wired to the wrong group of a fine set, the first slip tried, raised the INL at tt to only 1.6 or 1.7 LSB, under the row's 2 LSB.
