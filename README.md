@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains, the 3 uA preamp tail, the PMOS-input latch, the three-stage strobe delay and the trim table below), run one bench and corner at a time outside CI. *Run 1e71269* is `.ci/run` with an empty HOME on a clean clone of commit 1e71269 on this machine, read from its report: it simulates the circuit before the PMOS-input latch (design notes, comparator decision against the strobe delay), so its figures for the supply, the sequencer's current, test mode and the DAC rows are not yet taken again on the final circuit. It runs the whole-converter decks at trtol 7 (section Benches). It ended SIGNOFF OPEN for both configurations.
+Every figure below is from the schematic. The DAC's cells are drawn (section Layout), and only the one row of `signoff/dac_layout.toml` simulates them extracted. Rows marked *final* come from `signoff sim` of their bench on the final circuit (the PU cascode replica in cisar_bias, the scaled park reference, the shared PD cascode drains, the 3 uA preamp tail, the PMOS-input latch, the three-stage strobe delay and the trim table below), run one bench and corner at a time outside CI. *Run f5ba202* is `.ci/run` with an empty HOME on a clean clone of commit f5ba202 on this machine, read from its bench logs, on the final circuit. It runs the whole-converter decks at trtol 7 (section Benches) and ended SIGNOFF OPEN for both configurations, with every failing item on the pending list.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -32,30 +32,30 @@ Every figure below is from the schematic. The DAC's cells are drawn (section Lay
 | conversion (err_lsb at 10 / 320 / 630 mV) | 3 LSB | 1.00 / 0.93 / 0.86 | 0.34 / 1.28 / 2.89 | 2.13 / 1.27 / 1.41 | met on the schematic, final; fails with the drawn DAC (dac_layout in signoff/pending) |
 | cmp_before_strobe_slow / _fast (least cmp_margin_ns over 10 / 320 / 630 mV) | 2.4 / 0.9 ns min | 3.25 (no row) | 5.92 | 2.29 | met, final; the latest cmp edge is 1.01, 1.30 and 0.84 ns after latch_clk |
 | conversion_rate (t_conv_us) | 10 us | 9.75 | 9.75 | 9.75 | met, final |
-| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 16.49 / 17.08 / 17.74 (run 1e71269); 17.64 at 320 mV, final | | | met on the schematic DAC; fails with the drawn DAC (dac_layout in signoff/pending); kit cells without junction areas, so the figures read low (the row is at tt) |
-| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.76 / 4.01 / 4.30 (run 1e71269); 4.05 at 320 mV, final | | | open: kit cells without junction areas, so the figures read low |
-| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 17 / 110 / 220 | 17 / 110 / 226 | 13 / 108 / 218 | open: single-pass readback (run 1e71269) |
-| inl (inl_lsb, model, endpoint line) | 2 LSB | 0.46 | 0.62 | 0.56 | met, final (its decks hold no strobe delay) |
+| supply_current (i_avg_ua at 10 / 320 / 630 mV) | 20 uA | 17.06 / 17.64 / 18.19 (run f5ba202) | | | met on the schematic DAC; fails with the drawn DAC (dac_layout in signoff/pending); kit cells without junction areas, so the figures read low (the row is at tt) |
+| sequencer_current (i_seq_ua at 10 / 320 / 630 mV) | 5 uA | 3.80 / 4.05 / 4.28 (run f5ba202) | | | open: kit cells without junction areas, so the figures read low |
+| test_readback (err_lsb for 45 / 530 / 1000) | 2 LSB | 15 / 109 / 218 | 17 / 110 / 226 | 11 / 105 / 214 | open: single-pass readback (run f5ba202) |
+| inl (inl_lsb, model, endpoint line) | 2 LSB | 0.46 | 0.62 | 0.56 | met (run f5ba202) |
 | dnl (dnl_lsb, model, stretch) | 0.5 LSB | 0.31 | 0.34 | 0.50 | met, as inl |
-| model_agreement (diff_lsb, codes of transistors / model at 320 mV) | 2 LSB | 1 (513 / 512) | 0 (500 / 500) | 2 (509 / 507) | met with the single-stage strobe delay; at its limit at ff_hot |
-| logic_bench (seq_bench.failures) | 0 | 0 in 24,707 checks | | | met; RTL with the ideal model |
+| model_agreement (diff_lsb, codes of transistors / model at 320 mV) | 2 LSB | 1 (513 / 512) | 0 (500 / 500) | 2 (509 / 507) | met (run f5ba202); at its limit at ff_hot |
+| logic_bench (seq_bench.failures) | 0 | 0 in 24,707 checks | | | met (run f5ba202); RTL with the ideal model |
 | noise (vn_in_uv, estimate) | 400 uV | 248, final | 206, final | 329, final | met |
 | offset (sigma of vos_mv, 30 samples) | 0.5 mV | 0.309, final | 0.327, final | 0.373, final | met (0.378 at tt, 1.98 V, 125 C, final) |
 | preamp_stability (pm_deg) | 60 deg min | 87.2, final | 84.5, final | 103.9, final | met |
-| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run 1e71269) |
+| tgate_on_resistance (kOhm) / tgate_injection (LSB) | 40 / 0.5 | 10.1 / 0.002 | 25.7 / 0.008 | 5.0 / 0.021 | met (run f5ba202) |
 | solver_puf / solver_pdf (% from the reference) | 0.1 % | 0.029 / 0.076, final | | | met |
-| fs_drift (drift_pct) | 1.5 % | 2.04 | 2.09 | 1.06 | open (run 1e71269; not yet run on the extracted DAC) |
-| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.40 / 0.12 | 1.85 / 0.10 | 1.29 / 0.23 | open for PDF/PUF (run 1e71269) |
-| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 1.66 / 1.12 / 0.47 / 0.20, gmin 1e-15 (run 1e71269) | open for PUC and PUF |
+| fs_drift (drift_pct) | 1.5 % | 2.04 | 2.09 | 1.06 | open (run f5ba202; not yet run on the extracted DAC) |
+| drift_pdf_ratio / drift_puc_ratio (%) | 0.5 % | 1.38 / 0.10 | 1.85 / 0.10 | 1.29 / 0.22 | open for PDF/PUF (run f5ba202) |
+| droop_vs (LSB) / puc / puf / pdf (mV), 8 us | 3 / 0.38 / 0.27 / 0.26 | | | 1.66 / 1.12 / 0.47 / 0.20, gmin 1e-15 (run f5ba202) | open for PUC and PUF |
 | trim codes puc/puf/pdf (table) | 32 to 95 at tt | 70/71/81 | 69/73/121 | 64/63/19 | met on the schematic; fails with the drawn DAC (dac_layout in signoff/pending) |
-| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.9 / 1.000 / 63.87 | 625.3 / 0.999 / 63.96 | 623.6 / 1.002 / 63.91 | met on the schematic (run 1e71269); fails with the drawn DAC (dac_layout in signoff/pending) |
+| trim_lsb (uV) / pdf_ratio / puc_ratio | 615 to 635 / 0.985 to 1.015 / 63.5 to 64.5 | 624.9 / 1.000 / 63.87 | 625.3 / 0.999 / 63.96 | 623.6 / 1.002 / 63.94 | met on the schematic (run f5ba202); fails with the drawn DAC (dac_layout in signoff/pending) |
 | cell_charge_pu_flat / pd_flat (%) | 0.4 | 0.71 / 1.83 | 0.67 / 1.85 | 0.74 / 2.27 | open, final |
 | cell_first_pu / first_pd (%) | 0.2 | 0.364 / 0.042 | 0.255 / 0.068 | 0.519 / 0.093 | open for PU, final |
 | cell_temp_pu / cell_temp_pd (%) | 0.75 | 2.12 / 0.47 | 2.15 / 0.93 | 1.04 / 0.83 | open, final |
 | bias_vcm / bias_vpc (V) | 0.75 to 0.95 / 0.25 to 0.36 | 0.888 / 0.302 | 0.813 / 0.322 | 0.838 / 0.284 | met, final |
 | bias_vpc_slow_hot (V, ss at 125 C) | 0.25 to 0.36 | | 0.353 | | met, final |
 
-The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the circuit before the 3 uA preamp tail and written by `trim/gen_codes.py`. The same search on the final circuit, in run 1e71269, kept every code at each corner. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.9 mV at tt, 653.7 mV at ss_cold and 645.4 mV at ff_hot (run 1e71269). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.89 LSB at ss_cold and 630 mV, final) lies close to the row's 3 LSB. The conversion errors also move by up to two LSB with the comparator's trip point, through the path of the reset search, which the conversion bench runs without mismatch (design notes, comparator decision against the strobe delay). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
+The trim table was searched with `signoff sim` of `trim` at tt, ss_cold and ff_hot on the circuit before the 3 uA preamp tail and written by `trim/gen_codes.py`. The same search on the final circuit, in run f5ba202, kept every code at each corner. The search starts at the table's codes for the corner and measures its sensitivities only where a step brings no gain, so on the final circuit it confirms the table in one or two runs (design notes, trim search from the stored table). The full scale from the conversion bench's DAC-only run is 639.9 mV at tt, 653.7 mV at ss_cold and 645.4 mV at ff_hot (run f5ba202). It lies away from 640 mV at the cold and hot corners because the trim is set at 27 C and the PU charge still bows with temperature (fs_drift). The conversion errors at ss_cold and ff_hot follow the PDF/PUF ratio's change with temperature (drift_pdf_ratio), which moves the fine steps of a cold or hot conversion, and the largest of them (2.89 LSB at ss_cold and 630 mV, final) lies close to the row's 3 LSB. The conversion errors also move by up to two LSB with the comparator's trip point, through the path of the reset search, which the conversion bench runs without mismatch (design notes, comparator decision against the strobe delay). A tt conversion started 0.5 us after reset read 516 against 517 for the 2 us start (T9, design notes, runs by hand on earlier cells). Crossed corners of the comparator, the sampling switch, the T-switch, the bias and the cells were run once outside CI (design notes, crossed corners). cisar_bias and cisar_park draw 7.18 uA at tt with the 1 uA reference (`cell_timing`, i_bias_park_ua, final). The other logic rows are in the section on the sequencer's reset test and flow. Everything open stands in `signoff/pending` with its reason.
 
 ## Setting up
 
@@ -222,7 +222,7 @@ A whole-converter run takes 14 to 22 minutes of CPU on this machine (8 cores at 
 
 Before commit b29dc9c these decks ran at trtol 1, because ngspice lowers trtol for the whole circuit once a deck holds an XSPICE device, and the sequencer in d_cosim is one. They now set xtrtol to 7, the value at which the solver setting was chosen, and take about 29,000 points in place of 52,000 with the same codes at every corner, level and test code that the earlier run read (design notes, truncation tolerance with the sequencer in d_cosim). The clean-clone run of 07ec30c at trtol 1 took 8,034 s, and CI did not finish the sign-offs of 47e8239 and 0de1433 within its 120 minutes on a machine about as fast as this one.
 
-The clean-clone run of 1e71269 took 6,942 s (116 minutes) here with nothing else on the machine, and ended SIGNOFF OPEN for both configurations, close to CI's 7,200 s. The clean-clone run of 93a30dc took 5,865 s (98 minutes) and ended SIGNOFF OPEN for both configurations. Other simulations (the first trim runs on the extracted DAC, one or two ngspice runs at a time) shared the machine for its first 30 minutes. signoff starts the runs in the order of the locked rows, so the conversions and test-mode runs go first and the supply runs start at about 53 minutes and end the sign-off. The sequencer's flow (`seq_flow`) takes about 7 minutes beside them. On a machine with 2 cores the sign-off would take about four times as long as on 8, far past CI's 120 minutes (an estimate from the CPU total, not a run).
+The clean-clone run of f5ba202 took 5,045 s (84 minutes) here with nothing else on the machine and ended SIGNOFF OPEN for both configurations. Its spec check took 4,457 s, against 2,718 s for the whole of the clean-clone run of 2e82685. The model benches took 400 to 460 s of CPU each and the agreement benches about 1,100 s each, and the planted fault on the model reruns the model bench at every corner. The clean-clone run of 1e71269 took 6,942 s (116 minutes) here with nothing else on the machine, and ended SIGNOFF OPEN for both configurations, close to CI's 7,200 s. The clean-clone run of 93a30dc took 5,865 s (98 minutes) and ended SIGNOFF OPEN for both configurations. Other simulations (the first trim runs on the extracted DAC, one or two ngspice runs at a time) shared the machine for its first 30 minutes. signoff starts the runs in the order of the locked rows, so the conversions and test-mode runs go first and the supply runs start at about 53 minutes and end the sign-off. The sequencer's flow (`seq_flow`) takes about 7 minutes beside them. On a machine with 2 cores the sign-off would take about four times as long as on 8, far past CI's 120 minutes (an estimate from the CPU total, not a run).
 
 The time points sit in the few ns after each clock edge, where the kit cells that switch set the points at the tight charge tolerance (an idle clock cycle takes about 210 points, of which 63 come from the 2 ns step limit). The steering gates per select group, the sequencer's gate netlist in d_cosim behind kit inverters, an RC strobe delay in place of eight delay gates, and a bench clock that starts four cycles before the start pulse cut the first 2.5 us of a tt run from 10,142 to 4,020 points, and trtol 7 a whole tt run from 52,591 to 28,866 (`doc/design_notes.md`). The settings tried against the points are in the design notes: a coarser charge tolerance halves the points but moves the PDF charge past the solver rows' 0.1 %, and reltol 3e-4 at the same truncation floor keeps the charge and takes 8 to 10 % fewer points but moved the drawn cells' first PD firing past its row, so it was not taken. The static inputs from ideal sources and the strobe delay without its input buffer would each save another 5 to 6 % of the points and were not taken either.
 

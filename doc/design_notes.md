@@ -1036,7 +1036,7 @@ The model (`model/cisar_model.sv`, described in `model/README.md`) takes its par
 | full scale (mV) | 639.96 | 653.72 | 645.41 |
 | agreement: code of the transistors / of the model at 320 mV | 513 / 512 | 500 / 500 | 509 / 507 |
 
-These are from one `signoff sim` of `model` and of `agreement` at each corner on the circuit with the single-stage strobe delay (schematic for the blocks and the transistor conversion, model for the codes). The model bench took 402 to 560 s of CPU and the agreement bench 891 to 1,007 s, with three runs sharing the machine. At the whole-converter reference setting (trapezoidal, chgtol 1e-16, 0.5 ns step) the extraction at tt moved the full scale by 0.02 %, the PDF/PUF ratio by 0.13 % and the cell steps by 0.03 to 0.15 %, and read an INL of 0.43 and a DNL of 0.25 LSB.
+The figures of the rows are from the clean-clone CI run of f5ba202, and single `signoff sim` runs of `model` and `agreement` made before the strobe delay was lengthened read the same. The other figures (inl_fs_lsb, the ramp with the noise on, the full scale) are from those single runs (schematic for the blocks and the transistor conversion, model for the codes). In run f5ba202 the model bench took 400 to 460 s of CPU and the agreement bench about 1,100 s. At the whole-converter reference setting (trapezoidal, chgtol 1e-16, 0.5 ns step) the extraction at tt moved the full scale by 0.02 %, the PDF/PUF ratio by 0.13 % and the cell steps by 0.03 to 0.15 %, and read an INL of 0.43 and a DNL of 0.25 LSB.
 
 The transistors read 1.3 LSB above the ideal code at ff_hot and 320 mV and the model 0.7 LSB below it, so the agreement there is 2 LSB, at its limit. The model has no term for the kick of pout into vs through the preamp's input pair while the preamp integrates between firings, and the DAC deck holds prst high, so it cannot see that kick. That is a likely cause, not one shown by a run.
 
