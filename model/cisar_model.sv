@@ -66,6 +66,8 @@ module cisar_model (
         if (file == 0) $fatal(1, "cisar_model: cannot open %s", path);
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %f\n", name, value);
+            // Compare the names one by one, because Icarus 13 matches a
+            // case on a string to its first item whatever the name.
             if (count == 2) begin
                 if (name == "gain_a") gain_a = value;
                 else if (name == "couple_k") couple_k = value;

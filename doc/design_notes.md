@@ -851,7 +851,7 @@ The step direction follows cmp into the injection strobes within the cycle in wh
 
 ### Results
 
-Every figure below is from the routed layout of one `signoff sim` run of `seq_flow` with the three-stage strobe delay (slow and fast corners each timed alone, on the circuit with the three-stage strobe delay below), except unknown_outputs, which is from the RTL (`signoff sim` of `seq_reset`).
+Every figure below is from the routed layout of one `signoff sim` run of `seq_flow` with the three-stage strobe delay (slow and fast corners each timed alone, on the circuit with the three-stage strobe delay below; the clean-clone run of f5ba202 reads the same), except unknown_outputs, which is from the RTL (`signoff sim` of `seq_reset`).
 
 | figure | value |
 |---|---|
@@ -871,7 +871,7 @@ The fix is a longer strobe delay in cisar_core. The first RC stage is kept, and 
 
 Failure met: the injection window. A first fix lengthened the single RC stage from 64 to 120 um of poly. The strobe delay became 4.86, 7.15 and 3.88 ns and the flow passed (0.418 ns slow, 0.870 ns fast), but the conversion at ss_cold and 630 mV read code 980 against an ideal 986.89, 6.89 LSB against 2.89 LSB before (`signoff sim` of `conversion`, schematic). The stage's inverter switches below half the supply, so clk_dly falls later than it rises by an amount that grows with the RC, 3.34 ns at ss_cold against 1.76 ns, and the injection window grew by 1.6 ns. The cells' charge follows the window's length, not its position: in the DAC-only full-scale deck at ss_cold (run by hand) a window shifted by 3 ns read 653.691 mV against 653.687 mV, and one 2 ns longer 656.962 mV, 0.50 % more, the same at the reference solver setting (chgtol 1e-16, 0.5 ns step). The two stages of opposite polarity cancel their skews. Equal 64 um stages left the window 0.45 ns longer at ss_cold, so their lengths were swept there, and with the chosen ones the window stays within 0.06 ns of the first stage's alone at every corner (clk_dly falls 0.67, 1.72 and 0.41 ns later than it rises, against 0.73, 1.76 and 0.46 ns). Small plates keep the switched charge low: equal 24 um stages on 25 um2 plates drew 2.9 uA at tt, the chosen ones 1.6 uA, against 1.2 uA for the first stage alone (decks run by hand).
 
-With the three-stage delay (`signoff sim`, schematic, the tree of these runs):
+With the three-stage delay (`signoff sim` of the working tree before commit, schematic; the clean-clone run of f5ba202 reads the same figures):
 
 | corner | conversion at 10 / 320 / 630 mV (LSB) | latest cmp after latch_clk (ns) | least cmp_margin_ns |
 |---|---|---|---|
